@@ -1,0 +1,129 @@
+"""ngspice runs for the command benches.
+
+signoff starts a command bench in the project's root with the corner in SIGNOFF_* and the
+models and cells in SIGNOFF_HEADER and SIGNOFF_NETLIST. Every run here gets a folder of its
+own under SIGNOFF_DIR and one ngspice thread.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ngspice prints these and still exits 0
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|aborted|simulation interrupted|"
+    r"singular matrix|no such vector|could not find|unknown subckt|unable to find",
+    re.IGNORECASE,
+)
+BENIGN = re.compile(r"warning: model issue|^\s*$", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff set, as numbers."""
+    env = os.environ
+    try:
+        return {
+            "name": env["SIGNOFF_CORNER"],
+            "process": env["SIGNOFF_PROCESS"],
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "temp": float(env["SIGNOFF_TEMP"]),
+            "rscale": float(env["SIGNOFF_RSCALE"]),
+            "cscale": float(env["SIGNOFF_CSCALE"]),
+            "wire_c": float(env["SIGNOFF_WIRE_C"]),
+            "sigma_vt": float(env["SIGNOFF_SIGMA_VT"]),
+            "sigma_cu": float(env["SIGNOFF_SIGMA_CU"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff sim or signoff run")
+
+
+def rundir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: run this bench through signoff sim or signoff run")
+    return pathlib.Path(folder)
+
+
+def preamble():
+    """Models, corner parameters and the bench's cells, as include lines."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    return f".include {header}\n.include {netlist}\n"
+
+
+def circuit(name):
+    """A level above the leaf cells (pll.sp), which signoff does not hand over."""
+    return f".include {ROOT / 'circuits' / name}\n"
+
+
+def spiceinit(folder):
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimulationError(f"no OSDI model at {osdi}")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
+
+
+def check_log(text, where):
+    bad = [line for line in text.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
+    if bad:
+        raise SimulationError(f"{where}: " + " | ".join(bad[:5]))
+
+
+def run(name, deck, folder=None):
+    """Run one deck in its own folder; return the log text. Any ngspice error raises."""
+    folder = pathlib.Path(folder or rundir() / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    result = subprocess.run(
+        ["ngspice", "-b", "-o", log.name, f"{name}.sp"],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0:
+        raise SimulationError(f"{folder}/{name}: ngspice exited {result.returncode}")
+    check_log(text + result.stderr, f"{folder}/{name}")
+    return text
+
+
+def run_many(jobs, workers=None):
+    """jobs: {name: deck}. One ngspice thread a run, BENCH_JOBS runs at once."""
+    workers = workers or int(os.environ.get("BENCH_JOBS", "1"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run, name, deck) for name, deck in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def measures(text):
+    """'name = value' lines of a log (.meas and print), last value of each name."""
+    found = {}
+    for match in re.finditer(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})", text, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors: time and one array a vector."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, read {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
