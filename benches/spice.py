@@ -126,4 +126,7 @@ def wrdata(path, columns):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * columns or data.shape[0] < 2:
         raise SimulationError(f"{path}: expected {2 * columns} columns, read {data.shape}")
+    # ngspice repeats a time point at breakpoints: keep the last sample of each
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]

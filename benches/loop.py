@@ -1,0 +1,425 @@
+#!/usr/bin/env python3
+"""Closed-loop bench at one corner.
+
+LOOP_RUN=two (the default) is the two-run form: the oscillator and dividers are measured on
+transistors and fitted, the loop settles with them behavioural and the logic co-simulated, and
+the whole loop on transistors then runs from the settled state with a phase step.
+LOOP_RUN=full settles the whole loop on transistors with the logic co-simulated.
+LOOP_RUN=slice times 20 ns of the full deck and extrapolates its CPU time.
+LOOP_SWAP=cp,vref,reg,osc puts behavioural stand-ins in place of those blocks (bring-up).
+"""
+
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cosim  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+N_DIV = 20
+NSEL = {16: 0b00, 20: 0b01, 24: 0b10}
+PRESET_CODE = int(os.environ.get("LOOP_CODE", "8"))
+PRESET_TRIM = int(os.environ.get("LOOP_TRIM", "32"))
+PRESET_CYCLES = 4
+RELEASE_CYCLES = 3 + PRESET_CYCLES + 2
+SETTLE_CYCLES = int(os.environ.get("LOOP_CYCLES", "250"))
+STEP_CYCLES = 10
+HOLD_CYCLES = 8
+SLICE = 20e-9
+SETTLED_PS = 100
+STEP = 4e-12
+PHASE_STEP = 30e-12
+V_SEARCH = 0.48
+
+STANDINS = {
+    "cp": ("xcp", "cp_b"),
+    "vref": ("xvref", "vref_b"),
+    "reg": ("xreg", "reg_b"),
+}
+OSC_INSTANCES = ("xring", "xbank", "xout", "xpre", "xcnt")
+OSC_STANDIN = ("xosc n1 vreg out_en clkout fb div_rst vdd vss osc_b n={n} f0={f0:.6g} "
+               "k1={k1:.6g} k2={k2:.6g} i0={i0:.6g} gi={gi:.6g} lag={lag:.6g} edges={edges}")
+
+LOGIC_NETS = {
+    "ref_clk": "ref", "rst_n": "rst_n", "up": "up", "dn": "dn",
+    "ref_late": "ref_late", "fb_late": "fb_late",
+    **{f"row[{i}]": f"row{i}" for i in range(5)},
+    **{f"col[{i}]": f"col{i}" for i in range(4)},
+    **{f"trim[{i}]": f"trim{i}" for i in range(6)},
+    **{f"nsel[{i}]": f"nsel{i}" for i in range(2)},
+    **{f"psel[{i}]": f"psel{i}" for i in range(2)},
+    "pre_en": "pre_en", "reg_sel": "reg_sel", "cp_en": "cp_en", "div_rst": "div_rst",
+    "out_en": "out_en", "lock": "lock", "err": "err",
+}
+
+TOP_PORTS = ("ref up dn ref_late fb_late fb clkout vctrl vreg row4 row3 row2 row1 row0 "
+             "col3 col2 col1 col0 trim5 trim4 trim3 trim2 trim1 trim0 cp_en psel1 psel0 "
+             "pre_en reg_sel nsel1 nsel0 div_rst out_en ibias_cp ibias_ref ibias_reg vdd 0")
+
+PROBES = ["ref", "fb", "clkout", "vctrl", "vreg", "lock", "cp_en", "i(vsupply)", "xpll.xlf.zero"]
+WAVES = ["ref", "fb", "clkout", "vctrl", "vreg", "lock", "cp_en", "isupply", "integral"]
+OSC_DEFAULT = {"f0": 5.0e9, "k1": 20e9, "k2": 0.0, "i0": 1.4e-3, "gi": 10e-3, "lag": 0.5, "edges": 1}
+
+
+def levels():
+    """Logic levels of the released loop, for runs without the logic."""
+    code = PRESET_CODE
+    bits = {f"row{i}": int(code >= 4 * i) for i in range(5)}
+    bits.update({f"col{j}": int(code % 4 > j) for j in range(4)})
+    bits.update({f"trim{k}": (PRESET_TRIM >> k) & 1 for k in range(6)})
+    bits.update({f"nsel{k}": (NSEL[N_DIV] >> k) & 1 for k in range(2)})
+    bits.update({"psel0": 0, "psel1": 0, "pre_en": 0, "reg_sel": 0, "cp_en": 1, "out_en": 1})
+    return bits
+
+
+def top(swaps, osc=None):
+    """The analog top, with stand-ins in place of the named blocks."""
+    text = (spice.ROOT / "circuits" / "pll.sp").read_text()
+    for block in swaps:
+        if block == "osc":
+            for instance in OSC_INSTANCES:
+                text, count = re.subn(rf"^{instance}\s.*$", "", text, flags=re.MULTILINE)
+                if count != 1:
+                    raise SystemExit(f"instance {instance} not found once in pll.sp")
+            text = text.replace(".ends pll", OSC_STANDIN.format(n=N_DIV, **osc) + "\n.ends pll")
+            continue
+        if block not in STANDINS:
+            raise SystemExit(f"no behavioural stand-in for {block}")
+        instance, standin = STANDINS[block]
+        text, count = re.subn(rf"^({instance}\s.*\s)\w+\s*$", rf"\g<1>{standin}", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise SystemExit(f"instance {instance} not found once in pll.sp")
+    if swaps:
+        text = (spice.ROOT / "benches" / "behavioural.sp").read_text() + text
+    return text
+
+
+def common(corner):
+    return [
+        "vsupply vdd 0 {vdd}",
+        "iib_cp vdd ibias_cp {10u/rscale}",
+        "iib_ref vdd ibias_ref {10u/rscale}",
+        "iib_reg vdd ibias_reg {10u/rscale}",
+        f"xpll {TOP_PORTS} pll",
+        "cspine clkout 0 20f",
+    ]
+
+
+def reference(vdd, first_edge, t_stop, step_at=None, step=0.0):
+    """REF through a kit inverter, as a PWL with 20 ps edges; edges from step_at on move by step."""
+    points = [(0.0, vdd)]
+    edge = first_edge
+    while edge < t_stop:
+        shift = step if step_at is not None and edge >= step_at else 0.0
+        for time_point, level in ((edge - 10e-12, vdd), (edge + 10e-12, 0.0),
+                                  (edge + T_REF / 2 - 10e-12, 0.0), (edge + T_REF / 2 + 10e-12, vdd)):
+            points.append((time_point + shift, level))
+        edge += T_REF
+    pwl = " ".join(f"{time_point:.6g} {level:g}" for time_point, level in points)
+    return [f"vref_src ref_src 0 pwl({pwl})", "xref_drive 0 vdd ref_src ref INVx1_ASAP7_75t_R"]
+
+
+def fixed_logic(vdd, t_release):
+    """Released levels through kit inverters, with the dividers restarted until t_release."""
+    lines = ["* released levels through kit inverters"]
+    for net, bit in sorted(levels().items()):
+        lines.append(f"vlv_{net} lv_{net} 0 {0 if bit else vdd}")
+        lines.append(f"xlv_{net} 0 vdd lv_{net} {net} INVx1_ASAP7_75t_R")
+    lines.append(f"vlv_div_rst lv_div_rst 0 pwl(0 0 {t_release:.6g} 0 {t_release + 20e-12:.6g} {vdd})")
+    lines.append("xlv_div_rst 0 vdd lv_div_rst div_rst INVx1_ASAP7_75t_R")
+    lines.append("vlock lock 0 0")
+    return lines
+
+
+def transient(t_stop, step, ics, probes, options=""):
+    ic = " ".join(f"v({node})={value:.6g}" for node, value in ics.items())
+    return [
+        f".ic {ic}",
+        f".options method=trap reltol=1e-3 {options}",
+        "* one analysis only: d_cosim cannot start a second time",
+        ".control",
+        f"tran {step:.6g} {t_stop:.6g}",
+        f"wrdata loop.dat {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def logic_deck(folder, corner, swaps, t_stop, osc=None, step=STEP, step_at=None):
+    """The loop from reset with the logic co-simulated; REF moves by PHASE_STEP at step_at."""
+    vdd = corner["vdd"]
+    t_reset = 3 * T_REF
+    lines = [
+        "shortringclock closed loop",
+        spice.preamble(),
+        top(swaps, osc),
+        *common(corner),
+        *reference(vdd, T_REF, t_stop, step_at, PHASE_STEP),
+        f"vrst rst_n 0 pwl(0 0 {t_reset - 0.3e-9:.6g} 0 {t_reset - 0.28e-9:.6g} {vdd})",
+        *cosim.deck_lines(folder, LOGIC_NETS),
+        *transient(t_stop, step, preset_state(swaps), PROBES, "rshunt=1e12" if swaps else ""),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def preset_state(swaps):
+    """Filter and supply at vsearch, and the ring kicked where it is transistors."""
+    state = {"vctrl": V_SEARCH, "xpll.xlf.zero": V_SEARCH}
+    if "reg" not in swaps:
+        state["vreg"] = V_SEARCH
+    if "osc" not in swaps:
+        state["xpll.n1"] = 0
+    return state
+
+
+def run_logic(name, corner, swaps, t_stop, osc=None, step=STEP, step_at=None):
+    osc = osc or OSC_DEFAULT
+    folder = spice.rundir() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    cosim.build(folder, PRESET_CODE=PRESET_CODE, PRESET_TRIM=PRESET_TRIM,
+                PRESET_NSEL=NSEL[N_DIV], PRESET_CYCLES=PRESET_CYCLES)
+    cpu = cpu_seconds()
+    spice.run("loop", logic_deck(folder, corner, swaps, t_stop, osc, step, step_at), folder)
+    cpu = cpu_seconds() - cpu
+    t, waves = spice.wrdata(folder / "loop.dat", len(PROBES))
+    return cpu, t, dict(zip(WAVES, waves))
+
+
+def cpu_seconds():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def phase_errors(t, waves, vdd, after):
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > after]
+    if len(ref_edges) < 2 or len(fb_edges) < 2:
+        raise SystemExit("too few REF or FB edges: the loop did not run")
+    return ref_edges, measure.edge_phase(ref_edges, fb_edges)
+
+
+def lock_held(t, lock, vdd):
+    rise = measure.crossings(t, lock, vdd / 2, "rise")
+    fall = measure.crossings(t, lock, vdd / 2, "fall")
+    held = len(rise) > 0 and not np.any(fall > rise[0]) and lock[-1] > vdd / 2
+    return held, (rise[0] if len(rise) else None)
+
+
+def settle_report(prefix, corner, t, waves):
+    """Lock and settling of a run from reset; returns 1 if LOCK rose and held and the phase settled."""
+    vdd = corner["vdd"]
+    release = measure.crossings(t, waves["cp_en"], vdd / 2, "rise")
+    if len(release) == 0:
+        raise SystemExit("the pump was never enabled: the logic did not release")
+    ref_edges, errors = phase_errors(t, waves, vdd, release[0] + T_REF)
+    for k in range(0, len(errors), 10):
+        print(f"# {prefix} cycle {k} phase_error_ps {errors[k] * 1e12:.1f} "
+              f"vctrl {np.interp(ref_edges[k], t, waves['vctrl']):.4f}")
+    held, rise = lock_held(t, waves["lock"], vdd)
+    settled = measure.locked(errors, SETTLED_PS * 1e-12, HOLD_CYCLES)
+    if rise is not None:
+        print(f"{prefix}_lock_ns = {(rise - release[0]) * 1e9:.1f}")
+    print(f"{prefix}_final_phase_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"{prefix}_vctrl_v = {waves['vctrl'][-1]:.4f}")
+    print(f"{prefix}_lock_held = {int(held)}")
+    print(f"{prefix}_settled = {settled}")
+    return int(held and settled == 1)
+
+
+def clock_report(corner, t, waves, t0, t1):
+    """Spur and power over the last reference cycles of a transistor run."""
+    vdd = corner["vdd"]
+    out_edges = measure.crossings(t, waves["clkout"], vdd / 2, "rise")
+    out_edges = out_edges[out_edges >= t0]
+    if len(out_edges) < N_DIV * HOLD_CYCLES // 2:
+        raise SystemExit("clkout does not run in the last reference cycles")
+    print(f"f_out_ghz = {(len(out_edges) - 1) / (out_edges[-1] - out_edges[0]) / 1e9:.4f}")
+    print(f"spur_dbc = {measure.spur_dbc(out_edges, F_REF, cycles=HOLD_CYCLES):.1f}")
+    print(f"power_mw = {measure.power_mw(t, waves['isupply'], vdd, t0, t1):.3f}")
+
+
+def step_report(prefix, t, waves, vdd, ref_edges, errors, first, before):
+    """Count and correction after a phase step at REF edge `first`; 1 if both are right.
+
+    A step that leaves FB ahead (negative error) must pull the filter's integral down, and the
+    error must then move back towards `before`, the error ahead of the step.
+    """
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    out_edges = measure.crossings(t, waves["clkout"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > ref_edges[first] - T_REF / 2]
+    counts = [np.count_nonzero((out_edges > a) & (out_edges <= b)) for a, b in zip(fb_edges, fb_edges[1:])]
+    count_right = int(len(counts) >= STEP_CYCLES and all(c == N_DIV for c in counts))
+    print(f"{prefix}_fb_periods = {len(counts)}")
+    print(f"{prefix}_count_right = {count_right}")
+
+    last = first + STEP_CYCLES - 1
+    if last >= len(errors):
+        raise SystemExit(f"{prefix}: the run ends before {STEP_CYCLES} cycles after the step")
+    start = errors[first:first + 2].mean() - before
+    end = errors[last - 1:last + 1].mean() - before
+    integral = np.interp(ref_edges[last], t, waves["integral"]) - np.interp(ref_edges[first], t, waves["integral"])
+    right = int(np.sign(integral) == np.sign(start) and abs(end) < 0.7 * abs(start))
+    print(f"{prefix}_step_start_ps = {start * 1e12:.1f}")
+    print(f"{prefix}_step_end_ps = {end * 1e12:.1f}")
+    print(f"{prefix}_integral_mv = {integral * 1e3:.3f}")
+    print(f"{prefix}_correction_right = {right}")
+    return int(count_right and right)
+
+
+def full(corner, swaps):
+    step_at = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
+    t_stop = step_at + (STEP_CYCLES + HOLD_CYCLES) * T_REF
+    cpu, t, waves = run_logic("full", corner, swaps, t_stop, step_at=step_at - T_REF / 2)
+    ahead = t < step_at
+    held = settle_report("full", corner, t[ahead], {name: wave[ahead] for name, wave in waves.items()})
+    ref_edges, errors = phase_errors(t, waves, corner["vdd"], 0)
+    first = int(np.searchsorted(ref_edges, step_at - T_REF / 2))
+    before = errors[first - 2:first].mean()
+    stepped = step_report("full", t, waves, corner["vdd"], ref_edges, errors, first, before)
+    print(f"locked = {int(held and stepped)}")
+    clock_report(corner, t, waves, t_stop - HOLD_CYCLES * T_REF, t_stop)
+    print(f"full_cpu_min = {cpu / 60:.1f}")
+
+
+def timed_slice(corner):
+    cpu, t, waves = run_logic("slice", corner, [], SLICE)
+    settle = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
+    print(f"slice_cpu_s = {cpu:.1f}")
+    print(f"full_settling_cpu_estimate_min = {cpu * settle / SLICE / 60:.1f}")
+
+
+# two-run form
+
+def fit_deck(vreg):
+    """Ring, bank, output buffer and dividers on a fixed vreg, restarted at 1 ns."""
+    vdd_lines = "\n".join(fixed_logic("{vdd}", 1e-9))
+    return "\n".join([
+        "shortringclock oscillator fit",
+        spice.preamble(),
+        "vsupply vdd 0 {vdd}",
+        f"vreg vreg 0 {vreg}",
+        vdd_lines,
+        "xring n1 n2 n3 vreg 0 ring",
+        "xbank n1 n2 n3 row4 row3 row2 row1 row0 col3 col2 col1 col0 vdd 0 bank",
+        "xout n1 n2 n3 out_en clkout clkdiv vdd 0 outbuf",
+        "cspine clkout 0 20f",
+        "xpre clkdiv div_rst clk4 vdd 0 tspc4",
+        "xcnt clk4 div_rst nsel1 nsel0 fb vdd 0 div456",
+        ".ic v(n1)=0",
+        ".options method=trap reltol=1e-3",
+        ".control",
+        f"tran {STEP:.6g} {1e-9 + 2.5 * T_REF:.6g}",
+        "wrdata fit.dat n1 fb div_rst i(vreg)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def fit(corner):
+    """f(vreg), ring current and divider latency at the preset code, on transistors."""
+    vdd = corner["vdd"]
+    points = (0.44, 0.48, 0.52)
+    freq, current, lag = [], [], []
+    for vreg in points:
+        name = f"fit_{int(vreg * 1000)}"
+        spice.run(name, fit_deck(vreg).replace("{vdd}", f"{vdd}"))
+        t, (n1, fb, div_rst, ivreg) = spice.wrdata(spice.rundir() / name / "fit.dat", 4)
+        f = measure.frequency(t, n1, vreg / 2, start=1e-9 + 0.5 * T_REF)
+        release = measure.crossings(t, div_rst, vdd / 2, "fall")[0]
+        first = measure.crossings(t, fb, vdd / 2, "rise")
+        first = first[first > release]
+        if len(first) < 2:
+            raise SystemExit(f"the dividers gave fewer than two edges at vreg {vreg}")
+        count = (first[1] - first[0]) * f
+        if abs(count - N_DIV) > 0.05:
+            raise SystemExit(f"FB period is {count:.2f} output cycles at vreg {vreg}, not {N_DIV}")
+        freq.append(f)
+        lag.append((first[0] - release) * f)
+        window = t > 1e-9 + 0.5 * T_REF
+        current.append(-np.trapz(ivreg[window], t[window]) / (t[window][-1] - t[window][0]))
+        print(f"fit_f_{int(vreg * 1000)}mv_ghz = {f / 1e9:.4f}")
+    x = np.array(points) - V_SEARCH
+    k2, k1, f0 = np.polyfit(x, freq, 2)
+    gi, i0 = np.polyfit(x, current, 1)
+    print(f"fit_kvco_ghz_per_v = {k1 / 1e9:.2f}")
+    print(f"fit_ring_current_ua = {i0 * 1e6:.1f}")
+    print(f"fit_first_edge_cycles = {lag[1]:.2f}")
+    osc = {"f0": f0, "k1": k1, "k2": k2, "i0": i0, "gi": gi, "lag": lag[1] % N_DIV, "edges": 0}
+    return osc, lag[1]
+
+
+def transistor_deck(corner, state, first_fb):
+    """The whole loop on transistors from the settled state, REF placed PHASE_STEP behind FB."""
+    vdd = corner["vdd"]
+    t_release = 1e-9
+    first_ref = t_release + first_fb + PHASE_STEP
+    t_stop = first_ref + (STEP_CYCLES + HOLD_CYCLES) * T_REF
+    lines = [
+        "shortringclock closed loop from lock",
+        spice.preamble(),
+        top([]),
+        *common(corner),
+        *reference(vdd, first_ref, t_stop),
+        *fixed_logic(vdd, t_release),
+        *transient(t_stop, STEP, {**state, "xpll.n1": 0}, PROBES),
+    ]
+    return "\n".join(lines) + "\n", first_ref, t_stop
+
+
+def two(corner):
+    vdd = corner["vdd"]
+    osc, first_cycles = fit(corner)
+
+    t_stop = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
+    cpu, t, waves = run_logic("settle", corner, ["osc"], t_stop, osc, step=20e-12)
+    settled = settle_report("settle", corner, t, waves)
+    print(f"settle_cpu_min = {cpu / 60:.1f}")
+    state = {"vctrl": waves["vctrl"][-1], "vreg": waves["vreg"][-1],
+             "xpll.xlf.zero": waves["vctrl"][-1]}
+
+    f_settled = osc["f0"] + osc["k1"] * (state["vreg"] - V_SEARCH) + osc["k2"] * (state["vreg"] - V_SEARCH) ** 2
+    first_fb = first_cycles / f_settled
+    deck, first_ref, t_stop = transistor_deck(corner, state, first_fb)
+    folder = spice.rundir() / "transistors"
+    cpu = cpu_seconds()
+    spice.run("loop", deck, folder)
+    cpu = cpu_seconds() - cpu
+    t, values = spice.wrdata(folder / "loop.dat", len(PROBES))
+    waves = dict(zip(WAVES, values))
+    ref_edges, errors = phase_errors(t, waves, vdd, first_ref - T_REF / 2)
+    for k, error in enumerate(errors):
+        print(f"# transistors cycle {k} phase_error_ps {error * 1e12:.1f} "
+              f"vctrl {np.interp(ref_edges[k], t, waves['vctrl']):.5f}")
+
+    stepped = step_report("transistors", t, waves, vdd, ref_edges, errors, 0, 0.0)
+    print(f"transistors_cpu_min = {cpu / 60:.1f}")
+    print(f"locked = {int(settled and stepped)}")
+    clock_report(corner, t, waves, t_stop - HOLD_CYCLES * T_REF, t_stop)
+
+
+def main():
+    corner = spice.corner()
+    mode = os.environ.get("LOOP_RUN", "two")
+    swaps = [block for block in os.environ.get("LOOP_SWAP", "").split(",") if block]
+    if mode == "full":
+        full(corner, swaps)
+    elif mode == "slice":
+        timed_slice(corner)
+    elif mode == "two":
+        two(corner)
+    else:
+        raise SystemExit(f"unknown LOOP_RUN {mode}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+`timescale 1ns / 1ps
+
+module sequencer #(
+  parameter logic [4:0] PRESET_CODE   = 5'd8,
+  parameter logic [5:0] PRESET_TRIM   = 6'd32,
+  parameter logic [1:0] PRESET_NSEL   = 2'b01,
+  parameter int         PRESET_CYCLES = 25
+) (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  output logic [4:0] code,
+  output logic [5:0] trim,
+  output logic [1:0] nsel,
+  output logic [1:0] psel,
+  output logic       pre_en,
+  output logic       reg_sel,
+  output logic       cp_en,
+  output logic       div_rst
+);
+
+  // search and calibration states go between PRESET and ACQUIRE
+  typedef enum logic [2:0] {
+    PRESET  = 3'd0,
+    ACQUIRE = 3'd1
+  } state_t;
+
+  localparam int COUNT_BITS = $clog2(PRESET_CYCLES + 1);
+
+  state_t                state;
+  logic [COUNT_BITS-1:0] count;
+
+  // every output is a flop, so the analog side sees single clean edges
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state   <= PRESET;
+      count   <= '0;
+      code    <= PRESET_CODE;
+      trim    <= PRESET_TRIM;
+      nsel    <= PRESET_NSEL;
+      psel    <= 2'b00;
+      pre_en  <= 1'b1;
+      reg_sel <= 1'b0;
+      cp_en   <= 1'b0;
+      div_rst <= 1'b1;
+    end else begin
+      case (state)
+        PRESET: begin
+          code    <= PRESET_CODE;
+          trim    <= PRESET_TRIM;
+          nsel    <= PRESET_NSEL;
+          psel    <= 2'b00;
+          reg_sel <= 1'b0;
+          if (count == COUNT_BITS'(PRESET_CYCLES - 1)) begin
+            state   <= ACQUIRE;
+            count   <= '0;
+            pre_en  <= 1'b0;
+            cp_en   <= 1'b1;
+            div_rst <= 1'b0;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+        ACQUIRE: ;
+        default: state <= PRESET;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,167 @@
+import math
+import subprocess
+import sys
+
+import pytest
+
+import loop
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def second_order(zeta, icp=40e-6, kvco=20e9, n=20, c1=240e-12):
+    """R1 for a damping, and the closed forms of the plain loop (no C2, delay or regulator pole).
+
+    wn^2 = Icp Kvco / (N C1) in (rad/s)^2 with Kvco in Hz/V, zeta = R1 C1 wn / 2, and
+    H / N = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2).
+    """
+    wn = math.sqrt(icp * kvco / (n * c1))
+    r1 = 2 * zeta / (c1 * wn)
+    b = 1 + 2 * zeta ** 2
+    w3db = wn * math.sqrt(b + math.sqrt(b ** 2 + 1))
+
+    # |H / N|^2 = (1 + a x) / ((1 - x)^2 + a x) with x = (w / wn)^2 peaks at a x^2 + 2 x = 2
+    a = 4 * zeta ** 2
+    x = (math.sqrt(1 + 2 * a) - 1) / a
+    peaking = 10 * math.log10((1 + a * x) / ((1 - x) ** 2 + a * x))
+
+    # |G| = 1 at y = (wc / wn)^2 = 2 zeta^2 + sqrt(4 zeta^4 + 1)
+    y = 2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1)
+    margin = math.degrees(math.atan(2 * zeta * math.sqrt(y)))
+    return r1, w3db / (2 * math.pi), peaking, margin
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707, 1.0, 1.3, 2.0, 4.0])
+def test_plain_second_order_loop(zeta):
+    r1, bandwidth, peaking, margin = second_order(zeta)
+    result = loop.response(r1, 240e-12, 0.0, 40e-6, 20e9, 20, f_reg=None, td=0.0)
+    assert result["bw_hz"] == pytest.approx(bandwidth, rel=0.01)
+    assert result["peaking_db"] == pytest.approx(peaking, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(margin, rel=0.01)
+
+
+def test_doubling_pump_current_doubles_wide_bandwidth():
+    r1, _, _, _ = second_order(5.0)
+    single = loop.response(r1, 240e-12, 0.0, 40e-6, 20e9, 20)["bw_hz"]
+    double = loop.response(r1, 240e-12, 0.0, 80e-6, 20e9, 20)["bw_hz"]
+    assert double / single == pytest.approx(2.0, rel=0.02)
+
+
+def test_full_loop_adds_peaking():
+    plain = loop.response(1e3, 240e-12, 0.0, 40e-6, 20e9, 20)
+    full = loop.response(1e3, 240e-12, 6e-12, 40e-6, 20e9, 20, f_reg=200e6, td=2e-9)
+    assert full["peaking_db"] > plain["peaking_db"] + 0.1
+    assert full["pm_deg"] < plain["pm_deg"] - 5
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(loop.UnstableLoop):
+        loop.response(1e3, 240e-12, 6e-12, 40e-6, 20e9, 20, f_reg=200e6, td=200e-9)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return loop.size(20e9, n=20, f_reg=200e6)
+
+
+def test_sizing_meets_its_targets(sizing):
+    assert sizing["bw_hz"] == pytest.approx(10e6, rel=0.01)
+    assert sizing["peaking_db"] == pytest.approx(loop.TARGET_PEAKING_DB, abs=0.05)
+    assert sizing["c2"] == pytest.approx(sizing["c1"] / loop.C2_RATIO)
+    assert 0 <= sizing["trim"] <= loop.TRIM_MAX
+    assert sizing["icp"] == pytest.approx(sizing["trim"] * 1.25e-6)
+    assert sizing["td"] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("rscale, cscale", [(0.85, 1.15), (1.15, 0.85)])
+def test_bandwidth_holds_over_unequal_spread(sizing, rscale, cscale):
+    nominal = loop.spread(sizing, 1.0, 1.0)
+    corner = loop.spread(sizing, rscale, cscale)
+    assert corner["icp_kvco_r1"] == pytest.approx(nominal["icp_kvco_r1"], rel=1e-12)
+    assert corner["bw_hz"] == pytest.approx(nominal["bw_hz"], rel=0.01)
+    assert corner["r1"] == pytest.approx(rscale * sizing["r1"])
+    assert corner["icp"] == pytest.approx(sizing["icp"] / rscale)
+
+
+@pytest.mark.parametrize("cscale", [0.85, 1.0, 1.15])
+def test_bandwidth_holds_over_rscale_alone(sizing, cscale):
+    # damping still goes as sqrt(rscale), which leaves about 1.2% at 0.8 dB of peaking
+    nominal = loop.spread(sizing, 1.0, cscale)
+    for rscale in (0.85, 1.15):
+        corner = loop.spread(sizing, rscale, cscale)
+        assert corner["icp_kvco_r1"] == pytest.approx(nominal["icp_kvco_r1"], rel=1e-12)
+        assert corner["bw_hz"] == pytest.approx(nominal["bw_hz"], rel=0.015)
+
+
+def test_fixed_pump_current_would_not_hold(sizing):
+    # guards the test above: without the 1 / rscale pump current the bandwidth moves by far more
+    moved = loop.response(sizing["r1"] * 1.15, sizing["c1"], sizing["c2"], sizing["icp"],
+                          sizing["kvco"], 20, sizing["f_reg"], sizing["td"])
+    assert moved["bw_hz"] > 1.08 * sizing["bw_hz"]
+
+
+def test_gain_from_oscillator_bench():
+    gain, code = loop.gain_from_csv(CASES / "oscillator_gain.csv", n=20)
+    assert code == 6
+    assert gain == pytest.approx(18.2e9, rel=1e-3)
+    assert loop.gain_from_csv(CASES / "oscillator_gain.csv", n=16)[1] == 10
+    assert loop.gain_from_csv(CASES / "oscillator_gain.csv", n=24)[1] == 4
+
+
+def test_gain_pick_ignores_row_order(tmp_path):
+    lines = (CASES / "oscillator_gain.csv").read_text().splitlines()
+    reversed_rows = tmp_path / "reversed.csv"
+    reversed_rows.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    assert loop.gain_from_csv(reversed_rows, n=20) == loop.gain_from_csv(CASES / "oscillator_gain.csv", n=20)
+
+
+def test_command_line(capsys):
+    assert loop.main(["--kvco", "20", "--n", "20"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("r1_ohm", "c1_pf", "c2_pf", "trim", "bw_mhz", "peaking_db", "pm_deg",
+                 "bw_mhz_r0.85_c1.15", "peaking_db_r1.15_c0.85"):
+        assert math.isfinite(float(figures[name]))
+    assert float(figures["bw_mhz"]) == pytest.approx(10.0, rel=0.01)
+
+
+def test_command_line_from_csv(capsys):
+    assert loop.main(["--csv", str(CASES / "oscillator_gain.csv"), "--n", "20"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["kvco_ghz_per_v"]) == pytest.approx(18.2, rel=1e-3)
+
+
+def test_imports_from_the_project_root():
+    subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'model'); import loop"],
+                   cwd=ROOT, check=True)
+
+
+@pytest.mark.parametrize("kvco", [-20e9, 0.0, float("nan"), None, "fast"])
+def test_bad_gain_fails(kvco):
+    with pytest.raises(ValueError):
+        loop.response(1e3, 240e-12, 6e-12, 40e-6, kvco, 20)
+    with pytest.raises(ValueError):
+        loop.size(kvco)
+
+
+def test_bad_inputs_fail(tmp_path):
+    with pytest.raises(ValueError):
+        loop.gain_from_csv(tmp_path / "missing.csv")
+    with pytest.raises(ValueError):
+        loop.gain_from_csv(CASES / "oscillator_columns.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("code,vctrl,f_ghz\n0,0.40,nan\n0,0.48,5.0\n0,0.56,6.0\n")
+    with pytest.raises(ValueError):
+        loop.gain_from_csv(garbled)
+    short = tmp_path / "short.csv"
+    short.write_text("code,vctrl,f_ghz\n0,0.48,5.0\n0,0.56,6.0\n")
+    with pytest.raises(ValueError):
+        loop.gain_from_csv(short)
+    falling = tmp_path / "falling.csv"
+    falling.write_text("code,vctrl,f_ghz\n0,0.40,6.0\n0,0.48,5.0\n0,0.56,4.0\n")
+    with pytest.raises(ValueError):
+        loop.gain_from_csv(falling)
+    with pytest.raises(ValueError):
+        loop.pump_current(64)
+    with pytest.raises(SystemExit):
+        loop.main(["--n", "20"])

@@ -1,0 +1,187 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+
+
+def sine(f, delay=0.0, step=1e-12, stop=4e-9, offset=0.35, amplitude=0.35):
+    t = np.arange(0, stop, step)
+    return t, offset + amplitude * np.sin(2 * np.pi * f * (t - delay))
+
+
+def modulated_edges(beta, f_ref=250e6, ratio=20, cycles=12, phase=0.0):
+    period = 1 / (ratio * f_ref)
+    index = np.arange(cycles * ratio + 7)
+    nominal = 3e-9 + index * period
+    return nominal + beta / (2 * np.pi) * period * np.sin(2 * np.pi * f_ref * nominal + phase)
+
+
+# crossings and frequency
+
+def test_frequency_of_a_5_ghz_sine():
+    t, v = sine(5e9, delay=37e-12)
+    assert measure.frequency(t, v, 0.35) == pytest.approx(5e9, rel=1e-3)
+    assert measure.frequency(t, v, 0.35, start=1e-9) == pytest.approx(5e9, rel=1e-3)
+
+
+def test_frequency_on_an_uneven_grid():
+    generator = np.random.default_rng(1)
+    t = np.cumsum(generator.uniform(0.2e-12, 1.8e-12, 4000))
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+    assert measure.frequency(t, v, 0.35) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_rise_and_fall_are_not_swapped():
+    t, v = sine(5e9, delay=37e-12)
+    rise = measure.crossings(t, v, 0.35, "rise")
+    fall = measure.crossings(t, v, 0.35, "fall")
+    assert rise[:3] == pytest.approx([37e-12, 237e-12, 437e-12], abs=0.05e-12)
+    assert fall[:3] == pytest.approx([137e-12, 337e-12, 537e-12], abs=0.05e-12)
+
+
+def test_crossings_of_a_quiet_line_are_empty():
+    t = np.linspace(0, 1e-9, 100)
+    assert len(measure.crossings(t, np.zeros_like(t), 0.35)) == 0
+
+
+def test_frequency_needs_three_cycles():
+    t, v = sine(5e9, stop=0.65e-9)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.35)
+    t, v = sine(5e9)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.35, start=3.5e-9)
+
+
+# phase error and lock
+
+def test_lagging_feedback_is_positive():
+    ref = np.arange(10) * 4e-9
+    assert measure.edge_phase(ref, ref + 30e-12) == pytest.approx(np.full(10, 30e-12))
+    assert measure.edge_phase(ref, ref - 30e-12) == pytest.approx(np.full(10, -30e-12))
+
+
+def test_edge_phase_pairs_the_nearest_edge():
+    ref = np.array([4e-9, 8e-9, 12e-9])
+    fb = np.array([1e-9, 4.1e-9, 7.8e-9, 10.5e-9, 12.2e-9])
+    assert measure.edge_phase(ref, fb) == pytest.approx([0.1e-9, -0.2e-9, 0.2e-9])
+
+
+def test_locked_looks_at_the_last_samples_only():
+    errors = [1e-9, -1e-9, 50e-12, -80e-12, 100e-12]
+    assert measure.locked(errors, 100e-12, 3) == 1
+    assert measure.locked(errors, 100e-12, 4) == 0
+    assert measure.locked(errors[::-1], 100e-12, 3) == 0
+    with pytest.raises(ValueError):
+        measure.locked(errors, 100e-12, 6)
+
+
+# reference spur
+
+@pytest.mark.parametrize("phase", [0.0, 0.9, 2.3, 4.0])
+def test_spur_of_a_known_modulation(phase):
+    expected = 20 * math.log10(1e-3 / 2)
+    assert measure.spur_dbc(modulated_edges(1e-3, phase=phase), 250e6) == pytest.approx(expected, abs=0.5)
+
+
+def test_spur_scales_with_beta():
+    small = measure.spur_dbc(modulated_edges(1e-3), 250e6)
+    large = measure.spur_dbc(modulated_edges(2e-3), 250e6)
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_from_interpolated_crossings():
+    f_ref, f_out, beta = 250e6, 5e9, 1e-3
+    generator = np.random.default_rng(2)
+    t = np.cumsum(generator.uniform(0.5e-12, 1.5e-12, 50000))
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * f_out * t + beta * np.sin(2 * np.pi * f_ref * t + 0.4))
+    edges = measure.crossings(t, v, 0.35)
+    assert measure.spur_dbc(edges, f_ref) == pytest.approx(20 * math.log10(beta / 2), abs=0.5)
+
+
+def test_clean_clock_reports_the_floor():
+    edges = 1e-9 + np.arange(200) * 200e-12
+    assert measure.spur_dbc(edges, 250e6) == measure.SPUR_FLOOR_DBC
+
+
+def test_spur_needs_whole_cycles():
+    edges = modulated_edges(1e-3, cycles=7)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges[:150], 250e6)
+
+
+# supply power
+
+def test_power_sign_follows_ngspice():
+    t = np.linspace(0, 10e-9, 11)
+    delivering = np.full_like(t, -1e-3)
+    assert measure.power_mw(t, delivering, 0.7, 2e-9, 8e-9) == pytest.approx(0.7)
+    assert measure.power_mw(t, -delivering, 0.7, 2e-9, 8e-9) == pytest.approx(-0.7)
+
+
+def test_power_on_an_uneven_grid():
+    t = np.array([0, 0.3, 0.35, 1.9, 2.0, 4.7, 6.1, 10.0]) * 1e-9
+    current = -(1e-3 + 1e-3 * t / 10e-9)
+    vdd = np.full_like(t, 0.7)
+    # mean of a ramp over 2.5 to 7.5 ns is its value at 5 ns
+    assert measure.power_mw(t, current, vdd, 2.5e-9, 7.5e-9) == pytest.approx(0.7 * 1.5, rel=1e-9)
+
+
+# worst
+
+def test_worst_in_both_orders():
+    assert measure.worst([-40.0, -36.0]) == -36.0
+    assert measure.worst([-36.0, -40.0]) == -36.0
+    assert measure.worst([1, 0], key=min) == 0
+    assert measure.worst([0, 1], key=min) == 0
+    assert measure.worst({"tt": 4.1, "ss": 4.7}) == 4.7
+
+
+# garbled inputs
+
+@pytest.mark.parametrize("t, v", [
+    (None, [0, 1]),
+    ([], []),
+    ([0, 1, 2], [0, float("nan"), 1]),
+    ([0, 2, 1], [0, 1, 0]),
+    ([0, 1, 1], [0, 1, 0]),
+    ([0, 1, 2], [0, 1]),
+    (["a", "b"], [0, 1]),
+])
+def test_garbled_waveform_fails(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, v, 0.7, 0, 1)
+
+
+def test_garbled_arguments_fail():
+    t, v = sine(5e9)
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.35, "both")
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, float("nan"))
+    with pytest.raises(ValueError):
+        measure.edge_phase([], [1e-9])
+    with pytest.raises(ValueError):
+        measure.edge_phase([1e-9, float("nan")], [1e-9])
+    with pytest.raises(ValueError):
+        measure.locked([0.0, float("nan")], 1e-10, 1)
+    with pytest.raises(ValueError):
+        measure.locked([0.0], -1e-10, 1)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(modulated_edges(1e-3), 0)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(None, 250e6)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, -np.ones_like(t), 0.7, 3e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, -np.ones_like(t), 0.7, 0, 5e-9)
+    with pytest.raises(ValueError):
+        measure.worst([])
+    with pytest.raises(ValueError):
+        measure.worst([1.0, float("nan")])
+    with pytest.raises(ValueError):
+        measure.worst([1.0, 2.0], key=sorted)
