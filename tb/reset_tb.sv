@@ -6,6 +6,7 @@ module reset_tb;
 
   int passed = 0;
   int failed = 0;
+  int unknown_worst = 0;
 
   logic       ref_clk = 1'b0;
   logic       ref_run = 1'b0;
@@ -23,14 +24,20 @@ module reset_tb;
 
   pfd_standin #(.PERIOD(PERIOD)) loop (.ref_clk, .div_rst, .fb, .up, .dn, .ref_late, .fb_late);
 
-  // icarus returns 1 from $isunknown on a concatenation, so reduce it instead
-  function automatic bit known();
-    known = (^{row, col, trim, nsel, psel, pre_en, reg_sel, cp_en, div_rst, out_en, lock, err})
-            !== 1'bx;
+  // icarus returns 1 from $isunknown on a concatenation, so test bit by bit
+  function automatic int unknown_bits();
+    logic [27:0] outputs;
+    outputs = {row, col, trim, nsel, psel, pre_en, reg_sel, cp_en, div_rst, out_en, lock, err};
+    unknown_bits = 0;
+    for (int i = 0; i < 28; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
   endfunction
 
   task automatic check_known(input string when);
-    if (known()) passed++;
+    int unknown;
+    unknown = unknown_bits();
+    if (unknown > unknown_worst) unknown_worst = unknown;
+    if (unknown == 0) passed++;
     else begin
       failed++;
       $display("FAIL at %0t ps: unknown output %s", $time, when);
@@ -66,6 +73,7 @@ module reset_tb;
       $display("FAIL at %0t ps: reset does not clear lock and restart the dividers", $time);
     end
 
+    $display("unknown_outputs = %0d", unknown_worst);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
