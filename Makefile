@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop bands divider pfd cp reg vref model plots
+.PHONY: check test logic loop slice bands divider pfd cp reg vref model
 
 check: test
 	signoff run $(CONFIG)
@@ -23,7 +23,10 @@ logic:
 	tail -n 2 build/tb/reset_tb.log | grep -q '^[0-9]* passed, 0 failed$$'
 
 loop:
-	$(SIM) loop --corner $(CORNER) | tee build/loop-$(CORNER).txt
+	mkdir -p build && $(SIM) loop_full --corner $(CORNER) | tee build/loop-$(CORNER).txt
+
+slice:
+	$(SIM) loop_slice --corner $(CORNER)
 
 bands divider pfd cp reg vref:
 	$(SIM) $@ --corner $(CORNER)

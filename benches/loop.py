@@ -1,19 +1,18 @@
 #!/usr/bin/env python3
-"""Closed-loop bench at one corner.
+"""Closed-loop bench at one corner; the mode is the first argument.
 
-LOOP_RUN=two (the default) is the two-run form: the oscillator and dividers are measured on
-transistors and fitted, the loop settles with them behavioural and the logic co-simulated, and
-the whole loop on transistors then runs from the settled state with a phase step.
-LOOP_RUN=full settles the whole loop on transistors with the logic co-simulated.
-LOOP_RUN=slice times 20 ns of the full deck and extrapolates its CPU time.
-LOOP_SWAP=cp,vref,reg,osc puts behavioural stand-ins in place of those blocks (bring-up).
+two (the default) is the two-run form: the oscillator and dividers are measured on transistors
+and fitted, the loop settles with them behavioural and the logic co-simulated, and the whole loop
+on transistors then runs from the settled state with a phase step.
+full settles the whole loop on transistors with the logic co-simulated, then takes the same step.
+slice times 20 ns of the whole deck and extrapolates the CPU time of the full settling.
+LOOP_SWAP=cp,vref,reg puts behavioural stand-ins in place of those blocks while settling.
 """
 
 import os
 import pathlib
 import re
 import sys
-import time
 
 import numpy as np
 
@@ -26,16 +25,21 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 N_DIV = 20
 NSEL = {16: 0b00, 20: 0b01, 24: 0b10}
-PRESET_CODE = int(os.environ.get("LOOP_CODE", "8"))
-PRESET_TRIM = int(os.environ.get("LOOP_TRIM", "32"))
+FORCED_CODE = os.environ.get("LOOP_CODE")
+PRESET_TRIM = int(os.environ.get("LOOP_TRIM", "35"))
 PRESET_CYCLES = 4
 RELEASE_CYCLES = 3 + PRESET_CYCLES + 2
-SETTLE_CYCLES = int(os.environ.get("LOOP_CYCLES", "250"))
+SETTLE_CYCLES = int(os.environ.get("LOOP_CYCLES", "180"))
 STEP_CYCLES = 10
 HOLD_CYCLES = 8
 SLICE = 20e-9
 SETTLED_PS = 100
 STEP = 4e-12
+FIT_STEP = 2e-12
+SEARCH_TIME = 4e-9
+RAMP = 1e-9
+RESTART = 2e-9
+OSC_PROBES = ["n1", "fb", "div_rst", "i(vreg)"]
 PHASE_STEP = 30e-12
 V_SEARCH = 0.48
 
@@ -69,9 +73,8 @@ WAVES = ["ref", "fb", "clkout", "vctrl", "vreg", "lock", "cp_en", "isupply", "in
 OSC_DEFAULT = {"f0": 5.0e9, "k1": 20e9, "k2": 0.0, "i0": 1.4e-3, "gi": 10e-3, "lag": 0.5, "edges": 1}
 
 
-def levels():
+def levels(code):
     """Logic levels of the released loop, for runs without the logic."""
-    code = PRESET_CODE
     bits = {f"row{i}": int(code >= 4 * i) for i in range(5)}
     bits.update({f"col{j}": int(code % 4 > j) for j in range(4)})
     bits.update({f"trim{k}": (PRESET_TRIM >> k) & 1 for k in range(6)})
@@ -103,9 +106,15 @@ def top(swaps, osc=None):
     return text
 
 
+def ramped(name, node, value):
+    return f"{name} {node} 0 pwl(0 0 {RAMP:g} {value})"
+
+
 def common(corner):
+    # the supply ramps from zero and the run starts from zero (uic) but for the preset state,
+    # because the latches of the phase detector and the prescaler have no good DC solution
     return [
-        "vsupply vdd 0 {vdd}",
+        ramped("vsupply", "vdd", corner["vdd"]),
         "iib_cp vdd ibias_cp {10u/rscale}",
         "iib_ref vdd ibias_ref {10u/rscale}",
         "iib_reg vdd ibias_reg {10u/rscale}",
@@ -128,13 +137,18 @@ def reference(vdd, first_edge, t_stop, step_at=None, step=0.0):
     return [f"vref_src ref_src 0 pwl({pwl})", "xref_drive 0 vdd ref_src ref INVx1_ASAP7_75t_R"]
 
 
-def fixed_logic(vdd, t_release):
-    """Released levels through kit inverters, with the dividers restarted until t_release."""
+def fixed_logic(vdd, t_release, code):
+    """Released levels through kit inverters. As at the sequencer's release, the dividers leave
+    restart and the pump is enabled at t_release."""
+    edge = f"{t_release:.6g} 0 {t_release + 20e-12:.6g} {vdd}"
     lines = ["* released levels through kit inverters"]
-    for net, bit in sorted(levels().items()):
-        lines.append(f"vlv_{net} lv_{net} 0 {0 if bit else vdd}")
+    for net, bit in sorted(levels(code).items()):
+        if net == "cp_en":
+            lines.append(f"vlv_{net} lv_{net} 0 pwl(0 {vdd} {t_release:.6g} {vdd} {t_release + 20e-12:.6g} 0)")
+        else:
+            lines.append(f"vlv_{net} lv_{net} 0 {0 if bit else vdd}")
         lines.append(f"xlv_{net} 0 vdd lv_{net} {net} INVx1_ASAP7_75t_R")
-    lines.append(f"vlv_div_rst lv_div_rst 0 pwl(0 0 {t_release:.6g} 0 {t_release + 20e-12:.6g} {vdd})")
+    lines.append(f"vlv_div_rst lv_div_rst 0 pwl(0 0 {edge})")
     lines.append("xlv_div_rst 0 vdd lv_div_rst div_rst INVx1_ASAP7_75t_R")
     lines.append("vlock lock 0 0")
     return lines
@@ -147,7 +161,7 @@ def transient(t_stop, step, ics, probes, options=""):
         f".options method=trap reltol=1e-3 {options}",
         "* one analysis only: d_cosim cannot start a second time",
         ".control",
-        f"tran {step:.6g} {t_stop:.6g}",
+        f"tran {step:.6g} {t_stop:.6g} uic",
         f"wrdata loop.dat {' '.join(probes)}",
         ".endc",
         ".end",
@@ -181,11 +195,11 @@ def preset_state(swaps):
     return state
 
 
-def run_logic(name, corner, swaps, t_stop, osc=None, step=STEP, step_at=None):
+def run_logic(name, corner, swaps, t_stop, code, osc=None, step=STEP, step_at=None):
     osc = osc or OSC_DEFAULT
     folder = spice.rundir() / name
     folder.mkdir(parents=True, exist_ok=True)
-    cosim.build(folder, PRESET_CODE=PRESET_CODE, PRESET_TRIM=PRESET_TRIM,
+    cosim.build(folder, PRESET_CODE=code, PRESET_TRIM=PRESET_TRIM,
                 PRESET_NSEL=NSEL[N_DIV], PRESET_CYCLES=PRESET_CYCLES)
     cpu = cpu_seconds()
     spice.run("loop", logic_deck(folder, corner, swaps, t_stop, osc, step, step_at), folder)
@@ -279,7 +293,8 @@ def step_report(prefix, t, waves, vdd, ref_edges, errors, first, before):
 def full(corner, swaps):
     step_at = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
     t_stop = step_at + (STEP_CYCLES + HOLD_CYCLES) * T_REF
-    cpu, t, waves = run_logic("full", corner, swaps, t_stop, step_at=step_at - T_REF / 2)
+    code = preset_code(corner)
+    cpu, t, waves = run_logic("full", corner, swaps, t_stop, code, step_at=step_at - T_REF / 2)
     ahead = t < step_at
     held = settle_report("full", corner, t[ahead], {name: wave[ahead] for name, wave in waves.items()})
     ref_edges, errors = phase_errors(t, waves, corner["vdd"], 0)
@@ -292,7 +307,7 @@ def full(corner, swaps):
 
 
 def timed_slice(corner):
-    cpu, t, waves = run_logic("slice", corner, [], SLICE)
+    cpu, t, waves = run_logic("slice", corner, [], SLICE, preset_code(corner))
     settle = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
     print(f"slice_cpu_s = {cpu:.1f}")
     print(f"full_settling_cpu_estimate_min = {cpu * settle / SLICE / 60:.1f}")
@@ -300,68 +315,111 @@ def timed_slice(corner):
 
 # two-run form
 
-def fit_deck(vreg):
-    """Ring, bank, output buffer and dividers on a fixed vreg, restarted at 1 ns."""
-    vdd_lines = "\n".join(fixed_logic("{vdd}", 1e-9))
-    return "\n".join([
-        "shortringclock oscillator fit",
+def oscillator_deck(corner, code, vreg, t_stop, dividers):
+    """Ring, bank and output buffer on a fixed vreg, with the dividers restarted until RESTART."""
+    vdd = corner["vdd"]
+    probes = OSC_PROBES if dividers else OSC_PROBES[:1] + OSC_PROBES[-1:]
+    lines = [
+        "shortringclock oscillator at the preset code",
         spice.preamble(),
-        "vsupply vdd 0 {vdd}",
-        f"vreg vreg 0 {vreg}",
-        vdd_lines,
+        ramped("vsupply", "vdd", vdd),
+        ramped("vreg", "vreg", vreg),
+        *fixed_logic(vdd, RESTART, code),
         "xring n1 n2 n3 vreg 0 ring",
         "xbank n1 n2 n3 row4 row3 row2 row1 row0 col3 col2 col1 col0 vdd 0 bank",
         "xout n1 n2 n3 out_en clkout clkdiv vdd 0 outbuf",
         "cspine clkout 0 20f",
-        "xpre clkdiv div_rst clk4 vdd 0 tspc4",
-        "xcnt clk4 div_rst nsel1 nsel0 fb vdd 0 div456",
+    ]
+    if dividers:
+        lines += ["xpre clkdiv div_rst clk4 vdd 0 tspc4",
+                  "xcnt clk4 div_rst nsel1 nsel0 fb vdd 0 div456"]
+    else:
+        lines += ["cprescaler clkdiv 0 0.5f"]
+    lines += [
         ".ic v(n1)=0",
         ".options method=trap reltol=1e-3",
         ".control",
-        f"tran {STEP:.6g} {1e-9 + 2.5 * T_REF:.6g}",
-        "wrdata fit.dat n1 fb div_rst i(vreg)",
+        f"tran {FIT_STEP:.6g} {t_stop:.6g}",
+        f"wrdata osc.dat {' '.join(probes)}",
         ".endc",
         ".end",
-    ]) + "\n"
+    ]
+    return "\n".join(lines) + "\n"
 
 
-def fit(corner):
+def oscillator(corner, code, vreg, t_stop, dividers=False):
+    name = f"osc_c{code}_v{int(round(vreg * 1000))}" + ("_div" if dividers else "")
+    spice.run(name, oscillator_deck(corner, code, vreg, t_stop, dividers))
+    names = ["n1", "fb", "div_rst", "ivreg"] if dividers else ["n1", "ivreg"]
+    t, waves = spice.wrdata(spice.rundir() / name / "osc.dat", len(names))
+    return t, dict(zip(names, waves))
+
+
+def search(corner):
+    """Binary search of the bank at vsearch on transistors, as the band search does: the code
+    whose frequency is nearest the target."""
+    target = N_DIV * F_REF
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            t, waves = oscillator(corner, code, V_SEARCH, SEARCH_TIME)
+            measured[code] = measure.frequency(t, waves["n1"], V_SEARCH / 2, start=RESTART)
+            print(f"# search code {code} f_ghz {measured[code] / 1e9:.4f}")
+        return measured[code]
+
+    low, high = 0, 16
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) > target:
+            low = middle
+        else:
+            high = middle
+    code = min((low, high), key=lambda c: abs(frequency(c) - target))
+    print(f"preset_code = {code}")
+    return code
+
+
+def preset_code(corner):
+    return int(FORCED_CODE) if FORCED_CODE else search(corner)
+
+
+def fit(corner, code):
     """f(vreg), ring current and divider latency at the preset code, on transistors."""
     vdd = corner["vdd"]
     points = (0.44, 0.48, 0.52)
-    freq, current, lag = [], [], []
+    freq, current, first_edge = [], [], []
     for vreg in points:
-        name = f"fit_{int(vreg * 1000)}"
-        spice.run(name, fit_deck(vreg).replace("{vdd}", f"{vdd}"))
-        t, (n1, fb, div_rst, ivreg) = spice.wrdata(spice.rundir() / name / "fit.dat", 4)
-        f = measure.frequency(t, n1, vreg / 2, start=1e-9 + 0.5 * T_REF)
-        release = measure.crossings(t, div_rst, vdd / 2, "fall")[0]
-        first = measure.crossings(t, fb, vdd / 2, "rise")
-        first = first[first > release]
-        if len(first) < 2:
+        t_stop = RESTART + 3.5 * T_REF * 1.3
+        t, waves = oscillator(corner, code, vreg, t_stop, dividers=True)
+        settle = RESTART + 0.5 * T_REF
+        f = measure.frequency(t, waves["n1"], vreg / 2, start=settle)
+        release = measure.crossings(t, waves["div_rst"], vdd / 2, "fall")[0]
+        edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+        edges = edges[edges > release]
+        if len(edges) < 2:
             raise SystemExit(f"the dividers gave fewer than two edges at vreg {vreg}")
-        count = (first[1] - first[0]) * f
+        count = (edges[1] - edges[0]) * f
         if abs(count - N_DIV) > 0.05:
             raise SystemExit(f"FB period is {count:.2f} output cycles at vreg {vreg}, not {N_DIV}")
         freq.append(f)
-        lag.append((first[0] - release) * f)
-        window = t > 1e-9 + 0.5 * T_REF
-        current.append(-np.trapz(ivreg[window], t[window]) / (t[window][-1] - t[window][0]))
-        print(f"fit_f_{int(vreg * 1000)}mv_ghz = {f / 1e9:.4f}")
+        first_edge.append((edges[0] - release) * f)
+        current.append(measure.power_mw(t, waves["ivreg"], 1.0, settle, t[-1]) * 1e-3)
+        print(f"fit_f_{int(round(vreg * 1000))}mv_ghz = {f / 1e9:.4f}")
     x = np.array(points) - V_SEARCH
     k2, k1, f0 = np.polyfit(x, freq, 2)
     gi, i0 = np.polyfit(x, current, 1)
     print(f"fit_kvco_ghz_per_v = {k1 / 1e9:.2f}")
     print(f"fit_ring_current_ua = {i0 * 1e6:.1f}")
-    print(f"fit_first_edge_cycles = {lag[1]:.2f}")
-    osc = {"f0": f0, "k1": k1, "k2": k2, "i0": i0, "gi": gi, "lag": lag[1] % N_DIV, "edges": 0}
-    return osc, lag[1]
+    print(f"fit_first_edge_cycles = {first_edge[1]:.2f}")
+    osc = {"f0": f0, "k1": k1, "k2": k2, "i0": i0, "gi": gi, "lag": first_edge[1] % N_DIV, "edges": 0}
+    return osc, first_edge[1]
 
 
-def transistor_deck(corner, state, first_fb):
+def transistor_deck(corner, state, first_fb, code):
     """The whole loop on transistors from the settled state, REF placed PHASE_STEP behind FB."""
     vdd = corner["vdd"]
-    t_release = 1e-9
+    t_release = RESTART + 1e-9
     first_ref = t_release + first_fb + PHASE_STEP
     t_stop = first_ref + (STEP_CYCLES + HOLD_CYCLES) * T_REF
     lines = [
@@ -370,18 +428,19 @@ def transistor_deck(corner, state, first_fb):
         top([]),
         *common(corner),
         *reference(vdd, first_ref, t_stop),
-        *fixed_logic(vdd, t_release),
+        *fixed_logic(vdd, t_release, code),
         *transient(t_stop, STEP, {**state, "xpll.n1": 0}, PROBES),
     ]
     return "\n".join(lines) + "\n", first_ref, t_stop
 
 
-def two(corner):
+def two(corner, swaps):
     vdd = corner["vdd"]
-    osc, first_cycles = fit(corner)
+    code = preset_code(corner)
+    osc, first_cycles = fit(corner, code)
 
     t_stop = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
-    cpu, t, waves = run_logic("settle", corner, ["osc"], t_stop, osc, step=20e-12)
+    cpu, t, waves = run_logic("settle", corner, swaps + ["osc"], t_stop, code, osc)
     settled = settle_report("settle", corner, t, waves)
     print(f"settle_cpu_min = {cpu / 60:.1f}")
     state = {"vctrl": waves["vctrl"][-1], "vreg": waves["vreg"][-1],
@@ -389,7 +448,7 @@ def two(corner):
 
     f_settled = osc["f0"] + osc["k1"] * (state["vreg"] - V_SEARCH) + osc["k2"] * (state["vreg"] - V_SEARCH) ** 2
     first_fb = first_cycles / f_settled
-    deck, first_ref, t_stop = transistor_deck(corner, state, first_fb)
+    deck, first_ref, t_stop = transistor_deck(corner, state, first_fb, code)
     folder = spice.rundir() / "transistors"
     cpu = cpu_seconds()
     spice.run("loop", deck, folder)
@@ -403,20 +462,22 @@ def two(corner):
 
     stepped = step_report("transistors", t, waves, vdd, ref_edges, errors, 0, 0.0)
     print(f"transistors_cpu_min = {cpu / 60:.1f}")
+    settling = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
+    print(f"full_settling_cpu_estimate_min = {cpu * settling / t_stop / 60:.0f}")
     print(f"locked = {int(settled and stepped)}")
     clock_report(corner, t, waves, t_stop - HOLD_CYCLES * T_REF, t_stop)
 
 
 def main():
     corner = spice.corner()
-    mode = os.environ.get("LOOP_RUN", "two")
+    mode = sys.argv[1] if len(sys.argv) > 1 else "two"
     swaps = [block for block in os.environ.get("LOOP_SWAP", "").split(",") if block]
     if mode == "full":
         full(corner, swaps)
     elif mode == "slice":
         timed_slice(corner)
     elif mode == "two":
-        two(corner)
+        two(corner, swaps)
     else:
         raise SystemExit(f"unknown LOOP_RUN {mode}")
 

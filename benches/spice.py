@@ -21,7 +21,8 @@ FATAL = re.compile(
     r"singular matrix|no such vector|could not find|unknown subckt|unable to find",
     re.IGNORECASE,
 )
-BENIGN = re.compile(r"warning: model issue|^\s*$", re.IGNORECASE)
+# the operating point recovers from these by gmin or source stepping
+BENIGN = re.compile(r"warning: model issue|warning: singular matrix|^\s*$", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):

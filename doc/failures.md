@@ -14,11 +14,6 @@ a locked loop, because it only counts misses. Fix: the transistor phase detector
 XSPICE one, and the loop bench now ends every run with a 30 ps phase step and passes the loop only
 if the count is right and the filter's integral node moves to correct the step.
 
-**The behavioural oscillator lost whole cycles.** Its phase was one integrator holding thousands
-of cycles, which the simulator's relative tolerance (1e-3) let drift by several cycles, so the
-divided clock slipped against the reference. Fix: the phase is the nominal frequency times the
-time since the dividers' restart plus a small integrated deviation.
-
 **Repeated time points stopped the edge measurement.** ngspice writes a time point twice at
 breakpoints, and the crossing search rejected the non-increasing time axis. Fix: the waveform
 reader keeps the last sample at each time.
