@@ -29,7 +29,7 @@ FORCED_CODE = os.environ.get("LOOP_CODE")
 PRESET_TRIM = int(os.environ.get("LOOP_TRIM", "35"))
 PRESET_CYCLES = 4
 RELEASE_CYCLES = 3 + PRESET_CYCLES + 2
-SETTLE_CYCLES = int(os.environ.get("LOOP_CYCLES", "180"))
+SETTLE_CYCLES = int(os.environ.get("LOOP_CYCLES", "130"))
 STEP_CYCLES = 10
 HOLD_CYCLES = 8
 SLICE = 20e-9
@@ -293,7 +293,7 @@ def step_report(prefix, t, waves, vdd, ref_edges, errors, first, before):
 def full(corner, swaps):
     step_at = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
     t_stop = step_at + (STEP_CYCLES + HOLD_CYCLES) * T_REF
-    code = preset_code(corner)
+    code, _ = preset_code(corner)
     cpu, t, waves = run_logic("full", corner, swaps, t_stop, code, step_at=step_at - T_REF / 2)
     ahead = t < step_at
     held = settle_report("full", corner, t[ahead], {name: wave[ahead] for name, wave in waves.items()})
@@ -307,7 +307,7 @@ def full(corner, swaps):
 
 
 def timed_slice(corner):
-    cpu, t, waves = run_logic("slice", corner, [], SLICE, preset_code(corner))
+    cpu, t, waves = run_logic("slice", corner, [], SLICE, preset_code(corner)[0])
     settle = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
     print(f"slice_cpu_s = {cpu:.1f}")
     print(f"full_settling_cpu_estimate_min = {cpu * settle / SLICE / 60:.1f}")
@@ -355,7 +355,7 @@ def oscillator(corner, code, vreg, t_stop, dividers=False):
     return t, dict(zip(names, waves))
 
 
-def search(corner):
+def search(corner, forced=None):
     """Binary search of the bank at vsearch on transistors, as the band search does: the code
     whose frequency is nearest the target."""
     target = N_DIV * F_REF
@@ -368,6 +368,8 @@ def search(corner):
             print(f"# search code {code} f_ghz {measured[code] / 1e9:.4f}")
         return measured[code]
 
+    if forced is not None:
+        return forced, frequency(forced)
     low, high = 0, 16
     while high - low > 1:
         middle = (low + high) // 2
@@ -377,22 +379,24 @@ def search(corner):
             high = middle
     code = min((low, high), key=lambda c: abs(frequency(c) - target))
     print(f"preset_code = {code}")
-    return code
+    return code, frequency(code)
 
 
 def preset_code(corner):
-    return int(FORCED_CODE) if FORCED_CODE else search(corner)
+    """The code the loop starts on, and its frequency at vsearch."""
+    return search(corner, int(FORCED_CODE) if FORCED_CODE else None)
 
 
-def fit(corner, code):
+def fit(corner, code, f_search):
     """f(vreg), ring current and divider latency at the preset code, on transistors."""
     vdd = corner["vdd"]
     points = (0.44, 0.48, 0.52)
     freq, current, first_edge = [], [], []
     for vreg in points:
-        t_stop = RESTART + 3.5 * T_REF * 1.3
+        # two FB edges after restart, at the lowest frequency of the fit
+        t_stop = RESTART + (2 * N_DIV + 5) / (0.75 * f_search)
         t, waves = oscillator(corner, code, vreg, t_stop, dividers=True)
-        settle = RESTART + 0.5 * T_REF
+        settle = RESTART + 0.5e-9
         f = measure.frequency(t, waves["n1"], vreg / 2, start=settle)
         release = measure.crossings(t, waves["div_rst"], vdd / 2, "fall")[0]
         edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
@@ -436,8 +440,8 @@ def transistor_deck(corner, state, first_fb, code):
 
 def two(corner, swaps):
     vdd = corner["vdd"]
-    code = preset_code(corner)
-    osc, first_cycles = fit(corner, code)
+    code, f_search = preset_code(corner)
+    osc, first_cycles = fit(corner, code, f_search)
 
     t_stop = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
     cpu, t, waves = run_logic("settle", corner, swaps + ["osc"], t_stop, code, osc)

@@ -1,0 +1,81 @@
+# shortringclock datasheet
+
+shortringclock is a type-II charge-pump PLL whose oscillator is a three-stage inverter ring on a
+regulated supply. It multiplies a 250 MHz reference by N = 16, 20 or 24. The band is set by a
+thermometer-coded bank of switched capacitors on the three ring nodes, and the loop tunes within
+the band through the ring's supply, which a regulator takes from the loop filter.
+
+This is a pre-layout design on the ASAP7 predictive kit. Every figure here is from a schematic
+simulation in ngspice, with ideal resistors and capacitors spread by the corner's rscale and
+cscale and 0.15 fF on every local net, unless it is marked as a model figure. The run that made
+each figure is named beside it.
+
+## Operation
+
+After reset the sequencer holds the preset: the bank code, the pump trim (35) and the divide
+ratio, with the preset buffer holding the filter at vsearch (0.48 V) and the dividers in restart.
+At release the dividers restart on a reference edge, the buffer lets go and the pump is enabled.
+The lock detector samples UP 400 ps after each reference edge and DN 400 ps after each divided
+edge, so a lead and a lag are judged alike, and asserts LOCK after 32 clean reference cycles.
+CLKOUT passes a glitch-free gate that is open only while LOCK is asserted.
+
+The band search and gain calibration are not built in this release. The loop bench stands in for
+the search by searching the bank on transistors at vsearch, and trim is held at its nominal code.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref | in | 250 MHz reference, full swing |
+| rst_n | in | asynchronous reset of the logic |
+| ibias_cp, ibias_ref, ibias_reg | in | 10 uA each from the bandgap over an on-chip resistor (IBIAS) |
+| clkout | out | output clock into the 20 fF spine, low while LOCK is low |
+| lock | out | lock indication |
+| err | out | range or calibration failure (held low in this release) |
+| vdd, vss | supply | 0.7 V plus or minus 5% |
+
+## Blocks
+
+| Block | Circuit |
+|---|---|
+| Phase detector | nine-NAND detector with a delayed reset (36 to 48 ps of overlap over the corners run), and matched 400 ps delay lines for the lock window |
+| Charge pump | replica-biased, six-bit binary trim, unit current IBIAS / 8, both switches steered against a park node held at vctrl |
+| Loop filter | R1 1.015 kOhm in series with C1 225 pF, C2 5.63 pF across |
+| Preset reference | ladder at IBIAS x R with five taps, a replica loop that holds the ladder current to IBIAS, a start-up kick, and a two-stage buffer that holds vctrl at vsearch |
+| Regulator | five-transistor OTA with an NMOS pair driving a 1200-fin PMOS pass device, 200 pF on vreg |
+| Ring | three slvt inverters, l = 40 nm, 192 fins |
+| Bank | 4 x 4 positions, each a local OAI decoder and three 23.3 fF units switched to vss, plus 72 fF fixed on each node |
+| Output buffer | AC-coupled self-biased inverter, enable latch on the restored clock, taper into 20 fF |
+| Prescaler | synchronised restart, two TSPC divide-by-2 stages |
+| Counter | Johnson counter for 4, 5 or 6 with clear |
+
+## Bank sizing
+
+Frequency falls as 1 / C, so a step of one unit is Δf = f² Cu / k, largest at the top of the
+range. With σ = 1.46% for a unit capacitor and Ts = 2.81 for 99.5% two-sided yield (Tomar et al.,
+"Design of Monotonic Digitally Controlled Oscillator (DCO) for Wide Tuning Range", sections 2 and
+3.1), the largest step is the nominal top step times 1 + Ts σ = 1.041. Each band's supply-tuned
+span must be at least 1.5 times that step, which leaves an overlap of a third of the span.
+
+The search runs at the one tap vsearch at every corner. The ring runs from 0.77 to 1.33 times its
+typical speed at 0.48 V over the corners, and cscale adds 15% either way, so the bank alone must
+span about 2.8 in frequency at vsearch. The bank was sized so that code 0 at vsearch stays above
+6.3 GHz at the slow corners and code 16 below 3.8 GHz at the fast ones, which took a
+fixed-supply ratio of 3.86 at tt.
+
+BANK_TABLE
+
+## Loop
+
+The loop is sized by model/loop.py on the full open loop (C2, the phase detector's half-period
+sampling delay and a 200 MHz regulator pole) from the gain measured at the preset code: 18.15 GHz/V
+at code 5 and tt (loop bench, fit runs). For 10 MHz of bandwidth and 0.8 dB of peaking it gives
+R1 = 1.015 kOhm, C1 = 225 pF, C2 = 5.63 pF and trim 35 (44 uA). Because the pump's unit current is
+a copy of IBIAS, Icp R1 holds over the passive spread, and the model gives 9.8 to 10.2 MHz and
+0.65 to 1.03 dB over rscale and cscale of 0.85 and 1.15 (model).
+
+LOOP_TABLE
+
+## Results
+
+RESULTS_TABLE
