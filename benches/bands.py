@@ -24,9 +24,9 @@ SLOWDOWN = 0.176
 
 # at least 50 steps a cycle at the fast corners. ASAP7 under ngspice aborts now and then
 # (timestep too small, singular matrix), mostly above 4 ps, so the step is capped at 3 ps and an
-# aborted run is repeated at half and then a quarter of its step. The repeats also put 1 GOhm from
-# every node to ground, because at -40 C the leakage of off stacks is too small for the operating
-# point; that is 1 nA/V against a ring current near 1 mA.
+# aborted run is repeated at half and then a quarter of its step. Every run puts 1 GOhm from every
+# node to ground, because the bias pins, fed by ideal current sources, and the off stacks at -40 C
+# otherwise stop the time step; that is 1 nA/V against a ring current near 1 mA.
 STEPS_PER_CYCLE = 70
 STEP_CAP = 3e-12
 RETRY_SHARES = (1, 0.5, 0.25)
@@ -43,7 +43,7 @@ def guess(code, vctrl):
 
 
 def deck(code, vctrl, share=1):
-    shunt = " rshunt=1e9" if share < 1 else ""
+    shunt = " rshunt=1e9"
     f_guess = guess(code, vctrl)
     step = share * min(1 / (STEPS_PER_CYCLE * f_guess), STEP_CAP)
     stop = SETTLE + CYCLES / (0.7 * f_guess)

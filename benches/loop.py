@@ -30,7 +30,7 @@ PRESET_TRIM = int(os.environ.get("LOOP_TRIM", "35"))
 PRESET_CYCLES = 4
 RELEASE_CYCLES = 3 + PRESET_CYCLES + 2
 SETTLE_CYCLES = int(os.environ.get("LOOP_CYCLES", "130"))
-STEP_CYCLES = 10
+STEP_CYCLES = 6
 HOLD_CYCLES = 8
 SLICE = 20e-9
 SETTLED_PS = 100
@@ -39,6 +39,7 @@ FIT_STEP = 2e-12
 SEARCH_TIME = 4e-9
 RAMP = 1e-9
 RESTART = 2e-9
+RELEASE_AT = 6e-9
 OSC_PROBES = ["n1", "fb", "div_rst", "i(vreg)"]
 PHASE_STEP = 30e-12
 V_SEARCH = 0.48
@@ -137,14 +138,15 @@ def reference(vdd, first_edge, t_stop, step_at=None, step=0.0):
     return [f"vref_src ref_src 0 pwl({pwl})", "xref_drive 0 vdd ref_src ref INVx1_ASAP7_75t_R"]
 
 
-def fixed_logic(vdd, t_release, code):
-    """Released levels through kit inverters. As at the sequencer's release, the dividers leave
-    restart and the pump is enabled at t_release."""
+def fixed_logic(vdd, t_release, code, t_pump=None):
+    """Released levels through kit inverters. The dividers leave restart at t_release, and the
+    pump is enabled at t_pump (by default with them, as at the sequencer's release)."""
     edge = f"{t_release:.6g} 0 {t_release + 20e-12:.6g} {vdd}"
+    t_pump = t_release if t_pump is None else t_pump
     lines = ["* released levels through kit inverters"]
     for net, bit in sorted(levels(code).items()):
         if net == "cp_en":
-            lines.append(f"vlv_{net} lv_{net} 0 pwl(0 {vdd} {t_release:.6g} {vdd} {t_release + 20e-12:.6g} 0)")
+            lines.append(f"vlv_{net} lv_{net} 0 pwl(0 {vdd} {t_pump:.6g} {vdd} {t_pump + 20e-12:.6g} 0)")
         else:
             lines.append(f"vlv_{net} lv_{net} 0 {0 if bit else vdd}")
         lines.append(f"xlv_{net} 0 vdd lv_{net} {net} INVx1_ASAP7_75t_R")
@@ -158,7 +160,7 @@ def transient(t_stop, step, ics, probes, options=""):
     ic = " ".join(f"v({node})={value:.6g}" for node, value in ics.items())
     return [
         f".ic {ic}",
-        f".options method=trap reltol=1e-3 {options}",
+        f".options method=trap reltol=1e-3 rshunt=1e9 {options}",
         "* one analysis only: d_cosim cannot start a second time",
         ".control",
         f"tran {step:.6g} {t_stop:.6g} uic",
@@ -180,7 +182,7 @@ def logic_deck(folder, corner, swaps, t_stop, osc=None, step=STEP, step_at=None)
         *reference(vdd, T_REF, t_stop, step_at, PHASE_STEP),
         f"vrst rst_n 0 pwl(0 0 {t_reset - 0.3e-9:.6g} 0 {t_reset - 0.28e-9:.6g} {vdd})",
         *cosim.deck_lines(folder, LOGIC_NETS),
-        *transient(t_stop, step, preset_state(swaps), PROBES, "rshunt=1e12" if swaps else ""),
+        *transient(t_stop, step, preset_state(swaps), PROBES),
     ]
     return "\n".join(lines) + "\n"
 
@@ -202,10 +204,22 @@ def run_logic(name, corner, swaps, t_stop, code, osc=None, step=STEP, step_at=No
     cosim.build(folder, PRESET_CODE=code, PRESET_TRIM=PRESET_TRIM,
                 PRESET_NSEL=NSEL[N_DIV], PRESET_CYCLES=PRESET_CYCLES)
     cpu = cpu_seconds()
-    spice.run("loop", logic_deck(folder, corner, swaps, t_stop, osc, step, step_at), folder)
+    run_stepped("loop", lambda size: logic_deck(folder, corner, swaps, t_stop, osc, size, step_at), folder, step)
     cpu = cpu_seconds() - cpu
     t, waves = spice.wrdata(folder / "loop.dat", len(PROBES))
     return cpu, t, dict(zip(WAVES, waves))
+
+
+def run_stepped(name, deck, folder=None, step=STEP):
+    """Run deck(step); a run that stops on a too-small time step is repeated at half and then a
+    quarter of the step, because ASAP7 under ngspice now and then stalls on a bias node."""
+    for share in (1, 0.5, 0.25):
+        try:
+            return spice.run(name, deck(step * share), folder)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or share == 0.25:
+                raise
+            print(f"# {name}: the time step stalled, repeated at {step * share / 2 * 1e12:g} ps")
 
 
 def cpu_seconds():
@@ -315,7 +329,7 @@ def timed_slice(corner):
 
 # two-run form
 
-def oscillator_deck(corner, code, vreg, t_stop, dividers):
+def oscillator_deck(corner, code, vreg, t_stop, dividers, step=FIT_STEP):
     """Ring, bank and output buffer on a fixed vreg, with the dividers restarted until RESTART."""
     vdd = corner["vdd"]
     probes = OSC_PROBES if dividers else OSC_PROBES[:1] + OSC_PROBES[-1:]
@@ -337,9 +351,9 @@ def oscillator_deck(corner, code, vreg, t_stop, dividers):
         lines += ["cprescaler clkdiv 0 0.5f"]
     lines += [
         ".ic v(n1)=0",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap reltol=1e-3 rshunt=1e9",
         ".control",
-        f"tran {FIT_STEP:.6g} {t_stop:.6g}",
+        f"tran {step:.6g} {t_stop:.6g}",
         f"wrdata osc.dat {' '.join(probes)}",
         ".endc",
         ".end",
@@ -349,7 +363,7 @@ def oscillator_deck(corner, code, vreg, t_stop, dividers):
 
 def oscillator(corner, code, vreg, t_stop, dividers=False):
     name = f"osc_c{code}_v{int(round(vreg * 1000))}" + ("_div" if dividers else "")
-    spice.run(name, oscillator_deck(corner, code, vreg, t_stop, dividers))
+    run_stepped(name, lambda size: oscillator_deck(corner, code, vreg, t_stop, dividers, size), step=FIT_STEP)
     names = ["n1", "fb", "div_rst", "ivreg"] if dividers else ["n1", "ivreg"]
     t, waves = spice.wrdata(spice.rundir() / name / "osc.dat", len(names))
     return t, dict(zip(names, waves))
@@ -420,54 +434,69 @@ def fit(corner, code, f_search):
     return osc, first_edge[1]
 
 
-def transistor_deck(corner, state, first_fb, code):
-    """The whole loop on transistors from the settled state, REF placed PHASE_STEP behind FB."""
+def transistor_deck(corner, state, code, t_stop, first_ref=None, step=STEP):
+    """The whole loop on transistors from the settled state, with the dividers released at
+    RELEASE_AT. Without first_ref REF stays low and the pump off, so the FB edges can be found; with
+    it REF starts there and the pump is enabled just before."""
     vdd = corner["vdd"]
-    t_release = RESTART + 1e-9
-    first_ref = t_release + first_fb + PHASE_STEP
-    t_stop = first_ref + (STEP_CYCLES + HOLD_CYCLES) * T_REF
     lines = [
         "shortringclock closed loop from lock",
         spice.preamble(),
         top([]),
         *common(corner),
-        *reference(vdd, first_ref, t_stop),
-        *fixed_logic(vdd, t_release, code),
-        *transient(t_stop, STEP, {**state, "xpll.n1": 0}, PROBES),
     ]
-    return "\n".join(lines) + "\n", first_ref, t_stop
+    if first_ref is None:
+        lines += [f"vref_src ref_src 0 {vdd}", "xref_drive 0 vdd ref_src ref INVx1_ASAP7_75t_R"]
+        lines += fixed_logic(vdd, RELEASE_AT, code, t_stop + 1e-9)
+    else:
+        lines += reference(vdd, first_ref, t_stop)
+        lines += fixed_logic(vdd, RELEASE_AT, code, first_ref - 100e-12)
+    lines += transient(t_stop, step, {**state, "xpll.n1": 0}, PROBES)
+    return "\n".join(lines) + "\n"
+
+
+def transistor_run(name, deck):
+    folder = spice.rundir() / name
+    cpu = cpu_seconds()
+    run_stepped("loop", deck, folder)
+    cpu = cpu_seconds() - cpu
+    t, values = spice.wrdata(folder / "loop.dat", len(PROBES))
+    return cpu, t, dict(zip(WAVES, values))
 
 
 def two(corner, swaps):
     vdd = corner["vdd"]
     code, f_search = preset_code(corner)
-    osc, first_cycles = fit(corner, code, f_search)
+    osc, _ = fit(corner, code, f_search)
 
     t_stop = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
     cpu, t, waves = run_logic("settle", corner, swaps + ["osc"], t_stop, code, osc)
     settled = settle_report("settle", corner, t, waves)
     print(f"settle_cpu_min = {cpu / 60:.1f}")
     state = {"vctrl": waves["vctrl"][-1], "vreg": waves["vreg"][-1],
-             "xpll.xlf.zero": waves["vctrl"][-1]}
+             "xpll.xlf.zero": waves["integral"][-1]}
 
-    f_settled = osc["f0"] + osc["k1"] * (state["vreg"] - V_SEARCH) + osc["k2"] * (state["vreg"] - V_SEARCH) ** 2
-    first_fb = first_cycles / f_settled
-    deck, first_ref, t_stop = transistor_deck(corner, state, first_fb, code)
-    folder = spice.rundir() / "transistors"
-    cpu = cpu_seconds()
-    spice.run("loop", deck, folder)
-    cpu = cpu_seconds() - cpu
-    t, values = spice.wrdata(folder / "loop.dat", len(PROBES))
-    waves = dict(zip(WAVES, values))
+    # the first FB edge after a restart moves by a cycle with the phase of the restart, so a
+    # first run finds the edges and a second run, identical until then, places REF on one
+    t_probe = RELEASE_AT + 3.2 * T_REF
+    cpu_probe, t, waves = transistor_run("transistors_edges", lambda size: transistor_deck(corner, state, code, t_probe, step=size))
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > RELEASE_AT]
+    if len(fb_edges) < 3:
+        raise SystemExit("the dividers gave fewer than three FB edges after their release")
+    first_ref = fb_edges[2] + PHASE_STEP
+    t_stop = first_ref + (STEP_CYCLES + HOLD_CYCLES) * T_REF - T_REF / 2
+    cpu, t, waves = transistor_run("transistors", lambda size: transistor_deck(corner, state, code, t_stop, first_ref, size))
+    cpu += cpu_probe
+
     ref_edges, errors = phase_errors(t, waves, vdd, first_ref - T_REF / 2)
     for k, error in enumerate(errors):
         print(f"# transistors cycle {k} phase_error_ps {error * 1e12:.1f} "
               f"vctrl {np.interp(ref_edges[k], t, waves['vctrl']):.5f}")
-
     stepped = step_report("transistors", t, waves, vdd, ref_edges, errors, 0, 0.0)
     print(f"transistors_cpu_min = {cpu / 60:.1f}")
     settling = (RELEASE_CYCLES + SETTLE_CYCLES) * T_REF
-    print(f"full_settling_cpu_estimate_min = {cpu * settling / t_stop / 60:.0f}")
+    print(f"full_settling_cpu_estimate_min = {cpu * settling / (t_stop + t_probe) / 60:.0f}")
     print(f"locked = {int(settled and stepped)}")
     clock_report(corner, t, waves, t_stop - HOLD_CYCLES * T_REF, t_stop)
 

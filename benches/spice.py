@@ -94,9 +94,9 @@ def run(name, deck, folder=None):
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
     text = log.read_text(errors="replace") if log.exists() else ""
+    check_log(text + result.stderr, f"{folder}/{name}")
     if result.returncode != 0:
         raise SimulationError(f"{folder}/{name}: ngspice exited {result.returncode}")
-    check_log(text + result.stderr, f"{folder}/{name}")
     return text
 
 

@@ -2,6 +2,7 @@
 
 * bias
 Nbias ibias ibias vss vss nmos_lvt l=60n nfin=8 $ eight units, so a unit copies ibias/8
+Cbias ibias vss {0.5p*cscale} $ the trim switches kick the bias line through the source gates; this holds it
 
 * replica branch
 * a quarter of the code 32 pump, switches included, so it sees the same drops

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet, from a sign-off run's folders.
+
+    python3 doc/plots.py BUILD_SPEC_FOLDER
+
+BUILD_SPEC_FOLDER is build/signoff/shortringclock/spec (or a signoff sim folder with the same
+layout). Writes doc/tuning_curves.png from bands/tt/bands.csv and doc/lock_transient.png from
+the phase errors that the loop bench prints at tt. Both PNGs are generated: rerun this script
+after the runs change.
+"""
+
+import csv
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+DOC = pathlib.Path(__file__).resolve().parent
+
+
+def tuning_curves(spec):
+    path = spec / "bands" / "tt" / "bands.csv"
+    rows = list(csv.DictReader(path.open()))
+    if not rows:
+        raise SystemExit(f"{path} is empty")
+    curves = {}
+    for row in rows:
+        curves.setdefault(int(row["code"]), []).append((float(row["vctrl"]), float(row["f_ghz"])))
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    for code, points in sorted(curves.items()):
+        points.sort()
+        axes.plot([v for v, _ in points], [f for _, f in points], marker=".", lw=0.8,
+                  label=str(code) if code % 4 == 0 else None)
+    for target in (4, 5, 6):
+        axes.axhline(target, color="grey", lw=0.5, ls=":")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Tuning curves, codes 0 to 16, tt (schematic)")
+    axes.legend(title="code", fontsize=7, title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(DOC / "tuning_curves.png")
+
+
+def lock_transient(spec):
+    path = spec / "loop" / "tt" / "command.log"
+    text = path.read_text()
+    series = {}
+    for run, cycle, error, vctrl in re.findall(
+            r"^# (\w+) cycle (\d+) phase_error_ps (\S+) vctrl (\S+)", text, re.MULTILINE):
+        series.setdefault(run, []).append((int(cycle), float(error), float(vctrl)))
+    if "settle" not in series or "transistors" not in series:
+        raise SystemExit(f"{path} holds no settling and transistor phase errors")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=False)
+    cycles, errors, vctrl = zip(*series["settle"])
+    top.plot([c * 4 for c in cycles], errors, marker=".", lw=0.8)
+    top.axhline(0, color="grey", lw=0.5)
+    top.set_xlabel("time after release (ns)")
+    top.set_ylabel("FB - REF (ps)")
+    top.set_title("Settling from the preset, tt (behavioural oscillator and dividers)", fontsize=9)
+    cycles, errors, vctrl = zip(*series["transistors"])
+    bottom.plot(cycles, errors, marker="o", lw=0.8)
+    bottom.axhline(0, color="grey", lw=0.5)
+    bottom.set_xlabel("reference cycle after the 30 ps step")
+    bottom.set_ylabel("FB - REF (ps)")
+    bottom.set_title("Whole loop on transistors from lock, tt (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "lock_transient.png")
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    spec = pathlib.Path(sys.argv[1])
+    tuning_curves(spec)
+    lock_transient(spec)
+
+
+if __name__ == "__main__":
+    main()
