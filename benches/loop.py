@@ -39,7 +39,7 @@ FIT_STEP = 2e-12
 SEARCH_TIME = 4e-9
 RAMP = 1e-9
 RESTART = 2e-9
-RELEASE_AT = 6e-9
+RELEASE_AT = 20e-9
 OSC_PROBES = ["n1", "fb", "div_rst", "i(vreg)"]
 PHASE_STEP = 30e-12
 V_SEARCH = 0.48
@@ -329,26 +329,32 @@ def timed_slice(corner):
 
 # two-run form
 
-def oscillator_deck(corner, code, vreg, t_stop, dividers, step=FIT_STEP):
-    """Ring, bank and output buffer on a fixed vreg, with the dividers restarted until RESTART."""
+def oscillator_deck(corner, code, volts, t_stop, dividers, step=FIT_STEP):
+    """Ring, bank and output buffer at the preset code, with the dividers restarted until RESTART.
+    The search runs the ring on a fixed vreg of `volts`; the fit (with the dividers) runs it on the
+    regulator with vctrl at `volts`, so the regulator's drop under the ring's pulsed load is in it."""
     vdd = corner["vdd"]
-    probes = OSC_PROBES if dividers else OSC_PROBES[:1] + OSC_PROBES[-1:]
     lines = [
         "shortringclock oscillator at the preset code",
         spice.preamble(),
         ramped("vsupply", "vdd", vdd),
-        ramped("vreg", "vreg", vreg),
         *fixed_logic(vdd, RESTART, code),
-        "xring n1 n2 n3 vreg 0 ring",
+        "vring vreg ring_supply 0",
+        "xring n1 n2 n3 ring_supply 0 ring",
         "xbank n1 n2 n3 row4 row3 row2 row1 row0 col3 col2 col1 col0 vdd 0 bank",
         "xout n1 n2 n3 out_en clkout clkdiv vdd 0 outbuf",
         "cspine clkout 0 20f",
     ]
     if dividers:
-        lines += ["xpre clkdiv div_rst clk4 vdd 0 tspc4",
+        lines += [ramped("vctrl_src", "vctrl", volts),
+                  "iib_reg vdd ibias_reg {10u/rscale}",
+                  "xreg vctrl vctrl reg_sel vreg ibias_reg vdd 0 reg",
+                  "xpre clkdiv div_rst clk4 vdd 0 tspc4",
                   "xcnt clk4 div_rst nsel1 nsel0 fb vdd 0 div456"]
+        probes = ["n1", "fb", "div_rst", "vreg", "i(vring)"]
     else:
-        lines += ["cprescaler clkdiv 0 0.5f"]
+        lines += [ramped("vreg_src", "vreg", volts), "cprescaler clkdiv 0 0.5f"]
+        probes = ["n1", "i(vring)"]
     lines += [
         ".ic v(n1)=0",
         ".options method=trap reltol=1e-3 rshunt=1e9",
@@ -361,10 +367,10 @@ def oscillator_deck(corner, code, vreg, t_stop, dividers, step=FIT_STEP):
     return "\n".join(lines) + "\n"
 
 
-def oscillator(corner, code, vreg, t_stop, dividers=False):
-    name = f"osc_c{code}_v{int(round(vreg * 1000))}" + ("_div" if dividers else "")
-    run_stepped(name, lambda size: oscillator_deck(corner, code, vreg, t_stop, dividers, size), step=FIT_STEP)
-    names = ["n1", "fb", "div_rst", "ivreg"] if dividers else ["n1", "ivreg"]
+def oscillator(corner, code, volts, t_stop, dividers=False):
+    name = f"osc_c{code}_v{int(round(volts * 1000))}" + ("_div" if dividers else "")
+    run_stepped(name, lambda size: oscillator_deck(corner, code, volts, t_stop, dividers, size), step=FIT_STEP)
+    names = ["n1", "fb", "div_rst", "vreg", "iring"] if dividers else ["n1", "iring"]
     t, waves = spice.wrdata(spice.rundir() / name / "osc.dat", len(names))
     return t, dict(zip(names, waves))
 
@@ -405,26 +411,29 @@ def fit(corner, code, f_search):
     """f(vreg), ring current and divider latency at the preset code, on transistors."""
     vdd = corner["vdd"]
     points = (0.44, 0.48, 0.52)
-    freq, current, first_edge = [], [], []
+    freq, current, first_edge, supply = [], [], [], []
     for vreg in points:
         # two FB edges after restart, at the lowest frequency of the fit
         t_stop = RESTART + (2 * N_DIV + 5) / (0.75 * f_search)
         t, waves = oscillator(corner, code, vreg, t_stop, dividers=True)
-        settle = RESTART + 0.5e-9
-        f = measure.frequency(t, waves["n1"], vreg / 2, start=settle)
         release = measure.crossings(t, waves["div_rst"], vdd / 2, "fall")[0]
         edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
         edges = edges[edges > release]
         if len(edges) < 2:
-            raise SystemExit(f"the dividers gave fewer than two edges at vreg {vreg}")
-        count = (edges[1] - edges[0]) * f
-        if abs(count - N_DIV) > 0.05:
-            raise SystemExit(f"FB period is {count:.2f} output cycles at vreg {vreg}, not {N_DIV}")
+            raise SystemExit(f"the dividers gave fewer than two edges at vctrl {vreg}")
+        ring_edges = measure.crossings(t, waves["n1"], vreg / 2, "rise")
+        count = np.count_nonzero((ring_edges > edges[0]) & (ring_edges <= edges[1]))
+        if count != N_DIV:
+            raise SystemExit(f"an FB period holds {count} ring cycles at vctrl {vreg}, not {N_DIV}")
+        f = N_DIV / (edges[1] - edges[0])
         freq.append(f)
         first_edge.append((edges[0] - release) * f)
-        current.append(measure.power_mw(t, waves["ivreg"], 1.0, settle, t[-1]) * 1e-3)
+        # over the same FB period: current into the ring, and the regulator's mean output,
+        # each as a power at 1 V in mW
+        current.append(-measure.power_mw(t, waves["iring"], 1.0, edges[0], edges[1]) * 1e-3)
+        supply.append(measure.power_mw(t, -waves["vreg"], 1.0, edges[0], edges[1]) * 1e-3)
         print(f"fit_f_{int(round(vreg * 1000))}mv_ghz = {f / 1e9:.4f}")
-    x = np.array(points) - V_SEARCH
+    x = np.array(supply) - V_SEARCH
     k2, k1, f0 = np.polyfit(x, freq, 2)
     gi, i0 = np.polyfit(x, current, 1)
     print(f"fit_kvco_ghz_per_v = {k1 / 1e9:.2f}")
@@ -436,7 +445,7 @@ def fit(corner, code, f_search):
 
 def transistor_deck(corner, state, code, t_stop, first_ref=None, step=STEP):
     """The whole loop on transistors from the settled state, with the dividers released at
-    RELEASE_AT. Without first_ref REF stays low and the pump off, so the FB edges can be found; with
+    RELEASE_AT, once the regulator has settled from its start at zero. Without first_ref REF stays low and the pump off, so the FB edges can be found; with
     it REF starts there and the pump is enabled just before."""
     vdd = corner["vdd"]
     lines = [
