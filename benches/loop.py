@@ -267,6 +267,8 @@ def settle_report(prefix, corner, t, waves):
 def clock_report(corner, t, waves, t0, t1):
     """Spur and power over the last reference cycles of a transistor run."""
     vdd = corner["vdd"]
+    # the run's last time point can fall a rounding short of the stop time it was given
+    t1 = min(t1, t[-1])
     out_edges = measure.crossings(t, waves["clkout"], vdd / 2, "rise")
     out_edges = out_edges[out_edges >= t0]
     if len(out_edges) < N_DIV * HOLD_CYCLES // 2:

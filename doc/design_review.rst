@@ -55,8 +55,9 @@ will carry it.
      - serious
      - CI uses the two-run form at every corner; the whole settling on transistors is a recorded
        run of make loop.
-     - The loop bench in slice mode times 20 ns of the whole deck and prints the extrapolated CPU
-       of the settling run. Every bench has its minutes set so that an overrun fails.
+     - The loop bench prints the CPU of its transistor run and extrapolates it to the whole
+       settling (full_settling_cpu_estimate_min); make slice times 20 ns of the whole deck with the
+       logic. Every bench has its minutes set so that an overrun fails.
    * - R6
      - The planned oscillator bench runs 357 settings a corner, about 6 hours.
      - serious
@@ -87,8 +88,9 @@ will carry it.
      - Searching on vpre and releasing on vctrl differ by the buffer's offset, about four steps.
      - moderate
      - The search runs with the regulator on vctrl, held at vsearch by the preset buffer.
-     - The preset reference bench prints vctrl against vsearch with the filter attached. The seeded
-       samples and the model runs with a 42 mV offset are not yet covered.
+     - The preset reference bench prints vctrl against vsearch with the filter attached, and the
+       loop bench searches the bank on transistors with the regulator on vctrl. The seeded samples
+       and the model runs with a 42 mV offset are not yet covered.
    * - S1
      - With the loop locked and REF stopped, lock_detect and the sequencer see no edge, so LOCK and
        CLKOUT stay on while the ring parks about 0.4 GHz above target.
@@ -111,5 +113,6 @@ will carry it.
      - The preset buffer must hold vctrl within 10 mV while sourcing 0.3 mA, and pre_en stays high
        until release.
      - The preset reference bench charges the filter from 0 V and prints the sag and the settling
-       time. The first sequencer keeps pre_en high until release. Fitting the model to that bench
-       is not yet covered.
+       time: within 10 mV at tt, ss_cold, ff and ff_hot, but 22 mV and 449 ns at ss, which stands
+       in the pending list. The first sequencer keeps pre_en high until release. Fitting the model
+       to that bench is not yet covered.

@@ -26,7 +26,37 @@ gain and detects lock.
 Every figure below is from a schematic simulation (ASAP7 models in ngspice, ideal passives
 spread by rscale and cscale, 0.15 fF on every local net) unless it says model. Nothing is drawn.
 
-RESULTS_TABLE
+| Figure | Specification | Value | Run and source |
+|---|---|---|---|
+| Code 0 at vsearch, slowest corner | at least 6.3 GHz (plan) | 6.57 GHz (ss) | oscillator bench, nominal, schematic |
+| Code 16 at vsearch, fastest corner | at most 3.8 GHz (plan) | 3.41 GHz (ff_hot) | oscillator bench, nominal, schematic |
+| Code 0 at 0.56 V, slowest corner | at least 6.0 GHz | 7.95 GHz (ss) | oscillator bench, nominal only, schematic |
+| Code 16 at 0.40 V, fastest corner | at most 4.0 GHz | 2.58 GHz (ff_hot) | oscillator bench, nominal only, schematic |
+| Band overlap, least | at least 25% | 58.2% (ss) | oscillator bench, nominal, schematic |
+| Smallest band step | at least 1 MHz | 79.7 MHz (ss) | oscillator bench, nominal only, schematic |
+| Lock at 5 GHz, tt | locks and holds | not met: the settling run locks (LOCK 328 ns after release, 49 ps left); the transistor run from that state runs 1% slow and its correction check fails | loop bench, two-run form, schematic |
+| Reference spur, tt | at most -35 dBc | -34.7 dBc, not met | transistor run of the loop bench, from an earlier settled state, schematic |
+| Power, tt, 5 GHz | at most 12 mW | 2.27 mW | transistor run of the loop bench, from an earlier settled state, analog blocks only, schematic |
+| Bandwidth and peaking, tt | 8 to 12 MHz, at most 1.5 dB | 10.0 MHz, 0.8 dB | model/loop.py at the measured 18.2 GHz/V (model) |
+| Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
+
+The oscillator figures at tt, ss, ss_cold and ff_hot come from `signoff run` in a clean clone of
+commit ebd651c; ss and ff_hot are the binding corners shown. The mismatch samples that the range
+and step rows take are not run yet, so those rows are not met, whatever the nominal figures say.
+The spur and power at tt come from the loop bench's transistor run, run by hand on the settled
+state of an earlier settling run at tt (vctrl 0.4897 V); CI runs the same bench whole at every
+corner. Power is the supply current of the analog top over the last eight reference cycles; the
+logic, which runs in Icarus, is not in it.
+
+## Recorded runs
+
+`make loop CORNER=tt`, the whole settling on transistors with the logic co-simulated, has not yet
+run to completion. Its first run stopped on a stalled time step at the pump's bias pin 52 ns into
+the run, before stalled runs were repeated at a finer step; the second was stopped to leave the
+machine to the CI run. The figures above for lock, spur and power therefore come from the loop
+bench's two-run form: a settling run with the oscillator and dividers behavioural (fitted on
+transistors at the corner), then the whole loop on transistors from the settled state with a
+30 ps phase step.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in
 signoff/pending, which CI prints.

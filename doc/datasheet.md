@@ -63,7 +63,21 @@ span about 2.8 in frequency at vsearch. The bank was sized so that code 0 at vse
 6.3 GHz at the slow corners and code 16 below 3.8 GHz at the fast ones, which took a
 fixed-supply ratio of 3.86 at tt.
 
-BANK_TABLE
+| Corner | Code 0 at vsearch (GHz) | Code 16 at vsearch (GHz) | Ratio at vsearch | Code 0 at 0.56 V (GHz) | Code 16 at 0.40 V (GHz) | Least overlap (%) | Smallest step (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 9.08 | 2.35 | 3.86 | 11.45 | 1.63 | 67.5 | 115 |
+| ss | 6.57 | 1.58 | 4.15 | 7.95 | 1.19 | 58.2 | 80 |
+| ss_cold | 7.14 | 1.70 | 4.21 | 9.31 | 1.10 | 68.1 | 86 |
+| ff_hot | 11.65 | 3.41 | 3.42 | 14.00 | 2.58 | 65.4 | 160 |
+
+These are nominal figures from the oscillator bench (17 codes at 0.40, 0.48 and 0.56 V on vctrl,
+through the regulator; schematic) in `signoff run` of commit ebd651c. The ff corner did not
+finish in that run. The seeded mismatch samples are not run yet.
+
+The supply gain scales with frequency, from about 31 GHz/V at code 0 to 8.7 GHz/V at code 16 at
+tt, and lies in 15 to 25 GHz/V for codes 2 to 6 (4.4 to 6.7 GHz at vsearch). Because the loop's
+gain therefore moves with the band, the gain calibration that holds Icp Kvco constant is needed
+before the bandwidth row can hold at 4 and 6 GHz.
 
 ## Loop
 
@@ -74,8 +88,17 @@ R1 = 1.015 kOhm, C1 = 225 pF, C2 = 5.63 pF and trim 35 (44 uA). Because the pump
 a copy of IBIAS, Icp R1 holds over the passive spread, and the model gives 9.8 to 10.2 MHz and
 0.65 to 1.03 dB over rscale and cscale of 0.85 and 1.15 (model).
 
-LOOP_TABLE
+| rscale / cscale | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|
+| 0.85 / 0.85 | 9.78 | 1.03 |
+| 0.85 / 1.15 | 9.98 | 0.81 |
+| 1.15 / 0.85 | 9.98 | 0.81 |
+| 1.15 / 1.15 | 10.19 | 0.65 |
+
+(model/loop.py, `--kvco 18.15 --n 20 --freg 200`; model)
 
 ## Results
 
-RESULTS_TABLE
+The binding rows, with their figures and runs, are in the results table of the project's
+overview (shortringclock, section Results). Every row not met yet stands in the pending list that
+CI prints.

@@ -29,6 +29,29 @@ supply ramp stopped the transient at the pump's bias node. Fix: every loop run r
 from zero over 1 ns and starts from zero (uic), with only the filter, the regulator's output and
 one ring node given their preset values; the pump is enabled at the dividers' release.
 
+**Transient runs stalled on the bias pins.** Runs holding the whole loop stopped now and then with
+"timestep too small" at a bias pin fed by its ideal 10 uA source (ibias_cp, ibias_reg), at times
+that moved with any change to the deck. A 0.5 pF capacitor on the pump's bias line and a 10 MOhm
+source resistance did not cure it; 1 GOhm from every node to ground (rshunt) did in most runs.
+Every loop run now carries the shunt, and a run that still stalls is repeated at half and then a
+quarter of its largest step.
+
+**The transistor run started out of lock.** Started from the settled state with REF placed on the
+predicted first FB edge, the run began 250 ps out, because the first FB edge after a restart
+moves by a ring cycle with the restart's phase, and the first FB periods ran 2% long while the
+regulator, started from zero, was still settling. A first run of the same deck now finds the FB
+edges with REF held low and the pump off, the dividers are released only after 20 ns, and the
+second run places REF 30 ps behind the third FB edge.
+
+**The transistor run still starts 1% slow (open).** The behavioural oscillator of the settling run
+is fitted against the regulator's mean output, and its load is a steady current, so the settled
+vctrl gives the regulator a steady load. On transistors the ring's pulsed load lowers the
+regulator's mean output by about 3 mV, and the whole loop started from the settled state runs
+about 1% slow (FB periods of 4.047 and 4.042 ns before REF starts, tt). After the 30 ps step the
+phase error grows from -14 to +139 ps over six cycles while the loop pulls in, so the bench's
+correction check fails at tt. The fix is to fit the oscillator against vctrl through the
+regulator and the real ring, and to tune the behavioural oscillator from vctrl.
+
 ## Blocks
 
 **Oscillator operating point at ss_cold.** The stack nodes between two off lvt devices in the
