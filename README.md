@@ -54,7 +54,8 @@ logic, which runs in Icarus, is not in it.
 run to completion. Its first run stopped on a stalled time step at the pump's bias pin 52 ns into
 the run, before stalled runs were repeated at a finer step; the second was stopped to leave the
 machine to the CI run. The figures above for lock, spur and power therefore come from the loop
-bench's two-run form: a settling run with the oscillator and dividers behavioural (fitted on
+bench's two-run form, whose last whole CI run (commit 3ce9dda) settled and locked at tt, ff and
+ff_hot, did not lock at ss, and did not settle within 100 ps at ss_cold: a settling run with the oscillator and dividers behavioural (fitted on
 transistors at the corner), then the whole loop on transistors from the settled state with a
 30 ps phase step.
 
