@@ -40,7 +40,6 @@ SEARCH_TIME = 4e-9
 RAMP = 1e-9
 RESTART = 2e-9
 RELEASE_AT = 20e-9
-OSC_PROBES = ["n1", "fb", "div_rst", "i(vreg)"]
 PHASE_STEP = 30e-12
 V_SEARCH = 0.48
 
