@@ -11,7 +11,7 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "tb" / "cosim_top.sv"
 TOP = "cosim_top"
-PARAMETERS = ("PRESET_CODE", "PRESET_TRIM", "PRESET_NSEL", "PRESET_CYCLES")
+PARAMETERS = ("PRESET_CODE", "PRESET_TRIM", "PRESET_NSEL", "PRESET_CYCLES", "PRECHARGE")
 INVERTER = "INVx1_ASAP7_75t_R"
 
 # bridge timing: the XSPICE default of 1 ns would shift every edge by a fraction of a cycle

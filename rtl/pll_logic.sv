@@ -4,7 +4,8 @@ module pll_logic #(
   parameter logic [4:0] PRESET_CODE   = 5'd8,
   parameter logic [5:0] PRESET_TRIM   = 6'd32,
   parameter logic [1:0] PRESET_NSEL   = 2'b01,
-  parameter int         PRESET_CYCLES = 25
+  parameter int         PRESET_CYCLES = 25,
+  parameter bit         PRECHARGE     = 1'b1
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -42,7 +43,8 @@ module pll_logic #(
     .PRESET_CODE  (PRESET_CODE),
     .PRESET_TRIM  (PRESET_TRIM),
     .PRESET_NSEL  (PRESET_NSEL),
-    .PRESET_CYCLES(PRESET_CYCLES)
+    .PRESET_CYCLES(PRESET_CYCLES),
+    .PRECHARGE    (PRECHARGE)
   ) sequencer (
     .ref_clk,
     .rst_n  (rst_ref_n),
@@ -56,7 +58,7 @@ module pll_logic #(
     .div_rst
   );
 
-  bank_decode bank_decode (
+  bank_decode #(.RESET_CODE(PRESET_CODE)) bank_decode (
     .ref_clk,
     .rst_n(rst_ref_n),
     .code,

@@ -4,7 +4,8 @@ module sequencer #(
   parameter logic [4:0] PRESET_CODE   = 5'd8,
   parameter logic [5:0] PRESET_TRIM   = 6'd32,
   parameter logic [1:0] PRESET_NSEL   = 2'b01,
-  parameter int         PRESET_CYCLES = 25
+  parameter int         PRESET_CYCLES = 25,
+  parameter bit         PRECHARGE     = 1'b1
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -18,10 +19,11 @@ module sequencer #(
   output logic       div_rst
 );
 
-  // search and calibration states go between PRESET and ACQUIRE
+  // search and calibration states go between PRESET and RELEASE
   typedef enum logic [2:0] {
     PRESET  = 3'd0,
-    ACQUIRE = 3'd1
+    RELEASE = 3'd1,
+    ACQUIRE = 3'd2
   } state_t;
 
   localparam int COUNT_BITS = $clog2(PRESET_CYCLES + 1);
@@ -29,7 +31,9 @@ module sequencer #(
   state_t                state;
   logic [COUNT_BITS-1:0] count;
 
-  // every output is a flop, so the analog side sees single clean edges
+  // Every output is a flop, so the analog side sees single clean edges. The pump is enabled one
+  // cycle after the dividers restart: until the first FB edge the phase detector still holds UP
+  // from the reference edges it saw while the dividers were held.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       state   <= PRESET;
@@ -38,7 +42,7 @@ module sequencer #(
       trim    <= PRESET_TRIM;
       nsel    <= PRESET_NSEL;
       psel    <= 2'b00;
-      pre_en  <= 1'b1;
+      pre_en  <= PRECHARGE;
       reg_sel <= 1'b0;
       cp_en   <= 1'b0;
       div_rst <= 1'b1;
@@ -51,14 +55,17 @@ module sequencer #(
           psel    <= 2'b00;
           reg_sel <= 1'b0;
           if (count == COUNT_BITS'(PRESET_CYCLES - 1)) begin
-            state   <= ACQUIRE;
+            state   <= RELEASE;
             count   <= '0;
             pre_en  <= 1'b0;
-            cp_en   <= 1'b1;
             div_rst <= 1'b0;
           end else begin
             count <= count + 1'b1;
           end
+        end
+        RELEASE: begin
+          state <= ACQUIRE;
+          cp_en <= 1'b1;
         end
         ACQUIRE: ;
         default: state <= PRESET;

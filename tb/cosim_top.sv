@@ -6,7 +6,8 @@ module cosim_top #(
   parameter logic [4:0] PRESET_CODE   = 5'd8,
   parameter logic [5:0] PRESET_TRIM   = 6'd32,
   parameter logic [1:0] PRESET_NSEL   = 2'b01,
-  parameter int         PRESET_CYCLES = 25
+  parameter int         PRESET_CYCLES = 25,
+  parameter bit         PRECHARGE     = 1'b1
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -47,7 +48,8 @@ module cosim_top #(
     .PRESET_CODE  (PRESET_CODE),
     .PRESET_TRIM  (PRESET_TRIM),
     .PRESET_NSEL  (PRESET_NSEL),
-    .PRESET_CYCLES(PRESET_CYCLES)
+    .PRESET_CYCLES(PRESET_CYCLES),
+    .PRECHARGE    (PRECHARGE)
   ) logic_top (.*, .rst_n(rst_logic_n));
 
   assign row_b     = ~row;

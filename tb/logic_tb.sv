@@ -41,6 +41,24 @@ module logic_tb;
   always @(negedge ref_clk)
     if (rst_n && (out_en !== lock || err !== 1'b0)) gate_errors++;
 
+  // the same logic with the precharge off and one preset cycle, as the loop bench runs it
+  logic [4:0] quiet_row;
+  logic [3:0] quiet_col;
+  logic [5:0] quiet_trim;
+  logic [1:0] quiet_nsel, quiet_psel;
+  logic       quiet_pre_en, quiet_reg_sel, quiet_cp_en, quiet_div_rst, quiet_out_en;
+  logic       quiet_lock, quiet_err;
+  int         quiet_precharges = 0;
+
+  pll_logic #(.PRESET_CODE(5'd5), .PRESET_CYCLES(1), .PRECHARGE(1'b0)) quiet (
+    .ref_clk, .rst_n, .up(1'b0), .dn(1'b0), .ref_late, .fb_late,
+    .row(quiet_row), .col(quiet_col), .trim(quiet_trim), .nsel(quiet_nsel), .psel(quiet_psel),
+    .pre_en(quiet_pre_en), .reg_sel(quiet_reg_sel), .cp_en(quiet_cp_en), .div_rst(quiet_div_rst),
+    .out_en(quiet_out_en), .lock(quiet_lock), .err(quiet_err)
+  );
+
+  always @(quiet_pre_en) if (quiet_pre_en !== 1'b0) quiet_precharges++;
+
   // decoder alone
   logic       decode_rst_n = 1'b0;
   logic [4:0] decode_code = '0;
@@ -193,6 +211,29 @@ module logic_tb;
           $sformatf("release %0d cycles after reset, expected %0d", release_cycle, PRESET_CYCLES + 2));
     check(!pre_en && cp_en && !reg_sel, "released: pre_en low, cp_en high, regulator on vctrl");
 
+    // pump one cycle behind the dividers
+    restart(0.1);
+    wait (div_rst === 1'b0);
+    #(0.1);
+    check(!cp_en && !pre_en, "dividers restarted with the pump still off");
+    @(posedge ref_clk);
+    #(0.1);
+    check(cp_en && !div_rst, "pump enabled one cycle after the dividers");
+
+    // precharge off: code 5 from reset, release after the synchroniser and one cycle
+    restart(0.1);
+    #(0.1);
+    check(quiet_row == 5'b00011 && quiet_col == 4'b0001 && !quiet_pre_en && quiet_div_rst && !quiet_cp_en,
+          "precharge off: code 5 and pump off during reset");
+    release_cycle = -1;
+    for (int n = 1; n <= 6; n++) begin
+      @(posedge ref_clk);
+      #(0.1);
+      if (release_cycle < 0 && !quiet_div_rst) release_cycle = n;
+    end
+    check(release_cycle == 3, $sformatf("precharge off: release %0d cycles after reset, expected 3", release_cycle));
+    check(quiet_cp_en && quiet_row == 5'b00011, "precharge off: pump on, code held");
+
     // lock after 32 clean cycles
     restart(0.1);
     wait (div_rst === 1'b0);
@@ -235,6 +276,7 @@ module logic_tb;
     count_run(0, 2, held);
     check(!held, "34 fb edges do not lock");
 
+    check(quiet_precharges == 0, $sformatf("precharge off: pre_en rose %0d times", quiet_precharges));
     check(gate_errors == 0, $sformatf("out_en differs from lock or err high in %0d cycles", gate_errors));
 
     $display("%0d passed, %0d failed", passed, failed);
