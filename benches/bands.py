@@ -22,14 +22,17 @@ CYCLES = 6
 F_CODE0 = {VBOTTOM: 6.3e9, VSEARCH: 8.9e9, VTOP: 11.4e9}
 SLOWDOWN = 0.176
 
-# at least 50 steps a cycle at the fast corners. ASAP7 under ngspice aborts now and then
-# (timestep too small, singular matrix), mostly above 4 ps, so the step is capped at 3 ps and an
-# aborted run is repeated at half and then a quarter of its step. Every run puts 1 GOhm from every
-# node to ground, because the bias pins, fed by ideal current sources, and the off stacks at -40 C
-# otherwise stop the time step; that is 1 nA/V against a ring current near 1 mA.
+# at least 50 steps a cycle at the fast corners
 STEPS_PER_CYCLE = 70
 STEP_CAP = 3e-12
-RETRY_SHARES = (1, 0.5, 0.25)
+
+# 0.1 fF from every node to ground. Without it most runs at ff stop with "timestep too small" on an
+# edge of the output buffer, whatever node ngspice names, and 0.05 fF is not enough. It slows code 0
+# by 1.35%, code 8 by 0.31% and code 16 by 0.04% (tt schematic runs of these decks with and without
+# it, at all three supplies).
+# The 1 GOhm shunt moves no frequency by more than 0.001% in the same runs. Keep it, because the
+# operating point of codes 6 and 7 at 0.56 V at ss_cold fails with cshunt alone.
+SHUNT = "rshunt=1e9 cshunt=1e-16"
 
 
 def levels(code):
@@ -42,10 +45,9 @@ def guess(code, vctrl):
     return F_CODE0[vctrl] / (1 + SLOWDOWN * code)
 
 
-def deck(code, vctrl, share=1):
-    shunt = " rshunt=1e9"
+def deck(code, vctrl):
     f_guess = guess(code, vctrl)
-    step = share * min(1 / (STEPS_PER_CYCLE * f_guess), STEP_CAP)
+    step = min(1 / (STEPS_PER_CYCLE * f_guess), STEP_CAP)
     stop = SETTLE + CYCLES / (0.7 * f_guess)
     rows, cols = levels(code)
 
@@ -92,7 +94,7 @@ Cw_clkdiv clkdiv 0 {{wire_c}}
 .nodeset v(n1)={vctrl / 2} v(n2)={vctrl / 2} v(n3)={vctrl / 2} v(vreg)={vctrl}
 Ikick 0 n1 pulse(0 200u 10p 5p 5p 20p)
 
-.options method=trap{shunt}
+.options method=trap {SHUNT}
 .tran {step:.3g} {stop:.4g} 0 {step:.3g}
 .control
 run
@@ -118,37 +120,30 @@ def frequency(folder, vctrl):
 
 
 def simulate(jobs):
-    """Run each deck, repeating an aborted one at a finer step. Returns frequencies and run count."""
-    results, buffered, runs, problems = {}, {}, 0, {}
-    pending = dict(jobs)
-    for attempt, share in enumerate(RETRY_SHARES):
-        if not pending:
-            break
-        decks = {f"{name}_s{attempt}": deck(code, vctrl, share) for name, (code, vctrl) in pending.items()}
-        runs += len(decks)
+    """Run each deck once. Returns ring and buffer frequencies and the run count."""
+    decks = {name: deck(code, vctrl) for name, (code, vctrl) in jobs.items()}
+    try:
+        spice.run_many(decks)
+        aborted = None
+    except spice.SimulationError as error:
+        aborted = error
+
+    # every run is read, so one failure does not hide the others
+    results, buffered, failures = {}, {}, []
+    for name, (code, vctrl) in jobs.items():
+        folder = spice.rundir() / name
         try:
-            spice.run_many(decks)
-        except spice.SimulationError:
-            pass
-        failed = {}
-        for name, (code, vctrl) in pending.items():
-            folder = spice.rundir() / f"{name}_s{attempt}"
-            try:
-                log = (folder / f"{name}_s{attempt}.log").read_text(errors="replace")
-                spice.check_log(log, folder)
-                results[(code, vctrl)], buffered[(code, vctrl)] = frequency(folder, vctrl)
-            except (spice.SimulationError, ValueError, OSError) as error:
-                failed[name] = (code, vctrl)
-                problems[name] = error
-        with open(spice.rundir() / "repeats.log", "a") as log:
-            for name in failed:
-                log.write(f"{name} attempt {attempt + 1}: {problems[name]}\n")
-                if attempt + 1 < len(RETRY_SHARES):
-                    print(f"bands: {name} repeated at a finer step, see repeats.log")
-        pending = failed
-    if pending:
-        raise SystemExit(f"bands: no frequency for {sorted(pending)}, see repeats.log")
-    return results, buffered, runs
+            log = (folder / f"{name}.log").read_text(errors="replace")
+            spice.check_log(log, folder)
+            results[(code, vctrl)], buffered[(code, vctrl)] = frequency(folder, vctrl)
+        except (spice.SimulationError, ValueError, OSError) as error:
+            failures.append(f"{name}: {error}")
+    if failures or aborted:
+        lines = [f"bands: failed runs, of {len(decks)}"] + failures
+        if not failures:
+            lines.append(str(aborted))
+        raise SystemExit("\n".join(lines))
+    return results, buffered, len(decks)
 
 
 def main():
