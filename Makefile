@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop slice bands divider pfd cp reg vref model
+.PHONY: check test logic loop bands divider pfd cp reg vref model
 
 check: test
 	signoff run $(CONFIG)
@@ -23,10 +23,7 @@ logic:
 	tail -n 2 build/tb/reset_tb.log | grep -q '^[0-9]* passed, 0 failed$$'
 
 loop:
-	mkdir -p build && $(SIM) loop_full --corner $(CORNER) | tee build/loop-$(CORNER).txt
-
-slice:
-	$(SIM) loop_slice --corner $(CORNER)
+	mkdir -p build && $(SIM) loop --corner $(CORNER) | tee build/loop-$(CORNER).txt
 
 bands divider pfd cp reg vref:
 	$(SIM) $@ --corner $(CORNER)

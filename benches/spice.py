@@ -119,6 +119,28 @@ def measures(text):
     return found
 
 
+def raw(path):
+    """Vectors of an ngspice binary raw file of real data, by name ("time", "v(xpll.n1)")."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"no raw file {path}")
+    data = path.read_bytes()
+    split = data.find(b"Binary:\n")
+    if split < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    header = data[:split].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise SimulationError(f"{path}: flags {fields.get('Flags')!r}, real data expected")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    names = [line.split("\t")[2] for line in header if line.startswith("\t")]
+    if len(names) != count or points < 1:
+        raise SimulationError(f"{path}: {len(names)} names for {count} vectors, {points} points")
+    values = np.frombuffer(data, dtype="<f8", count=count * points, offset=split + 8)
+    values = values.reshape(points, count)
+    return {name: values[:, k] for k, name in enumerate(names)}
+
+
 def wrdata(path, columns):
     """Read an ngspice wrdata file of `columns` vectors: time and one array a vector."""
     path = pathlib.Path(path)

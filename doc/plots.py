@@ -47,26 +47,18 @@ def tuning_curves(spec):
 
 def lock_transient(spec):
     path = spec / "loop" / "tt" / "command.log"
-    text = path.read_text()
-    series = {}
-    for run, cycle, error, vctrl in re.findall(
-            r"^# (\w+) cycle (\d+) phase_error_ps (\S+) vctrl (\S+)", text, re.MULTILINE):
-        series.setdefault(run, []).append((int(cycle), float(error), float(vctrl)))
-    if "settle" not in series or "transistors" not in series:
-        raise SystemExit(f"{path} holds no settling and transistor phase errors")
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=False)
-    cycles, errors, vctrl = zip(*series["settle"])
-    top.plot([c * 4 for c in cycles], errors, marker=".", lw=0.8)
+    rows = re.findall(r"^# cycle (\d+) phase_error_ps (\S+) vctrl (\S+)", path.read_text(), re.MULTILINE)
+    if not rows:
+        raise SystemExit(f"{path} holds no phase errors")
+    cycles = [int(cycle) for cycle, _, _ in rows]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
+    top.plot(cycles, [float(error) for _, error, _ in rows], marker=".", lw=0.8)
     top.axhline(0, color="grey", lw=0.5)
-    top.set_xlabel("time after release (ns)")
     top.set_ylabel("FB - REF (ps)")
-    top.set_title("Settling from the preset, tt (behavioural oscillator and dividers)", fontsize=9)
-    cycles, errors, vctrl = zip(*series["transistors"])
-    bottom.plot(cycles, errors, marker="o", lw=0.8)
-    bottom.axhline(0, color="grey", lw=0.5)
-    bottom.set_xlabel("reference cycle after the 30 ps step")
-    bottom.set_ylabel("FB - REF (ps)")
-    bottom.set_title("Whole loop on transistors from lock, tt (schematic)", fontsize=9)
+    top.set_title("Whole loop on transistors from the lock voltage, tt (schematic)", fontsize=9)
+    bottom.plot(cycles, [1e3 * float(vctrl) for _, _, vctrl in rows], marker=".", lw=0.8)
+    bottom.set_xlabel("reference cycle after the pump's enable")
+    bottom.set_ylabel("vctrl (mV)")
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png")
 

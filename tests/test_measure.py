@@ -112,6 +112,13 @@ def test_spur_needs_whole_cycles():
         measure.spur_dbc(edges[:150], 250e6)
 
 
+def test_spur_at_the_window_edge():
+    edges = modulated_edges(1e-3, cycles=8)[:160]
+    assert measure.spur_dbc(edges, 250e6) == pytest.approx(20 * math.log10(1e-3 / 2), abs=0.5)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges[1:], 250e6)
+
+
 # supply power
 
 def test_power_sign_follows_ngspice():

@@ -13,14 +13,19 @@ each figure is named beside it.
 ## Operation
 
 After reset the sequencer holds the preset: the bank code, the pump trim (35) and the divide
-ratio, with the preset buffer holding the filter at vsearch (0.48 V) and the dividers in restart.
-At release the dividers restart on a reference edge, the buffer lets go and the pump is enabled.
-The lock detector samples UP 400 ps after each reference edge and DN 400 ps after each divided
-edge, so a lead and a lag are judged alike, and asserts LOCK after 32 clean reference cycles.
-CLKOUT passes a glitch-free gate that is open only while LOCK is asserted.
+ratio, with the pump off and the dividers in restart. With the precharge enabled (the default)
+the preset buffer holds the filter at vsearch (0.48 V) for the preset cycles. At release the
+dividers restart on a reference edge and the buffer lets go. The pump is enabled one reference
+cycle later, because until the first FB edge the phase detector still holds UP from the reference
+edges it saw while the dividers were held. The lock detector samples UP 400 ps after each
+reference edge and DN 400 ps after each divided edge, so a lead and a lag are judged alike, and
+asserts LOCK after 32 clean reference cycles. CLKOUT passes a glitch-free gate that is open only
+while LOCK is asserted.
 
 The band search and gain calibration are not built in this release. The loop bench stands in for
 the search by searching the bank on transistors at vsearch, and trim is held at its nominal code.
+The bench runs the logic with the precharge disabled, because it starts the filter at the lock
+voltage that it has found on the transistor deck.
 
 ## Ports
 

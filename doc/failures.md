@@ -33,24 +33,48 @@ one ring node given their preset values; the pump is enabled at the dividers' re
 "timestep too small" at a bias pin fed by its ideal 10 uA source (ibias_cp, ibias_reg), at times
 that moved with any change to the deck. A 0.5 pF capacitor on the pump's bias line and a 10 MOhm
 source resistance did not cure it; 1 GOhm from every node to ground (rshunt) did in most runs.
-Every loop run now carries the shunt, and a run that still stalls is repeated at half and then a
-quarter of its largest step.
+The loop runs then carried the shunt and repeated a stalled run at a finer step, until a shunt
+capacitance took its place (below).
 
 **The transistor run started out of lock.** Started from the settled state with REF placed on the
 predicted first FB edge, the run began 250 ps out, because the first FB edge after a restart
 moves by a ring cycle with the restart's phase, and the first FB periods ran 2% long while the
 regulator, started from zero, was still settling. A first run of the same deck now finds the FB
 edges with REF held low and the pump off, the dividers are released only after 20 ns, and the
-second run places REF 30 ps behind the third FB edge.
+second run places REF 30 ps behind the third FB edge. The loop bench still finds the first FB
+edge after the restart in a first run and places the pump's REF edge from it.
 
-**The transistor run still starts 1% slow (open).** The behavioural oscillator of the settling run
-is fitted against the regulator's mean output, and its load is a steady current, so the settled
-vctrl gives the regulator a steady load. On transistors the ring's pulsed load lowers the
-regulator's mean output by about 3 mV, and the whole loop started from the settled state runs
-about 1% slow (FB periods of 4.047 and 4.042 ns before REF starts, tt). After the 30 ps step the
-phase error grows from -14 to +139 ps over six cycles while the loop pulls in, so the bench's
-correction check fails at tt. The fix is to fit the oscillator against vctrl through the
-regulator and the real ring, and to tune the behavioural oscillator from vctrl.
+**The transistor run started 1% slow.** The behavioural oscillator of the two-run form's settling
+run was fitted against the regulator's mean output under a steady load, and every node of the
+transistor run but the preset ones started at zero. At tt vctrl fell from its preset 0.4892 V to
+0.4593 V within 0.5 ns of the start, as charge was shared into the regulator's input and the pump,
+and was still 3.4 mV low when the pump was enabled, so the run began about 1% slow and its
+correction check failed. Fix: the two-run form was dropped. The loop bench now runs the whole
+deck with the pump off until the filter has settled, writes every node's voltage, and starts
+every later run from that state with the filter moved to the lock voltage that probes on the same
+deck have found.
+
+**The whole deck stalled at its supply ramp.** The loop deck from zero at tt stopped with
+"timestep too small" at 1.32 ns, just after the 1 ns supply ramp, with 1 GOhm from every node to
+ground. With 0.1 fF from every node to ground (cshunt=1e-16) in place of the shunt resistance,
+the same deck ran through. The shunt capacitance lowers the ring's frequency at code 5 and vsearch
+by 0.57% (4.820 to 4.792 GHz, oscillator run of the loop bench's search, tt), which the lock
+voltage found on the same deck takes up.
+
+**The pump-off start-up settles slowly.** With the pump off and the preset buffer disabled, vctrl
+less C1's node was -0.95 mV at 50 ns, -0.26 mV at 100 ns and -0.093 mV only at 160 ns (tt), a
+decay of about 32 ns against the 5.7 ns of R1 and C2 alone. The nodes still moving at 100 ns are
+the preset reference's bias and buffer nodes (pbias, gate, mirror and tail, 1 to 2 mV in 25 ns)
+and the pump's park node, and the disabled buffer keeps its 3 pF Miller capacitor and its output
+pair on vctrl. No circuit change is made yet. The loop bench continues the start-up in 30 ns runs
+until vctrl less C1's node is under 0.1 mV, which took 160 ns and about 9 CPU-minutes at tt.
+
+**A state restart cannot set the FinFET model's internal nodes.** ngspice takes an .ic only on
+circuit nodes, so at every restart from a written state the model's internal drain and thermal
+nodes start at zero. At the first time point of the restart vctrl stands 0.13 mV below its
+initial value (first-edge run, tt) and recovers within nanoseconds, and the start-up's continued
+runs show no step in vctrl less C1's node. Because the probes and the closed run restart alike,
+the lock voltage is found with the same disturbance in it.
 
 ## Blocks
 
@@ -65,8 +89,18 @@ to 3.86 at tt (unit 23.3 fF, fixed part 72 fF a node).
 
 **Oscillator bench over its budget.** The first bench used 1 ps steps and 8 cycles and hit its
 20-minute limit. Each run now settles for 1.5 ns and measures 6 cycles with a step of the period
-over 70, at most 3 ps, and an aborted run is repeated at half and a quarter of its step. The bench
-takes about 500 CPU-seconds a corner.
+over 70, at most 3 ps, and an aborted run was repeated at half and a quarter of its step, which
+the stall fix below replaced.
+
+**Oscillator runs stalled at ff.** In the oscillator bench at ff (schematic), 42 of the 51 runs
+stopped with "timestep too small" and were repeated at half their step. The five stalls examined
+each fell on an edge of the output buffer (ck, ckb, clkdiv and the prescaler load pre), which swung
+about 0.4 V within one 3 ps step. The node that ngspice named (ibias, vdd or a drain inside a kit
+inverter) moved with any change to the deck, and 0.1 fF on those nodes alone did not help. Fix:
+every run carries cshunt=1e-16 and runs once at its 3 ps step, and a run that aborts fails the
+bench. The shunt slows code 0 by 1.35% and code 16 by 0.04% at tt. The 1 GOhm shunt stays, because
+two operating points at ss_cold fail with cshunt alone. The bench takes 330 to 470 CPU-seconds a
+corner.
 
 **Output buffer operating point.** A chain of equal inverters all sitting at their trip points
 made the operating point singular. The square-up inverter is skewed (4 n-fins, 2 p-fins).
@@ -107,6 +141,37 @@ divider bench ramps the supply from zero.
 
 **Divider first cut too slow to simulate.** 189 devices made the divider bench far too long. One
 synchroniser in the prescaler, and a counter cleared while clk4 is held, brought it to 132.
+
+**Divider bench over its budget.** The divider bench clocked the prescaler from the ring through
+the output buffer, counted eight fb periods a ratio at a 2 ps largest step, and needed about 30
+CPU-minutes a corner against its 5 minutes. It now reads the bank's reach in two short ring runs
+(code 0 at 0.56 V and code 16 at 0.40 V, with the regulator, ring, bank and output buffer) and
+clocks the prescaler and counter from a PWL source through two kit inverters, at 1.1 times the
+top reach and at the bottom reach. The step follows the edges (see the stalls below), and two fb
+periods are counted for each ratio after its restart. The bench took 157 to 188 CPU-s at the five
+corners (schematic, two runs at a time on a shared machine), with no miscount.
+
+**Divider ring probe read two edges at ss_cold.** The 4 ns probe ramped the supply from zero, so
+the regulator's 200 pF output was still charging, and code 16 at 0.40 V runs only 1.10 GHz at
+ss_cold. The ring runs now start from the operating point at full supply with a kick, and read 8
+cycles after 6 ns, since the period settled to 0.1% within 5.2 ns at every corner (worst at ss,
+schematic). Each run is long enough for a ring slower than any seen (0.9 GHz at the bottom), and
+the bench fails if fewer edges arrive or the period still drifts by 0.05% across the window.
+
+**Time-step stalls in the divider bench.** With a 3 ps largest step the ring run at ff stalled at
+515 ps for code 0 at 0.56 V ("trouble with node xdsel.n_m0_d", the drain of the kit inverter
+holding sel low) and at 3.14 ns for code 16 at 0.40 V (ibias), and a divider run at 1.10 GHz at
+ss_cold with a 22.7 ps largest step stalled at its first clock edge (xsrc1.n_m0_d). The named node
+is not the cause. With the static levels from ideal sources, or with cshunt=1e-17, cshunt=1e-16,
+gear, vntol or gmin, the same ring deck stalled at another node (ibias, vdd) or at another time.
+ngspice's default charge tolerance (chgtol, 1e-14 C) is far above the charge on any node here, so
+the truncation-error control never shortened a step. A step that spanned an edge then failed
+Newton, and no shorter retry converged again (every stall cut the step to about 1e-23 s). With
+chgtol=1e-17 the step follows every edge, the steps rejected for truncation error recover, and
+every run at the five corners and at doubled wire load (ff, ss_cold) ran through. The tolerance
+loads no node. Against the default tolerance with fixed 1.2 and 2 ps steps, it moves the reach at
+tt by -0.0004% at the top and -0.013% at the bottom, and the divider's clock-to-fb delay at tt by
+0.1 ps in 49 ps (schematic).
 
 **Co-simulation ran twice.** A deck with both a .tran line and run in .control ran two analyses,
 and the co-simulated logic cannot start a second time, so every logic output stuck at its initial
