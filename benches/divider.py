@@ -1,12 +1,5 @@
-"""Divider bench: prescaler and counter restarted and counted at both ends of the bank's reach.
+"""Divider bench: prescaler and counter at both ends of the bank's reach, N = 16, 20 and 24."""
 
-The clock is the ring with its bank and regulator through the output buffer's clkdiv, with the
-bank at code 16 and vctrl 0.40 V for the bottom and code 0 and vctrl 0.56 V for the top. With
-DIVIDER_CLOCK=pulse it is a pulse source through two kit inverters at 3 and 16 GHz instead.
-"""
-
-import math
-import os
 import resource
 import sys
 
@@ -15,26 +8,45 @@ import numpy as np
 import measure
 import spice
 
-ENDS = [("bottom", 16, 0.40), ("top", 0, 0.56)]
-PULSE_GHZ = {"bottom": 3.0, "top": 16.0}
+# end, code, vctrl, and the divider clock as a share of the ring's reach there
+ENDS = [("top", 0, 0.56, 1.1), ("bottom", 16, 0.40, 1.0)]
 RATIOS = [(16, 0, 0), (20, 0, 1), (24, 1, 0)]
 ROWS, COLUMNS = 5, 4
 
-PERIODS = 8
-SETTLE_NS = 4.0
-PROBE_NS = 4.0
-# the first fb edge comes 12 or 13 input cycles after rst falls
+# ngspice's default charge tolerance (1e-14 C) is far above the charge on any node here (a
+# 0.15 fF wire at 0.7 V holds 1e-16 C), so the truncation-error control never shortened a step,
+# and a step that spanned an edge could fail Newton and stall the run. A tenth of a wire's
+# charge lets the step follow every edge.
+CHGTOL = 1e-17
+
+# ring runs
+# the period settled to 0.1% within 5.2 ns at every corner (ss, schematic, ring runs of this
+# bench); the lengths allow for rings slower than the slowest seen (7.9 GHz top at ss, 1.10 GHz
+# bottom at ss_cold)
+RING_SETTLE_NS = 6.0
+RING_CYCLES = 8
+RING_FLOOR_GHZ = {"top": 6.0, "bottom": 0.9}
+RING_STEP_PS = {"top": 1.2, "bottom": 5.0}
+RING_STEPS_PER_CYCLE = 50
+RING_DRIFT = 5e-4
+
+# divider runs
+# the clock is an exact PWL and the devices are noiseless, so every fb period after restart
+# repeats the same states and two a ratio show a systematic miscount
+PERIODS = 2
+# the first fb edge comes 13 input cycles after a release midway between clock edges
 LATENCY_CYCLES = 14
-MARGIN_CYCLES = 8
-# the probe reads the clock before the regulator has fully settled
-MARGIN_SHARE = 0.1
-RESTART_CYCLES = 6
-STEPS_PER_CYCLE = 40
-STEP_MAX_PS = 2
-# 0.001 fF on every node: without it the solver stalls in the kit inverters' parasitic nets
-# on longer steps, and this load is under 1% of wire_c
-CSHUNT = 1e-18
-EDGE_PS = 20
+MARGIN_CYCLES = 2
+RESTART_CYCLES = 4
+CLOCK_START_NS = 0.3
+EDGE_PS = 10
+CONTROL_EDGE_PS = 20
+STEPS_PER_CYCLE = 20
+FIRST_STEP_PS = 1
+# each PWL corner is a breakpoint, so a ramp in short segments keeps the step short while
+# every node powers up from zero
+RAMP_SEGMENTS = 20
+RAMP_SEGMENT_PS = 5
 
 
 def code_levels(code):
@@ -44,117 +56,171 @@ def code_levels(code):
     return rows, columns
 
 
-def static_levels():
-    """Two kit inverters hold every static control: one net high and one low."""
-    return """vhigh_in high_in 0 0
-xhigh 0 vdd high_in high INVx1_ASAP7_75t_R
-vlow_in low_in 0 {vdd}
-xlow 0 vdd low_in low INVx1_ASAP7_75t_R
-"""
-
-
 def pwl(points):
-    return " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points)
+    return " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points)
 
 
-def oscillator(code, vctrl):
+def ring_deck(code, vctrl, floor_ghz, step_ps):
     rows, columns = code_levels(code)
-    row_nets = " ".join("high" if rows[row] else "low" for row in reversed(range(ROWS)))
-    column_nets = " ".join("high" if columns[column] else "low" for column in reversed(range(COLUMNS)))
-    return static_levels() + f"""iib vdd ibias {{10u/rscale}}
+    drivers = []
+    for name, bits in (("row", rows), ("col", columns)):
+        for index, bit in enumerate(bits):
+            drivers.append(f"vs{name}{index} s{name}{index} 0 {{{1 - bit}*vdd}}")
+            drivers.append(f"xd{name}{index} 0 vdd s{name}{index} {name}{index} INVx1_ASAP7_75t_R")
+    drivers = "\n".join(drivers)
+    stop = RING_SETTLE_NS * 1e-9 + RING_CYCLES / (floor_ghz * 1e9)
+    return f"""ring at code {code} and vctrl {vctrl}
+{spice.preamble()}
+vdd vdd 0 {{vdd}}
 vctl vctrl 0 {vctrl}
-vpre vpre 0 {vctrl}
-xreg vctrl vpre low vreg ibias vdd 0 reg
+iib vdd ibias {{10u/rscale}}
+
+* control inputs, clkout gated as during the band search
+vssel ssel 0 {{vdd}}
+xdsel 0 vdd ssel sel INVx1_ASAP7_75t_R
+vsen sen 0 {{vdd}}
+xden 0 vdd sen en INVx1_ASAP7_75t_R
+{drivers}
+
+* regulator, ring, bank and output buffer
+xreg vctrl vctrl sel vreg ibias vdd 0 reg
 xring n1 n2 n3 vreg 0 ring
-xbank n1 n2 n3 {row_nets} {column_nets} vdd 0 bank
-xout n1 n2 n3 low clkout clk vdd 0 outbuf
+xbank n1 n2 n3 row4 row3 row2 row1 row0 col3 col2 col1 col0 vdd 0 bank
+xout n1 n2 n3 en clkout clkdiv vdd 0 outbuf
+
+* loads: clock spine and the prescaler's clock gates
 cspine clkout 0 {{20f*cscale}}
+npren pre clkdiv 0 0 nmos_lvt l=20n nfin=3
+nprep pre clkdiv vdd vdd pmos_lvt l=20n nfin=3
+cw_pre pre 0 {{wire_c}}
+cw_n1 n1 0 {{wire_c}}
+cw_n2 n2 0 {{wire_c}}
+cw_n3 n3 0 {{wire_c}}
+cw_vreg vreg 0 {{wire_c}}
+cw_clkdiv clkdiv 0 {{wire_c}}
+
+* the operating point leaves the ring at its trip point, so one kick starts it
+.nodeset v(n1)={vctrl / 2} v(n2)={vctrl / 2} v(n3)={vctrl / 2} v(vreg)={vctrl}
+ikick 0 n1 pulse(0 200u 10p 5p 5p 20p)
+
+.options method=trap chgtol={CHGTOL:g}
+.control
+set filetype=binary
+tran {step_ps}p {stop:.5g} 0 {step_ps}p
+write ring.raw v(clkdiv)
+.endc
+.end
 """
 
 
-def pulse_clock(ghz):
-    period = 1e-9 / ghz
-    high = period / 2 - 10e-12
-    return f"""vsrc src 0 pulse(0 {{vdd}} 0.2n 10p 10p {high:.4e} {period:.4e})
-xsrc1 0 vdd src clkb INVx1_ASAP7_75t_R
-xsrc2 0 vdd clkb clk INVx1_ASAP7_75t_R
-"""
+def reach(t, clkdiv, vdd, step_ps):
+    """Ring frequency over the last RING_CYCLES cycles after the settling time, and its drift."""
+    edges = measure.crossings(t, clkdiv, vdd / 2, "rise")
+    edges = edges[edges >= RING_SETTLE_NS * 1e-9]
+    if len(edges) < RING_CYCLES + 1:
+        raise ValueError(f"{len(edges)} clkdiv edges after {RING_SETTLE_NS} ns, {RING_CYCLES + 1} needed")
+    edges = edges[-(RING_CYCLES + 1):]
+    period = (edges[-1] - edges[0]) / RING_CYCLES
+    if period < RING_STEPS_PER_CYCLE * step_ps * 1e-12:
+        raise ValueError(f"a {period * 1e12:.1f} ps period holds under {RING_STEPS_PER_CYCLE} steps "
+                         f"of {step_ps} ps")
+    half = RING_CYCLES // 2
+    early = (edges[half] - edges[0]) / half
+    late = (edges[-1] - edges[-1 - half]) / half
+    return 1 / period, late / early - 1
 
 
-def schedule(ghz, settle):
-    """Restart times: rst high from power-up, then one release and count for each ratio."""
+def schedule(ghz):
+    """Release and end of each ratio's count, and the run's end.
+
+    Each release falls midway between rising clock edges, so the prescaler's synchroniser
+    never samples rst on its edge.
+    """
     cycle = 1e-9 / ghz
     releases, ends = [], []
-    now = settle
+    now = CLOCK_START_NS * 1e-9 + (RESTART_CYCLES + 0.5) * cycle
     for ratio, _, _ in RATIOS:
         releases.append(now)
-        now += (LATENCY_CYCLES + (1 + MARGIN_SHARE) * PERIODS * ratio + MARGIN_CYCLES) * cycle
+        now += (LATENCY_CYCLES + PERIODS * ratio + MARGIN_CYCLES) * cycle
         ends.append(now)
         now += RESTART_CYCLES * cycle
-    return releases, ends, ends[-1] + 0.1e-9
+    return releases, ends, ends[-1] + cycle
 
 
-def divider_deck(clock, ghz, settle, vdd):
-    releases, ends, stop = schedule(ghz, settle)
+def clock_points(ghz, stop):
+    cycle = 1e-9 / ghz
     edge = EDGE_PS * 1e-12
+    start = CLOCK_START_NS * 1e-9
+    points = [(0, 0)]
+    for k in range(int((stop - start) / cycle) + 1):
+        rise = start + k * cycle
+        fall = rise + cycle / 2
+        points += [(rise, 0), (rise + edge, "{vdd}"), (fall, "{vdd}"), (fall + edge, 0)]
+    return points
 
-    # rst and nsel are driven through kit inverters, so the sources are inverted
-    rst = [(0, 0)]
-    nsel = {1: [(0, "{vdd}" if not RATIOS[0][1] else 0)], 0: [(0, "{vdd}" if not RATIOS[0][2] else 0)]}
+
+def supply_ramp():
+    return [(k * RAMP_SEGMENT_PS * 1e-12, f"{{{k / RAMP_SEGMENTS:g}*vdd}}") for k in range(RAMP_SEGMENTS + 1)]
+
+
+def divider_deck(ghz):
+    releases, ends, stop = schedule(ghz)
+    edge = CONTROL_EDGE_PS * 1e-12
+
+    # rst and nsel pass through kit inverters, so the sources are inverted
+    high, low = 0, "{vdd}"
+    rst = [(0, high)]
+    nsel = {1: [(0, high if RATIOS[0][1] else low)], 0: [(0, high if RATIOS[0][2] else low)]}
     for index, (release, end) in enumerate(zip(releases, ends)):
-        rst += [(release, 0), (release + edge, "{vdd}"), (end, "{vdd}"), (end + edge, 0)]
+        rst += [(release, high), (release + edge, low), (end, low), (end + edge, high)]
         if index + 1 < len(RATIOS):
-            change = end + 2e-9 / ghz
+            change = end + 1e-9 / ghz
             for bit, position in ((1, 1), (0, 2)):
-                before = "{vdd}" if not RATIOS[index][position] else 0
-                after = "{vdd}" if not RATIOS[index + 1][position] else 0
+                before = high if RATIOS[index][position] else low
+                after = high if RATIOS[index + 1][position] else low
                 nsel[bit] += [(change, before), (change + edge, after)]
 
-    step = min(1 / (ghz * 1e9 * STEPS_PER_CYCLE), STEP_MAX_PS * 1e-12)
-    return f"""divider at {ghz:.2f} GHz
+    step = 1e-9 / (ghz * STEPS_PER_CYCLE)
+    return f"""divider at {ghz:.3f} GHz
 {spice.preamble()}
-.options method=trap cshunt={CSHUNT}
-vdd vdd 0 pwl(0 0 0.1n {vdd})
-{clock}
+vdd vdd 0 pwl({pwl(supply_ramp())})
+
+* clock, restart and ratio through kit inverters
+vclk src 0 pwl({pwl(clock_points(ghz, stop))})
+xsrc1 0 vdd src clkb INVx1_ASAP7_75t_R
+xsrc2 0 vdd clkb clk INVx1_ASAP7_75t_R
 vrst rst_in 0 pwl({pwl(rst)})
 xrst 0 vdd rst_in rst INVx1_ASAP7_75t_R
 vnsel1 nsel1_in 0 pwl({pwl(nsel[1])})
 xnsel1 0 vdd nsel1_in nsel1 INVx1_ASAP7_75t_R
 vnsel0 nsel0_in 0 pwl({pwl(nsel[0])})
 xnsel0 0 vdd nsel0_in nsel0 INVx1_ASAP7_75t_R
+
+* prescaler, counter and the phase detector's input
 xpre clk rst clk4 vdd 0 tspc4
 xcnt clk4 rst nsel1 nsel0 fb vdd 0 div456
 xpfd 0 vdd fb fbload INVx1_ASAP7_75t_R
 cw_clk clk 0 {{wire_c}}
 cw_clk4 clk4 0 {{wire_c}}
 cw_fb fb 0 {{wire_c}}
-.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+
+.options method=trap chgtol={CHGTOL:g}
 .control
-run
-wrdata divider.txt v(clk) v(fb) v(rst)
+set filetype=binary
+tran {FIRST_STEP_PS}p {stop:.5g} 0 {step:.4g}
+write divider.raw v(clk) v(fb) v(rst)
 .endc
 .end
 """
 
 
-def probe_deck(code, vctrl, vdd):
-    """The oscillator alone, long enough for the regulator to settle, to size the divider run."""
-    return f"""oscillator probe
-{spice.preamble()}
-.options method=trap cshunt={CSHUNT}
-vdd vdd 0 pwl(0 0 0.1n {vdd})
-{oscillator(code, vctrl)}
-.tran {STEP_MAX_PS}p {SETTLE_NS + PROBE_NS}n 0 {STEP_MAX_PS}p
-.control
-run
-wrdata probe.txt v(clk)
-.endc
-.end
-"""
-
-
-def rising_edges(t, v, vdd):
-    return measure.crossings(t, v, vdd / 2, "rise")
+def waveforms(path, names):
+    """Time and the named vectors of a raw file, with one sample a time point."""
+    vectors = spice.raw(path)
+    t = vectors["time"]
+    # ngspice repeats a time point at breakpoints: keep the last sample of each
+    keep = np.append(np.diff(t) > 0, True)
+    return t[keep], [vectors[name][keep] for name in names]
 
 
 def fb_cycles(clock_edges, fb_edges):
@@ -164,13 +230,17 @@ def fb_cycles(clock_edges, fb_edges):
     latency, measured as a circular mean against the clock, to sit midway between clock edges,
     so an fb edge close to a clock edge cannot count one cycle short and the next one long.
     """
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    if len(clock_edges) < 2 or len(fb_edges) < 2:
-        raise ValueError(f"{len(clock_edges)} clock edges and {len(fb_edges)} fb edges, too few to count")
-    for edges in (clock_edges, fb_edges):
-        if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-            raise ValueError("edge times must be finite and increasing")
+    edges = []
+    for name, values in (("clock edges", clock_edges), ("fb edges", fb_edges)):
+        if values is None:
+            raise ValueError(f"{name} are missing")
+        array = np.asarray(values, dtype=float)
+        if array.ndim != 1 or len(array) < 2:
+            raise ValueError(f"{name}: {array.size} given, at least 2 needed")
+        if not np.all(np.isfinite(array)) or np.any(np.diff(array) <= 0):
+            raise ValueError(f"{name} must be finite and increasing")
+        edges.append(array)
+    clock_edges, fb_edges = edges
     if fb_edges[0] <= clock_edges[0] or fb_edges[-1] >= clock_edges[-1]:
         raise ValueError("fb edges lie outside the clock record")
     after = np.searchsorted(clock_edges, fb_edges)
@@ -184,13 +254,19 @@ def fb_cycles(clock_edges, fb_edges):
 
 
 def miscounts(cycles, ratio):
-    return int(np.count_nonzero(np.asarray(cycles) != ratio))
+    """fb periods that did not hold exactly ratio input cycles."""
+    if cycles is None:
+        raise ValueError("no fb periods given")
+    cycles = np.asarray(cycles)
+    if cycles.ndim != 1 or len(cycles) == 0 or not np.issubdtype(cycles.dtype, np.integer):
+        raise ValueError(f"fb periods must be a list of whole cycle counts, got {cycles!r}")
+    return int(np.count_nonzero(cycles != ratio))
 
 
 def count_run(t, clock, fb, rst, vdd):
     """Per ratio: cycles of each fb period after restart, and input cycles from release to first fb."""
-    clock_edges = rising_edges(t, clock, vdd)
-    fb_edges = rising_edges(t, fb, vdd)
+    clock_edges = measure.crossings(t, clock, vdd / 2, "rise")
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
     releases = measure.crossings(t, rst, vdd / 2, "fall")
     asserts = measure.crossings(t, rst, vdd / 2, "rise")
     if len(releases) != len(RATIOS):
@@ -208,62 +284,57 @@ def count_run(t, clock, fb, rst, vdd):
     return clock_edges, results
 
 
-def frequency_ghz(t, clock, vdd, start):
-    return measure.frequency(t, clock, vdd / 2, start) / 1e9
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 def main():
-    corner = spice.corner()
-    vdd = corner["vdd"]
+    vdd = spice.corner()["vdd"]
     folder = spice.rundir()
-    mode = os.environ.get("DIVIDER_CLOCK", "ring")
-    if mode not in ("ring", "pulse"):
-        raise ValueError(f"DIVIDER_CLOCK must be ring or pulse, not {mode!r}")
 
-    clocks = {}
-    for end, code, vctrl in ENDS:
-        if mode == "ring":
-            clocks[end] = (oscillator(code, vctrl), SETTLE_NS * 1e-9)
-        else:
-            clocks[end] = (pulse_clock(PULSE_GHZ[end]), 0.5e-9)
-    runs = 0
-    if mode == "ring":
-        probes = {f"probe_{end}": probe_deck(code, vctrl, vdd) for end, code, vctrl in ENDS}
-        spice.run_many(probes)
-        runs += len(probes)
-        rates = {}
-        for end, _, _ in ENDS:
-            t, (clock,) = spice.wrdata(folder / f"probe_{end}" / "probe.txt", 1)
-            rates[end] = frequency_ghz(t, clock, vdd, SETTLE_NS * 1e-9)
-    else:
-        rates = dict(PULSE_GHZ)
+    # reach of the bank
+    rings = {f"ring_{end}": ring_deck(code, vctrl, RING_FLOOR_GHZ[end], RING_STEP_PS[end])
+             for end, code, vctrl, _ in ENDS}
+    spice.run_many(rings)
+    ring_cpu = cpu_seconds()
+    reaches = {}
+    for end, code, vctrl, _ in ENDS:
+        t, (clkdiv,) = waveforms(folder / f"ring_{end}" / "ring.raw", ["v(clkdiv)"])
+        frequency, drift = reach(t, clkdiv, vdd, RING_STEP_PS[end])
+        if abs(drift) > RING_DRIFT:
+            raise ValueError(f"{end}: the ring period still moves {drift * 100:.3f}% over the last "
+                             f"{RING_CYCLES} cycles, so the regulator has not settled")
+        reaches[end] = frequency / 1e9
+        print(f"{end}: reach {reaches[end]:.3f} GHz at code {code}, vctrl {vctrl} V "
+              f"(period drift {drift * 100:+.3f}% over the last {RING_CYCLES} cycles)")
 
-    decks = {f"divider_{end}": divider_deck(clocks[end][0], rates[end], clocks[end][1], vdd)
-             for end, _, _ in ENDS}
-    spice.run_many(decks)
-    runs += len(decks)
-
-    total, reached = 0, []
-    for end, code, vctrl in ENDS:
-        t, (clock, fb, rst) = spice.wrdata(folder / f"divider_{end}" / "divider.txt", 3)
-        settle = clocks[end][1]
+    # prescaler and counter
+    clocks = {end: share * reaches[end] for end, _, _, share in ENDS}
+    spice.run_many({f"divider_{end}": divider_deck(clocks[end]) for end, _, _, _ in ENDS})
+    total, counted = 0, {}
+    for end, _, _, share in ENDS:
+        path = folder / f"divider_{end}" / "divider.raw"
+        t, (clock, fb, rst) = waveforms(path, ["v(clk)", "v(fb)", "v(rst)"])
         clock_edges, results = count_run(t, clock, fb, rst, vdd)
-        counted = clock_edges[clock_edges > settle]
-        reached.append((len(counted) - 1) / (counted[-1] - counted[0]) / 1e9)
-        print(f"{end}: clock {reached[-1]:.2f} GHz ({mode}), code {code}, vctrl {vctrl} V")
+        running = clock_edges[clock_edges > CLOCK_START_NS * 1e-9]
+        counted[end] = (len(running) - 1) / (running[-1] - running[0]) / 1e9
+        print(f"{end}: clock {counted[end]:.3f} GHz, {share:g} x the reach")
         for ratio, cycles, latency in results:
             wrong = miscounts(cycles, ratio)
             total += wrong
-            print(f"  N {ratio}: {len(cycles)} periods {sorted(set(cycles.tolist()))}, "
-                  f"{wrong} wrong, first fb {latency} cycles after restart")
+            print(f"  N {ratio}: periods {cycles.tolist()}, {wrong} wrong, "
+                  f"first fb {latency} cycles after restart")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"reach_top_ghz = {reaches['top']:.3f}")
+    print(f"reach_bottom_ghz = {reaches['bottom']:.3f}")
     print(f"miscounts = {total}")
-    print(f"run_count = {runs}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
-    print(f"div_fmax_ghz = {max(reached):.2f}")
-    print(f"div_fmin_ghz = {min(reached):.2f}")
+    print(f"run_count = {len(rings) + len(ENDS)}")
+    print(f"ring_cpu_s = {ring_cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"div_fmax_ghz = {max(counted.values()):.3f}")
+    print(f"div_fmin_ghz = {min(counted.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+import divider
+
+VDD = 0.7
+
+
+def fb_edges(ratio, count, first=13, lag=0.3, period=1e-9, start=0.0):
+    return start + (first + lag + ratio * np.arange(count)) * period
+
+
+# counting fb periods
+
+def test_sixteen_cycles_a_period():
+    clock = np.arange(200) * 1e-9
+    cycles = divider.fb_cycles(clock, fb_edges(16, 5))
+    assert cycles.tolist() == [16, 16, 16, 16]
+    assert divider.miscounts(cycles, 16) == 0
+
+
+def test_one_cycle_too_many_is_counted():
+    clock = np.arange(200) * 1e-9
+    cycles = divider.fb_cycles(clock, fb_edges(17, 5))
+    assert cycles.tolist() == [17, 17, 17, 17]
+    assert divider.miscounts(cycles, 16) == 4
+
+
+def test_one_short_period_is_one_miscount():
+    clock = np.arange(200) * 1e-9
+    edges = fb_edges(16, 5)
+    edges[3:] -= 1e-9
+    cycles = divider.fb_cycles(clock, edges)
+    assert cycles.tolist() == [16, 16, 15, 16]
+    assert divider.miscounts(cycles, 16) == 1
+
+
+def test_fb_close_to_a_clock_edge_counts_whole_periods():
+    clock = np.arange(200) * 1e-9
+    wobble = np.array([0.03, -0.03, 0.03, -0.03, 0.03]) * 1e-9
+    cycles = divider.fb_cycles(clock, fb_edges(20, 5, lag=0.0) + wobble)
+    assert cycles.tolist() == [20, 20, 20, 20]
+
+
+@pytest.mark.parametrize("clock, fb", [
+    (None, [13.3e-9, 29.3e-9]),
+    (np.arange(100) * 1e-9, None),
+    (np.arange(100) * 1e-9, [13.3e-9]),
+    (np.append(np.arange(99) * 1e-9, math.nan), [13.3e-9, 29.3e-9]),
+    (np.arange(100) * 1e-9, [29.3e-9, 13.3e-9]),
+    (np.arange(100) * 1e-9, [13.3e-9, 129.3e-9]),
+    (np.arange(100) * 1e-9, "13.3e-9 29.3e-9"),
+])
+def test_garbled_edges_fail(clock, fb):
+    with pytest.raises(ValueError):
+        divider.fb_cycles(clock, fb)
+
+
+@pytest.mark.parametrize("cycles", [None, [], [16.0, 16.0], [[16, 16]], "16"])
+def test_miscounts_needs_whole_counts(cycles):
+    with pytest.raises(ValueError):
+        divider.miscounts(cycles, 16)
+
+
+# a whole run
+
+def run_waveforms(spacing=0, restarts=None):
+    """Clock, fb and rst of a divider run at 1 GHz that counts each ratio plus spacing."""
+    ghz = 1.0
+    period = 1e-9 / ghz
+    releases, ends, stop = divider.schedule(ghz)
+    t = np.arange(0, stop, 5e-12)
+    start = divider.CLOCK_START_NS * 1e-9
+    clock = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (t - start) / period)
+    rst = np.full_like(t, VDD)
+    fb = np.zeros_like(t)
+    for (ratio, _, _), release, end in list(zip(divider.RATIOS, releases, ends))[:restarts]:
+        rst[(t > release) & (t < end)] = 0
+        for edge in release + fb_edges(ratio + spacing, divider.PERIODS + 1, lag=-0.2):
+            fb[(t >= edge) & (t < edge + 3 * period)] = VDD
+    return t, clock, fb, rst
+
+
+def test_a_whole_run_counts_every_ratio():
+    _, results = divider.count_run(*run_waveforms(), VDD)
+    assert [ratio for ratio, _, _ in results] == [16, 20, 24]
+    for ratio, cycles, latency in results:
+        assert cycles.tolist() == [ratio] * divider.PERIODS
+        assert latency == 13
+
+
+def test_a_whole_run_one_cycle_long_is_caught():
+    _, results = divider.count_run(*run_waveforms(spacing=1), VDD)
+    assert sum(divider.miscounts(cycles, ratio) for ratio, cycles, _ in results) == 3 * divider.PERIODS
+
+
+def test_a_missing_restart_fails():
+    with pytest.raises(ValueError):
+        divider.count_run(*run_waveforms(restarts=2), VDD)
+
+
+# ring frequency
+
+def ring(ghz, chirp=0.0, stop=None):
+    stop = stop or divider.RING_SETTLE_NS * 1e-9 + 10e-9 / ghz
+    t = np.arange(0, stop, 1e-12)
+    phase = 2 * np.pi * ghz * 1e9 * t * (1 + chirp * t / stop)
+    return t, VDD / 2 + VDD / 2 * np.sin(phase)
+
+
+def test_reach_of_a_settled_ring():
+    frequency, drift = divider.reach(*ring(2.0), VDD, 5.0)
+    assert frequency == pytest.approx(2e9, rel=1e-4)
+    assert abs(drift) < 1e-4
+
+
+def test_reach_shows_a_moving_ring():
+    _, drift = divider.reach(*ring(2.0, chirp=0.05), VDD, 5.0)
+    assert abs(drift) > divider.RING_DRIFT
+
+
+def test_reach_needs_its_cycles_after_settling():
+    with pytest.raises(ValueError):
+        divider.reach(*ring(2.0, stop=divider.RING_SETTLE_NS * 1e-9 + 2e-9), VDD, 5.0)
+
+
+def test_reach_refuses_a_ring_too_fast_for_its_step():
+    with pytest.raises(ValueError):
+        divider.reach(*ring(20.0), VDD, 5.0)
+
+
+def test_releases_fall_midway_between_clock_edges():
+    releases, ends, stop = divider.schedule(4.0)
+    cycle = 0.25e-9
+    offsets = [(release - divider.CLOCK_START_NS * 1e-9) / cycle % 1 for release in releases]
+    assert offsets == pytest.approx([0.5] * len(releases))
+    assert all(end > release for release, end in zip(releases, ends)) and stop > ends[-1]

@@ -148,7 +148,7 @@ CPU-minutes a corner against its 5 minutes. It now reads the bank's reach in two
 (code 0 at 0.56 V and code 16 at 0.40 V, with the regulator, ring, bank and output buffer) and
 clocks the prescaler and counter from a PWL source through two kit inverters, at 1.1 times the
 top reach and at the bottom reach. The step follows the edges (see the stalls below), and two fb
-periods are counted for each ratio after its restart. The bench took 157 to 188 CPU-s at the five
+periods are counted for each ratio after its restart. The bench took 142 to 178 CPU-s at the five
 corners (schematic, two runs at a time on a shared machine), with no miscount.
 
 **Divider ring probe read two edges at ss_cold.** The 4 ns probe ramped the supply from zero, so
