@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
-worst corner. Rows R1 to R10 are the faults of that first review, and rows S1 to S3 the cases of a
-second review of the plan. Each row gives the failing case, its severity, the fix taken, and the
+worst corner. Rows R1 to R10 are the faults of that first review, rows S1 to S3 the cases of a
+second review of the plan, and rows R11 to R19 the faults of a review of the first closed loop. Each row gives the failing case, its severity, the fix taken, and the
 test or run that covers it. A row whose cover is not built yet says so and names the part that
 will carry it.
 
@@ -53,11 +53,11 @@ will carry it.
    * - R5
      - The whole transistor loop takes about an hour a corner to settle.
      - serious
-     - CI uses the two-run form at every corner; the whole settling on transistors is a recorded
-       run of make loop.
-     - The loop bench prints the CPU of its transistor run and extrapolates it to the whole
-       settling (full_settling_cpu_estimate_min); make slice times 20 ns of the whole deck with the
-       logic. Every bench has its minutes set so that an overrun fails.
+     - The loop starts at the lock voltage found on the same transistor deck, with a phase error
+       only, so it settles on the fast pole within 48 reference cycles (the direct form of R11).
+     - The loop bench prints its CPU for the start-up, the probes and the closed run, and its
+       total (cpu_min). Every bench has its minutes set near 1.5 times its measured CPU, so that an
+       overrun fails.
    * - R6
      - The planned oscillator bench runs 357 settings a corner, about 6 hours.
      - serious
@@ -88,9 +88,10 @@ will carry it.
      - Searching on vpre and releasing on vctrl differ by the buffer's offset, about four steps.
      - moderate
      - The search runs with the regulator on vctrl, held at vsearch by the preset buffer.
-     - The preset reference bench prints vctrl against vsearch with the filter attached, and the
-       loop bench searches the bank on transistors with the regulator on vctrl. The seeded samples
-       and the model runs with a 42 mV offset are not yet covered.
+     - The preset reference bench prints vctrl against vsearch with the filter attached. The band
+       search is not built: the loop bench picks its preset code on transistors with the ring on a
+       fixed supply at vsearch. The seeded samples and the model runs with a 42 mV offset are not
+       yet covered.
    * - S1
      - With the loop locked and REF stopped, lock_detect and the sequencer see no edge, so LOCK and
        CLKOUT stay on while the ring parks about 0.4 GHz above target.
@@ -116,3 +117,78 @@ will carry it.
        time: within 10 mV at tt, ss_cold, ff and ff_hot, but 22 mV and 449 ns at ss, which stands
        in the pending list. The first sequencer keeps pre_en high until release. Fitting the model
        to that bench is not yet covered.
+   * - R11
+     - The two-run form's transistor run starts off frequency (2.5% slow at ss_cold, 1% at tt),
+       because charge is shared at power-up into nodes that start at zero, so no corner locks.
+     - serious
+     - The direct form. The whole deck runs with the pump off until vctrl less C1's node is under
+       0.1 mV, every node's voltage is written, and every later run starts from that state.
+       Probes from it find the lock voltage to 0.05% of the FB period, and the whole loop then
+       runs on transistors with the logic co-simulated from a 150 ps phase error.
+     - The loop bench prints vctrl less C1's node at the pump's enable, the start's frequency error
+       in ppm, the phase error every cycle, LOCK and its CPU. locked_typical is met at tt;
+       the locked row at the other corners stands in the pending list with its figures.
+   * - R12
+     - The correction check looks six cycles after a step, inside the loop's 28 ns fast time
+       constant, and failed at ff_hot on a run that started within 40 ps.
+     - serious
+     - Lock is judged on a run of 48 reference cycles after the pump's enable: LOCK asserted and
+       held through the last eight cycles, and every phase error of the last eight within 25 ps
+       (an eighth of the output period).
+     - The loop bench prints lock_cycles, lock_held, phase_settled and locked. The comparison with
+       the model's response to the same step (model_error_pct) is not yet covered; it needs the
+       real-number model.
+   * - R13
+     - CI runs far past its 30-minute aim: the loop bench had 90 minutes a corner, the oscillator
+       bench overran at ff on repeated stalls, and the divider bench failed at ss_cold and ff.
+     - serious
+     - The direct loop form. No run is repeated after a stall. The oscillator and loop benches put
+       0.1 fF from every node to ground (cshunt), measured on the stalled runs (42 of the
+       oscillator bench's 51 runs at ff, the whole loop deck at 1.3 ns at tt). The divider bench
+       sets a charge tolerance of 1e-17 C, so that its steps follow every edge, and is clocked by
+       a PWL through kit inverters at 1.1 times the top reach that it measures itself.
+     - Every bench prints its CPU and has its minutes near 1.5 times its measured CPU (oscillator
+       bench 330 to 470 CPU-s, divider bench 142 to 178 CPU-s, loop bench 31 to 36 CPU-minutes,
+       all on a loaded machine). .ci/run prints its wall time. Not yet cured: the loop deck
+       stalls at 5.07 ns of its start-up at ff. A 0.2 fF shunt or a 3 ps largest step ran through
+       the same deck, and neither is applied yet.
+   * - R14
+     - The phase detector, pump, regulator and preset-reference benches have no row, so CI never
+       runs them.
+     - moderate
+     - Rows of the project's own for the plan's block targets.
+     - Not yet covered: the rows are not written yet, and the benches run by make targets only.
+   * - R15
+     - At ss the transistor run ended with 159 output edges where the spur window needed 160, and
+       the bench crashed.
+     - moderate
+     - The spur window is the last eight whole reference cycles, from REF edge to REF edge, and the
+       run goes on half a reference cycle past it.
+     - tests/test_measure.py checks the spur at exactly eight cycles of edges and fails one edge
+       short.
+   * - R16
+     - At ss the loop's fit and the oscillator bench disagreed on the gain at code 2 (9 against
+       13 GHz/V).
+     - moderate
+     - The fit is gone. The loop bench takes the gain from its probes on the settled whole deck.
+     - The loop bench prints kvco_ghz_per_v at the preset code, fitted over its start-up and
+       probes. The agreement with the oscillator bench within 2% is not yet covered.
+   * - R17
+     - The preset buffer sags 22 mV and takes 449 ns to settle at ss while the filter charges.
+     - moderate
+     - A buffer that holds vctrl within 10 mV while charging the filter at every corner.
+     - Not yet covered: the preset reference bench prints the sag and settling, and the case
+       stands in the pending list.
+   * - R18
+     - A trial of the direct form from a start-up that had not settled did not settle at ss or
+       ff_hot, because the probe read the period on a moving vctrl.
+     - serious
+     - The pump-off start-up is continued in 30 ns runs until vctrl less C1's node is under
+       0.1 mV, and the probes and the closed run start from its written state.
+     - The loop bench prints vctrl less C1's node after each start-up run and at the pump's
+       enable, the start's error in ppm, and the phase error over the last eight cycles.
+   * - R19
+     - The regulator's bandwidth is 66.5 MHz at ss, where the loop sizing assumed 200 MHz.
+     - moderate
+     - The regulator meets 150 MHz at every corner, or the loop is sized with the measured pole.
+     - Not yet covered: it needs a project row on the regulator bench and the model.

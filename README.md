@@ -28,36 +28,44 @@ spread by rscale and cscale, 0.15 fF on every local net) unless it says model. N
 
 | Figure | Specification | Value | Run and source |
 |---|---|---|---|
-| Code 0 at vsearch, slowest corner | at least 6.3 GHz (plan) | 6.57 GHz (ss) | oscillator bench, nominal, schematic |
-| Code 16 at vsearch, fastest corner | at most 3.8 GHz (plan) | 3.41 GHz (ff_hot) | oscillator bench, nominal, schematic |
-| Code 0 at 0.56 V, slowest corner | at least 6.0 GHz | 7.95 GHz (ss) | oscillator bench, nominal only, schematic |
+| Code 0 at vsearch, slowest corner | at least 6.3 GHz (plan) | 6.48 GHz (ss) | oscillator bench, nominal, schematic |
+| Code 16 at vsearch, fastest corner | at most 3.8 GHz (plan) | 3.69 GHz (ff) | oscillator bench, nominal, schematic |
+| Code 0 at 0.56 V, slowest corner | at least 6.0 GHz | 7.85 GHz (ss) | oscillator bench, nominal only, schematic |
 | Code 16 at 0.40 V, fastest corner | at most 4.0 GHz | 2.58 GHz (ff_hot) | oscillator bench, nominal only, schematic |
-| Band overlap, least | at least 25% | 58.2% (ss) | oscillator bench, nominal, schematic |
-| Smallest band step | at least 1 MHz | 79.7 MHz (ss) | oscillator bench, nominal only, schematic |
-| Lock at 5 GHz, tt | locks and holds | not met: the settling run locks (LOCK 328 ns after release, 49 ps left); the transistor run from that state runs 1% slow and its correction check fails | loop bench, two-run form, schematic |
-| Reference spur, tt | at most -35 dBc | -34.7 dBc, not met | transistor run of the loop bench, from an earlier settled state, schematic |
-| Power, tt, 5 GHz | at most 12 mW | 2.27 mW | transistor run of the loop bench, from an earlier settled state, analog blocks only, schematic |
+| Band overlap, least | at least 25% | 58.7% (ss) | oscillator bench, nominal, schematic |
+| Smallest band step | at least 1 MHz | 79.4 MHz (ss) | oscillator bench, nominal only, schematic |
+| Divider count over the bank's reach | no miscount | 0 at every corner, clocked up to 18.1 GHz (ff) | divider bench, schematic |
+| Lock at 5 GHz, tt | locks and holds | locked: LOCK 34 cycles after the pump's enable, phase error 17.1 ps at the end | loop bench (`make loop CORNER=tt`), schematic |
+| Reference spur, tt | at most -35 dBc | -65.7 dBc | loop bench, last eight reference cycles, schematic |
+| Power, tt, 5 GHz | at most 12 mW | 2.28 mW (3.26 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic |
 | Bandwidth and peaking, tt | 8 to 12 MHz, at most 1.5 dB | 10.0 MHz, 0.8 dB | model/loop.py at the measured 18.2 GHz/V (model) |
 | Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-The oscillator figures at tt, ss, ss_cold and ff_hot come from `signoff run` in a clean clone of
-commit ebd651c; ss and ff_hot are the binding corners shown. The mismatch samples that the range
-and step rows take are not run yet, so those rows are not met, whatever the nominal figures say.
-The spur and power at tt come from the loop bench's transistor run, run by hand on the settled
-state of an earlier settling run at tt (vctrl 0.4897 V); CI runs the same bench whole at every
-corner. Power is the supply current of the analog top over the last eight reference cycles; the
-logic, which runs in Icarus, is not in it.
+The oscillator and divider figures come from `signoff sim` of the oscillator bench (commit 3b250bb)
+and the divider bench (commit 9a66b47) at each of the five corners. The mismatch samples that the
+range and step rows take are not run yet, so those rows are not met, whatever the nominal figures
+say. Power is the supply current over the last eight reference cycles of the loop run; the logic,
+which runs in Icarus, is not in it.
+
+The loop bench runs the whole loop on transistors, with the logic co-simulated, from the lock
+voltage found on the same deck and a phase error of 150 ps. At the other corners (`signoff sim`,
+commit f3f3798) it locks at ff_hot (phase error 1.8 ps at the end, spur -57.5 dBc). At ss LOCK
+holds but the phase error ends at 25.5 ps, just over the bench's 25 ps bound and still falling on
+the slow pole, so the run reads as not locked. At ss_cold the pump-off start-up had not settled
+within its 210 ns, and at ff the start-up stopped on a stalled time step.
 
 ## Recorded runs
 
-`make loop CORNER=tt`, the whole settling on transistors with the logic co-simulated, has not yet
-run to completion. Its first run stopped on a stalled time step at the pump's bias pin 52 ns into
-the run, before stalled runs were repeated at a finer step; the second was stopped to leave the
-machine to the CI run. The figures above for lock, spur and power therefore come from the loop
-bench's two-run form, whose last whole CI run (commit 3ce9dda) settled and locked at tt, ff and
-ff_hot, did not lock at ss, and did not settle within 100 ps at ss_cold: a settling run with the oscillator and dividers behavioural (fitted on
-transistors at the corner), then the whole loop on transistors from the settled state with a
-30 ps phase step.
+`make loop CORNER=tt` ran whole at commit f3f3798, in 36 CPU-minutes on a loaded machine. The
+search picked code 5 (4.79 GHz at vsearch). The pump-off start-up took 180 ns to bring vctrl less
+C1's node under 0.1 mV, and two probes put the lock voltage at 0.49145 V, 246 ppm from target,
+with a gain of 21.7 GHz/V. From a 150 ps phase error the loop settled to 17 ps (the static offset)
+within about 25 cycles, LOCK rose 34 cycles after the pump's enable and held, and the last eight
+cycles gave -65.7 dBc of spur and 3.26 mA from the 0.7 V supply (2.28 mW). The run exits non-zero,
+because the model_agreement row that the same bench feeds needs the real-number model, which is
+not built yet.
+
+![Lock transient at tt](doc/lock_transient.png)
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in
 signoff/pending, which CI prints.
@@ -68,7 +76,7 @@ Two commands do all the set-up from a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | the whole loop on transistors with the logic co-simulated, settling from the preset with a phase error; prints lock, reference spur and supply power |
+| `make loop CORNER=tt` | the whole loop on transistors with the logic co-simulated, from the lock voltage found on the same deck with a phase error; prints lock, reference spur, supply current and power |
 | `make check` | the unit tests, the logic testbenches, and `signoff run` on every configuration in signoff/ |
 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it. Block

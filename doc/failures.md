@@ -76,6 +76,21 @@ initial value (first-edge run, tt) and recovers within nanoseconds, and the star
 runs show no step in vctrl less C1's node. Because the probes and the closed run restart alike,
 the lock voltage is found with the same disturbance in it.
 
+**The loop deck stalls at ff (open).** At ff the pump-off start-up from zero stopped with
+"timestep too small" at 5.07 ns, with cshunt=1e-16, and the same deck stops there again when rerun.
+A 0.2 fF shunt and a 3 ps largest step each ran the same deck through to 60 ns; neither is applied
+yet, because each would change every corner's run.
+
+**The start-up does not settle at ss_cold (open).** vctrl less C1's node fell from -2.69 mV at
+60 ns to -0.195 mV at 210 ns, with a time constant near 60 ns, so the loop bench stopped at its
+limit of six start-up runs without reaching 0.1 mV.
+
+**The phase error at ss ends just over the bound (open).** At ss LOCK rose 34 cycles after the
+pump's enable and held, but the phase error, which started at 150 ps, was 25.5 ps at the end of
+the run, over the 25 ps bound, and still falling by 0.2 ps a cycle on the slow pole. The static
+offset at the end of the tt run is 17 ps. The loop at ss needs a longer run or a smaller offset
+at vctrl.
+
 ## Blocks
 
 **Oscillator operating point at ss_cold.** The stack nodes between two off lvt devices in the
