@@ -151,9 +151,8 @@ def written(vectors):
             if name.startswith("v(") and "#" not in name}
 
 
-def ring_frequency(vectors, vdd, start):
-    t = vectors["time"]
-    return measure.frequency(t, vectors["v(xpll.clkdiv)"], vdd / 2, start=start)
+def ring_frequency(vectors, vdd):
+    return measure.frequency(vectors["time"], vectors["v(xpll.clkdiv)"], vdd / 2)
 
 
 def filter_offset(vectors):
@@ -234,7 +233,7 @@ def startup(corner, code, volts):
     for run in range(1, STARTUP_RUNS + 1):
         offset = filter_offset(vectors)
         print(f"# startup {elapsed * 1e9:.0f} ns vctrl {vectors['v(vctrl)'][-1]:.5f} "
-              f"less c1 {offset * 1e3:.3f} mv f_ghz {ring_frequency(vectors, vdd, None) / 1e9:.4f}")
+              f"less c1 {offset * 1e3:.3f} mv f_ghz {ring_frequency(vectors, vdd) / 1e9:.4f}")
         if abs(offset) < SETTLED_FILTER:
             return written(vectors), vectors, cpu, elapsed
         if run == STARTUP_RUNS:
@@ -255,7 +254,7 @@ def lock_voltage(corner, code, state, vectors):
     vdd = corner["vdd"]
     target = N_DIV * F_REF
     volts = state["v(xpll.xlf.zero)"]
-    f = ring_frequency(vectors, vdd, None)
+    f = ring_frequency(vectors, vdd)
     history = [(volts, f)]
     cpu = 0.0
     for run in range(PROBE_RUNS):
@@ -264,7 +263,7 @@ def lock_voltage(corner, code, state, vectors):
         vectors, used = simulate(f"probe_{run}", corner, code, PROBE, state=state, volts=volts,
                                  keep=PROBE_WINDOW)
         cpu += used
-        f = ring_frequency(vectors, vdd, None)
+        f = ring_frequency(vectors, vdd)
         error = f / target - 1
         print(f"# probe {run} vctrl {volts:.5f} f_ghz {f / 1e9:.5f} error_ppm {error * 1e6:.0f} "
               f"less c1 {filter_offset(vectors) * 1e3:.3f} mv")
@@ -299,7 +298,7 @@ def closed(corner, code, state, volts):
 
 
 def report(corner, vectors, ref_edges):
-    """Phase error every cycle, lock, settling, spur and power; returns locked."""
+    """Phase error every cycle, lock, settling, spur and power."""
     vdd = corner["vdd"]
     t = vectors["time"]
     fb = measure.crossings(t, vectors["v(fb)"], vdd / 2, "rise")
@@ -335,7 +334,6 @@ def report(corner, vectors, ref_edges):
     power = measure.power_mw(t, vectors["i(vsupply)"], vdd, *window)
     print(f"supply_current_ma = {power / vdd:.3f}")
     print(f"power_mw = {power:.3f}")
-    return int(held and settled == 1)
 
 
 def main():
