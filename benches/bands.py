@@ -35,12 +35,6 @@ STEP_CAP = 3e-12
 SHUNT = "rshunt=1e9 cshunt=1e-16"
 
 
-def levels(code):
-    rows = [int(code >= 4 * i) for i in range(5)]
-    cols = [int(code % 4 > j) for j in range(4)]
-    return rows, cols
-
-
 def guess(code, vctrl):
     return F_CODE0[vctrl] / (1 + SLOWDOWN * code)
 
@@ -49,7 +43,7 @@ def deck(code, vctrl):
     f_guess = guess(code, vctrl)
     step = min(1 / (STEPS_PER_CYCLE * f_guess), STEP_CAP)
     stop = SETTLE + CYCLES / (0.7 * f_guess)
-    rows, cols = levels(code)
+    rows, cols = spice.bank_levels(code)
 
     # bank lines through kit inverters, so each source sits at the inverted level
     drivers = []

@@ -11,7 +11,6 @@ import spice
 # end, code, vctrl, and the divider clock as a share of the ring's reach there
 ENDS = [("top", 0, 0.56, 1.1), ("bottom", 16, 0.40, 1.0)]
 RATIOS = [(16, 0, 0), (20, 0, 1), (24, 1, 0)]
-ROWS, COLUMNS = 5, 4
 
 # ngspice's default charge tolerance (1e-14 C) is far above the charge on any node here (a
 # 0.15 fF wire at 0.7 V holds 1e-16 C), so the truncation-error control never shortened a step,
@@ -49,19 +48,12 @@ RAMP_SEGMENTS = 20
 RAMP_SEGMENT_PS = 5
 
 
-def code_levels(code):
-    """Row and column levels of a bank code: row[i] = code >= 4i, col[j] = code mod 4 > j."""
-    rows = [int(code >= 4 * row) for row in range(ROWS)]
-    columns = [int(code % 4 > column) for column in range(COLUMNS)]
-    return rows, columns
-
-
 def pwl(points):
     return " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points)
 
 
 def ring_deck(code, vctrl, floor_ghz, step_ps):
-    rows, columns = code_levels(code)
+    rows, columns = spice.bank_levels(code)
     drivers = []
     for name, bits in (("row", rows), ("col", columns)):
         for index, bit in enumerate(bits):

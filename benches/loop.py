@@ -164,8 +164,7 @@ def filter_offset(vectors):
 def oscillator_deck(corner, code, step):
     """Ring, bank and output buffer at one code on a fixed supply at vsearch."""
     vdd = corner["vdd"]
-    rows = [int(code >= 4 * i) for i in range(5)]
-    cols = [int(code % 4 > j) for j in range(4)]
+    rows, cols = spice.bank_levels(code)
     lines = [
         "shortringclock oscillator at vsearch",
         spice.preamble(),

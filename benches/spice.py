@@ -119,6 +119,13 @@ def measures(text):
     return found
 
 
+def bank_levels(code):
+    """Row and column levels of a bank code: row[i] = code >= 4i, col[j] = code mod 4 > j."""
+    rows = [int(code >= 4 * row) for row in range(5)]
+    columns = [int(code % 4 > column) for column in range(4)]
+    return rows, columns
+
+
 def raw(path):
     """Vectors of an ngspice binary raw file of real data, by name ("time", "v(xpll.n1)")."""
     path = pathlib.Path(path)
