@@ -63,7 +63,7 @@ LOGIC_NETS = {
     "out_en": "out_en", "lock": "lock", "err": "err",
 }
 
-TOP_PORTS = ("ref up dn ref_late fb_late fb clkout vctrl vreg row4 row3 row2 row1 row0 "
+TOP_PORTS = ("ref up dn ref_late fb_late fb clk4 clkout vctrl vreg row4 row3 row2 row1 row0 "
              "col3 col2 col1 col0 trim5 trim4 trim3 trim2 trim1 trim0 cp_en psel1 psel0 "
              "pre_en reg_sel nsel1 nsel0 div_rst out_en ibias_cp ibias_ref ibias_reg vdd 0")
 

@@ -1,6 +1,6 @@
 * shortringclock analog top
 
-.subckt pll ref up dn ref_late fb_late fb clkout vctrl vreg
+.subckt pll ref up dn ref_late fb_late fb clk4 clkout vctrl vreg
 + row4 row3 row2 row1 row0 col3 col2 col1 col0
 + trim5 trim4 trim3 trim2 trim1 trim0 cp_en
 + psel1 psel0 pre_en reg_sel nsel1 nsel0 div_rst out_en
