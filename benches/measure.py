@@ -97,6 +97,16 @@ def locked(phase_errors, window, count):
     return int(np.all(np.abs(errors[-count:]) <= window))
 
 
+def model_error_pct(transistor, model):
+    """Largest difference of two phase-error tracks, cycle by cycle, over the transistors' first
+    error, in percent. The model's track may be longer; the transistors' sets the length."""
+    measured = _series(transistor, "transistor", 2)
+    predicted = _series(model, "model", len(measured))[:len(measured)]
+    if measured[0] == 0:
+        raise ValueError("the transistor track starts at zero, so the step is unknown")
+    return float(100 * np.max(np.abs(predicted - measured)) / abs(measured[0]))
+
+
 def spur_dbc(out_edges, f_ref, cycles=8):
     """Reference spur of the output clock in dBc, from its rising edge times.
 

@@ -192,3 +192,32 @@ def test_garbled_arguments_fail():
         measure.worst([1.0, float("nan")])
     with pytest.raises(ValueError):
         measure.worst([1.0, 2.0], key=sorted)
+
+
+def test_model_error_of_a_known_track():
+    transistor = [150e-12, 80e-12, 40e-12, 20e-12]
+    model = [150e-12, 95e-12, 40e-12, 20e-12, 10e-12]
+    assert measure.model_error_pct(transistor, model) == pytest.approx(10.0)
+
+
+def test_model_error_follows_the_first_error_in_both_signs():
+    transistor = [-150e-12, -80e-12]
+    assert measure.model_error_pct(transistor, [-150e-12, -50e-12]) == pytest.approx(20.0)
+    assert measure.model_error_pct([150e-12, 80e-12], [150e-12, 110e-12]) == pytest.approx(20.0)
+
+
+def test_model_error_catches_a_swapped_sign():
+    transistor = [150e-12, 80e-12, 40e-12]
+    assert measure.model_error_pct(transistor, [-150e-12, -80e-12, -40e-12]) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("transistor, model", [
+    ([150e-12, 80e-12, 40e-12], [150e-12, 80e-12]),
+    ([0.0, 80e-12], [0.0, 80e-12]),
+    ([150e-12], [150e-12]),
+    (None, [1.0, 2.0]),
+    ([150e-12, float("nan")], [150e-12, 1e-12]),
+])
+def test_model_error_of_a_garbled_track_fails(transistor, model):
+    with pytest.raises(ValueError):
+        measure.model_error_pct(transistor, model)
