@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Icarus reset test of the logic: the most outputs found unknown at any check after reset."""
+"""Logic bench: the self-checking cases around the real-number model, the block checks and the
+Icarus reset test. Prints failures (checks failed, plus cases that could not run) and
+unknown_outputs (the most outputs unknown at any check of the reset test)."""
 
+import os
 import pathlib
 import re
 import subprocess
@@ -8,23 +11,117 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TYPICAL = CASES / "model_tt.params"
+
+# case, model parameters, expected verdict
+LOGIC_CASES = (
+    ("lock_n16", TYPICAL, "lock within 3 us on the first code at or below 4 GHz at vsearch, trim by the rule, err low"),
+    ("lock_n20", TYPICAL, "lock within 3 us on the first code at or below 5 GHz at vsearch, trim by the rule, err low"),
+    ("lock_n24", TYPICAL, "lock within 3 us on the first code at or below 6 GHz at vsearch, trim by the rule, err low"),
+    ("ref_lost", TYPICAL, "REF stopped 10 us: pump off, regulator on vlo, LOCK and CLKOUT off, err high within 12 FB "
+                          "periods with no REF edge, FB running; on return the dividers restart and lock comes back "
+                          "on the same code within 3 us"),
+    ("range_slow", TYPICAL, "freq_scale 0.5 at N = 24: code 0 raced on vtop and still slow, err_range, no LOCK"),
+    ("range_fast", TYPICAL, "freq_scale 2.5 at N = 16: code 16 raced on vbottom and still fast, err_range, no LOCK"),
+    ("range_top_retry", TYPICAL, "freq_scale 0.6 at N = 24: code 0 slow at vsearch, fast on vtop, lock on code 0"),
+    ("range_bottom_retry", TYPICAL, "freq_scale 2.0 at N = 16: code 16 fast at vsearch, slow on vbottom, lock on "
+                                    "code 16"),
+    ("cal_fail", TYPICAL, "vhi equal to vlo: err_cal, trim 32, lock within 3 us"),
+    ("writes", TYPICAL, "writes that change nothing in use keep LOCK and the dividers; N from 20 to 16 drops LOCK "
+                        "before any control moves, then lock at N = 16 within 3 us"),
+    ("misses", TYPICAL, "locked on code 16 at 4 GHz: an unrelated write keeps LOCK, four forced misses drop it, "
+                        "lock returns within 256 cycles on the same code and trim, CLKOUT never above target"),
+    ("offsets", TYPICAL, "steady offsets of +-0.2 ns lock, +-0.5 and +-3 ns do not, in mirror-image pairs"),
+    ("buffer_offset_p42", TYPICAL, "preset buffer +42 mV: lock within 3 us on the code found at vsearch + 42 mV"),
+    ("buffer_offset_m42", TYPICAL, "preset buffer -42 mV: lock within 3 us on the code found at vsearch - 42 mV"),
+    ("search_ss_cold_n24", CASES / "model_ss_cold.params", "ss_cold at N = 24: no err_range, lock within 3 us"),
+    ("search_ff_hot_n16", CASES / "model_ff_hot.params", "ff_hot at N = 16: no err_range, lock within 3 us"),
+)
+
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def compile_bench(folder, name, sources):
+    compiled = folder / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(compiled), *map(str, sources)],
+                           capture_output=True, text=True)
+    text = build.stdout + build.stderr
+    if build.returncode != 0 or re.search(r"error|sorry", text, re.IGNORECASE) or not compiled.exists():
+        raise BenchError(f"iverilog failed for {name}: {text.strip()[:2000]}")
+    return compiled
+
+
+def run_bench(compiled, *plusargs):
+    """Runs one simulation and returns its output and its passed and failed counts."""
+    run = subprocess.run(["vvp", "-n", str(compiled), *plusargs], capture_output=True, text=True)
+    summary = SUMMARY.findall(run.stdout)
+    if run.returncode != 0 or len(summary) != 1:
+        raise BenchError(f"{compiled.name} {' '.join(plusargs)} did not finish with its summary "
+                         f"(exit {run.returncode}): {(run.stdout + run.stderr).strip()[-2000:]}")
+    shown = "".join(line for line in run.stdout.splitlines(keepends=True) if "$finish called" not in line)
+    return shown, int(summary[0][0]), int(summary[0][1])
 
 
 def main():
-    folder = pathlib.Path(tempfile.mkdtemp(prefix="reset_tb."))
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    sources += [str(ROOT / "tb" / "pfd_standin.sv"), str(ROOT / "tb" / "reset_tb.sv")]
-    compiled = folder / "reset_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(compiled), *sources],
-                           capture_output=True, text=True)
-    if build.returncode != 0 or not compiled.exists():
-        sys.exit(f"iverilog failed: {build.stderr.strip()[:2000]}")
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
-    print(run.stdout, end="")
-    unknown = re.findall(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
-    summary = re.findall(r"^(\d+) passed, (\d+) failed$", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or len(unknown) != 1 or len(summary) != 1:
-        sys.exit("the reset test did not finish with its figures")
+    start = cpu_seconds()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic."))
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    model = ROOT / "model" / "pll_model.sv"
+    tb = ROOT / "tb"
+    try:
+        logic_tb = compile_bench(folder, "logic_tb", [*rtl, model, tb / "logic_tb.sv"])
+        blocks_tb = compile_bench(folder, "blocks_tb", [*rtl, tb / "cosim_top.sv", tb / "blocks_tb.sv"])
+        reset_tb = compile_bench(folder, "reset_tb", [*rtl, model, tb / "reset_tb.sv"])
+    except (BenchError, FileNotFoundError) as problem:
+        sys.exit(f"logic bench: {problem}")
+
+    passed = failed = 0
+    misses = []
+    try:
+        output, good, bad = run_bench(blocks_tb)
+        print(output, end="")
+        passed, failed = passed + good, failed + bad
+        if bad:
+            misses.append(("blocks", "decoder, lock detector, calibration arithmetic and cosim wrapper timing"))
+
+        for name, params, verdict in LOGIC_CASES:
+            print(f"case {name}: expected {verdict}")
+            if not params.exists():
+                print(f"FAIL {name}: not run, {params.relative_to(ROOT)} does not exist")
+                failed += 1
+                misses.append((name, f"not run: no {params.name}"))
+                continue
+            output, good, bad = run_bench(logic_tb, f"+model_params={params}", f"+case={name}")
+            print(output, end="")
+            passed, failed = passed + good, failed + bad
+            if bad:
+                misses.append((name, f"{bad} checks failed"))
+
+        output, _, _ = run_bench(reset_tb, f"+model_params={TYPICAL}")
+        print(output, end="")
+        unknown = re.findall(r"^unknown_outputs = (\d+)$", output, re.MULTILINE)
+        if len(unknown) != 1:
+            raise BenchError("the reset test printed no unknown_outputs")
+    except (BenchError, FileNotFoundError) as problem:
+        sys.exit(f"logic bench: {problem}")
+
+    for name, reason in misses:
+        print(f"miss: {name} ({reason})")
+    print(f"{passed} passed, {failed} failed")
+    print(f"failures = {failed}")
+    print(f"unknown_outputs = {unknown[0]}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ module cosim_top #(
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
+  input  logic       fb,
+  input  logic       clk4,
   input  logic       up,
   input  logic       dn,
   input  logic       ref_late,
@@ -43,14 +45,18 @@ module cosim_top #(
   logic [5:0] trim;
   logic [1:0] nsel, psel;
   logic       pre_en, reg_sel, cp_en, div_rst, out_en, lock, err;
+  logic [7:0] reg_rdata;
 
+  // No register writes here: the override's reset value skips the search and the calibration,
+  // so the loop starts on the preset code, trim and N.
   pll_logic #(
-    .PRESET_CODE  (PRESET_CODE),
-    .PRESET_TRIM  (PRESET_TRIM),
-    .PRESET_NSEL  (PRESET_NSEL),
-    .PRESET_CYCLES(PRESET_CYCLES),
-    .PRECHARGE    (PRECHARGE)
-  ) logic_top (.*, .rst_n(rst_logic_n));
+    .PRESET_CODE   (PRESET_CODE),
+    .PRESET_TRIM   (PRESET_TRIM),
+    .PRESET_NSEL   (PRESET_NSEL),
+    .PRESET_CYCLES (PRESET_CYCLES),
+    .PRECHARGE     (PRECHARGE),
+    .OVERRIDE_RESET(2'b11)
+  ) logic_top (.*, .rst_n(rst_logic_n), .reg_addr(3'd0), .reg_wdata(8'd0), .reg_we(1'b0));
 
   assign row_b     = ~row;
   assign col_b     = ~col;

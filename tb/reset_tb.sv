@@ -11,25 +11,36 @@ module reset_tb;
   logic       ref_clk = 1'b0;
   logic       ref_run = 1'b0;
   logic       rst_n;
-  logic       up, dn, ref_late, fb_late, fb;
+  logic       up, dn, ref_late, fb_late, fb, clk4, clkout;
+  logic [2:0] reg_addr = 3'd4;
+  logic [7:0] reg_wdata = '0;
+  logic       reg_we = 1'b0;
   logic [4:0] row;
   logic [3:0] col;
   logic [5:0] trim;
   logic [1:0] nsel, psel;
   logic       pre_en, reg_sel, cp_en, div_rst, out_en, lock, err;
+  logic [7:0] reg_rdata;
+  real        vctrl, vreg, f_osc;
 
   always #(PERIOD / 2.0) if (ref_run) ref_clk = ~ref_clk;
 
   pll_logic dut (.*);
 
-  pfd_standin #(.PERIOD(PERIOD)) loop (.ref_clk, .div_rst, .fb, .up, .dn, .ref_late, .fb_late);
+  pll_model model (
+    .ref_clk, .row, .col, .trim, .cp_en, .psel, .pre_en, .reg_sel, .nsel, .div_rst, .out_en,
+    .up, .dn, .ref_late, .fb_late, .fb, .clk4, .clkout, .vctrl, .vreg, .f_osc
+  );
 
   // icarus returns 1 from $isunknown on a concatenation, so test bit by bit
+  localparam int OUTPUT_BITS = 36;
+
   function automatic int unknown_bits();
-    logic [27:0] outputs;
-    outputs = {row, col, trim, nsel, psel, pre_en, reg_sel, cp_en, div_rst, out_en, lock, err};
+    logic [OUTPUT_BITS-1:0] outputs;
+    outputs = {row, col, trim, nsel, psel, pre_en, reg_sel, cp_en, div_rst, out_en, lock, err,
+               reg_rdata};
     unknown_bits = 0;
-    for (int i = 0; i < 28; i++)
+    for (int i = 0; i < OUTPUT_BITS; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
   endfunction
 
@@ -40,7 +51,7 @@ module reset_tb;
     if (unknown == 0) passed++;
     else begin
       failed++;
-      $display("FAIL at %0t ps: unknown output %s", $time, when);
+      $display("FAIL at %0.1f ns: unknown output %s", $realtime, when);
     end
   endtask
 
@@ -56,11 +67,18 @@ module reset_tb;
     #(0.1);
     check_known("in reset with the reference running");
 
-    // release, preset, acquire and lock
+    // release, bias start, search, calibration, acquire and lock, reading a register every cycle
     rst_n = 1'b1;
-    for (int n = 1; n <= 120; n++) begin
+    for (int n = 1; n <= 520; n++) begin
+      reg_addr = 3'(n);
       @(negedge ref_clk);
       check_known($sformatf("%0d cycles after release", n));
+    end
+
+    if (lock === 1'b1) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0.1f ns: no lock 520 cycles after release", $realtime);
     end
 
     // reset asserted again between reference edges
@@ -70,7 +88,7 @@ module reset_tb;
     if (lock === 1'b0 && div_rst === 1'b1 && cp_en === 1'b0) passed++;
     else begin
       failed++;
-      $display("FAIL at %0t ps: reset does not clear lock and restart the dividers", $time);
+      $display("FAIL at %0.1f ns: reset does not clear lock and restart the dividers", $realtime);
     end
 
     $display("unknown_outputs = %0d", unknown_worst);
