@@ -15,11 +15,11 @@ import numpy as np
 
 import spice
 
-# load points: name, bank code, vctrl, and the largest step in ps (at least 70 a cycle at ff_hot)
-LOADS = [("code0_top", 0, 0.56, 1), ("code16_bottom", 16, 0.40, 5)]
+# load points: name, bank code, vctrl, the largest step in ps (at least 70 a cycle at ff_hot), and
+# the ring run's length in ps (eight cycles or more at the slowest corner)
+LOADS = [("code0_top", 0, 0.56, 1, 2000), ("code16_bottom", 16, 0.40, 5, 8000)]
 ROWS, COLUMNS = 5, 4
 RING_CYCLES = 4
-RING_STOP_PS = 8000
 SETTLE_PS = 6000
 RIPPLE_STOP_PS = 12000
 
@@ -70,7 +70,7 @@ def controls(code):
     return "\n".join(lines) + "\n", rows, columns
 
 
-def ring_deck(code, supply, step):
+def ring_deck(code, supply, step, stop):
     """Ring and bank on a fixed supply: average current over whole cycles, at supply and 10 mV above."""
     driver, rows, columns = controls(code)
     half = supply / 2
@@ -84,7 +84,7 @@ xring n1 n2 n3 vring 0 ring
 xbank n1 n2 n3 {rows} {columns} vdd 0 bank
 * the ring's own operating point fails at ss_cold, so it starts from a held state
 .ic v(n1)=0 v(n2)={supply} v(n3)=0
-.tran {step}p {RING_STOP_PS}p 0 {step}p
+.tran {step}p {stop}p 0 {step}p
 .control
 run
 meas tran ring_start when v(n1)={half} rise=3
@@ -210,8 +210,8 @@ def main():
     opened_reg = opened(reg_text())
     ugb, margin, noise, error, ripple, overhead = [], [], [], [], [], []
 
-    for name, code, supply, step in LOADS:
-        found = spice.measures(spice.run(f"ring_{name}", ring_deck(code, supply, step)))
+    for name, code, supply, step, stop in LOADS:
+        found = spice.measures(spice.run(f"ring_{name}", ring_deck(code, supply, step, stop)))
         current = -found["ring_i"]
         slope = (-found["ring_i_up"] - current) / 0.01
         if current <= 0 or slope <= 0:

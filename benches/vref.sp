@@ -3,11 +3,17 @@ preset reference: start-up, taps, precharge of the discharged filter, leakage wi
 .param tedge=20p
 
 * supplies and bias, one ibias for each copy
-* The supply ramps from zero, so every instance starts from the all-zero state of a power-up.
+* vdd ramps from zero, so the start-up and precharge copies start from the all-zero state of a
+* power-up. The buffer-off copies sit on a steady vddoff instead, because from a ramp their
+* stacked nodes take longer than this run to reach their leakage balance, and the operating
+* point at the start is that balance.
 vdd vdd 0 pwl(0 0 100p {vdd})
+vddoff vddoff 0 {vdd}
 iib vdd ibias {10u/rscale}
 iibhold vdd ibiashold {10u/rscale}
-iibtaps vdd ibiastaps {10u/rscale}
+iibtaps vddoff ibiastaps {10u/rscale}
+iiblow vddoff ibiaslow {10u/rscale}
+iibhigh vddoff ibiashigh {10u/rscale}
 
 * start-up: pre_en high from the ramp, filter charged to vsearch, psel held at 00
 xenhold 0 vdd 0 pre_enhold INVx1_ASAP7_75t_R
@@ -27,20 +33,26 @@ xlf vctrl 0 lf
 cpre vpre 0 20f
 .ic v(vctrl)=0 v(xlf.zero)=0
 
-* taps and leakage: buffer off, vctrl held at vsearch, psel stepped 00 01 10 11 from 350 ns
-* The parked drive gate charges for a few hundred ns after the ramp, and its current
-* through cmiller would read as leakage, so the taps wait until it has settled.
-venoff enoffin 0 pwl(0 0 100p {vdd})
-xenoff 0 vdd enoffin pre_enoff INVx1_ASAP7_75t_R
-vp0 p0in 0 pwl(0 0 100p {vdd} 350n {vdd} {350n+tedge} 0 400n 0 {400n+tedge} {vdd} 450n {vdd} {450n+tedge} 0)
-vp1 p1in 0 pwl(0 0 100p {vdd} 400n {vdd} {400n+tedge} 0)
-xp0 0 vdd p0in psel0 INVx1_ASAP7_75t_R
-xp1 0 vdd p1in psel1 INVx1_ASAP7_75t_R
-xtaps ibiastaps psel1 psel0 vpretaps pre_enoff vctrltaps vdd 0 vref
+* taps and leakage: buffer off, vctrl held at vsearch, psel stepped 00 01 10 11 from 150 ns
+venoff enoffin 0 {vdd}
+xenoff 0 vddoff enoffin pre_enoff INVx1_ASAP7_75t_R
+vp0 p0in 0 pwl(0 {vdd} 150n {vdd} {150n+tedge} 0 200n 0 {200n+tedge} {vdd} 250n {vdd} {250n+tedge} 0)
+vp1 p1in 0 pwl(0 {vdd} 200n {vdd} {200n+tedge} 0)
+xp0 0 vddoff p0in psel0 INVx1_ASAP7_75t_R
+xp1 0 vddoff p1in psel1 INVx1_ASAP7_75t_R
+xtaps ibiastaps psel1 psel0 vpretaps pre_enoff vctrltaps vddoff 0 vref
 vleak vctrltaps 0 0.48
 cpretaps vpretaps 0 20f
 
-.tran 10p 500n 0 10p
+* leakage at the bottom and top of the window, buffer off
+xlow ibiaslow psel1 psel0 vprelow pre_enoff vctrllow vddoff 0 vref
+vleaklow vctrllow 0 0.40
+cprelow vprelow 0 20f
+xhigh ibiashigh psel1 psel0 vprehigh pre_enoff vctrlhigh vddoff 0 vref
+vleakhigh vctrlhigh 0 0.56
+cprehigh vprehigh 0 20f
+
+.tran 10p 300n 0 10p
 
 * start-up from the ramp
 * The band is 1% of the nominal tap, IBIAS x R, because a measure cannot take a later
@@ -52,23 +64,27 @@ cpretaps vpretaps 0 20f
 .meas tran vctrl_start_mv param='abs(hold_v)*1000'
 
 * taps through psel: 00 vlo, 01 vhi, 10 vbottom, 11 vtop
-.meas tran vsearch_v find v(xvref.vsearch) at=340n
-.meas tran vlo_v find v(vpretaps) at=340n
-.meas tran vhi_v find v(vpretaps) at=390n
-.meas tran vbottom_v find v(vpretaps) at=440n
-.meas tran vtop_v find v(vpretaps) at=490n
+.meas tran vsearch_v find v(xvref.vsearch) at=290n
+.meas tran vlo_v find v(vpretaps) at=140n
+.meas tran vhi_v find v(vpretaps) at=190n
+.meas tran vbottom_v find v(vpretaps) at=240n
+.meas tran vtop_v find v(vpretaps) at=290n
 
 * precharge from 40 ns
-.meas tran sag_v max par('v(xvref.vsearch)-v(vctrl)') from=50n to=500n
+.meas tran sag_v max par('v(xvref.vsearch)-v(vctrl)') from=50n to=300n
 .meas tran vctrl_sag_mv param='sag_v*1000'
 .meas tran settled when par('abs(v(xvref.vsearch)-v(vctrl))')=0.002 cross=last
-.meas tran final_error_v find par('v(vctrl)-v(xvref.vsearch)') at=500n
+.meas tran final_error_v find par('v(vctrl)-v(xvref.vsearch)') at=300n
 .meas tran vctrl_final_error_mv param='final_error_v*1000'
 * a run that ends outside the band reports the whole run as its settling time
-.meas tran vctrl_settle_ns param='abs(final_error_v) < 0.002 ? (settled-40n)*1e9 : 460'
+.meas tran vctrl_settle_ns param='abs(final_error_v) < 0.002 ? (settled-40n)*1e9 : 260'
 
 * leakage into vctrl with pre_en low, before psel moves
-.meas tran leak_a avg i(vleak) from=300n to=340n
-.meas tran vref_leak_na param='leak_a*1e9'
+.meas tran leak_a avg i(vleak) from=100n to=140n
+.meas tran leak_low_a avg i(vleaklow) from=100n to=140n
+.meas tran leak_high_a avg i(vleakhigh) from=100n to=140n
+.meas tran vref_leak_v400_na param='leak_low_a*1e9'
+.meas tran vref_leak_v480_na param='leak_a*1e9'
+.meas tran vref_leak_v560_na param='leak_high_a*1e9'
 
 .end

@@ -107,19 +107,19 @@ Cw_bgate bgate vss {wire_c}
 
 * buffer ota, vctrl on the diode side
 Ntail tail bgate vss vss nmos_slvt l=40n nfin=120 $ 300 ua sets the slew into the miller cap
-Nsense mirror vctrl tail vss nmos_slvt l=40n nfin=60
-Nref gate vsearch tail vss nmos_slvt l=40n nfin=60
-Nload mirror mirror vdd vdd pmos_slvt l=40n nfin=60
-Nout gate mirror vdd vdd pmos_slvt l=40n nfin=60
+Nsense mirror vctrl tail vss nmos_rvt l=40n nfin=120 $ rvt drops the tail, so the pair keeps its gain with 0.665 v
+Nref gate vsearch tail vss nmos_rvt l=40n nfin=120
+Nload mirror mirror vdd vdd pmos_slvt l=40n nfin=150 $ sized so the drive gate rests near the mirror level while the filter charges
+Nout gate mirror vdd vdd pmos_slvt l=40n nfin=150
 Cw_tail tail vss {wire_c}
 Cw_mirror mirror vss {wire_c}
 Cw_gate gate vss {wire_c}
 
 * output stage, off and stacked while pre_en is low
-Nheader source pre_enb vdd vdd pmos_rvt l=40n nfin=200 $ rvt and long to block leakage
-Ndrive vctrl gate source vdd pmos_slvt l=20n nfin=400 $ carries the sink plus the charging current of the filter
+Nheader source pre_enb vdd vdd pmos_rvt l=40n nfin=400 $ rvt and long to block leakage, wide since its drop degenerates the drive
+Ndrive vctrl gate source vdd pmos_slvt l=20n nfin=1200 $ carries the sink plus the charging current of the filter
 Nsink vctrl bgate foot vss nmos_slvt l=40n nfin=400 $ 1 ma narrows the drive current range, and its leakage offsets the header's
-Nfoot foot en vss vss nmos_rvt l=20n nfin=160
+Nfoot foot en vss vss nmos_rvt l=20n nfin=520
 Rzero vctrl comp {150*rscale}
 Cmiller comp gate {3p*cscale}
 Cw_source source vss {wire_c}
