@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop bands divider pfd cp reg vref model
+.PHONY: check test logic loop bands divider pfd cp reg vref model model-params
 
 check: test
 	signoff run $(CONFIG)
@@ -15,18 +15,25 @@ test: logic
 
 logic:
 	mkdir -p build/tb
-	iverilog -g2012 -Wall -o build/tb/logic_tb.vvp rtl/*.sv tb/pfd_standin.sv tb/logic_tb.sv
-	vvp -n build/tb/logic_tb.vvp | tee build/tb/logic_tb.log
-	tail -n 2 build/tb/logic_tb.log | grep -q '^[0-9]* passed, 0 failed$$'
-	iverilog -g2012 -Wall -o build/tb/reset_tb.vvp rtl/*.sv tb/pfd_standin.sv tb/reset_tb.sv
-	vvp -n build/tb/reset_tb.vvp | tee build/tb/reset_tb.log
-	tail -n 2 build/tb/reset_tb.log | grep -q '^[0-9]* passed, 0 failed$$'
+	$(PYTHON) benches/logic.py | tee build/tb/logic.log
 
 loop:
 	mkdir -p build && $(SIM) loop --corner $(CORNER) | tee build/loop-$(CORNER).txt
 
-bands divider pfd cp reg vref:
+bands:
+	BANDS_SEED=$(SEED) $(SIM) bands --corner $(CORNER)
+
+divider pfd cp reg vref:
 	$(SIM) $@ --corner $(CORNER)
 
+# the loop bench's last figure, model_error_pct, is the model against the transistors on a phase step
 model:
-	$(PYTHON) model/loop.py $(MODEL_ARGS)
+	mkdir -p build
+	$(SIM) model --corner $(CORNER) | tee build/model-$(CORNER).txt
+	$(PYTHON) benches/logic.py | tee build/logic.txt
+	$(SIM) loop --corner $(CORNER) | tee build/loop-$(CORNER).txt
+
+# the logic bench's parameter files, tests/cases/model_<corner>.params
+model-params:
+	$(SIM) model --corner $(CORNER) --out build/fit_$(CORNER)
+	$(PYTHON) model/fit.py --record build/fit_$(CORNER) --corner $(CORNER)

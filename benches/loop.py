@@ -2,7 +2,10 @@
 """Closed-loop bench: the whole loop on transistors, with the logic co-simulated, from the lock
 voltage with a phase error."""
 
+import collections
 import os
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,49 +14,67 @@ import cosim
 import measure
 import spice
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import bench as model_bench  # noqa: E402
+import run as model_run  # noqa: E402
+
 F_REF = 250e6
 T_REF = 1 / F_REF
 N_DIV = 20
 NSEL = {16: 0b00, 20: 0b01, 24: 0b10}
-PRESET_TRIM = 35
 V_SEARCH = 0.48
 STEP = 4e-12
 
-# 0.1 fF on every node: the whole deck from zero stalled on the time step at 1.3 ns at tt
-# without it. It slows the ring by 0.57% at code 5 and vsearch (tt), which the lock voltage takes up.
-CSHUNT = 1e-16
+# 0.2 fF on every node. With 0.1 fF the whole deck from zero stalled on the time step at 3.87 ns
+# at ff, as the output buffer's unloaded dummy inverter (d2) switched in 4 ps while ckb and
+# clkdiv, held low, rang from step to step under trap. The 0.2 fF slows the ring at vsearch by
+# 1.15% at tt code 5, 1.77% at ss code 2 and 0.62% at ff code 10 (schematic, this bench's
+# cshunt_slowdown_pct at those corners), which the lock voltage takes up.
+CSHUNT = 2e-16
 
 # search runs: the ring starts from a kick, and its period is read after SEARCH_FROM
 SEARCH_TIME = 4e-9
 SEARCH_FROM = 2e-9
+SEARCH_STEP = 2e-12
+UNSHUNTED_STEP = 1e-12
 
 # pump-off start-up: run, then continue from the written state, until the filter has settled
-STARTUP = 60e-9
-STARTUP_MORE = 30e-9
-STARTUP_RUNS = 6
+STARTUP = 40e-9
+STARTUP_MORE = 20e-9
+STARTUP_RUNS = 4
 SETTLED_FILTER = 0.1e-3
+KEEP = 5e-9
 KVCO_GUESS = 18e9
 
-# probes of the lock voltage, each from the last state with the filter moved
-PROBE = 12e-9
-PROBE_WINDOW = 4e-9
-PROBE_RUNS = 5
+# probes from the start-up's state: a pair across the lock voltage for the gain, then the first
+# run of the closed loop checks the period at the lock voltage
+PROBE = 10e-9
+GAIN_SPAN = 20e-3
+PROBE_RUNS = 4
 PERIOD_TOLERANCE = 5e-4
 
 # closed run: REF starts at REF_START, the logic leaves reset on its second edge, restarts the
-# dividers on the third and enables the pump on the fourth, which is placed PHASE_ERROR ahead
-# of the first FB edge
+# dividers on the third and enables the pump on the fourth, whose edge at the phase detector is
+# placed PHASE_ERROR ahead of the first FB edge. LOCK needs 32 clean cycles and two more to
+# cross, so it rises about 34 cycles after the enable, ahead of the last HOLD_CYCLES.
 REF_START = 0.5e-9
 REF_HIGH = 1e-9
 RELEASE_EDGE = 2
 PHASE_ERROR = 150e-12
-LOOP_CYCLES = 48
+LOOP_CYCLES = 44
 HOLD_CYCLES = 8
 SETTLED_PS = 25
 
+# the model's pump scale fitted to the transistors' step response
+GAIN_FIT_RANGE = (0.5, 2.0)
+GAIN_FIT_STEPS = 12
+
+# the bank code from the transistor search, the trim from the model's calibration at the corner
+Preset = collections.namedtuple("Preset", "code trim")
+
 LOGIC_NETS = {
     "ref_clk": "ref", "rst_n": "rst_n", "up": "up", "dn": "dn",
-    "ref_late": "ref_late", "fb_late": "fb_late",
+    "ref_late": "ref_late", "fb_late": "fb_late", "fb": "fb", "clk4": "clk4",
     **{f"row[{i}]": f"row{i}" for i in range(5)},
     **{f"col[{i}]": f"col{i}" for i in range(4)},
     **{f"trim[{i}]": f"trim{i}" for i in range(6)},
@@ -68,8 +89,22 @@ TOP_PORTS = ("ref up dn ref_late fb_late fb clk4 clkout vctrl vreg row4 row3 row
              "pre_en reg_sel nsel1 nsel0 div_rst out_en ibias_cp ibias_ref ibias_reg vdd 0")
 
 FILTER = ("v(vctrl)", "v(xpll.xlf.zero)")
-PROBES = ["v(ref)", "v(fb)", "v(clkout)", "v(xpll.clkdiv)", "v(vctrl)", "v(xpll.xlf.zero)",
-          "v(vreg)", "v(lock)", "v(cp_en)", "v(div_rst)", "i(vsupply)"]
+
+# Nodes that sit at vctrl at DC move with the filter, so that a move shares no charge. The off
+# preset buffer's Miller capacitor (comp) hangs on vctrl through 150 ohm, and its far plate
+# settles through the gate park switch in 25 to 55 ns, so a move that left comp behind would
+# leave that slow transient on vctrl.
+FOLLOWERS = ("v(vreg)", "v(xpll.xreg.in)", "v(xpll.xvref.comp)", "v(xpll.xvref.source)",
+             "v(xpll.xcp.rep)", "v(xpll.xcp.park)", "v(xpll.xcp.pd)", "v(xpll.xcp.nd)")
+
+# The supply ramp at power-up knocks the off preset buffer's drive gate 4 to 7 mV off its
+# operating point (ss and ff_hot), and it creeps back through the park switch with a 25 to 55 ns
+# time constant, drawing current from vctrl through the Miller capacitor. Each continuation of
+# the start-up puts it back at its operating point.
+PARKED = ("v(xpll.xvref.gate)",)
+
+PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(clkout)", "v(xpll.clkdiv)", "v(vctrl)",
+          "v(xpll.xlf.zero)", "v(vreg)", "v(lock)", "v(cp_en)", "v(div_rst)", "i(vsupply)"]
 
 
 def cpu_seconds():
@@ -88,24 +123,83 @@ def reference(vdd, edges):
 
 
 def initial(state, volts):
-    """.ic lines for every node of a written state, with the filter moved to volts."""
+    """.ic lines for every node of a written state, with the filter and its followers moved so
+    that vctrl and C1's node start at volts."""
     state = dict(state)
+    shift = volts - state["v(vctrl)"]
+    for node in FOLLOWERS:
+        if node in state:
+            state[node] += shift
     for node in FILTER:
         state[node] = volts
     return [f".ic {node}={value:.9g}" for node, value in state.items()]
 
 
-def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None):
-    """The whole loop. From zero (no state) the supply ramps and the filter, the regulator's
-    output and one ring node start at volts; from a state every node starts there. With keep,
-    all nodes are written over the last `keep` seconds, else only the probes."""
+def instances(*names):
+    """Instance lines of pll.sp, by instance name."""
+    lines = {line.split()[0].lower(): line
+             for line in (spice.ROOT / "circuits" / "pll.sp").read_text().splitlines()
+             if line.strip() and line.split()[0].lower() in names}
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise SystemExit(f"pll.sp holds no instance {', '.join(missing)}")
+    return [lines[name] for name in names]
+
+
+def idle_bias(corner, volts, trim, name="idle"):
+    """Operating point of the pump and the preset reference, both off, with vctrl held at volts,
+    as .ic values for their nodes inside the whole deck."""
+    vdd = corner["vdd"]
+    trim_lines = [f"vtrim{bit} trim{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(6)]
+    lines = [
+        "shortringclock pump and preset reference off",
+        spice.preamble(),
+        f"vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"vhold vctrl 0 {volts:.6g}",
+        "iib_cp vdd ibias_cp {10u/rscale}",
+        "iib_ref vdd ibias_ref {10u/rscale}",
+        "vup up 0 0",
+        "vdn dn 0 0",
+        f"vupb upb 0 {vdd}",
+        f"vdnb dnb 0 {vdd}",
+        *trim_lines,
+        "vcp_en cp_en 0 0",
+        "vpsel1 psel1 0 0",
+        "vpsel0 psel0 0 0",
+        "vpre_en pre_en 0 0",
+        *instances("xcp", "xvref"),
+        "* the off pump's operating point fails at ss_cold and ff without a shunt",
+        ".options rshunt=1e9",
+        ".control",
+        "set filetype=binary",
+        "op",
+        "write idle.raw",
+        ".endc",
+        ".end",
+    ]
+    spice.run(name, "\n".join(lines) + "\n")
+    vectors = spice.raw(spice.rundir() / name / "idle.raw")
+    return {node.replace("v(x", "v(xpll.x", 1): float(values[0]) for node, values in vectors.items()
+            if node.startswith(("v(xcp.", "v(xvref.")) and "#" not in node}
+
+
+def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None, operating=None):
+    """The whole loop. From zero (no state) the supply ramps, the filter, the regulator's output
+    and one ring node start at volts and the nodes in operating at theirs. From a state every node is
+    held there for the operating point, since uic would start each device's two internal nodes
+    at zero and kick every node of the deck. With keep, all nodes are written over the last
+    `keep` seconds, else only the probes."""
     vdd = corner["vdd"]
     if state is None:
         supply = f"vsupply vdd 0 pwl(0 0 1n {vdd})"
         start = [f".ic v(vctrl)={volts:.6g} v(xpll.xlf.zero)={volts:.6g} v(vreg)={volts:.6g} v(xpll.n1)=0"]
+        start += [f".ic {node}={value:.9g}" for node, value in (operating or {}).items()]
+        uic = " uic"
     else:
         supply = f"vsupply vdd 0 {vdd}"
         start = initial(state, volts)
+        uic = ""
     saves = [] if keep else [f".save {' '.join(PROBES)}"]
     t_start = t_stop - keep if keep else 0
     lines = [
@@ -127,7 +221,7 @@ def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None
         "* one analysis only: d_cosim cannot start a second time",
         ".control",
         "set filetype=binary",
-        f"tran {STEP:g} {t_stop:.12g} {t_start:.12g} uic",
+        f"tran {STEP:g} {t_stop:.12g} {t_start:.12g}{uic}",
         "write loop.raw",
         ".endc",
         ".end",
@@ -135,10 +229,10 @@ def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, corner, code, t_stop, **options):
+def simulate(name, corner, preset, t_stop, **options):
     """One run in its own folder, with the logic built there; returns vectors and CPU seconds."""
     folder = spice.rundir() / name
-    cosim.build(folder, PRESET_CODE=code, PRESET_TRIM=PRESET_TRIM, PRESET_NSEL=NSEL[N_DIV],
+    cosim.build(folder, PRESET_CODE=preset.code, PRESET_TRIM=preset.trim, PRESET_NSEL=NSEL[N_DIV],
                 PRESET_CYCLES=1, PRECHARGE=0)
     cpu = cpu_seconds()
     spice.run("loop", deck(folder, corner, t_stop, **options), folder)
@@ -151,8 +245,19 @@ def written(vectors):
             if name.startswith("v(") and "#" not in name}
 
 
-def ring_frequency(vectors, vdd):
-    return measure.frequency(vectors["time"], vectors["v(xpll.clkdiv)"], vdd / 2)
+def ring_frequency(vectors, vdd, periods=1):
+    """Ring frequency over the last `periods` FB periods (N_DIV ring cycles each), so that the
+    dividers' kick at the FB rate averages out, and its drift in ppm from the first of those
+    periods to the last."""
+    edges = measure.crossings(vectors["time"], vectors["v(xpll.clkdiv)"], vdd / 2, "rise")
+    count = periods * N_DIV
+    if len(edges) < count + 1:
+        raise SystemExit(f"{len(edges)} ring edges in the window, {count + 1} needed")
+    edges = edges[-count - 1:]
+    whole = count / (edges[-1] - edges[0])
+    first = N_DIV / (edges[N_DIV] - edges[0])
+    last = N_DIV / (edges[-1] - edges[-N_DIV - 1])
+    return whole, (last / first - 1) * 1e6
 
 
 def filter_offset(vectors):
@@ -161,7 +266,7 @@ def filter_offset(vectors):
 
 # preset code
 
-def oscillator_deck(corner, code, step):
+def oscillator_deck(corner, code, step, shunt=CSHUNT):
     """Ring, bank and output buffer at one code on a fixed supply at vsearch."""
     vdd = corner["vdd"]
     rows, cols = spice.bank_levels(code)
@@ -184,7 +289,7 @@ def oscillator_deck(corner, code, step):
         "cspine clkout 0 20f",
         "cprescaler clkdiv 0 0.5f",
         ".ic v(n1)=0",
-        f".options method=trap reltol=1e-3 cshunt={CSHUNT:g}",
+        f".options method=trap reltol=1e-3 cshunt={shunt:g}",
         ".control",
         f"tran {step:g} {SEARCH_TIME:g}",
         "wrdata osc.dat v(clkdiv)",
@@ -192,6 +297,12 @@ def oscillator_deck(corner, code, step):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def oscillator(corner, name, code, step, shunt=CSHUNT):
+    spice.run(name, oscillator_deck(corner, code, step, shunt))
+    t, (clock,) = spice.wrdata(spice.rundir() / name / "osc.dat", 1)
+    return measure.frequency(t, clock, corner["vdd"] / 2, start=SEARCH_FROM)
 
 
 def search(corner):
@@ -202,10 +313,7 @@ def search(corner):
 
     def frequency(code):
         if code not in measured:
-            name = f"search_c{code}"
-            spice.run(name, oscillator_deck(corner, code, 2e-12))
-            t, (clock,) = spice.wrdata(spice.rundir() / name / "osc.dat", 1)
-            measured[code] = measure.frequency(t, clock, corner["vdd"] / 2, start=SEARCH_FROM)
+            measured[code] = oscillator(corner, f"search_c{code}", code, SEARCH_STEP)
             print(f"# search code {code} f_ghz {measured[code] / 1e9:.4f}")
         return measured[code]
 
@@ -220,91 +328,142 @@ def search(corner):
     return code, frequency(code)
 
 
+def shunt_slowdown(corner, code, f_shunted):
+    """How much CSHUNT slows the ring, from the search deck at the code without it. That run
+    takes a 1 ps step, since the time step can stall without the shunt."""
+    f_bare = oscillator(corner, f"unshunted_c{code}", code, UNSHUNTED_STEP, shunt=0.0)
+    return 1 - f_shunted / f_bare
+
+
 # lock voltage
 
-def startup(corner, code, volts):
-    """The whole deck with the pump off from zero, continued until vctrl less C1's node is
-    under SETTLED_FILTER. Returns the written state, its last vectors, the CPU used and the
-    time simulated."""
+def startup(corner, preset, volts):
+    """The whole deck with the pump off from zero, the pump and the preset reference starting
+    at their operating point, continued until vctrl less C1's node is under SETTLED_FILTER.
+    Returns the written state, its last vectors and the time simulated."""
     vdd = corner["vdd"]
-    vectors, cpu = simulate("startup_0", corner, code, STARTUP, volts=volts, keep=PROBE_WINDOW)
+    vectors, _ = simulate("startup_0", corner, preset, STARTUP, volts=volts, keep=KEEP,
+                          operating=idle_bias(corner, volts, preset.trim))
     elapsed = STARTUP
     for run in range(1, STARTUP_RUNS + 1):
         offset = filter_offset(vectors)
         print(f"# startup {elapsed * 1e9:.0f} ns vctrl {vectors['v(vctrl)'][-1]:.5f} "
-              f"less c1 {offset * 1e3:.3f} mv f_ghz {ring_frequency(vectors, vdd) / 1e9:.4f}")
+              f"less c1 {offset * 1e3:.3f} mv f_ghz {ring_frequency(vectors, vdd)[0] / 1e9:.5f}")
         if abs(offset) < SETTLED_FILTER:
-            return written(vectors), vectors, cpu, elapsed
+            return written(vectors), vectors, elapsed
         if run == STARTUP_RUNS:
             break
         state = written(vectors)
-        vectors, more = simulate(f"startup_{run}", corner, code, STARTUP_MORE, state=state,
-                                 volts=state["v(xpll.xlf.zero)"], keep=PROBE_WINDOW)
-        cpu += more
+        volts = state["v(xpll.xlf.zero)"]
+        parked = idle_bias(corner, volts, preset.trim, f"idle_{run}")
+        state.update({node: parked[node] for node in PARKED if node in parked})
+        vectors, _ = simulate(f"startup_{run}", corner, preset, STARTUP_MORE, state=state,
+                              volts=volts, keep=KEEP)
         elapsed += STARTUP_MORE
     raise SystemExit(f"the pump-off start-up had not settled after {elapsed * 1e9:.0f} ns: "
                      f"vctrl less C1's node {offset * 1e3:.3f} mV")
 
 
-def lock_voltage(corner, code, state, vectors):
-    """Probes from the written state, the filter moved by the frequency error over the gain
-    fitted to every probe so far, until the ring runs within PERIOD_TOLERANCE of N x F_REF.
-    Returns the last state, the lock voltage, its error, the fitted gain and the CPU used."""
+def gain(corner, preset, state, vectors):
+    """Two probes from the start-up's state, GAIN_SPAN apart and centred on the lock voltage
+    estimated from the start-up's own period. Returns the settled gain in Hz/V and the lock
+    voltage it gives from the start-up's point."""
     vdd = corner["vdd"]
     target = N_DIV * F_REF
-    volts = state["v(xpll.xlf.zero)"]
-    f = ring_frequency(vectors, vdd)
-    history = [(volts, f)]
-    cpu = 0.0
-    for run in range(PROBE_RUNS):
-        gain = np.polyfit(*zip(*history), 1)[0] if len(history) > 1 else KVCO_GUESS
-        volts = history[-1][0] + (target - history[-1][1]) / gain
-        vectors, used = simulate(f"probe_{run}", corner, code, PROBE, state=state, volts=volts,
-                                 keep=PROBE_WINDOW)
-        cpu += used
-        f = ring_frequency(vectors, vdd)
-        error = f / target - 1
-        print(f"# probe {run} vctrl {volts:.5f} f_ghz {f / 1e9:.5f} error_ppm {error * 1e6:.0f} "
-              f"less c1 {filter_offset(vectors) * 1e3:.3f} mv")
-        history.append((volts, f))
-        state = written(vectors)
-        if abs(error) < PERIOD_TOLERANCE:
-            return state, volts, error, np.polyfit(*zip(*history), 1)[0], cpu
-    raise SystemExit(f"no lock voltage within {PERIOD_TOLERANCE:.1e} after {PROBE_RUNS} probes")
+    start_volts = state["v(xpll.xlf.zero)"]
+    start_f, _ = ring_frequency(vectors, vdd)
+    centre = start_volts + (target - start_f) / KVCO_GUESS
+    points = []
+    for name, volts in (("probe_low", centre - GAIN_SPAN / 2), ("probe_high", centre + GAIN_SPAN / 2)):
+        probe, _ = simulate(name, corner, preset, PROBE, state=state, volts=volts)
+        f, drift = ring_frequency(probe, vdd, periods=2)
+        print(f"# {name} vctrl {volts:.5f} f_ghz {f / 1e9:.5f} drift_ppm {drift:.0f} "
+              f"less c1 {filter_offset(probe) * 1e3:.3f} mv")
+        points.append((volts, f))
+    (low_volts, low_f), (high_volts, high_f) = points
+    slope = (high_f - low_f) / (high_volts - low_volts)
+    if not slope > 0:
+        raise SystemExit(f"the probes read no rising gain: {slope / 1e9:.2f} GHz/V")
+    return slope, start_volts + (target - start_f) / slope
 
 
 # closed run
 
-def closed(corner, code, state, volts):
-    """The first run finds the first FB edge after the dividers' restart; the second, identical
-    until then, places the pump's REF edge PHASE_ERROR ahead of it and runs LOOP_CYCLES."""
+def first_edge(corner, preset, state, volts, slope):
+    """The closed run up to just before the first FB edge after the dividers' restart, repeated
+    with the filter moved until the ring runs within PERIOD_TOLERANCE of N x F_REF over its last
+    two FB periods. Returns the lock voltage, the period error, the first FB edge and the REF
+    driver's delay."""
     vdd = corner["vdd"]
+    target = N_DIV * F_REF
     edges = [REF_START + k * T_REF for k in range(RELEASE_EDGE + 1)]
     release = edges[-1]
-    vectors, cpu = simulate("first_edge", corner, code, release + 0.9 * T_REF,
-                            ref_edges=edges, state=state, volts=volts)
-    fb = measure.crossings(vectors["time"], vectors["v(fb)"], vdd / 2, "rise")
+    for run in range(PROBE_RUNS):
+        vectors, _ = simulate(f"first_edge_{run}", corner, preset, release + 0.9 * T_REF,
+                              ref_edges=edges, state=state, volts=volts)
+        f, drift = ring_frequency(vectors, vdd, periods=2)
+        error = f / target - 1
+        print(f"# first edge {run} vctrl {volts:.5f} f_ghz {f / 1e9:.5f} error_ppm {error * 1e6:.0f} "
+              f"drift_ppm {drift:.0f}")
+        if abs(error) < PERIOD_TOLERANCE:
+            break
+        volts -= error * target / slope
+    else:
+        raise SystemExit(f"no lock voltage within {PERIOD_TOLERANCE:.1e} after {PROBE_RUNS} runs")
+
+    t = vectors["time"]
+    fb = measure.crossings(t, vectors["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > release]
     if len(fb) != 1:
         raise SystemExit(f"{len(fb)} FB edges within 0.9 reference cycles of the restart, 1 expected")
-    enable = fb[0] - PHASE_ERROR
-    if enable < release + REF_HIGH + 50e-12:
+    driver = pin_edges(t, vectors["v(ref)"], vdd / 2, [release])[0] - release
+    return volts, error, fb[0], driver
+
+
+def closed(corner, preset, state, volts, fb, driver):
+    """From the same state as the first-edge run and identical to it until then, with the pump's
+    REF edge PHASE_ERROR ahead of the first FB edge at the phase detector, for LOOP_CYCLES."""
+    edges = [REF_START + k * T_REF for k in range(RELEASE_EDGE + 1)]
+    enable = fb - PHASE_ERROR - driver
+    if enable < edges[-1] + REF_HIGH + 50e-12:
         raise SystemExit("the first FB edge comes too soon after the restart to place REF ahead of it")
     edges += [enable + k * T_REF for k in range(LOOP_CYCLES + 1)]
-    t_stop = edges[-1] + T_REF / 2
-    vectors, used = simulate("loop", corner, code, t_stop, ref_edges=edges, state=state, volts=volts)
-    return vectors, cpu + used, edges[RELEASE_EDGE + 1:]
+    vectors, _ = simulate("loop", corner, preset, edges[-1] + T_REF / 2, ref_edges=edges,
+                          state=state, volts=volts)
+    return vectors, edges[RELEASE_EDGE + 1:]
+
+
+def pin_edges(t, wave, level, edges):
+    """The first rising crossing of wave after each source edge."""
+    rise = measure.crossings(t, wave, level, "rise")
+    found = [rise[rise > edge][:1] for edge in edges]
+    if any(len(hit) == 0 for hit in found):
+        raise SystemExit("a REF edge did not reach the phase detector")
+    return np.concatenate(found)
+
+
+def pulse_widths(t, wave, level, t0, t1):
+    """Mean width of the pulses of wave that rise between t0 and t1."""
+    rise = measure.crossings(t, wave, level, "rise")
+    fall = measure.crossings(t, wave, level, "fall")
+    widths = [fall[fall > r][0] - r for r in rise[(rise >= t0) & (rise < t1)] if np.any(fall > r)]
+    if not widths:
+        raise SystemExit("no pulses in the window")
+    return float(np.mean(widths))
 
 
 def report(corner, vectors, ref_edges):
-    """Phase error every cycle, lock, settling, spur and power."""
+    """Phase error at the phase detector's pins every cycle, lock, settling, spur and power.
+    Returns the phase errors."""
     vdd = corner["vdd"]
     t = vectors["time"]
+    ref = pin_edges(t, vectors["v(ref)"], vdd / 2, ref_edges)
     fb = measure.crossings(t, vectors["v(fb)"], vdd / 2, "rise")
-    errors = measure.edge_phase(ref_edges, fb[fb > ref_edges[0] - T_REF / 2])
+    errors = measure.edge_phase(ref, fb[fb > ref[0] - T_REF / 2])
     for k, error in enumerate(errors):
         print(f"# cycle {k} phase_error_ps {error * 1e12:.1f} "
-              f"vctrl {np.interp(ref_edges[k], t, vectors['v(vctrl)']):.5f}")
+              f"vctrl {np.interp(ref[k], t, vectors['v(vctrl)']):.5f}")
+    print(f"ref_driver_ps = {(ref[0] - ref_edges[0]) * 1e12:.1f}")
 
     enable = measure.crossings(t, vectors["v(cp_en)"], vdd / 2, "rise")
     if len(enable) != 1:
@@ -314,14 +473,17 @@ def report(corner, vectors, ref_edges):
 
     rise = measure.crossings(t, vectors["v(lock)"], vdd / 2, "rise")
     fall = measure.crossings(t, vectors["v(lock)"], vdd / 2, "fall")
-    window = ref_edges[-HOLD_CYCLES - 1], ref_edges[-1]
+    window = ref[-HOLD_CYCLES - 1], ref[-1]
     held = len(rise) > 0 and rise[0] < window[0] and not np.any(fall > rise[0])
     settled = measure.locked(errors, SETTLED_PS * 1e-12, HOLD_CYCLES)
     if len(rise):
-        print(f"lock_cycles = {(rise[0] - ref_edges[0]) / T_REF:.1f}")
+        print(f"lock_cycles = {(rise[0] - ref[0]) / T_REF:.1f}")
     print(f"lock_held = {int(held)}")
     print(f"phase_settled = {settled}")
     print(f"final_phase_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"static_phase_error_ps = {np.mean(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
+    print(f"up_width_ps = {pulse_widths(t, vectors['v(up)'], vdd / 2, *window) * 1e12:.1f}")
+    print(f"dn_width_ps = {pulse_widths(t, vectors['v(dn)'], vdd / 2, *window) * 1e12:.1f}")
     print(f"locked = {int(held and settled == 1)}")
 
     out = measure.crossings(t, vectors["v(clkout)"], vdd / 2, "rise")
@@ -333,30 +495,109 @@ def report(corner, vectors, ref_edges):
     power = measure.power_mw(t, vectors["i(vsupply)"], vdd, *window)
     print(f"supply_current_ma = {power / vdd:.3f}")
     print(f"power_mw = {power:.3f}")
+    return errors
+
+
+def model_track(path, preset, cycles, scale=1.0):
+    """The model's phase error every cycle from the bench's start, with its pump scaled."""
+    if scale != 1.0:
+        text = pathlib.Path(path).read_text()
+        unit = float(re.search(r"^icp_unit = (\S+)$", text, re.MULTILINE).group(1))
+        scaled = pathlib.Path(path).with_name(f"model_scaled_{scale:.4f}.params")
+        scaled.write_text(re.sub(r"^icp_unit = \S+$", f"icp_unit = {unit * scale:.6g}", text,
+                                 flags=re.MULTILINE))
+        path = scaled
+    return model_run.step_response(path, preset.code, preset.trim, N_DIV, PHASE_ERROR,
+                                   cycles)["phase_error_s"]
+
+
+def fitted_gain(path, preset, errors):
+    """The scale of the model's loop gain whose step response fits the transistors' best, by a
+    golden-section search on the squared differences over GAIN_FIT_RANGE."""
+    def cost(scale):
+        model = model_track(path, preset, len(errors) - 1, scale)
+        return float(np.sum((np.asarray(model[:len(errors)]) - errors) ** 2))
+
+    ratio = (5 ** 0.5 - 1) / 2
+    low, high = GAIN_FIT_RANGE
+    inner, outer = high - ratio * (high - low), low + ratio * (high - low)
+    inner_cost, outer_cost = cost(inner), cost(outer)
+    for _ in range(GAIN_FIT_STEPS):
+        if inner_cost < outer_cost:
+            high, outer, outer_cost = outer, inner, inner_cost
+            inner = high - ratio * (high - low)
+            inner_cost = cost(inner)
+        else:
+            low, inner, inner_cost = inner, outer, outer_cost
+            outer = low + ratio * (high - low)
+            outer_cost = cost(outer)
+    scale = (low + high) / 2
+    if not GAIN_FIT_RANGE[0] * 1.01 < scale < GAIN_FIT_RANGE[1] / 1.01:
+        raise SystemExit(f"the model's gain fit ran to the end of its range ({scale:.3f})")
+    return scale
+
+
+def model_agreement(path, preset, errors):
+    """The model from the same code, trim and phase error against the transistors: the larger of
+    the cycle-by-cycle difference over the first error and the difference of the loop gains that
+    fit the two step responses."""
+    errors = np.asarray(errors)
+    model = model_track(path, preset, len(errors) - 1)
+    for k, (ours, theirs) in enumerate(zip(errors, model)):
+        print(f"# cycle {k} model_phase_error_ps {theirs * 1e12:.1f} difference_ps "
+              f"{(theirs - ours) * 1e12:.1f}")
+    track = measure.model_error_pct(errors, model)
+    scale = fitted_gain(path, preset, errors)
+    print(f"model_track_error_pct = {track:.1f}")
+    print(f"model_gain_fit = {scale:.3f}")
+    print(f"model_error_pct = {max(track, abs(scale - 1) * 100):.1f}")
 
 
 def main():
+    if sys.argv[1:] == ["--model"]:
+        return model_bench.main()
+    if sys.argv[1:]:
+        raise SystemExit(f"unknown arguments {sys.argv[1:]}; --model runs the model bench")
     corner = spice.corner()
-    cpu = cpu_seconds()
+    begin = cpu_seconds()
+
+    path = model_bench.fitted(corner["name"])
+    calibrated = model_run.lock_from_reset(path, N_DIV)
+    print(f"model_code = {calibrated['code']}")
+    print(f"trim = {calibrated['trim']}")
+    print(f"model_cpu_min = {(cpu_seconds() - begin) / 60:.1f}")
+    mark = cpu_seconds()
 
     code, f_search = search(corner)
+    preset = Preset(code, calibrated["trim"])
     print(f"preset_code = {code}")
+    print(f"cshunt_slowdown_pct = {shunt_slowdown(corner, code, f_search) * 100:.2f}")
     guess = V_SEARCH + (N_DIV * F_REF - f_search) / KVCO_GUESS
+    print(f"search_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
+    mark = cpu_seconds()
 
-    state, vectors, used, elapsed = startup(corner, code, guess)
+    state, vectors, elapsed = startup(corner, preset, guess)
     print(f"startup_ns = {elapsed * 1e9:.0f}")
-    print(f"startup_cpu_min = {used / 60:.1f}")
-    state, volts, error, gain, used = lock_voltage(corner, code, state, vectors)
+    print(f"startup_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
+    mark = cpu_seconds()
+
+    slope, volts = gain(corner, preset, state, vectors)
+    print(f"kvco_ghz_per_v = {slope / 1e9:.2f}")
+    volts, error, fb, driver = first_edge(corner, preset, state, volts, slope)
     print(f"lock_vctrl_v = {volts:.5f}")
     print(f"start_error_ppm = {error * 1e6:.0f}")
-    print(f"kvco_ghz_per_v = {gain / 1e9:.2f}")
-    print(f"probe_cpu_min = {used / 60:.1f}")
+    print(f"probe_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
+    mark = cpu_seconds()
 
-    vectors, used, ref_edges = closed(corner, code, state, volts)
-    print(f"closed_cpu_min = {used / 60:.1f}")
-    report(corner, vectors, ref_edges)
-    print(f"cpu_min = {(cpu_seconds() - cpu) / 60:.1f}")
+    vectors, ref_edges = closed(corner, preset, state, volts, fb, driver)
+    print(f"closed_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
+    errors = report(corner, vectors, ref_edges)
+    model_agreement(path, preset, errors)
+    print(f"cpu_min = {(cpu_seconds() - begin) / 60:.1f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (model_bench.fit.FitError, model_run.ModelError, spice.SimulationError) as error:
+        sys.exit(f"loop bench: {error}")

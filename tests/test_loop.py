@@ -2,6 +2,7 @@ import math
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 import loop
@@ -165,3 +166,97 @@ def test_bad_inputs_fail(tmp_path):
         loop.pump_current(64)
     with pytest.raises(SystemExit):
         loop.main(["--n", "20"])
+
+
+@pytest.fixture(scope="module")
+def bench():
+    # the model's loop module holds the name loop, so the bench is loaded from its path
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_move_takes_the_followers_along(bench):
+    state = {"v(vctrl)": 0.4800, "v(xpll.xlf.zero)": 0.4801, "v(xpll.xvref.comp)": 0.4799,
+             "v(xpll.xcp.park)": 0.4780, "v(xpll.xvref.gate)": 0.3400}
+    lines = bench.initial(state, 0.4850)
+    values = {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in lines}
+    assert values["v(vctrl)"] == pytest.approx(0.4850)
+    assert values["v(xpll.xlf.zero)"] == pytest.approx(0.4850)
+    assert values["v(xpll.xvref.comp)"] == pytest.approx(0.4849)
+    assert values["v(xpll.xcp.park)"] == pytest.approx(0.4830)
+    assert values["v(xpll.xvref.gate)"] == pytest.approx(0.3400)
+    assert state["v(vctrl)"] == 0.4800
+
+
+def test_restart_holds_every_node_without_uic(bench, monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.spice, "preamble", lambda: "")
+    monkeypatch.setattr(bench.cosim, "deck_lines", lambda folder, nets: [])
+    corner = {"vdd": 0.7}
+    state = {"v(vctrl)": 0.48, "v(xpll.xlf.zero)": 0.48, "v(xpll.n1)": 0.1}
+    restart = bench.deck(tmp_path, corner, 10e-9, state=state, volts=0.481)
+    power_up = bench.deck(tmp_path, corner, 10e-9, volts=0.481, operating={"v(xpll.xvref.gate)": 0.34})
+    tran = [line for line in restart.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and not tran[0].endswith("uic")
+    assert ".ic v(xpll.n1)=0.1" in restart
+    assert [line for line in power_up.splitlines() if line.startswith("tran ")][0].endswith(" uic")
+    assert ".ic v(xpll.xvref.gate)=0.34" in power_up
+
+
+def test_pin_edges_and_pulse_widths(bench):
+    t = np.linspace(0, 10e-9, 100001)
+    wave = np.zeros_like(t)
+    for start in (1e-9, 5e-9, 9e-9):
+        wave[(t >= start + 20e-12) & (t < start + 60e-12)] = 1.0
+    pins = bench.pin_edges(t, wave, 0.5, [1e-9, 5e-9])
+    assert pins * 1e12 == pytest.approx([1020, 5020], abs=0.2)
+    assert bench.pulse_widths(t, wave, 0.5, 0, 8e-9) == pytest.approx(40e-12, abs=0.2e-12)
+    with pytest.raises(SystemExit):
+        bench.pin_edges(t, wave, 0.5, [9.5e-9])
+
+
+def test_idle_bias_takes_the_instances_of_the_top(bench):
+    cp, vref = bench.instances("xcp", "xvref")
+    assert cp.split()[-1] == "cp" and vref.split()[-1] == "vref"
+    with pytest.raises(SystemExit):
+        bench.instances("xmissing")
+
+
+def test_ring_frequency_spans_whole_feedback_periods(bench):
+    t = np.arange(0, 10e-9, 1e-12)
+    # a 5 GHz ring whose phase is kicked at the 250 MHz FB rate
+    phase = 2 * np.pi * 5e9 * t + 0.05 * np.sin(2 * np.pi * 250e6 * t)
+    vectors = {"time": t, "v(xpll.clkdiv)": 0.35 + 0.35 * np.sin(phase)}
+    f, drift = bench.ring_frequency(vectors, 0.7, periods=2)
+    assert f == pytest.approx(5e9, rel=2e-5)
+    assert abs(drift) < 20
+    with pytest.raises(SystemExit):
+        bench.ring_frequency(vectors, 0.7, periods=3)
+
+
+def decay(scale, cycles=44):
+    return [150e-12 * math.exp(-scale * k / 8) for k in range(cycles + 1)]
+
+
+@pytest.mark.parametrize("truth", [0.7, 1.0, 1.4])
+def test_gain_fit_finds_a_known_scale(bench, monkeypatch, truth):
+    monkeypatch.setattr(bench, "model_track", lambda path, preset, cycles, scale=1.0: decay(scale, cycles))
+    scale = bench.fitted_gain("unused", bench.Preset(5, 40), np.array(decay(truth)))
+    assert scale == pytest.approx(truth, rel=0.01)
+
+
+def test_gain_fit_at_the_end_of_its_range_fails(bench, monkeypatch):
+    monkeypatch.setattr(bench, "model_track", lambda path, preset, cycles, scale=1.0: decay(scale, cycles))
+    with pytest.raises(SystemExit):
+        bench.fitted_gain("unused", bench.Preset(5, 40), np.array(decay(3.0)))
+
+
+def test_agreement_takes_the_larger_figure(bench, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "model_track", lambda path, preset, cycles, scale=1.0: decay(scale, cycles))
+    bench.model_agreement("unused", bench.Preset(5, 40), decay(1.3))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["model_gain_fit"]) == pytest.approx(1.3, rel=0.01)
+    assert float(printed["model_error_pct"]) == pytest.approx(30, abs=1)
+    assert float(printed["model_error_pct"]) >= float(printed["model_track_error_pct"])
