@@ -24,6 +24,9 @@ N_DIV = 20
 NSEL = {16: 0b00, 20: 0b01, 24: 0b10}
 V_SEARCH = 0.48
 STEP = 4e-12
+# A probe at ff stalled at 6.92 ns with a 4 ps largest step once the pump's enable gates were in;
+# the same deck ran through with 3 ps (and with 2 ps, or a 0.3 fF shunt).
+MAX_STEP = 3e-12
 
 # 0.2 fF on every node. With 0.1 fF the whole deck from zero stalled on the time step at 3.87 ns
 # at ff, as the output buffer's unloaded dummy inverter (d2) switched in 4 ps while ckb and
@@ -221,7 +224,7 @@ def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None
         "* one analysis only: d_cosim cannot start a second time",
         ".control",
         "set filetype=binary",
-        f"tran {STEP:g} {t_stop:.12g} {t_start:.12g}{uic}",
+        f"tran {STEP:g} {t_stop:.12g} {t_start:.12g} {MAX_STEP:g}{uic}",
         "write loop.raw",
         ".endc",
         ".end",

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. Rows R1 to R10 are the faults of that first review, rows S1 to S3 the cases of a
-second review of the plan, and rows R11 to R19 the faults of a review of the first closed loop. Each row gives the failing case, its severity, the fix taken, and the
-test or run that covers it. A row whose cover is not built yet says so and names the part that
+second review of the plan, and rows R11 to R19 the faults of a review of the first closed loop.
+Each row gives the failing case, its severity, the fix taken, and the test or run that covers it. A row whose cover is not built yet says so and names the part that
 will carry it.
 
 .. list-table::
@@ -24,9 +24,9 @@ will carry it.
        corners and code 16 below 3.8 GHz at the fast ones. An end code is raced once more on vtop
        or vbottom.
      - The oscillator bench (bands) prints f_code0_vsearch_ghz, f_code16_vsearch_ghz and
-       bank_ratio at every corner. Lock from reset at N = 24 on ss_cold and N = 16 on ff_hot, and
-       the logic case with the target between code 0 at vsearch and code 0 at vtop, are not yet
-       covered: they need the model bench and the band search.
+       bank_ratio at every corner. The logic testbench runs the search from reset at N = 24 on the
+       ss_cold model parameters and at N = 16 on the ff_hot ones, and the cases with the target between
+       code 0 at vsearch and code 0 at vtop (and code 16 at vbottom), around the model.
    * - R2
      - The first-cut loop gave 3 MHz of bandwidth and 2.5 dB of peaking, and a second-order sizing
        for 10 MHz lands near 15 MHz once C2, the sampling delay and the regulator pole are in.
@@ -34,27 +34,28 @@ will carry it.
      - The loop is sized on the full open loop (C2, half-period sampling delay, regulator pole)
        from the measured gain: pump near 40 uA, C1 near 240 pF, R1 near 1 kOhm, C2 = C1 / 40.
      - tests/test_loop.py checks bandwidth, peaking and phase margin against the closed forms of a
-       plain second-order loop. The model bench's bw_mhz and peaking_db are not yet built.
+       plain second-order loop. The model bench prints bw_mhz and peaking_db at every corner from a
+       simulation of the model after the gain trim, with the closed form beside it.
    * - R3
      - With damping above 1 the bandwidth follows Icp Kvco R1, so the 15% spread of R1 alone moves
        it from 7.4 to 13.5 MHz.
      - serious
      - The pump's unit current is a copy of IBIAS, which is 10 uA over the on-chip resistor, so Icp
        R1 holds over the passive spread.
-     - tests/test_loop.py holds Icp Kvco R1 and the bandwidth within 1% for unequal rscale and
-       cscale in both directions. The pump bench prints the unit current at each corner. The model
-       bench's bw_mhz at ss and ff is not yet built.
+     - tests/test_loop.py and tests/test_fit.py hold Icp Kvco R1 and the bandwidth for unequal
+       rscale in both directions through the trim rule. The model bench prints bw_mhz at every corner,
+       ss and ff included, from pump currents fitted at each corner.
    * - R4
      - 8 nV/rtHz of regulator noise and a 5.6 kOhm R1 give 6 ps of jitter at ss_cold.
      - serious
      - Regulator output noise at most 3 nV/rtHz, R1 near 1 kOhm.
-     - The regulator bench prints reg_noise_nv. The noise budget and its known-answer test are not
-       yet built.
+     - The regulator bench prints reg_noise_nv, held at most 3 nV/rtHz by the row regulator_noise
+       at every corner. The noise budget and its known-answer test are not built yet.
    * - R5
      - The whole transistor loop takes about an hour a corner to settle.
      - serious
      - The loop starts at the lock voltage found on the same transistor deck, with a phase error
-       only, so it settles on the fast pole within 48 reference cycles (the direct form of R11).
+       only, so it settles on the fast pole within 44 reference cycles (the direct form of R11).
      - The loop bench prints its CPU for the start-up, the probes and the closed run, and its
        total (cpu_min). Every bench has its minutes set near 1.5 times its measured CPU, so that an
        overrun fails.
@@ -62,61 +63,67 @@ will carry it.
      - The planned oscillator bench runs 357 settings a corner, about 6 hours.
      - serious
      - Each row runs only what it needs.
-     - The oscillator bench prints run_count and cpu_s and has a 20-minute budget. The seeded
-       samples are not run yet.
+     - The oscillator bench runs each row's settings only, with the nominal circuit and seeded
+       mismatch samples, and prints run_count and cpu_s. Its minutes are set near 1.5 times its measured
+       CPU.
    * - R7
      - Sampling both UP and DN at ref_late accepts FB leading by 3.6 ns but rejects FB lagging by
        0.5 ns.
      - serious
      - UP is sampled at ref_late and DN at fb_late, through matched 400 ps delays, and the FB edge
        count is read with plus or minus one allowed.
-     - The logic testbench runs steady offsets of plus and minus 0.2, 0.3, 0.5 and 3 ns and checks
-       mirror-image verdicts. The phase detector bench prints both window edges.
+     - The logic testbench runs steady offsets of plus and minus 0.2, 0.5 and 3 ns through the
+       model's pump leak and checks mirror-image verdicts. The phase detector bench prints both window
+       edges, held by the rows pfd_window_ref and pfd_window_fb at every corner. The planted fault that
+       samples DN at ref_late fails the logic bench.
    * - R8
      - A restart moves the code while the clock runs, so CLKOUT can run well above target.
      - moderate
      - CLKOUT passes a glitch-free gate that is open only while LOCK is asserted.
-     - The logic testbench checks that out_en equals lock on every cycle. The case locked at
-       code 16 with an unrelated write and forced misses needs the register block and the model,
-       and is not yet covered.
+     - The logic testbench locks on code 16 around the model, makes an unrelated write and forces four
+       misses, and checks that CLKOUT never runs above target while it is enabled and that the loop
+       re-acquires on the held code and trim.
    * - R9
      - A lost reference leaves DN on, vctrl falls to the pump's floor and the ring stalls.
      - moderate
      - ref_watch, clocked by FB, drops the pump's enable and parks the regulator on vlo.
-     - Not yet covered: ref_watch is not built.
+     - The logic testbench stops REF for 10 us around the model: the watch parks the loop on vlo
+       with FB still running and restarts it when REF returns. The transistor run of regulator, ring,
+       output buffer and dividers with vctrl ramped to the pump's floor is not run.
    * - R10
      - Searching on vpre and releasing on vctrl differ by the buffer's offset, about four steps.
      - moderate
      - The search runs with the regulator on vctrl, held at vsearch by the preset buffer.
-     - The preset reference bench prints vctrl against vsearch with the filter attached. The band
-       search is not built: the loop bench picks its preset code on transistors with the ring on a
-       fixed supply at vsearch. The seeded samples and the model runs with a 42 mV offset are not
-       yet covered.
+     - The preset-reference bench prints vctrl less vsearch with the filter attached at every
+       corner. The logic testbench runs the search and lock from reset with a buffer offset of plus and
+       minus 42 mV on the model. The seeded samples of the buffer's offset are not run.
    * - S1
      - With the loop locked and REF stopped, lock_detect and the sequencer see no edge, so LOCK and
        CLKOUT stay on while the ring parks about 0.4 GHz above target.
      - serious
      - ref_watch's lost-reference flag must clear LOCK and the CLKOUT enable without a REF edge,
        and hold until the sequencer has taken it.
-     - Not yet covered: ref_watch is not built; the rule stands in its description and the case
-       in the pending list.
+     - The logic testbench's lost-reference case checks that LOCK and the CLKOUT enable fall without
+       a REF edge and that the flag holds until the sequencer has taken it.
    * - S2
      - A transistor loop with 1.35 times the model's gain reads 15% on a figure divided by the
        initial step, yet its bandwidth is near 14 MHz.
      - moderate
      - model_error_pct is the larger of the relative difference of loop gain fitted to both step
        responses and the present figure.
-     - Not yet covered: the model and its comparison are not built.
+     - The loop bench prints model_error_pct as the larger of the largest cycle-by-cycle
+       difference over the first error and the difference of the model's pump scale, fitted by a
+       golden-section search to the transistors' step response, from 1. tests/test_loop.py checks the
+       fit on tracks of known scale and that the larger figure is taken.
    * - S3
      - After reset C1 charges through R1 and draws about 0.3 mA from the preset buffer while the
        first search race starts, so vctrl sags and the search discards the right codes.
      - serious
      - The preset buffer must hold vctrl within 10 mV while sourcing 0.3 mA, and pre_en stays high
        until release.
-     - The preset reference bench charges the filter from 0 V and prints the sag and the settling
-       time: within 10 mV at tt, ss_cold, ff and ff_hot, but 22 mV and 449 ns at ss, which stands
-       in the pending list. The first sequencer keeps pre_en high until release. Fitting the model
-       to that bench is not yet covered.
+     - The preset-reference bench charges the filter from 0 V and prints the sag and the settling
+       time, held by the rows preset_sag and preset_settle at every corner (worst 1.86 mV and 7.7 ns, at
+       ss). The sequencer keeps pre_en high until release.
    * - R11
      - The two-run form's transistor run starts off frequency (2.5% slow at ss_cold, 1% at tt),
        because charge is shared at power-up into nodes that start at zero, so no corner locks.
@@ -126,8 +133,8 @@ will carry it.
        Probes from it find the lock voltage to 0.05% of the FB period, and the whole loop then
        runs on transistors with the logic co-simulated from a 150 ps phase error.
      - The loop bench prints vctrl less C1's node at the pump's enable, the start's frequency error
-       in ppm, the phase error every cycle, LOCK and its CPU. locked_typical is met at tt;
-       the locked row at the other corners stands in the pending list with its figures.
+       in ppm, the phase error every cycle, LOCK and its CPU. locked_typical and locked are judged at
+       every corner.
    * - R12
      - The correction check looks six cycles after a step, inside the loop's 28 ns fast time
        constant, and failed at ff_hot on a run that started within 40 ps.
@@ -135,9 +142,8 @@ will carry it.
      - Lock is judged on a run of 48 reference cycles after the pump's enable: LOCK asserted and
        held through the last eight cycles, and every phase error of the last eight within 25 ps
        (an eighth of the output period).
-     - The loop bench prints lock_cycles, lock_held, phase_settled and locked. The comparison with
-       the model's response to the same step (model_error_pct) is not yet covered; it needs the
-       real-number model.
+     - The loop bench prints lock_cycles, lock_held, phase_settled and locked over 44 reference
+       cycles from the enable, and model_error_pct from the model run from the same start.
    * - R13
      - CI runs far past its 30-minute aim: the loop bench had 90 minutes a corner, the oscillator
        bench overran at ff on repeated stalls, and the divider bench failed at ss_cold and ff.
@@ -147,17 +153,20 @@ will carry it.
        oscillator bench's 51 runs at ff, the whole loop deck at 1.3 ns at tt). The divider bench
        sets a charge tolerance of 1e-17 C, so that its steps follow every edge, and is clocked by
        a PWL through kit inverters at 1.1 times the top reach that it measures itself.
-     - Every bench prints its CPU and has its minutes near 1.5 times its measured CPU (oscillator
-       bench 330 to 470 CPU-s, divider bench 142 to 178 CPU-s, loop bench 31 to 36 CPU-minutes,
-       all on a loaded machine). .ci/run prints its wall time. Not yet cured: the loop deck
-       stalls at 5.07 ns of its start-up at ff. A 0.2 fF shunt or a 3 ps largest step ran through
-       the same deck, and neither is applied yet.
+     - Every bench prints its CPU and has its minutes near 1.5 times its measured CPU. The
+       loop deck takes 0.2 fF on every node and a 3 ps largest step (the ff stalls at 3.87 ns of the
+       start-up and at 6.92 ns of a probe are cured by them), restarts from a written state without
+       uic, and needs 14 to 15 CPU-minutes a corner, model fit included. .ci/run prints its wall
+       time.
    * - R14
      - The phase detector, pump, regulator and preset-reference benches have no row, so CI never
        runs them.
      - moderate
      - Rows of the project's own for the plan's block targets.
-     - Not yet covered: the rows are not written yet, and the benches run by make targets only.
+     - Nine rows of the project's own run the four block benches at every corner: pfd_overlap,
+       pfd_overlap_typical, pfd_window_ref, pfd_window_fb, pump_mismatch, regulator_phase_margin,
+       regulator_noise, preset_sag and preset_settle. The planted fault that leaves out the phase
+       detector's reset delay fails pfd_overlap.
    * - R15
      - At ss the transistor run ended with 159 output edges where the spur window needed 160, and
        the bench crashed.
@@ -170,15 +179,19 @@ will carry it.
      - At ss the loop's fit and the oscillator bench disagreed on the gain at code 2 (9 against
        13 GHz/V).
      - moderate
-     - The fit is gone. The loop bench takes the gain from its probes on the settled whole deck.
-     - The loop bench prints kvco_ghz_per_v at the preset code, fitted over its start-up and
-       probes. The agreement with the oscillator bench within 2% is not yet covered.
+     - The loop bench takes the gain from a settled probe pair on the whole deck.
+     - The loop bench takes the gain from a settled pair of probes 20 mV apart about the lock
+       voltage and prints kvco_ghz_per_v: 17.45 GHz/V at tt and 13.53 at ss, against 17.30 and 13.28
+       from the oscillator bench at the same code and supply (0.9% and 1.9%). The model's ring table is
+       fitted on transistors at each corner, and its gain at the lock point agrees with the loop bench's
+       within 0.2% at tt.
    * - R17
      - The preset buffer sags 22 mV and takes 449 ns to settle at ss while the filter charges.
      - moderate
-     - A buffer that holds vctrl within 10 mV while charging the filter at every corner.
-     - Not yet covered: the preset reference bench prints the sag and settling, and the case
-       stands in the pending list.
+     - A buffer with an rvt input pair, wider loads and a less degenerated drive holds vctrl
+       within 10 mV while charging the filter at every corner.
+     - The preset-reference bench's rows preset_sag (at most 10 mV) and preset_settle at every
+       corner: the redesigned buffer sags 1.86 mV and settles in 7.7 ns at ss.
    * - R18
      - A trial of the direct form from a start-up that had not settled did not settle at ss or
        ff_hot, because the probe read the period on a moving vctrl.
@@ -190,5 +203,9 @@ will carry it.
    * - R19
      - The regulator's bandwidth is 66.5 MHz at ss, where the loop sizing assumed 200 MHz.
      - moderate
-     - The regulator meets 150 MHz at every corner, or the loop is sized with the measured pole.
-     - Not yet covered: it needs a project row on the regulator bench and the model.
+     - The loop and the model take the regulator's measured pole at each corner.
+     - The regulator is not redesigned: 150 MHz at ss would put ff near 2 GHz, where the phase
+       margin falls under 60 degrees. The model's fit measures the regulator's pole at the loop's load at
+       every corner (124 MHz at ss, 431 MHz at tt), and the model bench's peaking row holds with it. The
+       regulator bench prints reg_ugb_mhz and is held by regulator_phase_margin and regulator_noise at
+       every corner.

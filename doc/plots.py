@@ -5,8 +5,8 @@
 
 BUILD_SPEC_FOLDER is build/signoff/shortringclock/spec (or a signoff sim folder with the same
 layout). Writes doc/tuning_curves.png from bands/tt/bands.csv and doc/lock_transient.png from
-the phase errors that the loop bench prints at tt. Both PNGs are generated: rerun this script
-after the runs change.
+the phase errors that the loop bench prints at tt, transistors and model. Both PNGs are
+generated: rerun this script after the runs change.
 """
 
 import csv
@@ -50,12 +50,18 @@ def lock_transient(spec):
     rows = re.findall(r"^# cycle (\d+) phase_error_ps (\S+) vctrl (\S+)", path.read_text(), re.MULTILINE)
     if not rows:
         raise SystemExit(f"{path} holds no phase errors")
+    model = re.findall(r"^# cycle (\d+) model_phase_error_ps (\S+)", path.read_text(), re.MULTILINE)
+    if not model:
+        raise SystemExit(f"{path} holds no model phase errors")
     cycles = [int(cycle) for cycle, _, _ in rows]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
-    top.plot(cycles, [float(error) for _, error, _ in rows], marker=".", lw=0.8)
+    top.plot(cycles, [float(error) for _, error, _ in rows], marker=".", lw=0.8, label="transistors")
+    top.plot([int(cycle) for cycle, _ in model], [float(error) for _, error in model], lw=0.8,
+             ls="--", label="model")
     top.axhline(0, color="grey", lw=0.5)
+    top.legend(fontsize=7)
     top.set_ylabel("FB - REF (ps)")
-    top.set_title("Whole loop on transistors from the lock voltage, tt (schematic)", fontsize=9)
+    top.set_title("Whole loop from the lock voltage, tt: transistors (schematic) and model", fontsize=9)
     bottom.plot(cycles, [1e3 * float(vctrl) for _, _, vctrl in rows], marker=".", lw=0.8)
     bottom.set_xlabel("reference cycle after the pump's enable")
     bottom.set_ylabel("vctrl (mV)")

@@ -15,8 +15,8 @@ gain and detects lock.
    │                   │ trim  ▲     │               │            ┌───▼───┐ clk4 ┌────────┐
    │                   │       └── VREF (taps, preset buffer)     │ TSPC4 ├─────►│ DIV456 ├─┐
    │              ┌────┴─────────────┴───────────────┴───┐        └───────┘      └────────┘ │
-   │              │ logic on REF: sequencer, lock detect, │                                 │
-   │              │ bank decoders                          │                                 │
+   │              │ logic on REF: sequencer, band search, │◄── clk4 (gain calibration)      │
+   │              │ lock detect, ref watch, regs, decoders │                                 │
    │              └────────────────────────────────────────┘                                 │
    └─────────────────────────────────────────────────────────────────────────────────────────┘
 ```
@@ -25,45 +25,46 @@ gain and detects lock.
 
 Every figure below is from a schematic simulation (ASAP7 models in ngspice, ideal passives
 spread by rscale and cscale, 0.15 fF on every local net) unless it says model. Nothing is drawn.
+Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
 
-| Figure | Specification | Value | Run and source |
+| Figure | Specification | Value, worst corner | Run and source |
 |---|---|---|---|
-| Code 0 at vsearch, slowest corner | at least 6.3 GHz (plan) | 6.48 GHz (ss) | oscillator bench, nominal, schematic |
-| Code 16 at vsearch, fastest corner | at most 3.8 GHz (plan) | 3.69 GHz (ff) | oscillator bench, nominal, schematic |
-| Code 0 at 0.56 V, slowest corner | at least 6.0 GHz | 7.85 GHz (ss) | oscillator bench, nominal only, schematic |
-| Code 16 at 0.40 V, fastest corner | at most 4.0 GHz | 2.58 GHz (ff_hot) | oscillator bench, nominal only, schematic |
-| Band overlap, least | at least 25% | 58.7% (ss) | oscillator bench, nominal, schematic |
-| Smallest band step | at least 1 MHz | 79.4 MHz (ss) | oscillator bench, nominal only, schematic |
+| Lowest frequency, code 16 at 0.40 V | at most 4.0 GHz | 2.68 GHz (ff_hot, seed 1) | oscillator bench with four mismatch samples, schematic |
+| Highest frequency, code 0 at 0.56 V | at least 6.0 GHz | 7.63 GHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic |
+| Band overlap, least | at least 25% | 58.8% (ss) | oscillator bench, nominal, schematic |
+| Smallest band step | at least 1 MHz | 77.4 MHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic |
+| Step ratio to the neighbours' mean | 0.5 to 1.5 | 0.939 to 1.015 | oscillator bench with four mismatch samples, schematic |
 | Divider count over the bank's reach | no miscount | 0 at every corner, clocked up to 18.1 GHz (ff) | divider bench, schematic |
-| Lock at 5 GHz, tt | locks and holds | locked: LOCK 34 cycles after the pump's enable, phase error 17.1 ps at the end | loop bench (`make loop CORNER=tt`), schematic |
-| Reference spur, tt | at most -35 dBc | -65.7 dBc | loop bench, last eight reference cycles, schematic |
-| Power, tt, 5 GHz | at most 12 mW | 2.28 mW (3.26 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic |
-| Bandwidth and peaking, tt | 8 to 12 MHz, at most 1.5 dB | 10.0 MHz, 0.8 dB | model/loop.py at the measured 18.2 GHz/V (model) |
+| Lock from reset, search and calibration included | at most 3 us | 2.19 us (ss_cold) | model bench, model |
+| Bandwidth after gain trim, 5 GHz | 8 to 12 MHz | 9.80 (ff) to 10.78 MHz (ss) | model bench, model |
+| Peaking after gain trim, 5 GHz | at most 1.5 dB | 0.88 dB (ff) | model bench, model |
+| Lock at 5 GHz on transistors | locks and holds | locked at all five corners, LOCK 34 cycles after the pump's enable | loop bench, schematic |
+| Reference spur | at most -35 dBc | -57.0 dBc (ff) | loop bench, last eight reference cycles, schematic |
+| Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic |
+| Model against transistors on a phase step | at most 20% | 11.2% (ss) | loop bench, model and schematic |
 | Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
+| Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model |
+| Jitter, 10 kHz to 100 MHz | at most 5 ps | not built | noise budget |
+| Logic flow slack and violations | none | not built | OpenROAD flow |
 
-The oscillator and divider figures come from `signoff sim` of the oscillator bench (commit 3b250bb)
-and the divider bench (commit 9a66b47) at each of the five corners. The mismatch samples that the
-range and step rows take are not run yet, so those rows are not met, whatever the nominal figures
-say. Power is the supply current over the last eight reference cycles of the loop run; the logic,
-which runs in Icarus, is not in it.
-
-The loop bench runs the whole loop on transistors, with the logic co-simulated, from the lock
-voltage found on the same deck and a phase error of 150 ps. At the other corners (`signoff sim`,
-commit f3f3798) it locks at ff_hot (phase error 1.8 ps at the end, spur -57.5 dBc). At ss LOCK
-holds but the phase error ends at 25.5 ps, just over the bench's 25 ps bound and still falling on
-the slow pole, so the run reads as not locked. At ss_cold the pump-off start-up had not settled
-within its 210 ns, and at ff the start-up stopped on a stalled time step.
+The oscillator, divider, model and loop figures come from `signoff sim` of each bench at each
+corner; the runs and their commits are named in the datasheet (doc/datasheet.md), which also
+holds the block benches' rows, the bank table and the closed-loop table at every corner. Power is
+the supply current over the last eight reference cycles of the loop run; the logic, which runs in
+Icarus, is not in it.
 
 ## Recorded runs
 
-`make loop CORNER=tt` ran whole at commit f3f3798, in 36 CPU-minutes on a loaded machine. The
-search picked code 5 (4.79 GHz at vsearch). The pump-off start-up took 180 ns to bring vctrl less
-C1's node under 0.1 mV, and two probes put the lock voltage at 0.49145 V, 246 ppm from target,
-with a gain of 21.7 GHz/V. From a 150 ps phase error the loop settled to 17 ps (the static offset)
-within about 25 cycles, LOCK rose 34 cycles after the pump's enable and held, and the last eight
-cycles gave -65.7 dBc of spur and 3.26 mA from the 0.7 V supply (2.28 mW). The run exits non-zero,
-because the model_agreement row that the same bench feeds needs the real-number model, which is
-not built yet.
+The loop bench ran at all five corners with `signoff sim` on commit 7697a16 and its working
+tree (the same bench as this commit's), in 14.0 to 15.1 CPU-minutes a corner with five runs on the
+machine. At tt the model's calibration set trim 40 and the transistor search picked code 5
+(4.99 GHz at vsearch, with 0.2 fF on every node). The pump-off start-up brought vctrl less C1's
+node under 0.1 mV in 40 ns, a settled probe pair gave 17.48 GHz/V, and the lock voltage came out
+at 0.49296 V, 101 ppm from target. From a 150 ps phase error the loop settled within about 20
+cycles, LOCK rose 34 cycles after the pump's enable and held, and the last eight cycles gave
+-58.7 dBc of spur and 3.29 mA from the 0.7 V supply (2.30 mW). The model, fitted to the blocks in
+the same run and started from the same code, trim and phase error, followed the transistors
+within 2.9% of the step.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -81,7 +82,11 @@ Two commands do all the set-up from a fresh clone:
 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it. Block
 benches run one at a time with `make pfd`, `make cp`, `make reg`, `make vref`, `make bands` and
-`make divider`, each with `CORNER=` one of tt, ss, ss_cold, ff, ff_hot.
+`make divider`, each with `CORNER=` one of tt, ss, ss_cold, ff, ff_hot. `make bands CORNER=ff
+SEED=4` runs one mismatch sample alone. `make model CORNER=ss` fits the model at the corner and
+prints its lock time, bandwidth and peaking, runs the logic testbench, and runs the loop bench,
+whose model_error_pct compares the model with the transistors on the same phase step. `make
+model-params CORNER=...` regenerates the logic testbench's parameter file for a corner.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN
@@ -96,8 +101,8 @@ matplotlib and pytest (requirements.txt).
 | circuits/ | one SPICE subcircuit a block, and pll.sp, the analog top |
 | rtl/ | the logic, in SystemVerilog |
 | benches/ | ngspice decks and the Python command benches, the measurement code and the co-simulation set-up |
-| model/ | the loop-sizing model |
-| tb/ | the logic testbenches and the co-simulation wrapper |
-| tests/ | unit tests; tests/cases holds their inputs |
+| model/ | the real-number model of the analog top, its fit to the blocks, its runner and the loop-sizing model |
+| tb/ | the logic testbenches, the model's testbenches and the co-simulation wrapper |
+| tests/ | unit tests; tests/cases holds their inputs and the model's fitted parameter files, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures and plots |

@@ -76,20 +76,59 @@ initial value (first-edge run, tt) and recovers within nanoseconds, and the star
 runs show no step in vctrl less C1's node. Because the probes and the closed run restart alike,
 the lock voltage is found with the same disturbance in it.
 
-**The loop deck stalls at ff (open).** At ff the pump-off start-up from zero stopped with
-"timestep too small" at 5.07 ns, with cshunt=1e-16, and the same deck stops there again when rerun.
-A 0.2 fF shunt and a 3 ps largest step each ran the same deck through to 60 ns; neither is applied
-yet, because each would change every corner's run.
+**The whole deck stalled at ff.** With 0.1 fF on every node, the pump-off start-up stopped with
+"timestep too small" at 3.87 ns (5.07 ns with the earlier preset buffer), in every rerun. The
+output buffer's unloaded dummy inverter switched in 4 ps while clkdiv and its complement, held low,
+rang from step to step under trap. The co-simulated logic lowers trtol to 1, which makes the step
+control stricter. Gear stalled earlier, at 1.38 ns. A 3 ps largest step ran through but cost more.
+The loop bench now puts 0.2 fF on every node at every corner and prints how much that slows the
+ring (cshunt_slowdown_pct, 0.6 to 1.8%), from the search deck run with and without it.
 
-**The start-up does not settle at ss_cold (open).** vctrl less C1's node fell from -2.69 mV at
-60 ns to -0.195 mV at 210 ns, with a time constant near 60 ns, so the loop bench stopped at its
-limit of six start-up runs without reaching 0.1 mV.
+**A probe stalled at ff after the pump's enable gates went in.** The loop bench's upper gain
+probe at ff stopped with "timestep too small" at 6.92 ns, with 0.2 fF on every node and a 4 ps
+largest step, after the pump gained its NAND and NOR stages. The same deck ran through with a 3 ps
+largest step (25 CPU-s), a 2 ps step (35 CPU-s) or a 0.3 fF shunt (21 CPU-s), and not with a
+charge tolerance of 1e-17 C. The loop deck now takes a 3 ps largest step at every corner, which
+leaves the circuit unloaded, and all five corners ran through with it.
 
-**The phase error at ss ends just over the bound (open).** At ss LOCK rose 34 cycles after the
-pump's enable and held, but the phase error, which started at 150 ps, was 25.5 ps at the end of
-the run, over the 25 ps bound, and still falling by 0.2 ps a cycle on the slow pole. The static
-offset at the end of the tt run is 17 ps. The loop at ss needs a longer run or a smaller offset
-at vctrl.
+**Every restart kicked the deck.** Runs from a written state used uic, which starts each device
+model's two internal nodes at zero, since .ic cannot reach them. Within 0.2 ns the preset
+reference's replica loop collapsed and vctrl jumped about 1 mV, which left 0.4 to 0.7 mV on the
+filter at the pump's enable. Restarts now solve the operating point with every node held at its
+written value, and only the power-up from zero uses uic.
+
+**The start-up settled too slowly at ss_cold.** vctrl less C1's node fell from -2.69 mV at 60 ns
+to -0.195 mV at 210 ns. The slow node is the off preset buffer's drive gate, which hangs on vctrl
+through the 3 pF Miller capacitor and settles through its 2-fin park switch with a time constant
+of 33 ns at tt and 52 ns at ss_cold. The pump and the preset reference now start from their own
+operating point with vctrl held, each continuation puts that gate back at its operating point, and
+the nodes that follow vctrl at DC move with the filter. The start-up settles in 40 to 60 ns.
+
+**The phase error included the REF driver.** The phase error was timed from the PWL source, so the
+kit inverter that drives REF into the phase detector (17 to 33 ps) read as static offset, and most
+of the 17 ps at tt and the 25.5 ps at ss that kept ss from settling within its bound came from it.
+REF is now timed at the phase detector's input, and the 150 ps start is placed there.
+
+**The loop's gain disagreed with the oscillator bench.** The loop bench's probes, 0.2 to 1 mV
+apart and anchored on a start-up reading that was still drifting, gave 21.7 GHz/V at tt against
+17.3 GHz/V from the oscillator bench. A settled pair 20 mV apart, centred on the lock voltage,
+gives 17.45 GHz/V at tt and 13.53 GHz/V at ss, within 0.9% and 1.9% of the oscillator bench. The
+frequency is read over whole FB periods, because the dividers modulate the ring by about 0.05% at
+the FB rate.
+
+**The pump kicked the filter when it was enabled.** At tt vctrl fell 0.5 mV within 0.3 ns of the
+pump's enable and recovered over about 8 ns, so the first reference cycle lost about 15 ps of
+correction at every corner, and the model, which has no such kick, read 19 to 30% from the
+transistors on the same phase step. The phase detector holds UP from the reference edges it sees
+while the dividers are held, and the pump is enabled on the edge that starts the first UP pulse,
+so its UP switch tied the drains of the PMOS sources to vctrl while their gates swung from vdd to
+the bias. The same path let the disabled sources leak 0.5 to 0.8 uA into vctrl at ss and ff_hot.
+In a run of the pump and filter alone (UP held, code 32, vctrl 0.48 V) the first cycle delivered
+5.2 to 6.0 fC less than an ordinary UP edge at tt, ss and ff_hot. The trim bits alone now bias
+the sources, and the enable gates UP and DN through one NAND or NOR stage in front of each
+switch, so that while it is low both sources run into the park node. The first cycle then differs
+from an ordinary UP edge by 0.34 to 0.41 fC, mostly from the enable's later edge, the disabled
+leakage is under 1 nA, and the pump draws its enabled current while off (80 uA at code 32, tt).
 
 ## Blocks
 
@@ -196,3 +235,94 @@ analysis, given in .control.
 **Reset missed at time zero.** rst_n was already low when Icarus started its flip-flops, so the
 asynchronous reset never fired until the first REF edge. The co-simulation wrapper applies the
 reset once more at 1 ps.
+
+**The preset buffer sagged at ss.** The preset-reference bench at ss read 22.15 mV of sag and
+449 ns of settling while the buffer charged the filter. At 0.665 V and 125 C the 200-fin rvt
+header dropped 92 mV and degenerated the drive, and the amplifier's input pair had 0.17 V of
+drain headroom and a gain near 7. An rvt input pair, wider loads, a 400-fin header and a 1200-fin
+drive, with the foot resized so that the stack's leakage still offsets the header's, bring it to
+1.86 mV and 7.7 ns at ss.
+
+**Buffer leakage read after a ramp was three times too high.** With the wider output stage the
+bench read 114 nA into vctrl 300 ns after the supply ramp, against 36.6 nA settled at ss, because
+the stacked nodes had not reached their leakage balance. The buffer-off copies now run on a steady
+supply.
+
+**A 20 ps step stalled the preset-reference bench at ss.** At 350.03 ns, on the tap switch,
+ngspice stopped with "trouble with node ibiastaps", and 10 fF on the bias pins did not cure it. The
+bench keeps a 10 ps step and runs 300 ns in place of 500 ns.
+
+**A faster regulator lost phase margin.** Trials with 70 pF of decoupling reached 177 to 189 MHz
+of unity-gain bandwidth at ss, but with the amplifier's current doubled ss_cold fell to 58.3
+degrees of margin, and with Rflat at 2 kOhm ff fell to 55.4 degrees at 1.95 GHz. The loop gain of
+the regulator spreads 10 to 13 times from ss to ff. The regulator is unchanged, and the model
+takes the pole that its fit measures at each corner (124 MHz at ss, at the loop's load).
+
+**Off units' bottom plates still settling.** An off unit's bottom plate floats on its switch's
+leakage. The operating point leaves it at ground, and the ring's swing pumps it up over tens of
+nanoseconds, so at tt code 0 at vsearch ran 1800 ppm fast at 2 ns and 150 ppm fast at 8 ns
+against 12 ns, and short runs read the plates rather than the band. The oscillator bench runs one
+off unit from the bank's own lines for 200 ns at each supply, driven by a sine of the ring's swing,
+and starts every off plate at that bias. Note that the band search judges a code within about 36
+reference cycles of setting it, while the plates are still rising (158 mV at 45 ns, 170 mV at
+200 ns at tt), which is a few hundred ppm at code 0, comparable with the search's resolution.
+
+**Time-step stall in a mismatch sample.** Seed 1, code 16 at vsearch, tt stopped at 0.856 ns with
+"timestep too small" inside the kit inverter that drives sel, at a 5 ps largest step, and again
+in a rerun. A 3 ps largest step runs cleanly, and a 6 ps step also read codes 6 to 16 100 to
+400 ppm low, so the bench keeps 3 ps.
+
+**Too few edges in slow samples.** Sample runs sized from the nominal frequency with one spare
+period showed only 3 crossings where a sample ran about 5% slow. Each run has two spare periods,
+which covers samples up to 25% slow.
+
+**Operating point failed in a sample at ff.** Seed 2, code 16 at vsearch: gmin and source stepping
+failed at node ibias. A nodeset of 0.25 V on ibias cures it, and the tt figures are identical with
+and without it.
+
+**Unsettled regulator in the fit's ring runs.** A 10 ns run of code 0 at 0.56 V at ss read
+7.862 GHz at 1.5 ns and 7.811 GHz at 10 ns, because the 200 pF regulator settles from the
+operating point with a time constant near 2 ns. Each of the fit's ring runs is read at its own
+mean vreg and moved along the code's measured gain to the vreg that a DC sweep of the regulator
+against its load current gives for that run's current (-5.14 mV at 1.75 mA, against -5.13 mV at
+the end of the 10 ns run).
+
+**Pump sweep failed to converge at ss_cold.** The fit's DC sweep of the pump from 0 V stopped
+with "trouble with node ibias", and from the lock point it still failed at 0.06 V. The fit now
+sweeps twice from the lock point, up to vdd and down to 0.1 V, and never reads the compliance
+limit at a sweep's end.
+
+**Regulator pole overstated by its 3 dB point.** At ff the closed regulator peaks by about 3%
+near 630 MHz, so its 3 dB point (1.5 GHz) overstates the pole that the loop sees. The fit takes
+the single-pole equivalent from the phase lag at 20 MHz (1.06 GHz).
+
+## Logic and model
+
+**The lost-reference watch fired during the band search.** The first ref_watch synchronised a REF
+toggle into the fb domain. During an end-code retry fb ran at about a third of REF, the sampled
+toggle aliased to a constant, the watch flagged a lost reference and the search restarted without
+end. Reference edges now cross as a 4-bit Gray count, which holds down to fb at one fifteenth of
+REF.
+
+**The search raced while the filter was still settling.** With a preset-buffer offset of +42 mV
+code 6 lost its race although it runs at 5.04 GHz once vctrl has settled. The loop still locked.
+The logic bench judges the search against the ring's mean frequency over each race, not against
+the ring table at the nominal voltage.
+
+**Both overrides from a cold start release on an unsettled filter.** With search and calibration
+both skipped, release comes after the 25-cycle bias start, while C1 (R1 C1 about 228 ns at tt)
+is far from vsearch. In the model vctrl fell to 0.23 V at release and the loop had not settled 200
+cycles later. The normal sequence gives C1 about 1.5 us and the loop bench presets C1, so neither
+is affected. Bring-up with both overrides from a cold start must expect a slow acquisition.
+
+**The loop sizing read the bandwidth 10% high.** model/loop.py's continuous closed form, with a
+half-period delay, leaves out the sampling of the pump. Against an exact sampled analysis and the
+model's own simulation it reads 10% high at 9 MHz. Sized with it, the model bench gave 8.6 to
+9.6 MHz over the corners. The calibration's constant was raised from 164 N to 182 N, which centres
+the simulated bandwidth at 9.8 to 10.8 MHz.
+
+**Icarus hazards in the model.** A "\r" in a string literal is read as a plain r, which cut the
+first letter off a parameter name; a case on a string with literal labels stops with an operand
+width mismatch; a reset held low from time 0 only by an initializer gives no edge, so a flop with
+an asynchronous reset stays unknown (the model's lock testbench drives rst_n low at 1 ps); and
+`always @(posedge fb) n++;` hung at time zero where `n = n + 1` runs.
