@@ -139,7 +139,7 @@ will carry it.
      - The correction check looks six cycles after a step, inside the loop's 28 ns fast time
        constant, and failed at ff_hot on a run that started within 40 ps.
      - serious
-     - Lock is judged on a run of 48 reference cycles after the pump's enable: LOCK asserted and
+     - Lock is judged on a run of 44 reference cycles after the pump's enable: LOCK asserted and
        held through the last eight cycles, and every phase error of the last eight within 25 ps
        (an eighth of the output period).
      - The loop bench prints lock_cycles, lock_held, phase_settled and locked over 44 reference
@@ -157,7 +157,8 @@ will carry it.
        loop deck takes 0.2 fF on every node and a 3 ps largest step (the ff stalls at 3.87 ns of the
        start-up and at 6.92 ns of a probe are cured by them), restarts from a written state without
        uic, and needs 14 to 15 CPU-minutes a corner, model fit included. .ci/run prints its wall
-       time.
+       time: 28 min 46 s on a clean clone of commit fa603d7 with an empty HOME (loop bench 13.3 to
+       14.8 CPU-minutes a corner, oscillator bench 436 to 512 CPU-s).
    * - R14
      - The phase detector, pump, regulator and preset-reference benches have no row, so CI never
        runs them.
