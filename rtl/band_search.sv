@@ -24,39 +24,11 @@ module band_search #(
   localparam int DECIDE_AT = RACE_EDGES + 2;
   localparam int SUM_BITS  = $clog2(4 * RACE_EDGES + 1);
 
-  // fb edge count, gray coded for the crossing. Four bits hold the edges of one reference cycle
-  // up to a ring of 4 GHz times N, far above any code's reach.
-  logic [3:0] fb_count, fb_count_next, fb_gray;
+  // fb edges a reference cycle. Four bits hold the edges of one reference cycle up to a ring of
+  // 4 GHz times N, far above any code's reach.
+  logic [3:0] fb_delta;
 
-  assign fb_count_next = fb_count + 4'd1;
-
-  always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) begin
-      fb_count <= '0;
-      fb_gray  <= '0;
-    end else begin
-      fb_count <= fb_count_next;
-      fb_gray  <= fb_count_next ^ (fb_count_next >> 1);
-    end
-
-  logic [3:0] gray_meta, gray_sync, fb_seen, fb_seen_last, fb_delta;
-
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      gray_meta    <= '0;
-      gray_sync    <= '0;
-      fb_seen_last <= '0;
-    end else begin
-      gray_meta    <= fb_gray;
-      gray_sync    <= gray_meta;
-      fb_seen_last <= fb_seen;
-    end
-
-  always_comb
-    for (int i = 0; i < 4; i++)
-      fb_seen[i] = ^(gray_sync >> i);
-
-  assign fb_delta = fb_seen - fb_seen_last;
+  edge_count fb_edges (.count_clk(fb), .ref_clk, .rst_n, .delta(fb_delta));
 
   // binary search from low to high, with high_raced set once the code at high has lost a race
   typedef enum logic [1:0] {IDLE, SET, RACE, FINISH} step_t;

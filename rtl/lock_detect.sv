@@ -30,45 +30,22 @@ module lock_detect #(
     if (!rst_n) dn_late <= 1'b0;
     else        dn_late <= dn;
 
-  // fb edge count, gray coded for the crossing
-  logic [3:0] fb_count, fb_count_next, fb_gray;
+  // fb edges a reference cycle
+  logic [3:0] fb_delta;
 
-  assign fb_count_next = fb_count + 4'd1;
-
-  always_ff @(posedge fb_late or negedge rst_n)
-    if (!rst_n) begin
-      fb_count <= '0;
-      fb_gray  <= '0;
-    end else begin
-      fb_count <= fb_count_next;
-      fb_gray  <= fb_count_next ^ (fb_count_next >> 1);
-    end
+  edge_count fb_edges (.count_clk(fb_late), .ref_clk, .rst_n, .delta(fb_delta));
 
   // synchronisers
   logic [1:0] up_sync, dn_sync;
-  logic [3:0] gray_meta, gray_sync;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      up_sync   <= '1;
-      dn_sync   <= '0;
-      gray_meta <= '0;
-      gray_sync <= '0;
+      up_sync <= '1;
+      dn_sync <= '0;
     end else begin
-      up_sync   <= {up_sync[0], up_late};
-      dn_sync   <= {dn_sync[0], dn_late};
-      gray_meta <= fb_gray;
-      gray_sync <= gray_meta;
+      up_sync <= {up_sync[0], up_late};
+      dn_sync <= {dn_sync[0], dn_late};
     end
-
-  // edges seen since the last reference cycle
-  logic [3:0] fb_seen, fb_seen_last, fb_delta;
-
-  always_comb
-    for (int i = 0; i < 4; i++)
-      fb_seen[i] = ^(gray_sync >> i);
-
-  assign fb_delta = fb_seen - fb_seen_last;
 
   // run, edge sum and miss history
   logic                miss;
@@ -97,13 +74,11 @@ module lock_detect #(
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      fb_seen_last <= '0;
-      run          <= '0;
-      fb_sum       <= '0;
-      history      <= '0;
-      lock         <= 1'b0;
+      run     <= '0;
+      fb_sum  <= '0;
+      history <= '0;
+      lock    <= 1'b0;
     end else begin
-      fb_seen_last <= fb_seen;
       if (!enable) begin
         run     <= '0;
         fb_sum  <= '0;

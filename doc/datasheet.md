@@ -60,6 +60,7 @@ overrides, which gate REF flops with an fb flop.
 | band_search | REF, fb | binary search over codes 0 to 16 by races of fb against REF |
 | gain_cal | REF | counts clk4 at vlo and vhi and sets the pump trim |
 | fast_count | clk4 | ten-bit saturating counter inside a synchronised window |
+| edge_count | fb, REF | fb edges a reference cycle, through a Gray-coded count, for the search and the lock detector |
 | lock_detect | REF, ref_late, fb_late | lock and loss-of-lock detection |
 | ref_watch | fb | detects a lost reference and parks the loop |
 | regs | REF | control, override and status registers |
