@@ -233,13 +233,12 @@ def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None
 
 
 def simulate(name, corner, preset, t_stop, **options):
-    """One run in its own folder, with the logic built there; returns vectors and CPU seconds."""
+    """One run in its own folder, with the logic built there; returns its vectors."""
     folder = spice.rundir() / name
     cosim.build(folder, PRESET_CODE=preset.code, PRESET_TRIM=preset.trim, PRESET_NSEL=NSEL[N_DIV],
                 PRESET_CYCLES=1, PRECHARGE=0)
-    cpu = cpu_seconds()
     spice.run("loop", deck(folder, corner, t_stop, **options), folder)
-    return spice.raw(folder / "loop.raw"), cpu_seconds() - cpu
+    return spice.raw(folder / "loop.raw")
 
 
 def written(vectors):
@@ -345,8 +344,8 @@ def startup(corner, preset, volts):
     at their operating point, continued until vctrl less C1's node is under SETTLED_FILTER.
     Returns the written state, its last vectors and the time simulated."""
     vdd = corner["vdd"]
-    vectors, _ = simulate("startup_0", corner, preset, STARTUP, volts=volts, keep=KEEP,
-                          operating=idle_bias(corner, volts, preset.trim))
+    vectors = simulate("startup_0", corner, preset, STARTUP, volts=volts, keep=KEEP,
+                       operating=idle_bias(corner, volts, preset.trim))
     elapsed = STARTUP
     for run in range(1, STARTUP_RUNS + 1):
         offset = filter_offset(vectors)
@@ -360,8 +359,8 @@ def startup(corner, preset, volts):
         volts = state["v(xpll.xlf.zero)"]
         parked = idle_bias(corner, volts, preset.trim, f"idle_{run}")
         state.update({node: parked[node] for node in PARKED if node in parked})
-        vectors, _ = simulate(f"startup_{run}", corner, preset, STARTUP_MORE, state=state,
-                              volts=volts, keep=KEEP)
+        vectors = simulate(f"startup_{run}", corner, preset, STARTUP_MORE, state=state,
+                           volts=volts, keep=KEEP)
         elapsed += STARTUP_MORE
     raise SystemExit(f"the pump-off start-up had not settled after {elapsed * 1e9:.0f} ns: "
                      f"vctrl less C1's node {offset * 1e3:.3f} mV")
@@ -378,7 +377,7 @@ def gain(corner, preset, state, vectors):
     centre = start_volts + (target - start_f) / KVCO_GUESS
     points = []
     for name, volts in (("probe_low", centre - GAIN_SPAN / 2), ("probe_high", centre + GAIN_SPAN / 2)):
-        probe, _ = simulate(name, corner, preset, PROBE, state=state, volts=volts)
+        probe = simulate(name, corner, preset, PROBE, state=state, volts=volts)
         f, drift = ring_frequency(probe, vdd, periods=2)
         print(f"# {name} vctrl {volts:.5f} f_ghz {f / 1e9:.5f} drift_ppm {drift:.0f} "
               f"less c1 {filter_offset(probe) * 1e3:.3f} mv")
@@ -402,8 +401,8 @@ def first_edge(corner, preset, state, volts, slope):
     edges = [REF_START + k * T_REF for k in range(RELEASE_EDGE + 1)]
     release = edges[-1]
     for run in range(PROBE_RUNS):
-        vectors, _ = simulate(f"first_edge_{run}", corner, preset, release + 0.9 * T_REF,
-                              ref_edges=edges, state=state, volts=volts)
+        vectors = simulate(f"first_edge_{run}", corner, preset, release + 0.9 * T_REF,
+                           ref_edges=edges, state=state, volts=volts)
         f, drift = ring_frequency(vectors, vdd, periods=2)
         error = f / target - 1
         print(f"# first edge {run} vctrl {volts:.5f} f_ghz {f / 1e9:.5f} error_ppm {error * 1e6:.0f} "
@@ -431,8 +430,8 @@ def closed(corner, preset, state, volts, fb, driver):
     if enable < edges[-1] + REF_HIGH + 50e-12:
         raise SystemExit("the first FB edge comes too soon after the restart to place REF ahead of it")
     edges += [enable + k * T_REF for k in range(LOOP_CYCLES + 1)]
-    vectors, _ = simulate("loop", corner, preset, edges[-1] + T_REF / 2, ref_edges=edges,
-                          state=state, volts=volts)
+    vectors = simulate("loop", corner, preset, edges[-1] + T_REF / 2, ref_edges=edges,
+                       state=state, volts=volts)
     return vectors, edges[RELEASE_EDGE + 1:]
 
 
