@@ -1,6 +1,5 @@
 """Divider bench: prescaler and counter at both ends of the bank's reach, N = 16, 20 and 24."""
 
-import resource
 import sys
 
 import numpy as np
@@ -276,12 +275,6 @@ def count_run(t, clock, fb, rst, vdd):
     return clock_edges, results
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 def main():
     vdd = spice.corner()["vdd"]
     folder = spice.rundir()
@@ -290,7 +283,7 @@ def main():
     rings = {f"ring_{end}": ring_deck(code, vctrl, RING_FLOOR_GHZ[end], RING_STEP_PS[end])
              for end, code, vctrl, _ in ENDS}
     spice.run_many(rings)
-    ring_cpu = cpu_seconds()
+    ring_cpu = spice.cpu_seconds()
     reaches = {}
     for end, code, vctrl, _ in ENDS:
         t, (clkdiv,) = waveforms(folder / f"ring_{end}" / "ring.raw", ["v(clkdiv)"])
@@ -324,7 +317,7 @@ def main():
     print(f"miscounts = {total}")
     print(f"run_count = {len(rings) + len(ENDS)}")
     print(f"ring_cpu_s = {ring_cpu:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"div_fmax_ghz = {max(counted.values()):.3f}")
     print(f"div_fmin_ghz = {min(counted.values()):.3f}")
 

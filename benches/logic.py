@@ -10,6 +10,8 @@ import subprocess
 import sys
 import tempfile
 
+import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TYPICAL = CASES / "model_tt.params"
@@ -46,11 +48,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    usage = os.times()
-    return usage.user + usage.system + usage.children_user + usage.children_system
-
-
 def compile_bench(folder, name, sources):
     compiled = folder / f"{name}.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(compiled), *map(str, sources)],
@@ -73,7 +70,7 @@ def run_bench(compiled, *plusargs):
 
 
 def main():
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic."))
     folder.mkdir(parents=True, exist_ok=True)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
@@ -121,7 +118,7 @@ def main():
     print(f"{passed} passed, {failed} failed")
     print(f"failures = {failed}")
     print(f"unknown_outputs = {unknown[0]}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
 
 
 if __name__ == "__main__":

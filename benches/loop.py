@@ -3,7 +3,6 @@
 voltage with a phase error."""
 
 import collections
-import os
 import pathlib
 import re
 import sys
@@ -108,11 +107,6 @@ PARKED = ("v(xpll.xvref.gate)",)
 
 PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(clkout)", "v(xpll.clkdiv)", "v(vctrl)",
           "v(xpll.xlf.zero)", "v(vreg)", "v(lock)", "v(cp_en)", "v(div_rst)", "i(vsupply)"]
-
-
-def cpu_seconds():
-    usage = os.times()
-    return usage.user + usage.system + usage.children_user + usage.children_system
 
 
 def reference(vdd, edges):
@@ -561,41 +555,41 @@ def main():
     if sys.argv[1:]:
         raise SystemExit(f"unknown arguments {sys.argv[1:]}; --model runs the model bench")
     corner = spice.corner()
-    begin = cpu_seconds()
+    begin = spice.cpu_seconds()
 
     path = model_bench.fitted(corner["name"])
     calibrated = model_run.lock_from_reset(path, N_DIV)
     print(f"model_code = {calibrated['code']}")
     print(f"trim = {calibrated['trim']}")
-    print(f"model_cpu_min = {(cpu_seconds() - begin) / 60:.1f}")
-    mark = cpu_seconds()
+    print(f"model_cpu_min = {(spice.cpu_seconds() - begin) / 60:.1f}")
+    mark = spice.cpu_seconds()
 
     code, f_search = search(corner)
     preset = Preset(code, calibrated["trim"])
     print(f"preset_code = {code}")
     print(f"cshunt_slowdown_pct = {shunt_slowdown(corner, code, f_search) * 100:.2f}")
     guess = V_SEARCH + (N_DIV * F_REF - f_search) / KVCO_GUESS
-    print(f"search_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
-    mark = cpu_seconds()
+    print(f"search_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
+    mark = spice.cpu_seconds()
 
     state, vectors, elapsed = startup(corner, preset, guess)
     print(f"startup_ns = {elapsed * 1e9:.0f}")
-    print(f"startup_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
-    mark = cpu_seconds()
+    print(f"startup_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
+    mark = spice.cpu_seconds()
 
     slope, volts = gain(corner, preset, state, vectors)
     print(f"kvco_ghz_per_v = {slope / 1e9:.2f}")
     volts, error, fb, driver = first_edge(corner, preset, state, volts, slope)
     print(f"lock_vctrl_v = {volts:.5f}")
     print(f"start_error_ppm = {error * 1e6:.0f}")
-    print(f"probe_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
-    mark = cpu_seconds()
+    print(f"probe_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
+    mark = spice.cpu_seconds()
 
     vectors, ref_edges = closed(corner, preset, state, volts, fb, driver)
-    print(f"closed_cpu_min = {(cpu_seconds() - mark) / 60:.1f}")
+    print(f"closed_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
     errors = report(corner, vectors, ref_edges)
     model_agreement(path, preset, errors)
-    print(f"cpu_min = {(cpu_seconds() - begin) / 60:.1f}")
+    print(f"cpu_min = {(spice.cpu_seconds() - begin) / 60:.1f}")
 
 
 if __name__ == "__main__":

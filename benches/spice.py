@@ -111,6 +111,12 @@ def run_many(jobs, workers=None):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
 def measures(text):
     """'name = value' lines of a log (.meas and print), last value of each name."""
     found = {}

@@ -28,7 +28,7 @@ def fitted(corner):
 
 
 def main():
-    started = fit.cpu_seconds()
+    started = spice.cpu_seconds()
     path = fitted(spice.corner()["name"])
 
     # lock from reset at every ratio
@@ -47,7 +47,7 @@ def main():
     print(f"peaking_db = {closed['peaking_db']:.4g}")
     print(f"bw_closed_form_mhz = {closed['bw_hz_closed_form'] / 1e6:.4g}")
     print(f"peaking_closed_form_db = {closed['peaking_db_closed_form']:.4g}")
-    print(f"cpu_s = {fit.cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
     return 0
 
 

@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -704,17 +703,11 @@ def divider(vdd):
 
 # the fit
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def fit():
     """Every block measured at the corner. Returns the parameters and the fit's own figures."""
     corner = spice.corner()
     vdd = corner["vdd"]
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     report = {}
 
     # ring grid, settled on the regulator's DC offset at each run's current
@@ -813,7 +806,7 @@ def fit():
     report["fit_counter_ps"] = divided["counter"] * 1e12
     report["fit_div_delay_ps"] = parameters["div_delay_s"] * 1e12
     report["fit_runs"] = len(readings) + 6
-    report["fit_cpu_s"] = cpu_seconds() - started
+    report["fit_cpu_s"] = spice.cpu_seconds() - started
     return parameters, report
 
 
