@@ -407,7 +407,7 @@ def main():
     figures, sources = {}, {}
     for name, key in (("f_low_ghz", max), ("f_high_ghz", min), ("step_min_mhz", min),
                       ("step_ratio_min", min), ("step_ratio_max", max)):
-        sources[name], figures[name] = mismatch.worst(
+        sources[name], figures[name] = measure.worst_of(
             {sample: values[name] for sample, values in figures_by_sample.items()}, key)
     figures |= {
         "overlap_pct": min(overlaps),

@@ -172,10 +172,31 @@ def power_mw(t, i_supply, vdd, t0, t1):
     return 1e3 * energy / (t1 - t0)
 
 
-def worst(values, key=max):
-    """The worst of several figures: key is max where high is bad and min where low is bad."""
+def worst_of(values, key=max):
+    """(label, value) of the worst of {label: value}: key is max where high is bad and min where
+    low is bad. Ties keep the first."""
     if key is not max and key is not min:
         raise ValueError("key must be max or min")
-    if isinstance(values, dict):
-        values = list(values.values())
-    return float(key(_series(values, "values")))
+    if not values:
+        raise ValueError("no values to pick from")
+    checked = {}
+    for label, value in values.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"{label}: not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"{label}: not finite")
+        checked[label] = number
+    label = key(checked, key=checked.get)
+    return label, checked[label]
+
+
+def worst(values, key=max):
+    """The worst of several figures, a list or a dict: key is max where high is bad and min where
+    low is bad."""
+    if values is None:
+        raise ValueError("values is missing")
+    if not isinstance(values, dict):
+        values = dict(enumerate(values))
+    return worst_of(values, key)[1]

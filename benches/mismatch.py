@@ -106,25 +106,6 @@ def apply(netlist, seed, sigma_vt, sigma_cu, cells, units):
     return "\n".join(lines), shifts, spreads
 
 
-def worst(values, key=max):
-    """(label, value) of the worst of {label: value}: key is max where high is bad. Ties keep the first."""
-    if key is not max and key is not min:
-        raise ValueError("key must be max or min")
-    if not values:
-        raise ValueError("no values to pick from")
-    checked = {}
-    for label, value in values.items():
-        try:
-            number = float(value)
-        except (TypeError, ValueError):
-            raise ValueError(f"{label}: not a number: {value!r}") from None
-        if not math.isfinite(number):
-            raise ValueError(f"{label}: not finite")
-        checked[label] = number
-    label = key(checked, key=checked.get)
-    return label, checked[label]
-
-
 def threshold_check(folder, sigma, models=("nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt")):
     """Run each model with and without delvtrand=sigma; return the threshold moves, and fail unless each is sigma.
 

@@ -103,26 +103,6 @@ def test_no_units_fails():
         mismatch.apply(NETLIST, 4, 0.01, 0.0146, ("ring", "bank"), ("bank", "Cx"))
 
 
-# worst of
-
-def test_worst_names_the_sample_in_either_order():
-    assert mismatch.worst({"nominal": 3.1, 2: 3.4}) == (2, 3.4)
-    assert mismatch.worst({2: 3.4, "nominal": 3.1}) == (2, 3.4)
-    assert mismatch.worst({"nominal": 0.91, 3: 0.88}, min) == (3, 0.88)
-    assert mismatch.worst({3: 0.88, "nominal": 0.91}, min) == (3, 0.88)
-
-
-@pytest.mark.parametrize("values", [{}, {1: float("nan")}, {1: 2.0, 2: None}, {1: "fast"}])
-def test_worst_refuses_missing_or_garbled_values(values):
-    with pytest.raises(ValueError):
-        mismatch.worst(values)
-
-
-def test_worst_refuses_another_key():
-    with pytest.raises(ValueError):
-        mismatch.worst({1: 2.0}, sorted)
-
-
 # steps
 
 def test_steps_and_ratios_known_answer():

@@ -221,3 +221,21 @@ def test_model_error_catches_a_swapped_sign():
 def test_model_error_of_a_garbled_track_fails(transistor, model):
     with pytest.raises(ValueError):
         measure.model_error_pct(transistor, model)
+
+
+def test_worst_names_the_sample_in_either_order():
+    assert measure.worst_of({"nominal": 3.1, 2: 3.4}) == (2, 3.4)
+    assert measure.worst_of({2: 3.4, "nominal": 3.1}) == (2, 3.4)
+    assert measure.worst_of({"nominal": 0.91, 3: 0.88}, min) == (3, 0.88)
+    assert measure.worst_of({3: 0.88, "nominal": 0.91}, min) == (3, 0.88)
+
+
+@pytest.mark.parametrize("values", [{}, {1: float("nan")}, {1: 2.0, 2: None}, {1: "fast"}])
+def test_worst_refuses_missing_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        measure.worst_of(values)
+
+
+def test_worst_refuses_another_key():
+    with pytest.raises(ValueError):
+        measure.worst_of({1: 2.0}, sorted)
