@@ -188,22 +188,9 @@ def plate_deck(bank, vctrl, include):
         ".end", ""])
 
 
-def bank_lines(netlist):
-    lines, inside = [], False
-    for line in netlist.split("\n"):
-        words = line.split()
-        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "bank":
-            inside = True
-        elif inside and words and words[0].lower() == ".ends":
-            return lines
-        elif inside:
-            lines.append(line)
-    raise ValueError("no bank subcircuit in the netlist")
-
-
 def plate_bias(netlist, include):
     """Off-plate bias at each supply, from the nominal unit."""
-    bank = bank_lines(netlist)
+    bank = spice.subcircuit(netlist, "bank")
     decks = {f"plate_v{int(vctrl * 1000)}": plate_deck(bank, vctrl, include) for vctrl in SUPPLIES}
     logs = spice.run_many(decks)
     bias = {}

@@ -125,6 +125,20 @@ def measures(text):
     return found
 
 
+def subcircuit(netlist, name):
+    """The lines between .subckt name and its .ends in a netlist's text."""
+    lines, inside = [], False
+    for line in netlist.split("\n"):
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            return lines
+        elif inside:
+            lines.append(line)
+    raise ValueError(f"no .subckt {name} in the cells netlist")
+
+
 def bank_levels(code):
     """Row and column levels of a bank code: row[i] = code >= 4i, col[j] = code mod 4 > j."""
     rows = [int(code >= 4 * row) for row in range(5)]

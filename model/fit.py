@@ -217,18 +217,15 @@ def netlist_value(text, parameters):
     return result
 
 
-def subcircuit(netlist, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise FitError(f"no .subckt {name} in the cells netlist")
-    return match.group(0)
-
-
 def filter_values(netlist, rscale, cscale):
     """R1, C1 and C2 of the loop filter, scaled as at the corner."""
     parameters = {"rscale": rscale, "cscale": cscale}
     values = {}
-    for line in subcircuit(netlist, "lf").splitlines():
+    try:
+        lines = spice.subcircuit(netlist, "lf")
+    except ValueError as missing:
+        raise FitError(str(missing)) from None
+    for line in lines:
         words = line.split()
         if words and words[0].lower() in ("r1", "c1", "c2"):
             if len(words) != 4:

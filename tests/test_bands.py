@@ -5,6 +5,7 @@ import pytest
 
 import bands
 import mismatch
+import spice
 
 NETLIST = """* cells
 .subckt ring n1 n2 vreg vss
@@ -160,7 +161,7 @@ def test_units_on_follow_the_code():
 
 
 def test_plate_deck_is_built_from_the_bank_lines():
-    deck = bands.plate_deck(bands.bank_lines(NETLIST), 0.48, "* models")
+    deck = bands.plate_deck(spice.subcircuit(NETLIST, "bank"), 0.48, "* models")
     assert "Nsw b 0 0 0 nmos_lvt l=20n nfin=72" in deck
     assert "Cu top b {cu*cscale}" in deck
     assert ".param cu=23.3f" in deck
@@ -169,9 +170,9 @@ def test_plate_deck_is_built_from_the_bank_lines():
 
 def test_plate_deck_without_a_switch_fails():
     with pytest.raises(ValueError, match="ns00n1"):
-        bands.plate_deck(bands.bank_lines(NETLIST.replace("Ns00n1", "Nx00n1")), 0.48, "")
+        bands.plate_deck(spice.subcircuit(NETLIST.replace("Ns00n1", "Nx00n1"), "bank"), 0.48, "")
     with pytest.raises(ValueError, match="bank"):
-        bands.bank_lines(NETLIST.replace(".subckt bank", ".subckt banks"))
+        spice.subcircuit(NETLIST.replace(".subckt bank", ".subckt banks"), "bank")
 
 
 def test_deck_starts_off_plates_and_only_those():
