@@ -236,8 +236,8 @@ and the clock gate is closed in all of those states.
 | Preset settling to 2 mV (ns) | at most 116 | 4.95 | 7.65 | 6.00 | 3.80 | 4.71 |
 
 (phase detector, pump, regulator and preset-reference benches, `signoff sim` at each corner on
-commit 7ca5a41; the pump row on commit of the enable fix, a few hundredths of a percent apart;
-schematic.) The reset overlap's upper bound is held at tt, where the plan sets its target; ss
+the circuits of commit 7ca5a41; the pump row again on the pump of commit 7697a16, which read the
+same to the figures shown; schematic.) The reset overlap's upper bound is held at tt, where the plan sets its target; ss
 reads 58 ps. The preset settling bound leaves the filter within 2 mV, a fifth of the smallest band
 step, before the first search race 29 cycles after reset. The regulator's bandwidth is 66.5 MHz at
 ss, under the 150 MHz first planned: a faster regulator lost its phase margin at ff, so the loop
