@@ -262,15 +262,15 @@ def filter_offset(vectors):
 
 # preset code
 
-def oscillator_deck(corner, code, step, shunt=CSHUNT):
-    """Ring, bank and output buffer at one code on a fixed supply at vsearch."""
+def oscillator_deck(corner, code, step, shunt=CSHUNT, supply=V_SEARCH):
+    """Ring, bank and output buffer at one code on a fixed ring supply, vsearch unless given."""
     vdd = corner["vdd"]
     rows, cols = spice.bank_levels(code)
     lines = [
         "shortringclock oscillator at vsearch",
         spice.preamble(),
         f"vsupply vdd 0 pwl(0 0 1n {vdd})",
-        f"vring ring_supply 0 pwl(0 0 1n {V_SEARCH})",
+        f"vring ring_supply 0 pwl(0 0 1n {supply:.6g})",
     ]
     for name, bits in (("row", rows), ("col", cols)):
         for index, bit in enumerate(bits):
@@ -487,6 +487,9 @@ def report(corner, vectors, ref_edges):
     if len(out) < 2:
         raise SystemExit("CLKOUT does not run over the last reference cycles")
     print(f"f_out_ghz = {(len(out) - 1) / (out[-1] - out[0]) / 1e9:.5f}")
+    duty, rise_time, fall_time = measure.clock_shape(t, vectors["v(clkout)"], 0.0, vdd, *window)
+    print(f"clkout_duty_pct = {duty * 100:.1f}")
+    print(f"clkout_edge_ps = {max(rise_time, fall_time) * 1e12:.1f}")
     print(f"spur_dbc = {measure.spur_dbc(out, F_REF, cycles=HOLD_CYCLES):.1f}")
     power = measure.power_mw(t, vectors["i(vsupply)"], vdd, *window)
     print(f"supply_current_ma = {power / vdd:.3f}")

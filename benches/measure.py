@@ -76,6 +76,40 @@ def frequency(t, v, level, start=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def clock_shape(t, v, low, high, t0, t1):
+    """Duty cycle (fraction high at the mid level) and mean 20 to 80% rise and fall times of a
+    clock swinging from low to high, over its whole cycles that rise between t0 and t1."""
+    t, v = _waveform(t, v)
+    low, high = _number(low, "low"), _number(high, "high")
+    if high <= low:
+        raise ValueError(f"the clock's high level {high} is not above its low level {low}")
+    swing = high - low
+    rise = crossings(t, v, low + swing / 2, "rise")
+    fall = crossings(t, v, low + swing / 2, "fall")
+    starts = rise[(rise >= t0) & (rise < t1)]
+    if len(starts) < 2:
+        raise ValueError(f"{len(starts)} rising edges between {t0} and {t1}, at least 2 needed")
+    period = (starts[-1] - starts[0]) / (len(starts) - 1)
+    highs = [fall[(fall > r) & (fall < r + period)][:1] for r in starts[:-1]]
+    if any(len(width) == 0 for width in highs):
+        raise ValueError("a cycle has no falling edge")
+    duty = float(np.mean([width[0] - r for width, r in zip(highs, starts[:-1])]) / period)
+
+    def transition(edge, first, second):
+        begin = crossings(t, v, low + first * swing, edge)
+        end = crossings(t, v, low + second * swing, edge)
+        times = []
+        for start in begin[(begin >= t0) & (begin < t1)]:
+            after = end[(end > start) & (end < start + period / 2)]
+            if len(after):
+                times.append(after[0] - start)
+        if not times:
+            raise ValueError(f"no whole {edge} between {t0} and {t1}")
+        return float(np.mean(times))
+
+    return duty, transition("rise", 0.2, 0.8), transition("fall", 0.8, 0.2)
+
+
 def edge_phase(ref_edges, fb_edges):
     """FB minus REF for each REF edge and its nearest FB edge, in seconds. FB late is positive."""
     ref = _increasing(_series(ref_edges, "ref_edges"), "ref_edges")

@@ -239,3 +239,36 @@ def test_worst_refuses_missing_or_garbled_values(values):
 def test_worst_refuses_another_key():
     with pytest.raises(ValueError):
         measure.worst_of({1: 2.0}, sorted)
+
+
+def trapezoid_clock(duty, rise, fall, period=200e-12, cycles=6, step=0.1e-12):
+    """A 0 to 0.7 V clock with straight edges whose 0 to 100% times are rise and fall."""
+    t = np.arange(0, cycles * period, step)
+    phase = np.mod(t, period)
+    high = duty * period
+    v = np.where(phase < rise, phase / rise,
+                 np.where(phase < high, 1.0,
+                          np.where(phase < high + fall, 1 - (phase - high) / fall, 0.0)))
+    return t, 0.7 * v
+
+
+@pytest.mark.parametrize("duty, rise, fall", [(0.5, 20e-12, 20e-12), (0.4, 10e-12, 30e-12),
+                                              (0.6, 30e-12, 10e-12)])
+def test_clock_shape_of_a_known_clock(duty, rise, fall):
+    t, v = trapezoid_clock(duty, rise, fall)
+    found_duty, found_rise, found_fall = measure.clock_shape(t, v, 0.0, 0.7, 100e-12, 1000e-12)
+    # the mid level is crossed half a rise after the period starts and half a fall after the high
+    # plateau ends
+    expected = (duty * 200e-12 + fall / 2 - rise / 2) / 200e-12
+    assert found_duty == pytest.approx(expected, rel=1e-3)
+    assert found_rise == pytest.approx(0.6 * rise, rel=1e-3, abs=0)
+    assert found_fall == pytest.approx(0.6 * fall, rel=1e-3, abs=0)
+
+
+def test_clock_shape_refuses_a_flat_line_and_swapped_levels():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(ValueError):
+        measure.clock_shape(t, np.zeros_like(t), 0.0, 0.7, 0.0, 1e-9)
+    t, v = trapezoid_clock(0.5, 20e-12, 20e-12)
+    with pytest.raises(ValueError):
+        measure.clock_shape(t, v, 0.7, 0.0, 100e-12, 1000e-12)
