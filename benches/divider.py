@@ -24,7 +24,9 @@ CHGTOL = 1e-17
 RING_SETTLE_NS = 6.0
 RING_CYCLES = 8
 RING_FLOOR_GHZ = {"top": 6.0, "bottom": 0.9}
-RING_STEP_PS = {"top": 1.2, "bottom": 5.0}
+# the bottom ring stalled on ibias at 5 ps (ff with R and C at 1.15, code 16 at 0.40 V, at 253 ps)
+# and ran through at 2 ps
+RING_STEP_PS = {"top": 1.2, "bottom": 2.0}
 RING_STEPS_PER_CYCLE = 50
 RING_DRIFT = 5e-4
 
@@ -40,6 +42,9 @@ CLOCK_START_NS = 0.3
 EDGE_PS = 10
 CONTROL_EDGE_PS = 20
 STEPS_PER_CYCLE = 20
+# a prescaler node loaded by a long route (6 fF or more on c2) edged slowly and stalled the
+# bottom run at steps of 10 ps and more (tt, ss_cold and ff); it ran through at 3 ps
+MAX_STEP = 3e-12
 FIRST_STEP_PS = 1
 # each PWL corner is a breakpoint, so a ramp in short segments keeps the step short while
 # every node powers up from zero
@@ -171,7 +176,7 @@ def divider_deck(ghz):
                 after = high if RATIOS[index + 1][position] else low
                 nsel[bit] += [(change, before), (change + edge, after)]
 
-    step = 1e-9 / (ghz * STEPS_PER_CYCLE)
+    step = min(1e-9 / (ghz * STEPS_PER_CYCLE), MAX_STEP)
     return f"""divider at {ghz:.3f} GHz
 {spice.preamble()}
 vdd vdd 0 pwl({pwl(supply_ramp())})
@@ -267,10 +272,12 @@ def count_run(t, clock, fb, rst, vdd):
         later = asserts[asserts > release]
         end = later[0] if len(later) else t[-1]
         inside = fb_edges[(fb_edges > release) & (fb_edges < end)]
-        if len(inside) < PERIODS + 1:
-            raise ValueError(f"N = {ratio}: {len(inside)} fb edges after restart, {PERIODS + 1} needed")
-        cycles = fb_cycles(clock_edges, inside)
-        latency = int(np.count_nonzero((clock_edges > release) & (clock_edges < inside[0])))
+
+        # a divider that stops leaves periods with no fb edge, each counted as 0 cycles
+        seen = fb_cycles(clock_edges, inside) if len(inside) >= 2 else np.zeros(0, dtype=int)
+        missing = max(PERIODS - len(seen), 0)
+        cycles = np.concatenate([seen, np.zeros(missing, dtype=int)])
+        latency = int(np.count_nonzero((clock_edges > release) & (clock_edges < inside[0]))) if len(inside) else None
         results.append((ratio, cycles, latency))
     return clock_edges, results
 
@@ -309,8 +316,8 @@ def main():
         for ratio, cycles, latency in results:
             wrong = miscounts(cycles, ratio)
             total += wrong
-            print(f"  N {ratio}: periods {cycles.tolist()}, {wrong} wrong, "
-                  f"first fb {latency} cycles after restart")
+            first = "no fb edge" if latency is None else f"first fb {latency} cycles after restart"
+            print(f"  N {ratio}: periods {cycles.tolist()}, {wrong} wrong, {first}")
 
     print(f"reach_top_ghz = {reaches['top']:.3f}")
     print(f"reach_bottom_ghz = {reaches['bottom']:.3f}")

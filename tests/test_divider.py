@@ -66,8 +66,9 @@ def test_miscounts_needs_whole_counts(cycles):
 
 # a whole run
 
-def run_waveforms(spacing=0, restarts=None):
-    """Clock, fb and rst of a divider run at 1 GHz that counts each ratio plus spacing."""
+def run_waveforms(spacing=0, restarts=None, edges=divider.PERIODS + 1):
+    """Clock, fb and rst of a divider run at 1 GHz that counts each ratio plus spacing and
+    gives edges fb edges after each restart."""
     ghz = 1.0
     period = 1e-9 / ghz
     releases, ends, stop = divider.schedule(ghz)
@@ -78,7 +79,7 @@ def run_waveforms(spacing=0, restarts=None):
     fb = np.zeros_like(t)
     for (ratio, _, _), release, end in list(zip(divider.RATIOS, releases, ends))[:restarts]:
         rst[(t > release) & (t < end)] = 0
-        for edge in release + fb_edges(ratio + spacing, divider.PERIODS + 1, lag=-0.2):
+        for edge in (release + fb_edges(ratio + spacing, divider.PERIODS + 1, lag=-0.2))[:edges]:
             fb[(t >= edge) & (t < edge + 3 * period)] = VDD
     return t, clock, fb, rst
 
@@ -94,6 +95,14 @@ def test_a_whole_run_counts_every_ratio():
 def test_a_whole_run_one_cycle_long_is_caught():
     _, results = divider.count_run(*run_waveforms(spacing=1), VDD)
     assert sum(divider.miscounts(cycles, ratio) for ratio, cycles, _ in results) == 3 * divider.PERIODS
+
+
+@pytest.mark.parametrize("edges, wrong", [(2, 1), (1, 2), (0, 2)])
+def test_a_divider_that_stops_counts_its_missing_periods(edges, wrong):
+    _, results = divider.count_run(*run_waveforms(edges=edges), VDD)
+    for ratio, cycles, latency in results:
+        assert divider.miscounts(cycles, ratio) == wrong
+        assert (latency is None) == (edges == 0)
 
 
 def test_a_missing_restart_fails():
