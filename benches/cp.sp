@@ -34,6 +34,10 @@ Xit0 0 vdd st0 trim0 INVx1_ASAP7_75t_R
 * pump with its output held by a source
 Xcp up dn upb dnb vctrl trim5 trim4 trim3 trim2 trim1 trim0 en ibias vdd 0 cp
 Vhold vctrl 0 0.48
+Cw_up up 0 {wire_c}
+Cw_dn dn 0 {wire_c}
+Cw_upb upb 0 {wire_c}
+Cw_dnb dnb 0 {wire_c}
 
 * second pump into the loop filter, up and dn pulsing together for 40 ps every 4 ns
 * the 100 kOhm preset (25 us with the filter) sets 0.48 V at the start and moves no charge that matters in 24 ns
@@ -50,6 +54,11 @@ Xpdnb 0 vdd pdnb dnb2 INVx1_ASAP7_75t_R
 Vsen2 sen2 0 0
 Xien2 0 vdd sen2 en2 INVx1_ASAP7_75t_R
 Xcp2 up2 dn2 upb2 dnb2 out2 trim5 trim4 trim3 trim2 trim1 trim0 en2 ibias2 vdd 0 cp
+Cw_up2 up2 0 {wire_c}
+Cw_dn2 dn2 0 {wire_c}
+Cw_upb2 upb2 0 {wire_c}
+Cw_dnb2 dnb2 0 {wire_c}
+Cw_vctrl2 out2 0 {wire_c}
 Vsense out2 filter 0
 Xlf filter 0 lf
 Rpreset filter preset 100k

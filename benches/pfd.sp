@@ -43,6 +43,18 @@ Xload0 up0 dn0 upb0 dnb0 vdd pumpload
 Xload1 up1 dn1 upb1 dnb1 vdd pumpload
 Xload2 up2 dn2 upb2 dnb2 vdd pumpload
 
+* wires to the pump and from the counter, as in the analog top
+.subckt wires fb up dn upb dnb
+Cw_fb fb 0 {wire_c}
+Cw_up up 0 {wire_c}
+Cw_dn dn 0 {wire_c}
+Cw_upb upb 0 {wire_c}
+Cw_dnb dnb 0 {wire_c}
+.ends wires
+Xwires0 fb0 up0 dn0 upb0 dnb0 wires
+Xwires1 fb1 up1 dn1 upb1 dnb1 wires
+Xwires2 fb2 up2 dn2 upb2 dnb2 wires
+
 * lock detector flip-flop inputs
 Xlr0 0 vdd rl0 lr0 INVx1_ASAP7_75t_R
 Xlf0 0 vdd fl0 lf0 INVx1_ASAP7_75t_R

@@ -23,6 +23,8 @@ xhold1 0 vdd holdin hold1 INVx1_ASAP7_75t_R
 xstart ibiashold hold1 hold0 vprehold pre_enhold vctrlhold vdd 0 vref
 xlfhold vctrlhold 0 lf
 cprehold vprehold 0 20f
+cw_vprehold vprehold 0 {wire_c}
+cw_vctrlhold vctrlhold 0 {wire_c}
 .ic v(vctrlhold)=0.48 v(xlfhold.zero)=0.48
 
 * precharge: pre_en rises at 40 ns onto the discharged filter, psel held at 00
@@ -31,6 +33,8 @@ xen 0 vdd enin pre_en INVx1_ASAP7_75t_R
 xvref ibias hold1 hold0 vpre pre_en vctrl vdd 0 vref
 xlf vctrl 0 lf
 cpre vpre 0 20f
+cw_vpre vpre 0 {wire_c}
+cw_vctrl vctrl 0 {wire_c}
 .ic v(vctrl)=0 v(xlf.zero)=0
 
 * taps and leakage: buffer off, vctrl held at vsearch, psel stepped 00 01 10 11 from 150 ns
@@ -43,14 +47,17 @@ xp1 0 vddoff p1in psel1 INVx1_ASAP7_75t_R
 xtaps ibiastaps psel1 psel0 vpretaps pre_enoff vctrltaps vddoff 0 vref
 vleak vctrltaps 0 0.48
 cpretaps vpretaps 0 20f
+cw_vpretaps vpretaps 0 {wire_c}
 
 * leakage at the bottom and top of the window, buffer off
 xlow ibiaslow psel1 psel0 vprelow pre_enoff vctrllow vddoff 0 vref
 vleaklow vctrllow 0 0.40
 cprelow vprelow 0 20f
+cw_vprelow vprelow 0 {wire_c}
 xhigh ibiashigh psel1 psel0 vprehigh pre_enoff vctrlhigh vddoff 0 vref
 vleakhigh vctrlhigh 0 0.56
 cprehigh vprehigh 0 20f
+cw_vprehigh vprehigh 0 {wire_c}
 
 .tran 10p 300n 0 10p
 

@@ -47,7 +47,7 @@ Ng_dnp1 dnn fb_arm vdd vdd pmos_rvt l=20n nfin=2
 Ng_dnp2 dnn rst vdd vdd pmos_rvt l=20n nfin=2
 
 * reset and its delay
-* the delay keeps up and dn high together for about 40 ps in lock, so there is no dead zone
+* the delay keeps up and dn high together in lock, so there is no dead zone
 Ng_rstn0 g_rst_s0 fb_arm vss vss nmos_rvt l=20n nfin=2
 Ng_rstn1 g_rst_s1 fb_set g_rst_s0 vss nmos_rvt l=20n nfin=2
 Ng_rstn2 g_rst_s2 ref_set g_rst_s1 vss nmos_rvt l=20n nfin=2
@@ -56,10 +56,12 @@ Ng_rstp0 clr ref_arm vdd vdd pmos_rvt l=20n nfin=2
 Ng_rstp1 clr ref_set vdd vdd pmos_rvt l=20n nfin=2
 Ng_rstp2 clr fb_set vdd vdd pmos_rvt l=20n nfin=2
 Ng_rstp3 clr fb_arm vdd vdd pmos_rvt l=20n nfin=2
-Ni_rst0n clr_d0 clr vss vss nmos_rvt l=32n nfin=1
-Ni_rst0p clr_d0 clr vdd vdd pmos_rvt l=32n nfin=1
-Ni_rst1n rst clr_d0 vss vss nmos_rvt l=32n nfin=1
-Ni_rst1p rst clr_d0 vdd vdd pmos_rvt l=32n nfin=1
+* wide long-channel stages whose own gate load, not the wire, sets the delay
+* slvt at this length spreads least from tt to ff, where the overlap is shortest
+Ni_rst0n clr_d0 clr vss vss nmos_slvt l=43n nfin=7
+Ni_rst0p clr_d0 clr vdd vdd pmos_slvt l=43n nfin=7
+Ni_rst1n rst clr_d0 vss vss nmos_slvt l=43n nfin=4
+Ni_rst1p rst clr_d0 vdd vdd pmos_slvt l=43n nfin=4
 
 * up drivers
 * the true output has three inverters, the complement two and a pass gate, so both edges line up
