@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop bands divider pfd cp reg vref model model-params
+.PHONY: check test logic loop bands divider pfd cp reg vref model model-params budget
 
 check: test
 	signoff run $(CONFIG)
@@ -26,6 +26,11 @@ bands:
 divider pfd cp reg vref:
 	$(SIM) $@ --corner $(CORNER)
 
+# noise-budget estimate at one corner; the jitter row takes the worst of every corner
+budget:
+	mkdir -p build
+	$(SIM) budget --corner $(CORNER) --out build/budget-$(CORNER) | tee build/budget-$(CORNER).txt
+
 # the loop bench's last figure, model_error_pct, is the model against the transistors on a phase step
 model:
 	mkdir -p build
@@ -37,3 +42,4 @@ model:
 model-params:
 	$(SIM) model --corner $(CORNER) --out build/fit_$(CORNER)
 	$(PYTHON) model/fit.py --record build/fit_$(CORNER) --corner $(CORNER)
+

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Plots for the datasheet, from a sign-off run's folders.
 
-    python3 doc/plots.py BUILD_SPEC_FOLDER
+    python3 doc/plots.py BUILD_SPEC_FOLDER [PLOT ...]
 
 BUILD_SPEC_FOLDER is build/signoff/shortringclock/spec (or a signoff sim folder with the same
-layout). Writes doc/tuning_curves.png from bands/tt/bands.csv and doc/lock_transient.png from
-the phase errors that the loop bench prints at tt, transistors and model. Both PNGs are
+layout). Writes doc/tuning_curves.png from bands/tt/bands.csv, doc/lock_transient.png from
+the phase errors that the loop bench prints at tt, transistors and model, and
+doc/phase_noise.png from the noise budget's spectra at its worst corner. PLOT names some of
+tuning_curves, lock_transient and phase_noise; without it all three are drawn. The PNGs are
 generated: rerun this script after the runs change.
 """
 
@@ -69,12 +71,48 @@ def lock_transient(spec):
     figure.savefig(DOC / "lock_transient.png")
 
 
+def phase_noise(spec):
+    runs = {}
+    for path in sorted((spec / "budget").glob("*/command.log")):
+        found = re.findall(r"^jitter_ps = (\S+)", path.read_text(), re.MULTILINE)
+        if not found:
+            raise SystemExit(f"{path} holds no jitter_ps")
+        runs[path.parent.name] = float(found[-1])
+    if not runs:
+        raise SystemExit(f"{spec / 'budget'} holds no budget run")
+    corner = max(runs, key=runs.get)
+    path = spec / "budget" / corner / "phase_noise.csv"
+    rows = list(csv.DictReader(path.open()))
+    if not rows:
+        raise SystemExit(f"{path} is empty")
+    f = [float(row["f_hz"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(5.6, 3.8), dpi=100)
+    for column in rows[0]:
+        if column == "f_hz":
+            continue
+        name = column.removesuffix("_dbc")
+        axes.semilogx(f, [float(row[column]) for row in rows], lw=1.6 if name == "total" else 0.9,
+                      color="black" if name == "total" else None, label=name.replace("_", " "))
+    axes.set_ylim(-170, -70)
+    axes.set_xlabel("offset from 5 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, {corner}, {runs[corner]:.2f} ps rms "
+                   "(noise-budget estimate, schematic)", fontsize=8)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=6, ncol=3)
+    figure.tight_layout()
+    figure.savefig(DOC / "phase_noise.png")
+
+
+PLOTS = {"tuning_curves": tuning_curves, "lock_transient": lock_transient, "phase_noise": phase_noise}
+
+
 def main():
-    if len(sys.argv) != 2:
+    if len(sys.argv) < 2 or any(name not in PLOTS for name in sys.argv[2:]):
         raise SystemExit(__doc__)
     spec = pathlib.Path(sys.argv[1])
-    tuning_curves(spec)
-    lock_transient(spec)
+    for name in sys.argv[2:] or PLOTS:
+        PLOTS[name](spec)
 
 
 if __name__ == "__main__":

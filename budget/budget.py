@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Noise budget at 5 GHz: an estimate from simulated sensitivities and device noise, never the
+jitter of a transient, since ngspice devices are silent in transient.
+
+The loop is the model fitted to the blocks at the corner, locked from reset with its gain
+calibration. The ring, regulator, pump and edge noise are simulated on transistors at the lock
+point that the loop bench's own search finds. The reference's noise lies outside the IP and is
+left out.
+"""
+
+import csv
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+for folder in ("budget", "benches", "model"):
+    sys.path.insert(0, str(ROOT / folder))
+
+import numpy as np  # noqa: E402
+
+import bench as model_bench  # noqa: E402
+import edges  # noqa: E402
+import noise  # noqa: E402
+import ring  # noqa: E402
+import run as model_run  # noqa: E402
+import sources  # noqa: E402
+import spice  # noqa: E402
+
+N_DIV = 20
+SOURCES = ("ring_thermal", "ring_flicker", "regulator", "filter_r1", "pump", "pfd", "divider",
+           "outbuf")
+
+
+def trimmed_loop(path):
+    """The model's loop at N = 20 after its own search and gain calibration."""
+    params = model_run.read_params(path)
+    locked = model_run.lock_from_reset(path, N_DIV)
+    vctrl, kvco = model_run.lock_volts(params, locked["code"], N_DIV)
+    trimmed = {"r1": params["r1"], "c1": params["c1"], "c2": params["c2"],
+               "icp": locked["trim"] * params["icp_unit"], "kvco": kvco, "n": N_DIV,
+               "f_reg": params["reg_pole_hz"], "td": 0.5 / params["f_ref"] + params["div_delay_s"]}
+    return params, locked, vctrl, trimmed
+
+
+def phase_densities(f, corner, trimmed, overlap_s, f_ref, oscillator, regulator, pump, edge):
+    """Each source's phase noise at the output, rad^2/Hz, on the grid f."""
+    f0 = trimmed["n"] * f_ref
+    high_pass = np.abs(noise.oscillator_transfer(f, trimmed)) ** 2
+    kvco = trimmed["kvco"]
+    densities = {
+        "ring_thermal": noise.free_running(f, oscillator["white"], 0.0) * high_pass,
+        "ring_flicker": noise.free_running(f, 0.0, oscillator["flicker"]) * high_pass,
+        "regulator": noise.oscillator_input(f, noise.resample(f, *regulator, "regulator"), kvco) * high_pass,
+        "filter_r1": noise.oscillator_input(f, noise.filter_resistor(f, trimmed, corner["temp"]), kvco)
+        * high_pass,
+        "pump": noise.pump(f, noise.resample(f, *pump, "pump"), overlap_s * f_ref, trimmed),
+    }
+    for name in ("pfd", "divider"):
+        timing = noise.edge_timing(f, edge[name]["sigma_s"], edge[name]["flicker_s2"], edge[name]["rate_hz"])
+        densities[name] = noise.input_edges(f, timing, f0, trimmed)
+    timing = noise.edge_timing(f, edge["outbuf"]["sigma_s"], edge["outbuf"]["flicker_s2"],
+                               edge["outbuf"]["rate_hz"])
+    densities["outbuf"] = noise.output_edges(f, timing, f0)
+    return densities
+
+
+def write_spectra(path, f, densities):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["f_hz", *[f"{name}_dbc" for name in densities], "total_dbc"])
+        total = sum(densities.values())
+        columns = [noise.dbc_per_hz(density) for density in (*densities.values(), total)]
+        for i, frequency in enumerate(f):
+            writer.writerow([f"{frequency:.6g}", *[f"{column[i]:.3f}" for column in columns]])
+
+
+def main():
+    corner = spice.corner()
+    begin = spice.cpu_seconds()
+    print("# noise-budget estimate from simulated sensitivities and device noise, "
+          "not the jitter of a transient")
+
+    # loop after gain trim
+    path = model_bench.fitted(corner["name"])
+    params, locked, model_vctrl, trimmed = trimmed_loop(path)
+    response = noise.loop.response(trimmed["r1"], trimmed["c1"], trimmed["c2"], trimmed["icp"],
+                                   trimmed["kvco"], N_DIV, trimmed["f_reg"], trimmed["td"])
+    print(f"model_code = {locked['code']}")
+    print(f"trim = {locked['trim']}")
+    print(f"kvco_ghz_per_v = {trimmed['kvco'] / 1e9:.4g}")
+    print(f"loop_bw_mhz = {response['bw_hz'] / 1e6:.4g}")
+    print(f"loop_peaking_db = {response['peaking_db']:.3g}")
+    print(f"model_cpu_min = {(spice.cpu_seconds() - begin) / 60:.2f}")
+
+    # lock point on transistors
+    mark = spice.cpu_seconds()
+    point = ring.lock_point(corner)
+    vctrl = point["supply"] - params["reg_offset"]
+    print(f"code = {point['code']}")
+    print(f"vreg_v = {point['supply']:.5f}")
+    print(f"vctrl_v = {vctrl:.5f}")
+    if point["code"] != locked["code"]:
+        print(f"# the transistor search picked code {point['code']}, the model's search {locked['code']}")
+
+    # block noise
+    oscillator = ring.ring_noise(corner, point["code"], point["supply"])
+    print(f"ring_cpu_min = {(spice.cpu_seconds() - mark) / 60:.2f}")
+    mark = spice.cpu_seconds()
+    regulator = sources.regulator_noise(corner, point["code"], point["supply"], vctrl)
+    pump = sources.pump_noise(corner, locked["trim"], vctrl)[:2]
+    edge = edges.edge_noise(corner, point["code"], point["supply"])
+    print(f"blocks_cpu_min = {(spice.cpu_seconds() - mark) / 60:.2f}")
+
+    # shaped and integrated
+    f = noise.grid()
+    f0 = N_DIV * params["f_ref"]
+    densities = phase_densities(f, corner, trimmed, params["pfd_reset_s"], params["f_ref"],
+                                oscillator, regulator, pump, edge)
+    each, total = noise.shares(f, densities, f0)
+    for name in SOURCES:
+        print(f"{name}_ps = {each[name] * 1e12:.3f}")
+        print(f"{name}_share_pct = {100 * (each[name] / total) ** 2:.1f}")
+    at_1mhz = float(noise.dbc_per_hz(np.interp(1e6, f, sum(densities.values()))))
+    print(f"pn_1mhz_dbc = {at_1mhz:.1f}")
+    print(f"free_running_1mhz_dbc = "
+          f"{float(noise.dbc_per_hz(noise.free_running(1e6, oscillator['white'], oscillator['flicker']))):.1f}")
+    write_spectra(spice.rundir() / "phase_noise.csv", f, densities)
+    print(f"cpu_min = {(spice.cpu_seconds() - begin) / 60:.2f}")
+    print(f"jitter_ps = {total * 1e12:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (model_bench.fit.FitError, model_run.ModelError, spice.SimulationError, ValueError,
+            KeyError) as error:
+        sys.exit(f"budget bench: {error}")
