@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop bands divider pfd cp reg vref model model-params budget
+.PHONY: check test logic loop bands divider pfd cp reg vref model model-params budget wires2x crossings
 
 check: test
 	signoff run $(CONFIG)
@@ -43,3 +43,23 @@ model-params:
 	$(SIM) model --corner $(CORNER) --out build/fit_$(CORNER)
 	$(PYTHON) model/fit.py --record build/fit_$(CORNER) --corner $(CORNER)
 
+# every row at its tightest corner at the estimated wire load and at twice it, one table
+wires2x:
+	$(PYTHON) benches/wires2x.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI; slow and cold is the
+# corner ss_cold, which CI runs. The passive crossings leave out the phase detector, which holds
+# no passive, and the pump and preset benches, whose decks signoff sim refuses to run with
+# rscale and cscale changed (signoff/pending); the model bench fits both blocks there instead.
+CROSSING_BENCHES := pfd cp reg vref divider model bands
+PASSIVE_BENCHES := reg divider model bands
+crossings:
+	@failed=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIM) $$bench --corner ff_hot --at vdd=0.665 -j 1 --out build/crossings/$${bench}_ff_hot_lowvdd || failed=1; \
+	done; \
+	for bench in $(PASSIVE_BENCHES); do \
+	  $(SIM) $$bench --corner ss --at rscale=0.85 --at cscale=0.85 -j 1 --out build/crossings/$${bench}_ss_passives_low || failed=1; \
+	  $(SIM) $$bench --corner ff --at rscale=1.15 --at cscale=1.15 -j 1 --out build/crossings/$${bench}_ff_passives_high || failed=1; \
+	done; \
+	exit $$failed
