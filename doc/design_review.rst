@@ -50,7 +50,12 @@ will carry it.
      - serious
      - Regulator output noise at most 3 nV/rtHz, R1 near 1 kOhm.
      - The regulator bench prints reg_noise_nv, held at most 3 nV/rtHz by the row regulator_noise
-       at every corner. The noise budget and its known-answer test are not built yet.
+       at every corner. The budget bench prints jitter_ps and each source's share at every corner,
+       with the model's own gain and trim there (row jitter; 1.76 ps at ss, the worst corner). tests/test_budget.py
+       integrates flat 8 nV/rtHz at 24.6 GHz/V through a 10 MHz loop with damping 1.3 against
+       quadrature of the type-II high-pass (2.58 ps over 10 kHz to 100 MHz) and fails a factor of 2
+       in Kvco and a swapped sign of the loop. The review's 3.2 ps for that case is not reproduced;
+       its test stays in as an expected failure.
    * - R5
      - The whole transistor loop takes about an hour a corner to settle.
      - serious
@@ -210,3 +215,32 @@ will carry it.
        every corner (124 MHz at ss, 431 MHz at tt), and the model bench's peaking row holds with it. The
        regulator bench prints reg_ugb_mhz and is held by regulator_phase_margin and regulator_noise at
        every corner.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy of the project. Its
+row must fail at one corner or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Patch
+     - Slip
+     - Row that catches it
+   * - lock_window_one_sided.patch
+     - The lock detector samples DN at ref_late in place of fb_late, so LOCK is asserted with FB
+       leading by several hundred picoseconds.
+     - logic_bench
+   * - pump_bias_half.patch
+     - The pump's bias diode has four fins where eight are meant, which doubles every pump current.
+     - bandwidth (model bench)
+   * - pfd_no_reset_delay.patch
+     - The phase detector's reset delay is left out.
+     - pfd_overlap
+   * - prescaler_c2_routed_long.patch
+     - The layout slip: the prescaler's second-stage clock is routed about 45 um (8.3 fF), so the
+       prescaler divides by 2 at ss and ff_hot. On ASAP7 the layout is the wire-load estimate, so
+       this is the layout fault.
+     - divider_count

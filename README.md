@@ -44,12 +44,13 @@ Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
 | Model against transistors on a phase step | at most 20% | 11.2% (ss) | loop bench, model and schematic |
 | Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
 | Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model |
-| Jitter, 10 kHz to 100 MHz | at most 5 ps | not built | noise budget |
+| Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.76 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise, schematic |
 | Logic flow slack and violations | none | not built | OpenROAD flow |
 
-The oscillator, divider, model and loop figures come from `signoff sim` of each bench at each
-corner; the runs and their commits are named in the datasheet (doc/datasheet.md), which also
-holds the block benches' rows, the bank table and the closed-loop table at every corner. Power is
+The oscillator, divider, model, loop and budget figures come from `signoff sim` of each bench at
+each corner; the runs and their commits are named in the datasheet (doc/datasheet.md), which also
+holds the block benches' rows, the bank table, the closed-loop table, the noise budget by source,
+the wire-load table and the crossings at every corner. Power is
 the supply current over the last eight reference cycles of the loop run; the logic, which runs in
 Icarus, is not in it.
 
@@ -82,7 +83,12 @@ Two commands do all the set-up from a fresh clone:
 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it. Block
 benches run one at a time with `make pfd`, `make cp`, `make reg`, `make vref`, `make bands` and
-`make divider`, each with `CORNER=` one of tt, ss, ss_cold, ff, ff_hot. `make bands CORNER=ff
+`make divider`, each with `CORNER=` one of tt, ss, ss_cold, ff, ff_hot. `make budget CORNER=ss`
+runs the noise budget at one corner and prints jitter_ps with each source's share. `make wires2x`
+reruns the bench of every row at its tightest corner at the estimated wire load and at twice it,
+and prints one table of figures and margins, three runs at once by default (`-j N` or
+WIRES2X_JOBS), in about 75 minutes. With eight at once the loop bench overran its 23 minutes. `make crossings`
+runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. `make bands CORNER=ff
 SEED=4` runs one mismatch sample alone. `make model CORNER=ss` fits the model at the corner and
 prints its lock time, bandwidth and peaking, runs the logic testbench, and runs the loop bench,
 whose model_error_pct compares the model with the transistors on the same phase step. `make
@@ -102,6 +108,7 @@ matplotlib and pytest (requirements.txt).
 | rtl/ | the logic, in SystemVerilog |
 | benches/ | ngspice decks and the Python command benches, the measurement code and the co-simulation set-up |
 | model/ | the real-number model of the analog top, its fit to the blocks, its runner and the loop-sizing model |
+| budget/ | the noise budget: the ring's impulse sensitivity and device noise, block noise, edge noise, and their shaping by the loop |
 | tb/ | the logic testbenches, the model's testbenches and the co-simulation wrapper |
 | tests/ | unit tests; tests/cases holds their inputs and the model's fitted parameter files, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -326,3 +326,41 @@ first letter off a parameter name; a case on a string with literal labels stops 
 width mismatch; a reset held low from time 0 only by an initializer gives no edge, so a flop with
 an asynchronous reset stays unknown (the model's lock testbench drives rst_n low at 1 ps); and
 `always @(posedge fb) n++;` hung at time zero where `n = n + 1` runs.
+
+## Noise budget, wire load and crossings
+
+**The phase detector bench lacked the top's wire loads.** The analog top puts a wire on fb, up,
+dn, upb and dnb, the bench did not, and signoff sim refused to double wire_c on a deck that never
+names it. With the wires in the bench the reset overlap read 29.3 ps at ff against the 30 ps
+floor, and doubling every wire moved it from 40.3 to 53.7 ps at tt against the 50 ps ceiling,
+because the reset delay was two single-fin inverters whose load was mostly wire. The pump and
+preset-reference benches gained the top's wires on the same nets, which moved them by little. The
+reset delay is now two wide long-channel slvt inverters (7 and 4 fins at 43 nm) whose own gate
+load sets the delay, and the overlap reads 34.1 ps at ff and 46.1 ps at tt with every wire
+doubled (phase detector bench, schematic).
+
+**The divider bench stalled at a passive crossing.** At ff with R and C at 1.15 the ring run at
+code 16 and 0.40 V stopped on "trouble with node ibias" at 253 ps, at its 5 ps step, and again in
+a rerun. A 2 ps step runs through. The same bench stalled on the bottom divider run when a long
+wire slowed a prescaler node (6 fF or more on c2), at steps of 10 ps and more, and a divider that
+stopped raised an error in place of a miscount. The divider runs now take at most 3 ps, and a
+period whose fb edge never comes counts as a miscount.
+
+**Kicks were not the charge they were meant to be.** ngspice sets no time point at the corners of
+a PWL current source after its first, so a 3 ps triangle at a 1 ps step delivered 0.89 to 1.10 of
+its charge, and the impulse sensitivity scattered by 10%. The budget sums each kick's charge on
+the simulator's own time points, which is what trap injects, and eight kicks at one phase then
+read within 1% of a run at 0.25 ps everywhere.
+
+**The search reads clkdiv while the output buffer settles.** The loop bench's search measures
+clkdiv from 2 to 4 ns, when the level restorer's coupled input is still settling, and reads the
+ring about 0.25% low (2450 ppm at 2 to 4 ns, 160 ppm at 10 to 12 ns, tt, code 5). The code choice
+can differ from a settled reading only near a tie. The budget's secant for the ring supply times
+n1 in place of clkdiv. The search is not changed.
+
+**The design review's known answer for the regulator case is not reproduced.** Flat 8 nV/rtHz at
+24.6 GHz/V through a 10 MHz loop with damping 1.3 gives 2.58 ps over 10 kHz to 100 MHz, which
+quadrature of the type-II high-pass confirms, against the review's 3.2 ps. The review's figure
+follows if the natural frequency is taken as the bandwidth over 1 + 2 zeta^2 (2.28 MHz) in place of
+the -3 dB relation (3.36 MHz). The test of the review's figure stays in tests/test_budget.py as an
+expected failure.
