@@ -70,9 +70,10 @@ def controls(code):
     return "\n".join(lines) + "\n", rows, columns
 
 
-def ring_deck(code, supply, step, stop):
-    """Ring and bank on a fixed supply: average current over whole cycles, at supply and 10 mV above."""
-    driver, rows, columns = controls(code)
+def ring_deck(code, supply, step, stop, bank_controls=controls):
+    """Ring and bank on a fixed supply: average current over whole cycles, at supply and 10 mV
+    above. bank_controls(code) gives the driver lines and the row and column pins."""
+    driver, rows, columns = bank_controls(code)
     half = supply / 2
     return f"""ring load
 {spice.preamble()}

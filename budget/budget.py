@@ -36,11 +36,11 @@ def trimmed_loop(path):
     """The model's loop at N = 20 after its own search and gain calibration."""
     params = model_run.read_params(path)
     locked = model_run.lock_from_reset(path, N_DIV)
-    vctrl, kvco = model_run.lock_volts(params, locked["code"], N_DIV)
+    response, kvco, td = model_run.closed_form(params, locked["code"], locked["trim"], N_DIV)
     trimmed = {"r1": params["r1"], "c1": params["c1"], "c2": params["c2"],
                "icp": locked["trim"] * params["icp_unit"], "kvco": kvco, "n": N_DIV,
-               "f_reg": params["reg_pole_hz"], "td": 0.5 / params["f_ref"] + params["div_delay_s"]}
-    return params, locked, vctrl, trimmed
+               "f_reg": params["reg_pole_hz"], "td": td}
+    return params, locked, response, trimmed
 
 
 def phase_densities(f, corner, trimmed, overlap_s, f_ref, oscillator, regulator, pump, edge):
@@ -83,9 +83,7 @@ def main():
 
     # loop after gain trim
     path = model_bench.fitted(corner["name"])
-    params, locked, model_vctrl, trimmed = trimmed_loop(path)
-    response = noise.loop.response(trimmed["r1"], trimmed["c1"], trimmed["c2"], trimmed["icp"],
-                                   trimmed["kvco"], N_DIV, trimmed["f_reg"], trimmed["td"])
+    params, locked, response, trimmed = trimmed_loop(path)
     print(f"model_code = {locked['code']}")
     print(f"trim = {locked['trim']}")
     print(f"kvco_ghz_per_v = {trimmed['kvco'] / 1e9:.4g}")

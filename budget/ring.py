@@ -9,10 +9,12 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
+for folder in ("benches", "budget"):
+    if str(ROOT / folder) not in sys.path:
+        sys.path.insert(0, str(ROOT / folder))
 
 import measure  # noqa: E402
+import noise  # noqa: E402
 import spice  # noqa: E402
 
 NODES = ("n1", "n2", "n3")
@@ -260,15 +262,6 @@ def combine(nodes):
     return {"white": sum(share["white"] for share in shares.values()),
             "flicker": sum(share["flicker"] for share in shares.values()),
             "shares": shares}
-
-
-def phase_density(f, white, flicker):
-    """S_phi (rad^2/Hz) of the free-running ring."""
-    return white / np.asarray(f, dtype=float) ** 2 + flicker / np.asarray(f, dtype=float) ** 3
-
-
-def dbc_per_hz(f, white, flicker):
-    return 10 * np.log10(phase_density(f, white, flicker) / 2)
 
 
 # decks
@@ -547,6 +540,6 @@ def ring_noise(corner, code, supply):
                          "flicker": nodes[node]["flicker"]} for node in NODES},
     }
     print(f"# ring white {result['white']:.4g} rad2hz flicker {result['flicker']:.4g} rad2hz2, "
-          f"{float(dbc_per_hz(1e6, result['white'], result['flicker'])):.1f} dbc/hz at 1 mhz, "
+          f"{float(noise.dbc_per_hz(noise.free_running(1e6, result['white'], result['flicker']))):.1f} dbc/hz at 1 mhz, "
           f"flicker corner {result['flicker'] / result['white'] / 1e3:.1f} khz")
     return result

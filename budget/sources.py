@@ -22,8 +22,8 @@ PER_DECADE = 20
 LEAST_PER_DECADE = 10
 
 # ring load, read as benches/reg.py reads it
-RING_STEP = 2e-12
-RING_STOP = 3e-9
+RING_STEP_PS = 2
+RING_STOP_PS = 3000
 RING_CYCLES = reg.RING_CYCLES
 SLOPE_STEP = 0.01
 CODES = range(17)
@@ -143,35 +143,14 @@ def corner_name(corner):
 
 # decks
 
-def ring_deck(code, supply):
-    half = supply / 2
+def bank_controls(code):
+    """Any code's row and column levels through kit inverters, in reg.ring_deck's form."""
     rows, columns = spice.bank_levels(code)
     pins = {f"row{i}": level for i, level in enumerate(rows)}
     pins.update({f"col{i}": level for i, level in enumerate(columns)})
-    return f"""ring load at code {code}
-{spice.preamble()}
-.options method=trap
-vdd vdd 0 {{vdd}}
-vring vring 0 {supply}
-{fit.drivers(pins)}
-xring n1 n2 n3 vring 0 ring
-xbank n1 n2 n3 row4 row3 row2 row1 row0 col3 col2 col1 col0 vdd 0 bank
-* the ring's own operating point fails at ss_cold, so it starts from a held state
-.ic v(n1)=0 v(n2)={supply} v(n3)=0
-.tran {RING_STEP:g} {RING_STOP:g} 0 {RING_STEP:g}
-.control
-run
-meas tran ring_start when v(n1)={half} rise=3
-meas tran ring_stop when v(n1)={half} rise={3 + RING_CYCLES}
-meas tran ring_i avg i(vring) from=$&ring_start to=$&ring_stop
-alter vring dc={supply + SLOPE_STEP}
-run
-meas tran up_start when v(n1)={half + SLOPE_STEP / 2} rise=3
-meas tran up_stop when v(n1)={half + SLOPE_STEP / 2} rise={3 + RING_CYCLES}
-meas tran ring_i_up avg i(vring) from=$&up_start to=$&up_stop
-.endc
-.end
-"""
+    pin_names = " ".join(f"row{i}" for i in reversed(range(len(rows))))
+    column_names = " ".join(f"col{i}" for i in reversed(range(len(columns))))
+    return fit.drivers(pins) + "\n", pin_names, column_names
 
 
 def regulator_deck(supply, vctrl, current, resistance):
@@ -237,7 +216,8 @@ def regulator_noise(corner, code, supply, vctrl):
     supply = voltage(supply, "supply")
     vctrl = voltage(vctrl, "vctrl")
 
-    found = spice.measures(spice.run("source_ring", ring_deck(code, supply)))
+    found = spice.measures(spice.run("source_ring", reg.ring_deck(code, supply, RING_STEP_PS, RING_STOP_PS,
+                                                                 bank_controls)))
     current, resistance = ring_load(found)
     span = figure(found, "ring_stop", "ring load") - figure(found, "ring_start", "ring load")
     print(f"# ring load at code {code}, {supply:.4f} V: {current * 1e3:.4f} mA, {resistance:.2f} ohm, "

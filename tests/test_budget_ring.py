@@ -8,6 +8,7 @@ from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "budget"))
 
+import noise  # noqa: E402
 import ring  # noqa: E402
 
 PERIOD = 200e-12
@@ -170,13 +171,13 @@ def test_twice_the_sensitivity_gives_four_times_the_noise():
     single = ring.combine(nodes(shape))
     double = ring.combine(nodes(lambda phase: 2 * shape(phase)))
     f = np.array([1e4, 1e6, 1e8])
-    assert ring.phase_density(f, double["white"], double["flicker"]) == approx(
-        4 * ring.phase_density(f, single["white"], single["flicker"]))
+    assert noise.free_running(f, double["white"], double["flicker"]) == approx(
+        4 * noise.free_running(f, single["white"], single["flicker"]))
 
 
 def test_phase_noise_in_dbc():
     # S_phi = 2e-10 at 1 MHz, so L = 10 log10(1e-10)
-    assert ring.dbc_per_hz(1e6, 1e2, 1e8) == pytest.approx(-100.0, abs=1e-9)
+    assert noise.dbc_per_hz(noise.free_running(1e6, 1e2, 1e8)) == pytest.approx(-100.0, abs=1e-9)
 
 
 def test_cycle_mean_of_uneven_samples():
