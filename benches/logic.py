@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import time
 
 import spice
 
@@ -71,6 +72,7 @@ def run_bench(compiled, *plusargs):
 
 def main():
     start = spice.cpu_seconds()
+    started = time.monotonic()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic."))
     folder.mkdir(parents=True, exist_ok=True)
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
@@ -99,8 +101,10 @@ def main():
                 failed += 1
                 misses.append((name, f"not run: no {params.name}"))
                 continue
+            before = spice.cpu_seconds()
             output, good, bad = run_bench(logic_tb, f"+model_params={params}", f"+case={name}")
             print(output, end="")
+            print(f"{name}: {spice.cpu_seconds() - before:.1f} CPU-s")
             passed, failed = passed + good, failed + bad
             if bad:
                 misses.append((name, f"{bad} checks failed"))
@@ -119,6 +123,7 @@ def main():
     print(f"failures = {failed}")
     print(f"unknown_outputs = {unknown[0]}")
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

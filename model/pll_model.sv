@@ -42,8 +42,10 @@ module pll_model (
   real leak = 0.0;
   real freq_scale = 1.0;
 
-  // The regulator and the ring phase are integrated in steps of at most step_s. The filter is
-  // exact over each step, and every input change ends a step.
+  // The filter, the regulator and the ring phase are solved in closed form from one event to the
+  // next. A change of the pump's compliance or of the buffer's limit between events ends a piece
+  // too, but never sooner than step_s after its start, so that a pump held at its compliance
+  // switches as a sampled pump rather than chattering.
   real step_s = 20e-12;
 
   bit loaded = 1'b0;
@@ -53,7 +55,7 @@ module pll_model (
   real phase = 0.0;
   real t_state = 0.0;
 
-  // An input change ends the wait for a ring edge, which is then placed again.
+  // Any change of the drive ends the wait for a ring edge, which is then placed again.
   event moved;
 
   // inputs as the analog side last saw them
@@ -274,27 +276,70 @@ module pll_model (
     if (!(icp_mismatch > -2.0 && icp_mismatch < 2.0)) $fatal(1, "%s: icp_mismatch out of range", path);
   endtask
 
+  // knobs in use
+  real scale_used, leak_used, target_used, tap_used;
+
+  task take_knobs;
+    scale_used = freq_scale;
+    leak_used = leak;
+    target_used = vsearch + buffer_offset;
+    tap_used = tap_volts(tap);
+  endtask
+
+  // rates of the filter, the buffer and the regulator
+  real rate_filter, rate_fast, rate_slow, pole;
+  real a11, a12, a21, a22;
+
+  task solve_rates;
+    real half, root;
+    rate_filter = -(c1 + c2) / (r1 * c1 * c2);
+    a11 = -(1.0 / buffer_r + 1.0 / r1) / c2;
+    a12 = 1.0 / (r1 * c2);
+    a21 = 1.0 / (r1 * c1);
+    a22 = -1.0 / (r1 * c1);
+    half = (a11 + a22) / 2.0;
+    root = $sqrt(half * half - (a11 * a22 - a12 * a21));
+    rate_fast = half - root;
+    rate_slow = half + root;
+    pole = 2.0 * 3.141592653589793 * reg_pole_hz;
+  endtask
+
   initial begin
     string path;
     if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model parameters: no +model_params=PATH");
     load(path);
+    solve_rates();
     sample();
+    take_knobs();
     vctrl = 0.0;
     vreg = 0.0;
-    f_osc = ring_frequency(code, vreg);
+    f_osc = scale_used * table_frequency(code, vreg);
     loaded = 1'b1;
   end
 
   // ring, frequency against supply, held at the table's ends
-  function automatic real ring_frequency(input int bank_code, input real supply);
+  function real table_frequency(input int bank_code, input real supply);
     int  i;
     real x;
-    if (supply <= ring_volts[0]) return freq_scale * ring_freq[bank_code][0];
-    if (supply >= ring_volts[ring_points-1]) return freq_scale * ring_freq[bank_code][ring_points-1];
+    if (supply <= ring_volts[0]) return ring_freq[bank_code][0];
+    if (supply >= ring_volts[ring_points-1]) return ring_freq[bank_code][ring_points-1];
     for (i = 1; i < ring_points - 1; i++)
       if (supply < ring_volts[i]) break;
     x = (supply - ring_volts[i-1]) / (ring_volts[i] - ring_volts[i-1]);
-    return freq_scale * (ring_freq[bank_code][i-1] + x * (ring_freq[bank_code][i] - ring_freq[bank_code][i-1]));
+    return ring_freq[bank_code][i-1] + x * (ring_freq[bank_code][i] - ring_freq[bank_code][i-1]);
+  endfunction
+
+  function automatic real ring_frequency(input int bank_code, input real supply);
+    return freq_scale * table_frequency(bank_code, supply);
+  endfunction
+
+  // The table splits the supply into segments: 0 below the first voltage, k from voltage k-1 to
+  // voltage k, and ring_points above the last.
+  function int segment(input real supply);
+    int k;
+    k = 0;
+    while (k < ring_points && supply >= ring_volts[k]) k++;
+    return k;
   endfunction
 
   // units on: a position is on when the row above it is on, or its own row and its column are
@@ -316,108 +361,395 @@ module pll_model (
     endcase
   endfunction
 
-  // pump, with the leak and the compliance limits
-  function automatic real pump_current(input real v);
-    real mean, current;
-    mean = trim_code * icp_unit;
-    current = -leak;
-    if (pump_on && up && v < vctrl_max) current += mean * (1.0 + icp_mismatch / 2.0);
-    if (pump_on && dn && v > vctrl_min) current -= mean * (1.0 - icp_mismatch / 2.0);
-    return current;
+  // Drive on vctrl: bit 0 the pump's UP current and bit 1 its DN current, each within the
+  // compliance, and bits 3:2 the buffer (0 off, 1 sourcing its limit, 2 sinking it, 3 linear).
+  function int drive_mode(input real v);
+    int  drives;
+    real drive;
+    drives = 0;
+    if (pump_on && up && v < vctrl_max) drives += 1;
+    if (pump_on && dn && v > vctrl_min) drives += 2;
+    if (buffer_on) begin
+      drive = (target_used - v) / buffer_r;
+      if (drive > buffer_current) drives += 4;
+      else if (drive < -buffer_current) drives += 8;
+      else drives += 12;
+    end
+    return drives;
   endfunction
 
-  // filter over h with a constant current into vctrl: the charge on C1 and C2 moves with the
-  // current, and the voltage across R1 settles on R1 C1 C2 / (C1 + C2)
-  task automatic filter_source(input real current, input real h);
-    real charge, across, tau, settled;
-    charge = c2 * vctrl + c1 * vzero + current * h;
-    tau = r1 * c1 * c2 / (c1 + c2);
-    settled = current * r1 * c1 / (c1 + c2);
-    across = settled + (vctrl - vzero - settled) * $exp(-h / tau);
-    vctrl = (charge + c1 * across) / (c1 + c2);
-    vzero = vctrl - across;
-  endtask
+  // A piece starts at t_origin and holds one drive. In the time t since its start
+  //   vctrl = drift + ramp t + sum amp[i] exp(rate[i] t)
+  //   vzero = zero_drift + ramp t + sum zero_amp[i] exp(rate[i] t)
+  //   vreg  = reg_drift + reg_ramp t + sum reg_amp[i] exp(rate[i] t) + (reg_tail + sum reg_beat[i] t) exp(-pole t)
+  // where reg_beat carries a rate equal to the regulator's pole. While vreg stays in the table
+  // segment that it starts in, the ring phase is
+  //   phase = origin_phase + phase_rate t + phase_bend t^2 + sum phase_amp[i] (exp(rate[i] t) - 1)
+  //           + phase_tail (exp(-pole t) - 1)
+  bit  shaped = 1'b0;
+  bit  resonant, watch_drive;
+  int  mode, terms, reg_terms;
+  real t_origin, origin_phase;
+  real drift, zero_drift, ramp, reg_drift, reg_ramp, reg_tail;
+  real rate [0:1], amp [0:1], zero_amp [0:1], reg_amp [0:1], reg_beat [0:1];
+  real segment_low, segment_high, f_base, f_slope;
+  real phase_rate, phase_bend, phase_tail;
+  real phase_amp [0:1];
 
-  // filter over h with the buffer in its linear range, a conductance to its target: the 2 x 2
-  // system is solved through its two real eigenvalues
-  task automatic filter_buffer(input real current, input real target, input real h);
-    real g, a11, a12, a21, a22, half, root, l1, l2, e1, e2, settled, y1, y2;
-    g = 1.0 / buffer_r;
-    a11 = -(g + 1.0 / r1) / c2;
-    a12 = 1.0 / (r1 * c2);
-    a21 = 1.0 / (r1 * c1);
-    a22 = -1.0 / (r1 * c1);
-    half = (a11 + a22) / 2.0;
-    root = $sqrt(half * half - (a11 * a22 - a12 * a21));
-    l1 = half + root;
-    l2 = half - root;
-    e1 = $exp(l1 * h);
-    e2 = $exp(l2 * h);
-    settled = target + current / g;
-    y1 = vctrl - settled;
-    y2 = vzero - settled;
-    vctrl = settled + (e1 * ((a11 - l2) * y1 + a12 * y2) - e2 * ((a11 - l1) * y1 + a12 * y2)) / (l1 - l2);
-    vzero = settled + (e1 * (a21 * y1 + (a22 - l2) * y2) - e2 * (a21 * y1 + (a22 - l1) * y2)) / (l1 - l2);
-  endtask
+  // The piece evaluated at one time. at_valid tells that vreg is still in its start segment and
+  // the drive unchanged at that time, so a swing out and back between two evaluations is missed.
+  bit  at_valid;
+  real at_vctrl, at_vzero, at_vreg, at_phase, at_f, at_slew;
 
-  task automatic integrate(input real h);
-    real current, target, drive, vin_start, vin_end, source, f_start;
+  // latest point of the piece with known phase, frequency and slope
+  real known_time = -1.0;
+  real known_phase, known_f, known_slope;
 
-    vin_start = regulate_pre ? tap_volts(tap) : vctrl;
-    f_start = ring_frequency(code, vreg);
+  task shape;
+    real current, settled, y1, y2, across, gap, input_drift;
+    int  k;
 
-    // filter, pump and preset buffer
-    current = pump_current(vctrl);
-    target = vsearch + buffer_offset;
-    drive = (target - vctrl) / buffer_r;
-    if (!buffer_on)
-      filter_source(current, h);
-    else if (drive > buffer_current)
-      filter_source(current + buffer_current, h);
-    else if (drive < -buffer_current)
-      filter_source(current - buffer_current, h);
-    else
-      filter_buffer(current, target, h);
+    mode = drive_mode(vctrl);
+    watch_drive = buffer_on || (pump_on && (up || dn));
+    t_origin = t_state;
+    origin_phase = phase;
 
-    // regulator, one pole
-    vin_end = regulate_pre ? tap_volts(tap) : vctrl;
-    source = (vin_start + vin_end) / 2.0 + reg_offset;
-    vreg = source + (vreg - source) * $exp(-2.0 * 3.141592653589793 * reg_pole_hz * h);
+    // pump, leak and buffer
+    current = -leak_used;
+    if (mode[0]) current += trim_code * icp_unit * (1.0 + icp_mismatch / 2.0);
+    if (mode[1]) current -= trim_code * icp_unit * (1.0 - icp_mismatch / 2.0);
+    if (mode[3:2] == 2'd1) current += buffer_current;
+    if (mode[3:2] == 2'd2) current -= buffer_current;
 
-    // ring phase in cycles
-    f_osc = ring_frequency(code, vreg);
-    phase += (f_start + f_osc) / 2.0 * h;
-  endtask
+    // filter, with the buffer as a conductance to its target
+    if (mode[3:2] == 2'd3) begin
+      settled = target_used + current * buffer_r;
+      y1 = vctrl - settled;
+      y2 = vzero - settled;
+      terms = 2;
+      rate[0] = rate_fast;
+      rate[1] = rate_slow;
+      amp[0] = ((a11 - rate_slow) * y1 + a12 * y2) / (rate_fast - rate_slow);
+      amp[1] = -((a11 - rate_fast) * y1 + a12 * y2) / (rate_fast - rate_slow);
+      zero_amp[0] = (a21 * y1 + (a22 - rate_slow) * y2) / (rate_fast - rate_slow);
+      zero_amp[1] = -(a21 * y1 + (a22 - rate_fast) * y2) / (rate_fast - rate_slow);
+      drift = settled;
+      zero_drift = settled;
+      ramp = 0.0;
+    end else begin
+      // the charge ramps, and the voltage across R1 settles on its share of the current
+      across = current * r1 * c1 / (c1 + c2);
+      gap = vctrl - vzero - across;
+      terms = 1;
+      rate[0] = rate_filter;
+      amp[0] = c1 * gap / (c1 + c2);
+      zero_amp[0] = amp[0] - gap;
+      drift = vctrl - amp[0];
+      zero_drift = drift - across;
+      ramp = current / (c1 + c2);
+    end
 
-  task automatic advance;
-    real t_now, h;
-    if (!loaded) return;
-    t_now = $realtime * 1e-9;
-    while (t_now > t_state) begin
-      h = t_now - t_state;
-      if (h > step_s) begin
-        integrate(step_s);
-        t_state += step_s;
+    // regulator, on vctrl or on a tap
+    if (regulate_pre) begin
+      reg_terms = 0;
+      reg_ramp = 0.0;
+      input_drift = tap_used + reg_offset;
+    end else begin
+      reg_terms = terms;
+      reg_ramp = ramp;
+      input_drift = drift + reg_offset;
+    end
+    reg_drift = input_drift - reg_ramp / pole;
+    reg_tail = vreg - reg_drift;
+    resonant = 1'b0;
+    for (int i = 0; i < reg_terms; i++) begin
+      if ($abs(pole + rate[i]) < 1e-9 * pole) begin
+        reg_amp[i] = 0.0;
+        reg_beat[i] = pole * amp[i];
+        resonant = 1'b1;
       end else begin
-        integrate(h);
-        t_state = t_now;
+        reg_amp[i] = amp[i] * pole / (pole + rate[i]);
+        reg_beat[i] = 0.0;
+        reg_tail -= reg_amp[i];
       end
     end
+
+    // ring, in the segment that vreg starts in
+    k = segment(vreg);
+    segment_low = k == 0 ? -1e9 : ring_volts[k-1];
+    segment_high = k == ring_points ? 1e9 : ring_volts[k];
+    if (k == 0 || k == ring_points) begin
+      f_base = scale_used * ring_freq[code][k == 0 ? 0 : ring_points-1];
+      f_slope = 0.0;
+    end else begin
+      f_slope = scale_used * (ring_freq[code][k] - ring_freq[code][k-1]) / (segment_high - segment_low);
+      f_base = scale_used * ring_freq[code][k-1] - f_slope * segment_low;
+    end
+    phase_rate = f_base + f_slope * reg_drift;
+    phase_bend = f_slope * reg_ramp / 2.0;
+    phase_tail = -f_slope * reg_tail / pole;
+    for (int i = 0; i < reg_terms; i++) phase_amp[i] = f_slope * reg_amp[i] / rate[i];
+
+    shaped = 1'b1;
+    known_time = -1.0;
   endtask
 
-  task automatic sample;
+  task evaluate(input real t);
+    real e0, e1, e_pole;
+    e_pole = $exp(-pole * t);
+    at_vctrl = drift + ramp * t;
+    at_vzero = zero_drift + ramp * t;
+    at_vreg = reg_drift + reg_ramp * t + reg_tail * e_pole;
+    at_slew = reg_ramp - pole * reg_tail * e_pole;
+    at_phase = origin_phase + (phase_rate + phase_bend * t) * t + phase_tail * (e_pole - 1.0);
+    if (terms > 0) begin
+      e0 = $exp(rate[0] * t);
+      at_vctrl += amp[0] * e0;
+      at_vzero += zero_amp[0] * e0;
+      if (reg_terms > 0) begin
+        at_vreg += reg_amp[0] * e0;
+        at_slew += reg_amp[0] * rate[0] * e0;
+        at_phase += phase_amp[0] * (e0 - 1.0);
+      end
+    end
+    if (terms > 1) begin
+      e1 = $exp(rate[1] * t);
+      at_vctrl += amp[1] * e1;
+      at_vzero += zero_amp[1] * e1;
+      if (reg_terms > 1) begin
+        at_vreg += reg_amp[1] * e1;
+        at_slew += reg_amp[1] * rate[1] * e1;
+        at_phase += phase_amp[1] * (e1 - 1.0);
+      end
+    end
+    at_f = f_base + f_slope * at_vreg;
+    at_valid = !resonant && at_vreg >= segment_low && at_vreg < segment_high;
+    if (watch_drive && at_valid) at_valid = drive_mode(at_vctrl) == mode;
+  endtask
+
+  // segment crossings and resonance
+
+  // (exp(r t) - 1) / r from exp(r t), also for r t near 0
+  function real grown(input real r, input real t, input real e);
+    real x;
+    x = r * t;
+    if (x > -1e-4 && x < 1e-4) return t * (1.0 + x / 2.0 + x * x / 6.0);
+    return (e - 1.0) / r;
+  endfunction
+
+  // integral of t exp(-pole t) from 0 to t, from exp(-pole t)
+  function real beat_area(input real t, input real e);
+    real x;
+    x = pole * t;
+    if (x < 1e-3) return t * t * (0.5 - x / 3.0 + x * x / 8.0);
+    return (1.0 - e * (1.0 + x)) / (pole * pole);
+  endfunction
+
+  function real vctrl_at(input real t);
+    real v;
+    v = drift + ramp * t;
+    for (int i = 0; i < terms; i++) v += amp[i] * $exp(rate[i] * t);
+    return v;
+  endfunction
+
+  function real vreg_at(input real t);
+    real v, tail;
+    v = reg_drift + reg_ramp * t;
+    tail = reg_tail;
+    for (int i = 0; i < reg_terms; i++) begin
+      v += reg_amp[i] * $exp(rate[i] * t);
+      tail += reg_beat[i] * t;
+    end
+    return v + tail * $exp(-pole * t);
+  endfunction
+
+  // integral of vreg from 0 to t
+  function real vreg_area(input real t);
+    real area, e;
+    e = $exp(-pole * t);
+    area = reg_drift * t + reg_ramp * t * t / 2.0 + reg_tail * grown(-pole, t, e);
+    for (int i = 0; i < reg_terms; i++)
+      area += reg_amp[i] * grown(rate[i], t, $exp(rate[i] * t)) + reg_beat[i] * beat_area(t, e);
+    return area;
+  endfunction
+
+  // ring cycles from t_start to t_stop in segment k, from vreg's integral at both
+  function real cycles_in(input int k, input real t_start, input real t_stop,
+                          input real area_start, input real area_stop);
+    real slope;
+    if (k == 0) return scale_used * ring_freq[code][0] * (t_stop - t_start);
+    if (k == ring_points) return scale_used * ring_freq[code][ring_points-1] * (t_stop - t_start);
+    slope = (ring_freq[code][k] - ring_freq[code][k-1]) / (ring_volts[k] - ring_volts[k-1]);
+    return scale_used * (ring_freq[code][k-1] * (t_stop - t_start)
+                         + slope * (area_stop - area_start - ring_volts[k-1] * (t_stop - t_start)));
+  endfunction
+
+  // time in (low, high] at which vreg crosses level, by the Illinois method
+  function real crossing(input real level, input real low, input real high);
+    real f_low, f_high, t, f_t;
+    f_low = vreg_at(low) - level;
+    f_high = vreg_at(high) - level;
+    t = high;
+    if (f_low * f_high > 0.0) return high;
+    for (int i = 0; i < 100 && $abs(high - low) > 1e-16 && f_high != 0.0; i++) begin
+      t = high - f_high * (high - low) / (f_high - f_low);
+      f_t = vreg_at(t) - level;
+      if (f_t * f_high < 0.0) begin
+        low = high;
+        f_low = f_high;
+      end else begin
+        f_low /= 2.0;
+      end
+      high = t;
+      f_high = f_t;
+    end
+    return t;
+  endfunction
+
+  // Moves the state by h from the start of a piece that began at t_state, one table segment at
+  // a time. vreg is taken to pass each voltage once within h.
+  task piece(input real h);
+    real e [0:1], e_pole, v, z, g, tail, area, area_end, t_start, t_stop;
+    int  k, k_end;
+
+    e_pole = $exp(-pole * h);
+    v = drift + ramp * h;
+    z = zero_drift + ramp * h;
+    for (int i = 0; i < terms; i++) begin
+      e[i] = $exp(rate[i] * h);
+      v += amp[i] * e[i];
+      z += zero_amp[i] * e[i];
+    end
+    g = reg_drift + reg_ramp * h;
+    tail = reg_tail;
+    area_end = reg_drift * h + reg_ramp * h * h / 2.0 + reg_tail * grown(-pole, h, e_pole);
+    for (int i = 0; i < reg_terms; i++) begin
+      g += reg_amp[i] * e[i];
+      tail += reg_beat[i] * h;
+      area_end += reg_amp[i] * grown(rate[i], h, e[i]) + reg_beat[i] * beat_area(h, e_pole);
+    end
+    g += tail * e_pole;
+
+    k = segment(vreg);
+    k_end = segment(g);
+    t_start = 0.0;
+    area = 0.0;
+    while (k != k_end) begin
+      t_stop = crossing(ring_volts[k_end > k ? k : k-1], t_start, h);
+      phase += cycles_in(k, t_start, t_stop, area, vreg_area(t_stop));
+      area = vreg_area(t_stop);
+      t_start = t_stop;
+      k += k_end > k ? 1 : -1;
+    end
+    phase += cycles_in(k, t_start, h, area, area_end);
+
+    vctrl = v;
+    vzero = z;
+    vreg = g;
+  endtask
+
+  // brings the state to t_end (seconds)
+  task advance_to(input real t_end);
+    real h, low, high;
+    if (t_end <= t_state) return;
+    if (!shaped) shape();
+    evaluate(t_end - t_origin);
+    if (at_valid) begin
+      vctrl = at_vctrl;
+      vzero = at_vzero;
+      vreg = at_vreg;
+      phase = at_phase;
+      f_osc = at_f;
+      t_state = t_end;
+      if (t_end >= known_time) begin
+        known_time = t_end;
+        known_phase = at_phase;
+        known_f = at_f;
+        known_slope = f_slope * at_slew;
+      end
+      return;
+    end
+
+    // pieces ended where the drive changes
+    while (t_end > t_state) begin
+      shape();
+      h = t_end - t_state;
+      if (h > step_s && watch_drive && drive_mode(vctrl_at(h)) != mode) begin
+        low = 0.0;
+        high = h;
+        while (high - low > 1e-15) begin
+          if (drive_mode(vctrl_at((low + high) / 2.0)) != mode) high = (low + high) / 2.0;
+          else low = (low + high) / 2.0;
+        end
+        h = high > step_s ? high : step_s;
+      end
+      piece(h);
+      if (h == t_end - t_state) t_state = t_end;
+      else t_state += h;
+    end
+    shaped = 1'b0;
+    f_osc = scale_used * table_frequency(code, vreg);
+  endtask
+
+  task advance;
+    if (loaded) advance_to($realtime * 1e-9);
+  endtask
+
+  // phase, frequency and slope at t_ahead, with the state left as it was
+  task look_ahead(input real t_ahead);
+    real keep_vctrl, keep_vzero, keep_vreg, keep_phase, keep_t, keep_f;
+    if (!shaped) shape();
+    evaluate(t_ahead - t_origin);
+    if (at_valid) begin
+      known_phase = at_phase;
+      known_f = at_f;
+      known_slope = f_slope * at_slew;
+    end else begin
+      keep_vctrl = vctrl;
+      keep_vzero = vzero;
+      keep_vreg = vreg;
+      keep_phase = phase;
+      keep_t = t_state;
+      keep_f = f_osc;
+      advance_to(t_ahead);
+      known_phase = phase;
+      known_f = f_osc;
+      known_slope = 0.0;
+      vctrl = keep_vctrl;
+      vzero = keep_vzero;
+      vreg = keep_vreg;
+      phase = keep_phase;
+      t_state = keep_t;
+      f_osc = keep_f;
+    end
+    known_time = t_ahead;
+  endtask
+
+  task sample;
     pump_on = cp_en === 1'b1;
     trim_code = $isunknown(trim) ? 0 : int'(trim);
     buffer_on = pre_en === 1'b1;
     regulate_pre = reg_sel === 1'b1;
     if (!$isunknown(psel)) tap = psel;
     if (!$isunknown({row, col})) code = units(row, col);
+    tap_used = tap_volts(tap);
+    shaped = 1'b0;
   endtask
 
   // inputs take effect after the state has been brought up to the change
   always @(cp_en, trim, pre_en, reg_sel, psel, row, col) begin
     advance();
     sample();
+    f_osc = scale_used * table_frequency(code, vreg);
+    -> moved;
+  end
+
+  // A knob written by a testbench takes effect from the time of the write, so the state is
+  // brought up to the write with the values in use before they are taken.
+  always @(freq_scale, leak, buffer_offset, vsearch, vlo, vhi, vtop, vbottom) begin
+    advance();
+    take_knobs();
+    shaped = 1'b0;
     -> moved;
   end
 
@@ -433,11 +765,22 @@ module pll_model (
   always @(posedge ref_clk) begin
     advance();
     up = 1'b1;
+    if (pump_on) begin
+      shaped = 1'b0;
+      -> moved;
+    end
   end
+
+  // keeps vctrl, vreg and f_osc fresh for a testbench that reads them between edges
+  always @(negedge ref_clk) advance();
 
   always @(posedge fb) begin
     advance();
     dn = 1'b1;
+    if (pump_on) begin
+      shaped = 1'b0;
+      -> moved;
+    end
   end
 
   always @(posedge up or posedge dn)
@@ -446,13 +789,17 @@ module pll_model (
       advance();
       up = 1'b0;
       dn = 1'b0;
+      if (pump_on) begin
+        shaped = 1'b0;
+        -> moved;
+      end
     end
 
   always @(ref_clk) ref_late <= #(window_delay_s * 1e9) ref_clk;
   always @(fb) fb_late <= #(window_delay_s * 1e9) fb;
 
-  // Edges are thresholds on the ring phase, in cycles. Each is placed by the frequency at the
-  // last step, which is exact to a few femtoseconds because the supply cannot move within one.
+  // Edges are thresholds on the ring phase, in cycles, each placed where the closed form
+  // reaches it.
   bit  dividing = 1'b0;
   bit  gating = 1'b0;
   real next_div, next_out;
@@ -479,6 +826,7 @@ module pll_model (
       dividing = 1'b1;
       next_div = $ceil(phase) + 2.0;
     end
+    -> moved;
   end
 
   // output gate, opened on a ring edge one cycle after the enable
@@ -490,14 +838,15 @@ module pll_model (
     end else if (out_en !== 1'b1) begin
       gating = 1'b0;
     end
+    -> moved;
   end
 
-  function automatic int ratio(input logic [1:0] select);
+  function int ratio(input logic [1:0] select);
     if (select == 2'b00) return 4;
     return select[0] === 1'b1 ? 5 : 6;
   endfunction
 
-  task automatic divide;
+  task divide;
     clk4 = !clk4;
     next_div += 2.0;
     if (!clk4) return;
@@ -509,7 +858,7 @@ module pll_model (
     end
   endtask
 
-  task automatic gate;
+  task gate;
     if (clkout) begin
       clkout = 1'b0;
     end else if (gating) begin
@@ -518,33 +867,64 @@ module pll_model (
     next_out += 0.5;
   endtask
 
+  // An edge is due within a femtosecond of its threshold, the resolution of the delays.
+  localparam real DUE_S = 1e-15;
+
+  // Newton's method on the closed form from the latest known point. The first guess takes the
+  // frequency's slope, so one look ahead usually comes within a picosecond and its correction
+  // within far less than a femtosecond. An edge that has not settled in eight is checked when
+  // its wait ends.
+  task time_to(input real threshold, input real t_now, output real t_edge, output bit settled);
+    real h, correction;
+    if (!shaped || known_time < 0.0 || known_time > t_now + 1e-12) look_ahead(t_now);
+    h = (threshold - known_phase) / known_f;
+    if ($abs(known_slope * h) < 0.5 * known_f) h -= known_slope * h * h / (2.0 * known_f);
+    t_edge = known_time + h;
+    settled = 1'b0;
+    for (int i = 0; i < 8 && !settled; i++) begin
+      look_ahead(t_edge);
+      correction = (threshold - known_phase) / known_f;
+      t_edge += correction;
+      settled = $abs(correction) < 1e-12;
+    end
+    if (t_edge < t_now + DUE_S) t_edge = t_now + DUE_S;
+  endtask
+
+  // A wait that runs to its end on a settled edge has reached the threshold, so the state is
+  // not brought up to the edge and each edge costs one look ahead.
   initial begin
-    real wait_s, div_s, out_s, f, due;
-    bit  out_running;
+    real threshold, t_edge, t_now;
+    bit  settled, reached;
+    reached = 1'b0;
     wait (loaded);
     forever begin
-      advance();
-      f = ring_frequency(code, vreg);
-      out_running = gating || clkout;
-      div_s = dividing ? (next_div - phase) / f : 1.0;
-      out_s = out_running ? (next_out - phase) / f : 1.0;
-      wait_s = div_s < out_s ? div_s : out_s;
-      if (wait_s > step_s) begin
-        #(step_s * 1e9);
+      if (reached && known_time >= 0.0) begin
+        t_now = $realtime * 1e-9;
+        f_osc = known_f + known_slope * (t_now - known_time);
+        if (dividing && next_div <= threshold) divide();
+        if ((gating || clkout) && next_out <= threshold) gate();
       end else begin
-        due = $realtime + wait_s * 1e9;
-        if (wait_s > 0.0) begin
-          fork : edge_wait
-            #(wait_s * 1e9);
-            @(moved);
-          join_any
-          disable edge_wait;
-        end
         advance();
-        if ($realtime >= due - 1e-6) begin
-          if (div_s <= wait_s + 1e-15) divide();
-          if (out_s <= wait_s + 1e-15) gate();
-        end
+        t_now = t_state;
+        if (dividing && next_div - phase <= f_osc * DUE_S) divide();
+        if ((gating || clkout) && next_out - phase <= f_osc * DUE_S) gate();
+      end
+      reached = 1'b0;
+
+      if (!dividing && !(gating || clkout)) begin
+        @(moved);
+      end else begin
+        if (dividing && (gating || clkout)) threshold = next_div < next_out ? next_div : next_out;
+        else threshold = dividing ? next_div : next_out;
+        time_to(threshold, t_now, t_edge, settled);
+        fork : edge_wait
+          begin
+            #((t_edge - t_now) * 1e9);
+            reached = settled;
+          end
+          @(moved);
+        join_any
+        disable edge_wait;
       end
     end
   end

@@ -63,6 +63,7 @@ module model_lock_tb #(
       if (lock !== 1'b1) cycles++;
     end
     if (lock !== 1'b1) begin
+      model.advance();
       $display("locked = 0");
       $display("cycles = %0d", cycles);
       $display("err = %0d", err);
@@ -77,6 +78,8 @@ module model_lock_tb #(
     holding = 1'b1;
     repeat (HOLD_CYCLES) @(posedge ref_clk);
 
+    // the model moves its real outputs only at events
+    model.advance();
     $display("locked = 1");
     $display("lock_time_us = %.4f", (locked_at - released) * 1e-3);
     $display("lock_drops = %0d", drops);
