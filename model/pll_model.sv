@@ -276,6 +276,9 @@ module pll_model (
     if (!(icp_mismatch > -2.0 && icp_mismatch < 2.0)) $fatal(1, "%s: icp_mismatch out of range", path);
   endtask
 
+  // The tasks and functions from here on are static, which Icarus runs faster. None of them
+  // waits, so two calls never overlap.
+
   // knobs in use
   real scale_used, leak_used, target_used, tap_used;
 
@@ -329,7 +332,7 @@ module pll_model (
     return ring_freq[bank_code][i-1] + x * (ring_freq[bank_code][i] - ring_freq[bank_code][i-1]);
   endfunction
 
-  function automatic real ring_frequency(input int bank_code, input real supply);
+  function real ring_frequency(input int bank_code, input real supply);
     return freq_scale * table_frequency(bank_code, supply);
   endfunction
 
@@ -343,7 +346,7 @@ module pll_model (
   endfunction
 
   // units on: a position is on when the row above it is on, or its own row and its column are
-  function automatic int units(input logic [4:0] rows, input logic [3:0] cols);
+  function int units(input logic [4:0] rows, input logic [3:0] cols);
     int count;
     count = 0;
     for (int i = 0; i < 4; i++)
@@ -352,7 +355,7 @@ module pll_model (
     return count;
   endfunction
 
-  function automatic real tap_volts(input bit [1:0] select);
+  function real tap_volts(input bit [1:0] select);
     case (select)
       2'b00:   return vlo;
       2'b01:   return vhi;
