@@ -2,8 +2,12 @@
 """Model bench: the model fitted to the blocks at the corner, locked from reset and trimmed.
 The loop bench runs it as benches/loop.py --model, and fits the model the same way itself."""
 
+import math
 import pathlib
 import sys
+import time
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -16,6 +20,9 @@ import spice  # noqa: E402
 RATIOS = (16, 20, 24)
 TRIMMED_RATIO = 20
 
+# the code check reads the transistor ring at the model's lock vctrl and this far either side
+CHECK_SPAN = 0.01
+
 
 def fitted(corner):
     """Fits the model to the blocks at the corner and writes its parameter file; returns the path."""
@@ -27,8 +34,68 @@ def fitted(corner):
     return path
 
 
+def check_figures(code, vctrl, f_model, kvco_model, readings):
+    """The model against the transistor ring at one code.
+
+    readings holds three transistor runs {vctrl: (frequency, mean vreg, settled vreg)} at vctrl and
+    either side. Each run is moved to its settled vreg along the parabola through the three runs'
+    frequency against vreg, and the transistors' gain is the slope between the outer two.
+    """
+    volts = sorted(readings)
+    if len(volts) != 3 or not volts[0] < vctrl < volts[2] or not math.isclose(volts[1], vctrl, abs_tol=1e-9):
+        raise fit.FitError(f"the code check needs runs below, at and above {vctrl} V, got {volts}")
+    values = np.array([readings[v] for v in volts], dtype=float)
+    if values.shape != (3, 3) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise fit.FitError(f"the code check's readings are not positive numbers: {readings}")
+    for name, value in (("model frequency", f_model), ("model gain", kvco_model)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise fit.FitError(f"the code check's {name} is not a positive number: {value!r}")
+    frequency, supply, target = values.T
+    if np.any(np.diff(supply) <= 0):
+        raise fit.FitError(f"code {code}: vreg does not rise with vctrl in the code check: {supply}")
+    settled = np.polyval(np.polyfit(supply, frequency, 2), target)
+    f_transistor = float(settled[1])
+    kvco_transistor = float((settled[2] - settled[0]) / (volts[2] - volts[0]))
+    if kvco_transistor <= 0:
+        raise fit.FitError(f"code {code}: the transistor ring does not speed up with vctrl near {vctrl:.4f} V")
+    return {"code": code, "vctrl_v": vctrl, "f_model_hz": f_model, "f_transistor_hz": f_transistor,
+            "f_error_pct": 100 * (f_model / f_transistor - 1),
+            "kvco_model_hz_per_v": kvco_model, "kvco_transistor_hz_per_v": kvco_transistor,
+            "kvco_error_pct": 100 * (kvco_model / kvco_transistor - 1)}
+
+
+def code_check(path, code, n=20):
+    """The transistor ring, in the fit's deck, at code at the model's lock vctrl for N and about
+    CHECK_SPAN either side, against the model's frequency and gain there. Prints and returns the figures."""
+    started = spice.cpu_seconds()
+    params = run.read_params(path)
+    vctrl, kvco_model = run.lock_volts(params, code, n)
+    f_model = run.ring_frequency(params, code, vctrl + params["reg_offset"])
+    vdd = spice.corner()["vdd"]
+    plate = fit.plate_bias()
+
+    # the lock point seeds the operating points of the runs either side
+    middle = {(code, vctrl): f_model}
+    sides = {(code, vctrl + k * CHECK_SPAN): f_model + k * CHECK_SPAN * kvco_model for k in (-1, 1)}
+    readings = fit.ring_runs(middle, vdd, plate, fit.TABLE_MARGIN, prefix="check")
+    readings.update(fit.ring_runs(sides, vdd, plate, fit.TABLE_MARGIN, {code: readings[code, vctrl]["solution"]},
+                                  prefix="check"))
+
+    # each run settled on the regulator's DC offset at its current
+    levels = sorted(volts for _, volts in readings)
+    offsets = fit.Offsets(levels, 1.2 * max(reading["current"] for reading in readings.values()), "check_offset")
+    found = check_figures(code, vctrl, f_model, kvco_model,
+                          {volts: (reading["f"], reading["vreg"], volts + offsets(volts, reading["current"]))
+                           for (_, volts), reading in readings.items()})
+    for name, value in found.items():
+        print(f"code_check_{name} = {value:.6g}")
+    print(f"code_check_cpu_s = {spice.cpu_seconds() - started:.1f}")
+    return found
+
+
 def main():
     started = spice.cpu_seconds()
+    begun = time.monotonic()
     path = fitted(spice.corner()["name"])
 
     # lock from reset at every ratio
@@ -40,6 +107,9 @@ def main():
         print(f"trim_n{ratio} = {locks[ratio]['trim']}")
     print(f"lock_time_us = {measure.worst([lock['lock_time_us'] for lock in locks.values()], max):.4g}")
 
+    # the band that the search picked, on transistors
+    code_check(path, locks[TRIMMED_RATIO]["code"], TRIMMED_RATIO)
+
     # closed loop after the trim
     closed = run.closed_loop(path, TRIMMED_RATIO, locks[TRIMMED_RATIO])
     print(f"kvco_ghz_per_v = {closed['kvco'] / 1e9:.4g}")
@@ -48,6 +118,7 @@ def main():
     print(f"bw_closed_form_mhz = {closed['bw_hz_closed_form'] / 1e6:.4g}")
     print(f"peaking_closed_form_db = {closed['peaking_db_closed_form']:.4g}")
     print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
+    print(f"wall_s = {time.monotonic() - begun:.1f}")
     return 0
 
 

@@ -28,14 +28,41 @@ LEVELS = (0.40, 0.44, 0.48, 0.52, 0.56)
 FIT_CODES = (0, 5, 16)
 SPARE_CHECK = (12, 0.44)
 
-# ring runs, sized from a typical-corner guess (code 0 at 0.40 and 0.56 V, slowdown a code)
+# ring runs: each is sized from an estimate of its frequency, with a step of the period over
+# STEPS_PER_CYCLE and a length for MEASURED_CYCLES after the kick's cycle, and a run that reads too
+# few cycles or too few steps a cycle is repeated from what it read. The middle level is sized from
+# a typical-corner guess (code 0 at 0.40 and 0.56 V, slowdown a code), the other levels from it and
+# the checks from the table. 60 steps a cycle read code 0 at 0.56 V 0.08% below 300 (tt).
 GUESS_CODE0 = (6.3e9, 11.4e9)
 GUESS_SLOWDOWN = 0.176
-STEPS_PER_CYCLE = 70
+GUESS_MARGIN = 0.75
+CODE_MARGIN = 0.85
+ESTIMATE_MARGIN = 0.9
+TABLE_MARGIN = 0.95
+SHORT_MARGIN = 0.6
+STEPS_PER_CYCLE = 60
+MIN_STEPS_PER_CYCLE = 54
 STEP_CAP = 3e-12
-SETTLE = 0.5e-9
-CYCLES = 6
-MIN_CYCLES = 4
+MEASURED_CYCLES = 1
+ATTEMPTS = 3
+
+# The kick leaves n2 and n3 at their trip point, so the first cycle between falling edges of n1 is
+# left out. The next, moved to the settled supply, read codes 5 and 16 within 0.01% of ten cycles
+# from 0.5 ns at the same step (tt, schematic, every level).
+KICK_START = 10e-12
+KICK = f"pulse(0 3m {KICK_START:g} 5p 5p 20p)"
+
+# The bottom plate of an off unit floats on its switch's leakage. The operating point leaves it at
+# ground and the ring's swing pumps it up over tens of nanoseconds, so a run from the operating
+# point read code 0 at 0.48 V 0.47% fast against the same run at 28 ns (tt, schematic). Each off
+# plate starts at the bias that one unit reaches after PLATE_TIME of a sine of the ring's swing at
+# the middle level, scaled with vctrl. Units at 0.40 and 0.56 V reached within 8 mV of the scaled
+# bias, and 100 mV on every plate moved code 0 by 0.02% (tt).
+PLATE_TIME = 200e-9
+PLATE_WINDOW = 10e-9
+PLATE_FREQUENCY = 5e9
+PLATE_STEP = 4e-12
+ROWS, POSITIONS, STAGES = 4, 4, 3
 
 # 0.1 fF on every node against the time-step stalls of the oscillator bench, which measured
 # it to slow code 0 by 1.35% and code 16 by 0.04% (tt, schematic). The loop bench carries it too.
@@ -47,14 +74,17 @@ TRIM_REFERENCE = 32
 COMPLIANCE = 0.9
 PUMP_FLOOR = 0.1
 
-# phase detector: the second reference edge, at 5 ns, once power-up has cleared
+# phase detector: the second reference edge, at 5 ns, once power-up has cleared. The fit's own run
+# takes 2 ps, which moved the overlap and the window delays by under 0.02 ps against 1 ps (tt).
 PFD_STEP = 1e-12
+PFD_FIT_STEP = 2e-12
 PFD_STOP = 6e-9
 PFD_FROM = 4.5e-9
 
-# divider delay run, N = 20 from a 5 GHz clock through kit inverters
+# divider delay run, N = 20 from a 5 GHz clock through kit inverters. The charge tolerance makes
+# the step follow every edge, so the largest step only sets it between edges.
 DIVIDER_GHZ = 5.0
-DIVIDER_STEP = 2e-12
+DIVIDER_STEP = 5e-12
 DIVIDER_EDGE = 10e-12
 CHGTOL = 1e-17
 
@@ -286,10 +316,82 @@ def ring_guess(code, vctrl):
     return code0 / (1 + GUESS_SLOWDOWN * code)
 
 
-def ring_deck(code, vctrl):
-    guess = ring_guess(code, vctrl)
-    step = min(1 / (STEPS_PER_CYCLE * guess), STEP_CAP)
-    stop = SETTLE + CYCLES / (0.6 * guess)
+def unit_on(code, row, position):
+    """The bank's decode: on = row(r+1) or (row(r) and col), columns reversed in odd rows."""
+    rows, columns = spice.bank_levels(code)
+    column = position if row % 2 == 0 else POSITIONS - 1 - position
+    return bool(rows[row + 1] or (rows[row] and columns[column]))
+
+
+def off_plates(code):
+    names = [f"b{row}{position}n{stage}" for row in range(ROWS) for position in range(POSITIONS)
+             if not unit_on(code, row, position) for stage in range(1, STAGES + 1)]
+    if len(names) != STAGES * (ROWS * POSITIONS - code):
+        raise FitError(f"code {code}: {len(names) // STAGES} units off, {ROWS * POSITIONS - code} expected")
+    return names
+
+
+def plate_deck(bank, vctrl):
+    """One unit of the bank, switched off, its top plate driven by a sine of the ring's swing."""
+    lines = {line.split()[0].lower(): line.split("$")[0].split() for line in bank if line.split()}
+    parameters = [line for line in bank if line.lower().startswith(".param")]
+    try:
+        switch, unit, wire = lines["ns00n1"], lines["cu00n1"], lines["cwb00n1"]
+    except KeyError as missing:
+        raise FitError(f"the bank has no {missing} line") from None
+    nodes = {"b00n1": "b", "on00": "0", "vss": "0", "n1": "top"}
+    switch = ["nsw"] + [nodes.get(node, node) for node in switch[1:5]] + switch[5:]
+    unit = ["cu", *(nodes.get(node, node) for node in unit[1:3]), unit[3]]
+    wire = ["cw", *(nodes.get(node, node) for node in wire[1:3]), wire[3]]
+    return "\n".join([
+        f"bank plate vctrl {vctrl}", spice.preamble(), *parameters,
+        f"vtop top 0 sin({vctrl / 2} {vctrl / 2} {PLATE_FREQUENCY:.3g})",
+        " ".join(switch), " ".join(unit), " ".join(wire),
+        ".options method=trap",
+        f".tran {PLATE_STEP:g} {PLATE_TIME:g} 0 {PLATE_STEP:g}",
+        f".meas tran plate avg v(b) from={PLATE_TIME - PLATE_WINDOW:g} to={PLATE_TIME:g}",
+        ".end", ""])
+
+
+_plates = {}
+
+
+def plate_bias():
+    """The off plates' start bias as a function of vctrl, run once a process for each corner and netlist."""
+    level = LEVELS[len(LEVELS) // 2]
+    spice.preamble()
+    key = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], level)
+    if key not in _plates:
+        try:
+            bank = spice.subcircuit(pathlib.Path(key[1]).read_text(), "bank")
+        except ValueError as missing:
+            raise FitError(str(missing)) from None
+        found = required(spice.measures(spice.run("plate", plate_deck(bank, level))), ("plate",), "plate")
+        if not 0 < found["plate"] < level:
+            raise FitError(f"the off plate settled at {found['plate'] * 1e3:.1f} mV, outside 0 to {level} V")
+        _plates[key] = found["plate"]
+    bias = _plates[key]
+    return lambda vctrl: bias * vctrl / level
+
+
+def scaled(reading, point, code, vctrl):
+    """The frequency of code at vctrl from a reading at point, scaled as the guess scales."""
+    return reading["f"] * ring_guess(code, vctrl) / ring_guess(*point)
+
+
+def ring_size(estimate, margin):
+    """Largest step and stop time of a run whose ring runs near estimate, and no slower than margin times it."""
+    step = min(1 / (STEPS_PER_CYCLE * estimate), STEP_CAP)
+    return step, KICK_START + (MEASURED_CYCLES + 1.5) / (margin * estimate)
+
+
+def ring_deck(code, vctrl, step, stop, plate, solution=None):
+    plates = " ".join(f"v(xbank.{name})={plate:.5f}" for name in off_plates(code))
+    start = {"n1": vctrl / 2, "n2": vctrl / 2, "n3": vctrl / 2, "vreg": vctrl}
+    if solution:
+        start = {**{node: value for node, value in solution.items() if not node.startswith("xbank.b")}, **start}
+    entries = [f"v({node})={value:.6g}" for node, value in start.items()]
+    nodeset = "\n".join(".nodeset " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
     return f"""ring fit code {code} vctrl {vctrl}
 {spice.preamble()}
 vdd vdd 0 {{vdd}}
@@ -313,8 +415,10 @@ cw_n3 n3 0 {{wire_c}}
 cw_vreg vreg 0 {{wire_c}}
 cw_clkdiv clkdiv 0 {{wire_c}}
 
-.nodeset v(n1)={vctrl / 2} v(n2)={vctrl / 2} v(n3)={vctrl / 2} v(vreg)={vctrl}
-ikick 0 n1 pulse(0 200u 10p 5p 5p 20p)
+* the nodeset seeds the operating point, often from another level's, and moves no result
+{nodeset}
+{f".ic {plates}" if plates else ""}
+ikick 0 n1 {KICK}
 
 .options method=trap {SHUNT}
 .control
@@ -326,42 +430,108 @@ write ring.raw v(n1) v(vreg) i(vsense) v(clkdiv)
 """
 
 
-def ring_reading(vectors, vctrl):
-    """Frequency, mean supply and mean current over the whole cycles after SETTLE."""
+def initial_solution(log):
+    """Node voltages of the operating point that a transient's log prints, by node name."""
+    lines = log.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        return {}
+    solution = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if len(words) != 2 or words[0] in ("Node", "----"):
+            if solution and not words:
+                break
+            continue
+        try:
+            value = float(words[1])
+        except ValueError:
+            continue
+        if "#" not in words[0] and math.isfinite(value):
+            solution[words[0]] = value
+    return solution
+
+
+class ShortRun(FitError):
+    """A ring run too short for its cycles (longer) or too coarse for its frequency (finer, at frequency)."""
+
+    def __init__(self, message, longer=False, frequency=None):
+        super().__init__(message)
+        self.longer = longer
+        self.frequency = frequency
+
+
+def ring_reading(vectors, vctrl, step=None):
+    """Frequency, mean supply and mean current over the whole cycles after the kick's.
+
+    step, when given, is the run's largest step, and a reading with fewer than MIN_STEPS_PER_CYCLE
+    of it a cycle raises ShortRun.
+    """
     t = vectors["time"]
-    edges = measure.crossings(t, vectors["v(n1)"], vctrl / 2, "rise")
-    edges = edges[edges >= SETTLE]
-    if len(edges) < MIN_CYCLES + 1:
-        raise FitError(f"{len(edges) - 1} whole ring cycles after {SETTLE * 1e9:g} ns, {MIN_CYCLES} needed")
+    edges = measure.crossings(t, vectors["v(n1)"], vctrl / 2, "fall")
+    edges = edges[edges > KICK_START]
+    if len(edges) < MEASURED_CYCLES + 2:
+        raise ShortRun(f"{max(len(edges) - 2, 0)} whole ring cycles after the kick's, {MEASURED_CYCLES} needed",
+                       longer=True)
+    edges = edges[1:]
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    if step is not None and step * frequency * MIN_STEPS_PER_CYCLE > 1 + 1e-9:
+        raise ShortRun(f"{1 / (step * frequency):.1f} steps a cycle, {MIN_STEPS_PER_CYCLE} needed",
+                       frequency=frequency)
     inside = (t >= edges[0]) & (t <= edges[-1])
     span = t[inside][-1] - t[inside][0]
-    return {"f": (len(edges) - 1) / (edges[-1] - edges[0]),
+    return {"f": frequency, "start": edges[0],
             "vreg": float(np.trapezoid(vectors["v(vreg)"][inside], t[inside]) / span),
             "current": float(np.trapezoid(vectors["i(vsense)"][inside], t[inside]) / span)}
 
 
-def buffer_delay(vectors, vctrl, vdd):
+def buffer_delay(vectors, vctrl, vdd, after):
     """Median delay from a falling edge of n1 to the rising edge of clkdiv that it makes."""
     t = vectors["time"]
     falls = measure.crossings(t, vectors["v(n1)"], vctrl / 2, "fall")
     rises = measure.crossings(t, vectors["v(clkdiv)"], vdd / 2, "rise")
-    delays = [edge - falls[falls < edge][-1] for edge in rises[rises > SETTLE] if np.any(falls < edge)]
+    delays = [edge - falls[falls < edge][-1] for edge in rises[rises > after] if np.any(falls < edge)]
     if not delays:
         raise FitError("no clkdiv edge follows the ring")
     return float(np.median(delays))
 
 
-def ring_runs(points, vdd):
-    names = {point: f"ring_c{point[0]:02d}_v{round(point[1] * 1e4):04d}" for point in points}
-    spice.run_many({names[point]: ring_deck(*point) for point in points})
-    readings = {}
-    for point, name in names.items():
-        vectors = spice.raw(spice.rundir() / name / "ring.raw")
-        try:
-            readings[point] = ring_reading(vectors, point[1])
-            readings[point]["delay"] = buffer_delay(vectors, point[1], vdd)
-        except ValueError as error:
-            raise FitError(f"{name}: {error}") from None
+def ring_runs(estimates, vdd, plate, margin=ESTIMATE_MARGIN, solutions=None, prefix="ring"):
+    """Readings {(code, vctrl): reading} of runs sized from estimates {(code, vctrl): frequency}.
+
+    solutions {code: operating point} seed each run's operating point. A run that reads too few
+    cycles is repeated with its margin cut by SHORT_MARGIN, and one with too few steps a cycle at
+    the frequency it read.
+    """
+    solutions = solutions or {}
+    readings, pending = {}, {point: (estimate, margin) for point, estimate in estimates.items()}
+    for attempt in range(ATTEMPTS):
+        runs = {}
+        for (code, volts), (estimate, share) in pending.items():
+            name = f"{prefix}_c{code:02d}_v{round(volts * 1e4):04d}" + (f"_{attempt}" if attempt else "")
+            step, stop = ring_size(estimate, share)
+            runs[code, volts] = name, step, ring_deck(code, volts, step, stop, plate(volts), solutions.get(code))
+        logs = spice.run_many({name: deck for name, _, deck in runs.values()})
+        retry = {}
+        for point, (name, step, _) in runs.items():
+            vectors = spice.raw(spice.rundir() / name / "ring.raw")
+            try:
+                reading = ring_reading(vectors, point[1], step)
+                reading["delay"] = buffer_delay(vectors, point[1], vdd, reading["start"])
+            except ShortRun as short:
+                if attempt == ATTEMPTS - 1:
+                    raise FitError(f"{name}: {short}") from None
+                estimate, share = pending[point]
+                retry[point] = (estimate, share * SHORT_MARGIN) if short.longer else (short.frequency, share)
+                continue
+            except ValueError as error:
+                raise FitError(f"{name}: {error}") from None
+            reading.update(name=name, step=step, runs=attempt + 1, solution=initial_solution(logs[name]))
+            readings[point] = reading
+        pending = retry
+        if not pending:
+            break
     return readings
 
 
@@ -377,7 +547,7 @@ def settled(readings, offsets, code):
     frequencies = [readings[code, level]["f"] for level in LEVELS]
     if np.any(np.diff(supplies) <= 0):
         raise FitError(f"code {code}: vreg does not rise with vctrl: {supplies}")
-    gains = np.gradient(frequencies, supplies)
+    gains = np.gradient(frequencies, supplies, edge_order=2)
     return {level: frequencies[k] + gains[k] * (level + offsets[code, level] - supplies[k])
             for k, level in enumerate(LEVELS)}
 
@@ -445,7 +615,7 @@ def pump(vdd, lock_volts):
             "vctrl_min": low, "vctrl_max": high, "up": up_lock, "dn": dn_lock}
 
 
-def pfd_deck():
+def pfd_deck(step=PFD_STEP):
     return f"""phase detector fit
 {spice.preamble()}
 vdd vdd 0 pwl(0 0 100p {{vdd}})
@@ -470,7 +640,7 @@ xlf 0 vdd fb_late lf INVx1_ASAP7_75t_R
 .options method=trap
 .control
 set filetype=binary
-tran {PFD_STEP:g} {PFD_STOP:g}
+tran {step:g} {PFD_STOP:g}
 write pfd.raw v(ref) v(fb) v(up) v(dn) v(ref_late) v(fb_late)
 .endc
 .end
@@ -480,7 +650,7 @@ write pfd.raw v(ref) v(fb) v(up) v(dn) v(ref_late) v(fb_late)
 def pfd(vdd):
     """Reset overlap and window delays on the second reference edge, once power-up has cleared."""
     name = "pfd"
-    spice.run(name, pfd_deck())
+    spice.run(name, pfd_deck(PFD_FIT_STEP))
     vectors = spice.raw(spice.rundir() / name / "pfd.raw")
     t = vectors["time"]
 
@@ -575,8 +745,7 @@ iload vreg 0 0
 class Offsets:
     """vreg less vctrl at DC, over the grid levels and load current, interpolated in both."""
 
-    def __init__(self, levels, most):
-        name = "offset"
+    def __init__(self, levels, most, name="offset"):
         spice.run(name, offset_deck(levels, most))
         self.levels = list(levels)
         self.curves = []
@@ -636,7 +805,9 @@ def divider_deck():
     cycle = 1e-9 / DIVIDER_GHZ
     start = 0.3e-9
     release = start + 4.5 * cycle
-    stop = release + (14 + 20 + 3) * cycle
+
+    # the first fb edge comes 13 clock cycles after the release, and the second a count later
+    stop = release + (13 + 20 + 1.5) * cycle
     clock = [(0, 0)]
     for k in range(int((stop - start) / cycle) + 1):
         rise = start + k * cycle
@@ -707,9 +878,20 @@ def fit():
     started = spice.cpu_seconds()
     report = {}
 
-    # ring grid, settled on the regulator's DC offset at each run's current
-    grid_points = [(code, level) for level in LEVELS for code in FIT_CODES]
-    readings = ring_runs(grid_points, vdd)
+    # ring grid: the first code at the middle level sizes the other codes there, and each code at the
+    # middle level sizes its other levels and seeds their operating points
+    plate = plate_bias()
+    search = LEVELS[len(LEVELS) // 2]
+    first = FIT_CODES[0], search
+    readings = ring_runs({first: ring_guess(*first)}, vdd, plate, GUESS_MARGIN)
+    readings.update(ring_runs({(code, search): scaled(readings[first], first, code, search)
+                               for code in FIT_CODES[1:]}, vdd, plate, CODE_MARGIN))
+    solutions = {code: readings[code, search]["solution"] for code in FIT_CODES}
+    readings.update(ring_runs({(code, level): scaled(readings[code, search], (code, search), code, level)
+                               for code in FIT_CODES for level in LEVELS if level != search},
+                              vdd, plate, ESTIMATE_MARGIN, solutions))
+
+    # grid settled on the regulator's DC offset at each run's current
     offsets = Offsets(LEVELS, 1.2 * max(reading["current"] for reading in readings.values()))
     settled_offsets = {point: offsets(point[1], reading["current"]) for point, reading in readings.items()}
     grid = {}
@@ -719,7 +901,6 @@ def fit():
     table = ring_table(grid)
 
     # lock points, then checks there and at one spare point
-    search = LEVELS[len(LEVELS) // 2]
     locks = {}
     for ratio in RATIOS:
         code, volts = lock_point(table, LEVELS, ratio * F_REF, search)
@@ -727,7 +908,8 @@ def fit():
             raise FitError(f"no code reaches {ratio * F_REF / 1e9:g} GHz inside the table near vsearch")
         locks[ratio] = (code, round(volts, 4))
     check_points = sorted(set(locks.values()) | {SPARE_CHECK})
-    checks = ring_runs(check_points, vdd)
+    checks = ring_runs({point: table_frequency(table, LEVELS, *point) for point in check_points}, vdd, plate,
+                       TABLE_MARGIN, solutions)
     measured = {}
     for (code, volts), reading in checks.items():
         target = volts + offsets(volts, reading["current"])
@@ -802,7 +984,8 @@ def fit():
     report["fit_prescaler_ps"] = divided["prescaler"] * 1e12
     report["fit_counter_ps"] = divided["counter"] * 1e12
     report["fit_div_delay_ps"] = parameters["div_delay_s"] * 1e12
-    report["fit_runs"] = len(readings) + 6
+    report["fit_ring_steps_per_cycle"] = min(1 / (reading["step"] * reading["f"]) for reading in readings.values())
+    report["fit_runs"] = sum(reading["runs"] for reading in readings.values()) + 7
     report["fit_cpu_s"] = spice.cpu_seconds() - started
     return parameters, report
 

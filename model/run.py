@@ -2,6 +2,7 @@
 """The real-number model run in Icarus, around the logic or on a list of reference edges."""
 
 import argparse
+import hashlib
 import math
 import pathlib
 import re
@@ -170,6 +171,28 @@ def _compile(folder, sources, top, overrides=()):
     return binary
 
 
+_built = {}
+_build_folder = None
+
+
+def _binary(sources, top, overrides=()):
+    """The testbench compiled once a process for each set of sources, their text and overrides."""
+    global _build_folder
+    try:
+        texts = tuple((str(source), hashlib.sha256(pathlib.Path(source).read_bytes()).hexdigest())
+                      for source in sources)
+    except OSError as error:
+        raise ModelError(f"cannot read a testbench source: {error}") from None
+    key = (top, tuple(overrides), texts)
+    if key not in _built or not _built[key].exists():
+        if _build_folder is None:
+            _build_folder = tempfile.TemporaryDirectory(prefix="model_build_")
+        folder = pathlib.Path(_build_folder.name) / str(len(_built))
+        folder.mkdir(exist_ok=True)
+        _built[key] = _compile(folder, sources, top, overrides)
+    return _built[key]
+
+
 def _simulate(binary, plusargs):
     command = ["vvp", "-n", str(binary)] + [f"+{name}={value}" for name, value in plusargs.items()]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -212,10 +235,8 @@ def lock_from_reset(params_path, n):
     params = read_params(params_path)
     nsel = _nsel(n)
     start = _cpu()
-    with tempfile.TemporaryDirectory(prefix="model_lock_") as folder:
-        binary = _compile(folder, [*LOGIC, MODEL, LOCK_BENCH], "model_lock_tb",
-                          [("NSEL", f"2'd{nsel}")])
-        output = _simulate(binary, {"model_params": pathlib.Path(params_path).resolve()})
+    binary = _binary([*LOGIC, MODEL, LOCK_BENCH], "model_lock_tb", [("NSEL", f"2'd{nsel}")])
+    output = _simulate(binary, {"model_params": pathlib.Path(params_path).resolve()})
     values = _values(output)
     result = {"n": n, "locked": _one(values, "locked", int), "err": _one(values, "err", str),
               "code": _one(values, "code", int), "trim": _one(values, "trim", int),
@@ -290,8 +311,8 @@ def step_response(params_path, code, trim, n, phase_error_s, cycles, step_s=None
         raise ModelError(f"cycles must be an integer 1 to 4000, got {cycles!r}")
     volts, _ = lock_volts(params, code, n)
     start = _cpu()
+    binary = _binary([MODEL, LOOP_BENCH], "model_loop_tb")
     with tempfile.TemporaryDirectory(prefix="model_step_") as folder:
-        binary = _compile(folder, [MODEL, LOOP_BENCH], "model_loop_tb")
         edges, enable, t_ref = _started(folder, binary, params_path, code, trim, n, volts,
                                         phase_error_s, step_s)
         edges += [enable + k * t_ref for k in range(int(cycles) + 1)]
@@ -354,8 +375,8 @@ def closed_loop(params_path, n=20, lock=None):
     freqs, phases = _tones(t_ref)
 
     total = SETTLE_CYCLES + WINDOW_CYCLES
+    binary = _binary([MODEL, LOOP_BENCH], "model_loop_tb")
     with tempfile.TemporaryDirectory(prefix="model_closed_") as folder:
-        binary = _compile(folder, [MODEL, LOOP_BENCH], "model_loop_tb")
         edges, enable, t_ref = _started(folder, binary, params_path, code, trim, n, volts, 0.0)
         k = np.arange(total + 1)
         moved = TONE_AMPLITUDE * np.sin(2 * math.pi * np.outer(k * t_ref, freqs) + phases).sum(axis=1)

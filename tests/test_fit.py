@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -159,11 +160,132 @@ def test_required_figures():
 
 
 def test_too_few_ring_cycles_fail():
-    t = np.linspace(0, 1e-9, 1001)
+    # two falling edges after the kick: the kick's cycle alone, which is left out
+    t = np.linspace(0, 0.45e-9, 451)
     n1 = 0.24 + 0.24 * np.sin(2 * math.pi * 5e9 * t)
     vectors = {"time": t, "v(n1)": n1, "v(vreg)": np.full_like(t, 0.48), "i(vsense)": np.full_like(t, 1e-3)}
-    with pytest.raises(fit.FitError, match="whole ring cycles"):
+    with pytest.raises(fit.FitError, match="whole ring cycles") as short:
         fit.ring_reading(vectors, 0.48)
+    assert short.value.longer
+
+
+def kicked_ring(frequency, first, stop, vreg=0.475):
+    """A ring whose cycle from the first falling edge is first times too fast, then steady."""
+    t = np.linspace(0, stop, int(stop / 0.1e-12) + 1)
+    fall = 30e-12
+    phase = np.where(t < fall, (t - fall) * frequency * first,
+                     np.where(t < fall + 1 / (frequency * first), (t - fall) * frequency * first,
+                              1 + (t - fall - 1 / (frequency * first)) * frequency))
+    n1 = 0.24 + 0.24 * np.sin(2 * math.pi * phase + math.pi)
+    return {"time": t, "v(n1)": n1, "v(vreg)": np.full_like(t, vreg), "i(vsense)": np.full_like(t, 1.2e-3)}
+
+
+def test_the_kicks_cycle_is_left_out():
+    reading = fit.ring_reading(kicked_ring(4e9, 1.5, 0.9e-9), 0.48, 2e-12)
+    assert reading["f"] == pytest.approx(4e9, rel=1e-4)
+    assert reading["start"] == pytest.approx(30e-12 + 1 / 6e9, abs=0.2e-12)
+    assert reading["vreg"] == pytest.approx(0.475)
+
+
+def test_a_ring_too_fast_for_its_step_fails():
+    vectors = kicked_ring(4e9, 1.0, 0.9e-9)
+    assert fit.ring_reading(vectors, 0.48, 1 / (4e9 * fit.MIN_STEPS_PER_CYCLE))["f"] == pytest.approx(4e9, rel=1e-4)
+    with pytest.raises(fit.FitError, match="steps a cycle") as coarse:
+        fit.ring_reading(vectors, 0.48, 1.2 / (4e9 * fit.MIN_STEPS_PER_CYCLE))
+    assert not coarse.value.longer
+    assert coarse.value.frequency == pytest.approx(4e9, rel=1e-4)
+
+
+def test_ring_size_of_a_known_estimate():
+    step, stop = fit.ring_size(5e9, 0.9)
+    assert step == pytest.approx(1 / (fit.STEPS_PER_CYCLE * 5e9))
+    assert stop == pytest.approx(fit.KICK_START + (fit.MEASURED_CYCLES + 1.5) / 4.5e9)
+    assert fit.ring_size(1e9, 0.9)[0] == fit.STEP_CAP
+
+
+def synthetic_runs(monkeypatch, tmp_path, actual):
+    """ring_runs against rings that run at actual(code, vctrl), with the runs' lengths from their decks."""
+    made = []
+
+    def run_many(jobs):
+        for name, deck in jobs.items():
+            words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+            code, volts = int(deck.split()[3]), float(deck.split()[5])
+            made.append((name, float(words[1]), float(words[2])))
+            (tmp_path / name).mkdir()
+            np.save(tmp_path / name / "ring.npy", [actual(code, volts), float(words[2])])
+        return {name: "" for name in jobs}
+
+    def raw(path):
+        frequency, stop = np.load(pathlib.Path(path).with_suffix(".npy"))
+        vectors = kicked_ring(frequency, 1.3, stop)
+        vectors["v(clkdiv)"] = 0.35 - 0.35 * np.sin(2 * math.pi * np.cumsum(np.gradient(vectors["time"])) * frequency)
+        return vectors
+
+    monkeypatch.setattr(fit.spice, "run_many", run_many)
+    monkeypatch.setattr(fit.spice, "raw", raw)
+    monkeypatch.setattr(fit.spice, "rundir", lambda: tmp_path)
+    monkeypatch.setattr(fit.spice, "preamble", lambda: "")
+    return made
+
+
+def test_a_short_run_is_repeated_longer(monkeypatch, tmp_path):
+    made = synthetic_runs(monkeypatch, tmp_path, lambda code, volts: 3e9)
+    readings = fit.ring_runs({(5, 0.48): 5e9}, 0.7, lambda volts: 0.17, 0.9)
+    assert [name for name, _, _ in made] == ["ring_c05_v4800", "ring_c05_v4800_1"]
+    assert made[1][2] == pytest.approx(fit.ring_size(5e9, 0.9 * fit.SHORT_MARGIN)[1], rel=1e-3)
+    assert readings[5, 0.48]["f"] == pytest.approx(3e9, rel=1e-4)
+    assert readings[5, 0.48]["runs"] == 2
+
+
+def test_a_coarse_run_is_repeated_at_the_frequency_it_read(monkeypatch, tmp_path):
+    made = synthetic_runs(monkeypatch, tmp_path, lambda code, volts: 7e9)
+    readings = fit.ring_runs({(0, 0.48): 5e9}, 0.7, lambda volts: 0.17, 0.9)
+    assert len(made) == 2
+    assert made[1][1] == pytest.approx(1 / (fit.STEPS_PER_CYCLE * 7e9), rel=1e-2)
+    assert readings[0, 0.48]["f"] == pytest.approx(7e9, rel=1e-4)
+
+
+def test_a_ring_that_never_runs_fails(monkeypatch, tmp_path):
+    synthetic_runs(monkeypatch, tmp_path, lambda code, volts: 0.1e9)
+    with pytest.raises(fit.FitError, match="ring_c16_v4000_2"):
+        fit.ring_runs({(16, 0.40): 2e9}, 0.7, lambda volts: 0.17, 0.9)
+
+
+def test_off_plates_follow_the_decode():
+    assert len(fit.off_plates(0)) == 48 and fit.off_plates(16) == []
+    on = {name[:3] for name in ("b00", "b01", "b02", "b03", "b13")}
+    off = {name[:3] for name in fit.off_plates(5)}
+    assert len(off) == 11 and not on & off
+    assert "b10n2" in fit.off_plates(5) and "b13n2" not in fit.off_plates(5)
+
+
+def test_plate_deck_from_the_banks_unit(monkeypatch):
+    monkeypatch.setattr(fit.spice, "preamble", lambda: "")
+    bank = [".param cu=23.3f cfix=72f", "Ns00n1 b00n1 on00 vss vss nmos_lvt l=20n nfin=72 $ switch",
+            "Cu00n1 n1 b00n1 {cu*cscale} $ unit", "Cwb00n1 b00n1 vss {wire_c}"]
+    deck = fit.plate_deck(bank, 0.48)
+    assert "nsw b 0 0 0 nmos_lvt l=20n nfin=72" in deck
+    assert "cu top b {cu*cscale}" in deck and "cw b 0 {wire_c}" in deck
+    assert "vtop top 0 sin(0.24 0.24 5e+09)" in deck
+    with pytest.raises(fit.FitError, match="cwb00n1"):
+        fit.plate_deck(bank[:3], 0.48)
+
+
+def test_initial_solution_of_a_log():
+    log = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+n1                                      0.24
+xbank.b00n1                             0.01
+vsense#branch                      0.000321442
+
+ Reference value :  0.00000e+00
+"""
+    assert fit.initial_solution(log) == {"n1": 0.24, "xbank.b00n1": 0.01}
+    assert fit.initial_solution("no operating point here") == {}
 
 
 def test_ring_reading_of_a_known_ring():

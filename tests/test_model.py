@@ -1,4 +1,5 @@
 import math
+import pathlib
 import re
 import subprocess
 
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
+import bench as model_bench
 import loop
 import run
 from conftest import ROOT
@@ -251,3 +253,92 @@ def test_lock_from_reset_fails_out_of_every_band(tmp_path):
     path.write_text(PARAMS.read_text() + "freq_scale = 0.3\n")
     with pytest.raises(run.ModelError, match="no lock"):
         run.lock_from_reset(path, 20)
+
+
+# compiled once a process
+
+def test_a_testbench_compiles_once_for_its_sources_and_overrides(monkeypatch, tmp_path):
+    calls = []
+
+    def compile_(folder, sources, top, overrides=()):
+        calls.append((top, tuple(overrides)))
+        binary = pathlib.Path(folder) / f"{top}.vvp"
+        binary.write_text("binary")
+        return binary
+
+    monkeypatch.setattr(run, "_compile", compile_)
+    monkeypatch.setattr(run, "_built", {})
+    source = tmp_path / "bench.sv"
+    source.write_text("module a; endmodule\n")
+    first = run._binary([source], "a", [("NSEL", "2'd1")])
+    assert run._binary([source], "a", [("NSEL", "2'd1")]) == first
+    assert len(calls) == 1
+    assert run._binary([source], "a", [("NSEL", "2'd2")]) != first
+    source.write_text("module a; wire b; endmodule\n")
+    run._binary([source], "a", [("NSEL", "2'd1")])
+    assert len(calls) == 3
+    with pytest.raises(run.ModelError, match="cannot read"):
+        run._binary([tmp_path / "missing.sv"], "a")
+
+
+# the band's code on transistors
+
+def check_readings(shift=0.001, settle=-0.0002):
+    """Three runs of a ring whose frequency is a known parabola in vreg, each read shift above the
+    vreg that it settles to, settle off its vctrl."""
+    def frequency(vreg):
+        return 5e9 + 17e9 * (vreg - 0.49) - 20e9 * (vreg - 0.49) ** 2
+
+    readings = {}
+    for volts in (0.48, 0.49, 0.50):
+        target = volts + settle
+        readings[volts] = (frequency(target + shift), target + shift, target)
+    return readings, frequency
+
+
+def test_code_check_of_a_known_ring():
+    readings, frequency = check_readings()
+    true = frequency(0.49 - 0.0002)
+    gain = (frequency(0.50 - 0.0002) - frequency(0.48 - 0.0002)) / 0.02
+    found = model_bench.check_figures(5, 0.49, 1.01 * true, 2 * gain, readings)
+    assert found["code"] == 5 and found["vctrl_v"] == 0.49
+    assert found["f_transistor_hz"] == pytest.approx(true, rel=1e-9)
+    assert found["kvco_transistor_hz_per_v"] == pytest.approx(gain, rel=1e-9)
+    assert found["f_error_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert found["kvco_error_pct"] == pytest.approx(100.0, rel=1e-6)
+    assert set(found) == {"code", "vctrl_v", "f_model_hz", "f_transistor_hz", "f_error_pct",
+                          "kvco_model_hz_per_v", "kvco_transistor_hz_per_v", "kvco_error_pct"}
+
+
+def test_code_check_signs():
+    readings, frequency = check_readings()
+    true = frequency(0.49 - 0.0002)
+    gain = (frequency(0.50 - 0.0002) - frequency(0.48 - 0.0002)) / 0.02
+    found = model_bench.check_figures(5, 0.49, 0.99 * true, 0.5 * gain, readings)
+    assert found["f_error_pct"] == pytest.approx(-1.0, rel=1e-6)
+    assert found["kvco_error_pct"] == pytest.approx(-50.0, rel=1e-6)
+
+    # runs read below their settled vreg move up, and the other way
+    low, _ = check_readings(shift=-0.001)
+    assert model_bench.check_figures(5, 0.49, true, gain, low)["f_transistor_hz"] == pytest.approx(true, rel=1e-9)
+
+    # a ring that slows with vctrl fails
+    falling = {volts: (10e9 - f, vreg, target) for volts, (f, vreg, target) in readings.items()}
+    with pytest.raises(model_bench.fit.FitError):
+        model_bench.check_figures(5, 0.49, true, gain, falling)
+
+
+@pytest.mark.parametrize("garble", ["nan", "missing", "model", "order"])
+def test_code_check_of_garbled_readings_fails(garble):
+    readings, frequency = check_readings()
+    f_model = frequency(0.49)
+    if garble == "nan":
+        readings[0.50] = (float("nan"), 0.501, 0.4998)
+    elif garble == "missing":
+        del readings[0.48]
+    elif garble == "model":
+        f_model = float("nan")
+    else:
+        readings[0.48], readings[0.50] = readings[0.50], readings[0.48]
+    with pytest.raises(model_bench.fit.FitError):
+        model_bench.check_figures(5, 0.49, f_model, 17e9, readings)
