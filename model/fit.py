@@ -735,6 +735,10 @@ vctl vctrl 0 {levels[0]}
 xreg vctrl vpre sel vreg ibias vdd 0 reg
 iload vreg 0 0
 .nodeset v(vreg)={levels[0]} v(xreg.in)={levels[0]} v(xreg.gate)=0.5 v(xreg.mirror)=0.5 v(xreg.tail)=0.2
+
+* At the default tolerance single points of the sweep sat up to 0.34 mV off the curve (tt), which
+* moved a settled ring frequency by up to 0.04%.
+.options reltol=1e-6
 .control
 {sweeps}
 .endc
