@@ -74,10 +74,11 @@ def code_check(path, code, n=20):
     vdd = spice.corner()["vdd"]
     plate = fit.plate_bias()
 
-    # the lock point seeds the operating points of the runs either side
+    # the fit's operating points, when this process has run it, seed the lock point's, and the
+    # lock point's seed the runs either side
     middle = {(code, vctrl): f_model}
     sides = {(code, vctrl + k * CHECK_SPAN): f_model + k * CHECK_SPAN * kvco_model for k in (-1, 1)}
-    readings = fit.ring_runs(middle, vdd, plate, fit.TABLE_MARGIN, prefix="check")
+    readings = fit.ring_runs(middle, vdd, plate, fit.TABLE_MARGIN, fit.seeds, prefix="check")
     readings.update(fit.ring_runs(sides, vdd, plate, fit.TABLE_MARGIN, {code: readings[code, vctrl]["solution"]},
                                   prefix="check"))
 

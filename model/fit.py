@@ -30,9 +30,9 @@ SPARE_CHECK = (12, 0.44)
 
 # ring runs: each is sized from an estimate of its frequency, with a step of the period over
 # STEPS_PER_CYCLE and a length for MEASURED_CYCLES after the kick's cycle, and a run that reads too
-# few cycles or too few steps a cycle is repeated from what it read. The middle level is sized from
-# a typical-corner guess (code 0 at 0.40 and 0.56 V, slowdown a code), the other levels from it and
-# the checks from the table. 60 steps a cycle read code 0 at 0.56 V 0.08% below 300 (tt).
+# few cycles or too few steps a cycle is repeated from what it read. The first estimate is a
+# typical-corner guess (code 0 at 0.40 and 0.56 V, slowdown a code). 60 steps a cycle read code 0
+# at 0.56 V 0.08% below 300 (tt).
 GUESS_CODE0 = (6.3e9, 11.4e9)
 GUESS_SLOWDOWN = 0.176
 GUESS_MARGIN = 0.75
@@ -355,6 +355,9 @@ def plate_deck(bank, vctrl):
 
 _plates = {}
 
+# operating points of the fit's ring runs by code, which later runs in the process may start from
+seeds = {}
+
 
 def plate_bias():
     """The off plates' start bias as a function of vctrl, run once a process for each corner and netlist."""
@@ -540,8 +543,8 @@ def settled(readings, offsets, code):
 
     The regulator settles on its 200 pF with a time constant near 2 ns at ss (a 10 ns schematic
     run of code 0 at 0.56 V), far longer than the ring runs, so every run is read at its own mean
-    vreg and moved along the code's measured supply gain to the vreg that the regulator settles
-    to at DC with that run's current.
+    vreg, up to 3 mV off, and moved along the code's measured supply gain (to second order at the
+    end levels) to the vreg that the regulator settles to at DC with that run's current.
     """
     supplies = [readings[code, level]["vreg"] for level in LEVELS]
     frequencies = [readings[code, level]["f"] for level in LEVELS]
@@ -891,6 +894,7 @@ def fit():
     readings.update(ring_runs({(code, search): scaled(readings[first], first, code, search)
                                for code in FIT_CODES[1:]}, vdd, plate, CODE_MARGIN))
     solutions = {code: readings[code, search]["solution"] for code in FIT_CODES}
+    seeds.update(solutions)
     readings.update(ring_runs({(code, level): scaled(readings[code, search], (code, search), code, level)
                                for code in FIT_CODES for level in LEVELS if level != search},
                               vdd, plate, ESTIMATE_MARGIN, solutions))
