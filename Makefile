@@ -9,8 +9,9 @@ SHELL := /bin/bash
 
 check: test
 	signoff run $(CONFIG)
+	$(PYTHON) benches/cost.py build/signoff/shortringclock
 
-test: logic
+test:
 	$(PYTHON) -m pytest -q tests
 
 logic:

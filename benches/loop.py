@@ -6,6 +6,7 @@ import collections
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -23,9 +24,9 @@ N_DIV = 20
 NSEL = {16: 0b00, 20: 0b01, 24: 0b10}
 V_SEARCH = 0.48
 STEP = 4e-12
-# A probe at ff stalled at 6.92 ns with a 4 ps largest step once the pump's enable gates were in;
-# the same deck ran through with 3 ps (and with 2 ps, or a 0.3 fF shunt).
-MAX_STEP = 3e-12
+# 50 steps a cycle at 5 GHz. The ring runs about 800 ppm slower than with a 2 ps step, which the
+# lock voltage takes up, since every run of the bench takes the same step.
+MAX_STEP = 4e-12
 
 # 0.2 fF on every node. With 0.1 fF the whole deck from zero stalled on the time step at 3.87 ns
 # at ff, as the output buffer's unloaded dummy inverter (d2) switched in 4 ps while ckb and
@@ -34,45 +35,55 @@ MAX_STEP = 3e-12
 # cshunt_slowdown_pct at those corners), which the lock voltage takes up.
 CSHUNT = 2e-16
 
-# search runs: the ring starts from a kick, and its period is read after SEARCH_FROM
+# oscillator deck, which the noise budget runs: the ring starts from a kick, and its period is
+# read after SEARCH_FROM
 SEARCH_TIME = 4e-9
 SEARCH_FROM = 2e-9
-SEARCH_STEP = 2e-12
-UNSHUNTED_STEP = 1e-12
 
 # pump-off start-up: run, then continue from the written state, until the filter has settled
-STARTUP = 40e-9
-STARTUP_MORE = 20e-9
+STARTUP = 24e-9
+STARTUP_MORE = 12e-9
 STARTUP_RUNS = 4
 SETTLED_FILTER = 0.1e-3
 KEEP = 5e-9
-KVCO_GUESS = 18e9
 
-# probes from the start-up's state: a pair across the lock voltage for the gain, then the first
-# run of the closed loop checks the period at the lock voltage
-PROBE = 10e-9
-GAIN_SPAN = 20e-3
+# the first run of the closed loop checks the period at the lock voltage
 PROBE_RUNS = 4
 PERIOD_TOLERANCE = 5e-4
 
 # closed run: REF starts at REF_START, the logic leaves reset on its second edge, restarts the
 # dividers on the third and enables the pump on the fourth, whose edge at the phase detector is
-# placed PHASE_ERROR ahead of the first FB edge. LOCK needs 32 clean cycles and two more to
-# cross, so it rises about 34 cycles after the enable, ahead of the last HOLD_CYCLES.
+# placed the phase error ahead of the first FB edge. At the corners in PULL_IN the start lies
+# outside the lock window, so that LOCK's rise shows the loop pulling in.
 REF_START = 0.5e-9
 REF_HIGH = 1e-9
 RELEASE_EDGE = 2
+
+# The edges up to the dividers' restart come PRE_SPACING apart, since nothing but the logic's
+# reset counts them, and the first-edge run stops FIRST_EDGE_STOP after the restart, ahead of the
+# second FB edge and with two FB periods of ring edges to read.
+PRE_SPACING = 1.5e-9
+FIRST_EDGE_STOP = 1.5 * T_REF
 PHASE_ERROR = 150e-12
-LOOP_CYCLES = 44
-HOLD_CYCLES = 8
-SETTLED_PS = 25
+PULL_IN_ERROR = 0.8e-9
+PULL_IN = ("tt",)
+
+# LOCK needs 32 clean cycles and two more to cross, so the run lasts until HOLD_CYCLES after
+# that, counted from the cycle at which the model's error enters the window. CLKOUT opens a cycle
+# after LOCK, and spur and power are read on it over the last SPUR_CYCLES. Lock is judged on the
+# residual against the model over the last RESIDUAL_CYCLES.
+LOCK_CYCLES = 34
+HOLD_CYCLES = 10
+RESIDUAL_CYCLES = 24
+SPUR_CYCLES = 8
 
 # the model's pump scale fitted to the transistors' step response
 GAIN_FIT_RANGE = (0.5, 2.0)
 GAIN_FIT_STEPS = 12
 
-# the bank code from the transistor search, the trim from the model's calibration at the corner
-Preset = collections.namedtuple("Preset", "code trim")
+# the band code and trim from the logic's search and calibration on the model at the corner, and
+# the phase error at the start
+Preset = collections.namedtuple("Preset", "code trim phase", defaults=(PHASE_ERROR,))
 
 LOGIC_NETS = {
     "ref_clk": "ref", "rst_n": "rst_n", "up": "up", "dn": "dn",
@@ -92,18 +103,9 @@ TOP_PORTS = ("ref up dn ref_late fb_late fb clk4 clkout vctrl vreg row4 row3 row
 
 FILTER = ("v(vctrl)", "v(xpll.xlf.zero)")
 
-# Nodes that sit at vctrl at DC move with the filter, so that a move shares no charge. The off
-# preset buffer's Miller capacitor (comp) hangs on vctrl through 150 ohm, and its far plate
-# settles through the gate park switch in 25 to 55 ns, so a move that left comp behind would
-# leave that slow transient on vctrl.
-FOLLOWERS = ("v(vreg)", "v(xpll.xreg.in)", "v(xpll.xvref.comp)", "v(xpll.xvref.source)",
-             "v(xpll.xcp.rep)", "v(xpll.xcp.park)", "v(xpll.xcp.pd)", "v(xpll.xcp.nd)")
-
-# The supply ramp at power-up knocks the off preset buffer's drive gate 4 to 7 mV off its
-# operating point (ss and ff_hot), and it creeps back through the park switch with a 25 to 55 ns
-# time constant, drawing current from vctrl through the Miller capacitor. Each continuation of
-# the start-up puts it back at its operating point.
-PARKED = ("v(xpll.xvref.gate)",)
+# nodes that sit at vctrl at DC move with the filter, so that a move shares no charge
+FOLLOWERS = ("v(vreg)", "v(xpll.xreg.in)", "v(xpll.xvref.source)", "v(xpll.xcp.rep)",
+             "v(xpll.xcp.park)", "v(xpll.xcp.pd)", "v(xpll.xcp.nd)")
 
 PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(clkout)", "v(xpll.clkdiv)", "v(vctrl)",
           "v(xpll.xlf.zero)", "v(vreg)", "v(lock)", "v(cp_en)", "v(div_rst)", "i(vsupply)"]
@@ -214,7 +216,8 @@ def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None
         *cosim.deck_lines(folder, LOGIC_NETS),
         *start,
         *saves,
-        f".options method=trap reltol=1e-3 cshunt={CSHUNT:g}",
+        "* KLU takes about 8% less CPU here than Sparse, with edges within 3 fs of its run",
+        f".options klu method=trap reltol=1e-3 cshunt={CSHUNT:g}",
         "* one analysis only: d_cosim cannot start a second time",
         ".control",
         "set filetype=binary",
@@ -260,14 +263,14 @@ def filter_offset(vectors):
     return float(vectors["v(vctrl)"][-1] - vectors["v(xpll.xlf.zero)"][-1])
 
 
-# preset code
+# oscillator deck
 
 def oscillator_deck(corner, code, step, shunt=CSHUNT, supply=V_SEARCH):
     """Ring, bank and output buffer at one code on a fixed ring supply, vsearch unless given."""
     vdd = corner["vdd"]
     rows, cols = spice.bank_levels(code)
     lines = [
-        "shortringclock oscillator at vsearch",
+        f"shortringclock oscillator at {supply:.4g} V",
         spice.preamble(),
         f"vsupply vdd 0 pwl(0 0 1n {vdd})",
         f"vring ring_supply 0 pwl(0 0 1n {supply:.6g})",
@@ -295,40 +298,27 @@ def oscillator_deck(corner, code, step, shunt=CSHUNT, supply=V_SEARCH):
     return "\n".join(lines) + "\n"
 
 
-def oscillator(corner, name, code, step, shunt=CSHUNT):
-    spice.run(name, oscillator_deck(corner, code, step, shunt))
-    t, (clock,) = spice.wrdata(spice.rundir() / name / "osc.dat", 1)
-    return measure.frequency(t, clock, corner["vdd"] / 2, start=SEARCH_FROM)
+# preset from the logic on the model
+
+def preset_from_model(path, corner_name):
+    """The code and trim that the logic's search and calibration set on the model at N_DIV, and
+    the model's lock voltage and gain at that code."""
+    locked = model_run.lock_from_reset(path, N_DIV)
+    params = model_run.read_params(path)
+    volts, slope = model_run.lock_volts(params, locked["code"], N_DIV)
+    phase = PULL_IN_ERROR if corner_name in PULL_IN else PHASE_ERROR
+    return Preset(locked["code"], locked["trim"], phase), volts, slope, params
 
 
-def search(corner):
-    """Binary search of the bank at vsearch on transistors, as the band search does: the code
-    whose frequency is nearest the target, and that frequency."""
-    target = N_DIV * F_REF
-    measured = {}
-
-    def frequency(code):
-        if code not in measured:
-            measured[code] = oscillator(corner, f"search_c{code}", code, SEARCH_STEP)
-            print(f"# search code {code} f_ghz {measured[code] / 1e9:.4f}")
-        return measured[code]
-
-    low, high = 0, 16
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) > target:
-            low = middle
-        else:
-            high = middle
-    code = min((low, high), key=lambda c: abs(frequency(c) - target))
-    return code, frequency(code)
-
-
-def shunt_slowdown(corner, code, f_shunted):
-    """How much CSHUNT slows the ring, from the search deck at the code without it. That run
-    takes a 1 ps step, since the time step can stall without the shunt."""
-    f_bare = oscillator(corner, f"unshunted_c{code}", code, UNSHUNTED_STEP, shunt=0.0)
-    return 1 - f_shunted / f_bare
+def run_cycles(path, preset, window):
+    """Reference cycles of the closed run: the cycle at which the model's error from the same
+    start enters the lock window, then LOCK_CYCLES for LOCK to rise and HOLD_CYCLES held."""
+    track = model_track(path, preset, 4 * LOCK_CYCLES)
+    entry = measure.window_entry(track, window)
+    if entry is None:
+        raise SystemExit(f"the model's error from {preset.phase * 1e12:.0f} ps never enters the "
+                         f"{window * 1e12:.0f} ps lock window")
+    return max(entry + LOCK_CYCLES + HOLD_CYCLES, RESIDUAL_CYCLES + SPUR_CYCLES), entry
 
 
 # lock voltage
@@ -351,36 +341,11 @@ def startup(corner, preset, volts):
             break
         state = written(vectors)
         volts = state["v(xpll.xlf.zero)"]
-        parked = idle_bias(corner, volts, preset.trim, f"idle_{run}")
-        state.update({node: parked[node] for node in PARKED if node in parked})
         vectors = simulate(f"startup_{run}", corner, preset, STARTUP_MORE, state=state,
                            volts=volts, keep=KEEP)
         elapsed += STARTUP_MORE
     raise SystemExit(f"the pump-off start-up had not settled after {elapsed * 1e9:.0f} ns: "
                      f"vctrl less C1's node {offset * 1e3:.3f} mV")
-
-
-def gain(corner, preset, state, vectors):
-    """Two probes from the start-up's state, GAIN_SPAN apart and centred on the lock voltage
-    estimated from the start-up's own period. Returns the settled gain in Hz/V and the lock
-    voltage it gives from the start-up's point."""
-    vdd = corner["vdd"]
-    target = N_DIV * F_REF
-    start_volts = state["v(xpll.xlf.zero)"]
-    start_f, _ = ring_frequency(vectors, vdd)
-    centre = start_volts + (target - start_f) / KVCO_GUESS
-    points = []
-    for name, volts in (("probe_low", centre - GAIN_SPAN / 2), ("probe_high", centre + GAIN_SPAN / 2)):
-        probe = simulate(name, corner, preset, PROBE, state=state, volts=volts)
-        f, drift = ring_frequency(probe, vdd, periods=2)
-        print(f"# {name} vctrl {volts:.5f} f_ghz {f / 1e9:.5f} drift_ppm {drift:.0f} "
-              f"less c1 {filter_offset(probe) * 1e3:.3f} mv")
-        points.append((volts, f))
-    (low_volts, low_f), (high_volts, high_f) = points
-    slope = (high_f - low_f) / (high_volts - low_volts)
-    if not slope > 0:
-        raise SystemExit(f"the probes read no rising gain: {slope / 1e9:.2f} GHz/V")
-    return slope, start_volts + (target - start_f) / slope
 
 
 # closed run
@@ -392,10 +357,10 @@ def first_edge(corner, preset, state, volts, slope):
     driver's delay."""
     vdd = corner["vdd"]
     target = N_DIV * F_REF
-    edges = [REF_START + k * T_REF for k in range(RELEASE_EDGE + 1)]
+    edges = [REF_START + k * PRE_SPACING for k in range(RELEASE_EDGE + 1)]
     release = edges[-1]
     for run in range(PROBE_RUNS):
-        vectors = simulate(f"first_edge_{run}", corner, preset, release + 0.9 * T_REF,
+        vectors = simulate(f"first_edge_{run}", corner, preset, release + FIRST_EDGE_STOP,
                            ref_edges=edges, state=state, volts=volts)
         f, drift = ring_frequency(vectors, vdd, periods=2)
         error = f / target - 1
@@ -411,19 +376,19 @@ def first_edge(corner, preset, state, volts, slope):
     fb = measure.crossings(t, vectors["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > release]
     if len(fb) != 1:
-        raise SystemExit(f"{len(fb)} FB edges within 0.9 reference cycles of the restart, 1 expected")
+        raise SystemExit(f"{len(fb)} FB edges within {FIRST_EDGE_STOP * 1e9:.1f} ns of the restart, 1 expected")
     driver = pin_edges(t, vectors["v(ref)"], vdd / 2, [release])[0] - release
     return volts, error, fb[0], driver
 
 
-def closed(corner, preset, state, volts, fb, driver):
+def closed(corner, preset, state, volts, fb, driver, cycles):
     """From the same state as the first-edge run and identical to it until then, with the pump's
-    REF edge PHASE_ERROR ahead of the first FB edge at the phase detector, for LOOP_CYCLES."""
-    edges = [REF_START + k * T_REF for k in range(RELEASE_EDGE + 1)]
-    enable = fb - PHASE_ERROR - driver
+    REF edge the preset's phase error ahead of the first FB edge at the phase detector."""
+    edges = [REF_START + k * PRE_SPACING for k in range(RELEASE_EDGE + 1)]
+    enable = fb - preset.phase - driver
     if enable < edges[-1] + REF_HIGH + 50e-12:
         raise SystemExit("the first FB edge comes too soon after the restart to place REF ahead of it")
-    edges += [enable + k * T_REF for k in range(LOOP_CYCLES + 1)]
+    edges += [enable + k * T_REF for k in range(cycles + 1)]
     vectors = simulate("loop", corner, preset, edges[-1] + T_REF / 2, ref_edges=edges,
                        state=state, volts=volts)
     return vectors, edges[RELEASE_EDGE + 1:]
@@ -448,9 +413,19 @@ def pulse_widths(t, wave, level, t0, t1):
     return float(np.mean(widths))
 
 
+def held_cycles(t, lock, level, end):
+    """Reference cycles that LOCK had been asserted at the end without a drop, 0 if it never
+    rose, rose twice or fell after its rise."""
+    rise = measure.crossings(t, lock, level, "rise")
+    fall = measure.crossings(t, lock, level, "fall")
+    if len(rise) != 1 or np.any(fall > rise[0]) or rise[0] >= end:
+        return 0.0, rise
+    return (end - rise[0]) / T_REF, rise
+
+
 def report(corner, vectors, ref_edges):
-    """Phase error at the phase detector's pins every cycle, lock, settling, spur and power.
-    Returns the phase errors."""
+    """Phase error at the phase detector's pins every cycle, LOCK, spur and power. Returns the
+    phase errors, the cycles LOCK held and the FB slips."""
     vdd = corner["vdd"]
     t = vectors["time"]
     ref = pin_edges(t, vectors["v(ref)"], vdd / 2, ref_edges)
@@ -460,6 +435,7 @@ def report(corner, vectors, ref_edges):
         print(f"# cycle {k} phase_error_ps {error * 1e12:.1f} "
               f"vctrl {np.interp(ref[k], t, vectors['v(vctrl)']):.5f}")
     print(f"ref_driver_ps = {(ref[0] - ref_edges[0]) * 1e12:.1f}")
+    print(f"start_phase_error_ps = {errors[0] * 1e12:.1f}")
 
     enable = measure.crossings(t, vectors["v(cp_en)"], vdd / 2, "rise")
     if len(enable) != 1:
@@ -467,21 +443,16 @@ def report(corner, vectors, ref_edges):
     offset = np.interp(enable[0], t, vectors["v(vctrl)"] - vectors["v(xpll.xlf.zero)"])
     print(f"filter_offset_at_enable_mv = {offset * 1e3:.4f}")
 
-    rise = measure.crossings(t, vectors["v(lock)"], vdd / 2, "rise")
-    fall = measure.crossings(t, vectors["v(lock)"], vdd / 2, "fall")
-    window = ref[-HOLD_CYCLES - 1], ref[-1]
-    held = len(rise) > 0 and rise[0] < window[0] and not np.any(fall > rise[0])
-    settled = measure.locked(errors, SETTLED_PS * 1e-12, HOLD_CYCLES)
+    held, rise = held_cycles(t, vectors["v(lock)"], vdd / 2, ref[-1])
     if len(rise):
         print(f"lock_cycles = {(rise[0] - ref[0]) / T_REF:.1f}")
-    print(f"lock_held = {int(held)}")
-    print(f"phase_settled = {settled}")
-    print(f"final_phase_error_ps = {errors[-1] * 1e12:.2f}")
-    print(f"static_phase_error_ps = {np.mean(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
+    print(f"lock_held_cycles = {held:.1f}")
+    slips = measure.feedback_slips(ref, fb)
+    print(f"fb_slips = {slips}")
+
+    window = ref[-SPUR_CYCLES - 1], ref[-1]
     print(f"up_width_ps = {pulse_widths(t, vectors['v(up)'], vdd / 2, *window) * 1e12:.1f}")
     print(f"dn_width_ps = {pulse_widths(t, vectors['v(dn)'], vdd / 2, *window) * 1e12:.1f}")
-    print(f"locked = {int(held and settled == 1)}")
-
     out = measure.crossings(t, vectors["v(clkout)"], vdd / 2, "rise")
     out = out[(out >= window[0]) & (out < window[1])]
     if len(out) < 2:
@@ -490,11 +461,11 @@ def report(corner, vectors, ref_edges):
     duty, rise_time, fall_time = measure.clock_shape(t, vectors["v(clkout)"], 0.0, vdd, *window)
     print(f"clkout_duty_pct = {duty * 100:.1f}")
     print(f"clkout_edge_ps = {max(rise_time, fall_time) * 1e12:.1f}")
-    print(f"spur_dbc = {measure.spur_dbc(out, F_REF, cycles=HOLD_CYCLES):.1f}")
+    print(f"spur_dbc = {measure.spur_dbc(out, F_REF, cycles=SPUR_CYCLES):.1f}")
     power = measure.power_mw(t, vectors["i(vsupply)"], vdd, *window)
     print(f"supply_current_ma = {power / vdd:.3f}")
     print(f"power_mw = {power:.3f}")
-    return errors
+    return errors, held, slips
 
 
 def model_track(path, preset, cycles, scale=1.0):
@@ -506,7 +477,7 @@ def model_track(path, preset, cycles, scale=1.0):
         scaled.write_text(re.sub(r"^icp_unit = \S+$", f"icp_unit = {unit * scale:.6g}", text,
                                  flags=re.MULTILINE))
         path = scaled
-    return model_run.step_response(path, preset.code, preset.trim, N_DIV, PHASE_ERROR,
+    return model_run.step_response(path, preset.code, preset.trim, N_DIV, preset.phase,
                                    cycles)["phase_error_s"]
 
 
@@ -539,9 +510,9 @@ def fitted_gain(path, preset, errors):
 def model_agreement(path, preset, errors):
     """The model from the same code, trim and phase error against the transistors: the larger of
     the cycle-by-cycle difference over the first error and the difference of the loop gains that
-    fit the two step responses."""
+    fit the two step responses. Returns the model's track."""
     errors = np.asarray(errors)
-    model = model_track(path, preset, len(errors) - 1)
+    model = np.asarray(model_track(path, preset, len(errors) - 1))
     for k, (ours, theirs) in enumerate(zip(errors, model)):
         print(f"# cycle {k} model_phase_error_ps {theirs * 1e12:.1f} difference_ps "
               f"{(theirs - ours) * 1e12:.1f}")
@@ -550,6 +521,34 @@ def model_agreement(path, preset, errors):
     print(f"model_track_error_pct = {track:.1f}")
     print(f"model_gain_fit = {scale:.3f}")
     print(f"model_error_pct = {max(track, abs(scale - 1) * 100):.1f}")
+    return model[:len(errors)]
+
+
+def lock_verdict(errors, model, held, slips, params):
+    """Lock judged against the model's track, with the static phase error split into the
+    model's own tail (R1 C1) and the part the model does not hold."""
+    settle = params["r1"] * params["c1"] / T_REF
+    proof = measure.lock_proof(errors, model, held, slips, settle, cycles=RESIDUAL_CYCLES)
+    entry = measure.window_entry(errors, params["window_delay_s"])
+    print(f"window_entry_cycle = {entry if entry is not None else -1}")
+    static = float(np.mean(errors[-SPUR_CYCLES:]))
+    tail = float(np.mean(model[-SPUR_CYCLES:]))
+    print(f"static_phase_error_ps = {static * 1e12:.2f}")
+    print(f"static_model_tail_ps = {tail * 1e12:.2f}")
+    print(f"static_not_in_model_ps = {(static - tail) * 1e12:.2f}")
+    print(f"r1c1_cycles = {settle:.1f}")
+    print(f"residual_mean_ps = {proof['residual_mean'] * 1e12:.2f}")
+    print(f"residual_slope_ps_per_cycle = {proof['residual_slope'] * 1e12:.3f}")
+    print(f"residual_drift_ps = {proof['residual_drift'] * 1e12:.2f}")
+    print(f"residual_bound_ps = {proof['bound'] * 1e12:.2f}")
+    print(f"locked = {proof['locked']}")
+
+
+def write_tracks(errors, model):
+    with open(spice.rundir() / "tracks.csv", "w") as handle:
+        handle.write("cycle,transistor_ps,model_ps\n")
+        for k, (ours, theirs) in enumerate(zip(errors, model)):
+            handle.write(f"{k},{ours * 1e12:.3f},{theirs * 1e12:.3f}\n")
 
 
 def main():
@@ -558,40 +557,44 @@ def main():
     if sys.argv[1:]:
         raise SystemExit(f"unknown arguments {sys.argv[1:]}; --model runs the model bench")
     corner = spice.corner()
-    begin = spice.cpu_seconds()
+    begin, wall = spice.cpu_seconds(), time.monotonic()
 
     path = model_bench.fitted(corner["name"])
-    calibrated = model_run.lock_from_reset(path, N_DIV)
-    print(f"model_code = {calibrated['code']}")
-    print(f"trim = {calibrated['trim']}")
+    preset, volts, _, params = preset_from_model(path, corner["name"])
+
+    # the filter moves to the lock voltage by the transistors' gain at the code
+    slope = model_bench.code_check(path, preset.code, N_DIV)["kvco_transistor_hz_per_v"]
+    cycles, entry = run_cycles(path, preset, params["window_delay_s"])
+    print(f"code = {preset.code}")
+    print(f"trim = {preset.trim}")
+    print(f"model_lock_vctrl_v = {volts:.5f}")
+    print(f"kvco_ghz_per_v = {slope / 1e9:.2f}")
+    print(f"planned_cycles = {cycles}")
+    print(f"model_window_entry_cycle = {entry}")
     print(f"model_cpu_min = {(spice.cpu_seconds() - begin) / 60:.1f}")
     mark = spice.cpu_seconds()
 
-    code, f_search = search(corner)
-    preset = Preset(code, calibrated["trim"])
-    print(f"preset_code = {code}")
-    print(f"cshunt_slowdown_pct = {shunt_slowdown(corner, code, f_search) * 100:.2f}")
-    guess = V_SEARCH + (N_DIV * F_REF - f_search) / KVCO_GUESS
-    print(f"search_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
-    mark = spice.cpu_seconds()
-
-    state, vectors, elapsed = startup(corner, preset, guess)
+    state, vectors, elapsed = startup(corner, preset, volts)
+    start_f, _ = ring_frequency(vectors, corner["vdd"])
+    volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope
     print(f"startup_ns = {elapsed * 1e9:.0f}")
     print(f"startup_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
     mark = spice.cpu_seconds()
 
-    slope, volts = gain(corner, preset, state, vectors)
-    print(f"kvco_ghz_per_v = {slope / 1e9:.2f}")
     volts, error, fb, driver = first_edge(corner, preset, state, volts, slope)
     print(f"lock_vctrl_v = {volts:.5f}")
     print(f"start_error_ppm = {error * 1e6:.0f}")
     print(f"probe_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
     mark = spice.cpu_seconds()
 
-    vectors, ref_edges = closed(corner, preset, state, volts, fb, driver)
+    vectors, ref_edges = closed(corner, preset, state, volts, fb, driver, cycles)
     print(f"closed_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
-    errors = report(corner, vectors, ref_edges)
-    model_agreement(path, preset, errors)
+    errors, held, slips = report(corner, vectors, ref_edges)
+    measured = preset._replace(phase=float(errors[0]))
+    model = model_agreement(path, measured, errors)
+    lock_verdict(errors, model, held, slips, params)
+    write_tracks(errors, model)
+    print(f"wall_min = {(time.monotonic() - wall) / 60:.1f}")
     print(f"cpu_min = {(spice.cpu_seconds() - begin) / 60:.1f}")
 
 

@@ -120,15 +120,61 @@ def edge_phase(ref_edges, fb_edges):
     return nearest - ref
 
 
-def locked(phase_errors, window, count):
-    """1 if each of the last count phase errors lies within plus or minus window, else 0."""
+def feedback_slips(ref_edges, fb_edges):
+    """FB edges gained (positive) or lost (negative) over a run: the FB edges from half a
+    reference period before the first REF edge to half one after the last, less the REF edges."""
+    ref = _increasing(_series(ref_edges, "ref_edges", 2), "ref_edges")
+    fb = _increasing(_series(fb_edges, "fb_edges"), "fb_edges")
+    half = float(np.mean(np.diff(ref))) / 2
+    inside = (fb >= ref[0] - half) & (fb < ref[-1] + half)
+    return int(np.count_nonzero(inside)) - len(ref)
+
+
+def window_entry(phase_errors, window):
+    """First cycle from which every phase error lies inside plus or minus window, or None."""
     window = _number(window, "window")
     if window <= 0:
         raise ValueError(f"window must be positive, got {window}")
-    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
-        raise ValueError(f"count must be a positive integer, got {count!r}")
-    errors = _series(phase_errors, "phase_errors", count)
-    return int(np.all(np.abs(errors[-count:]) <= window))
+    errors = _series(phase_errors, "phase_errors")
+    outside = np.nonzero(np.abs(errors) >= window)[0]
+    if len(outside) == 0:
+        return 0
+    return None if outside[-1] == len(errors) - 1 else int(outside[-1]) + 1
+
+
+def lock_proof(transistor, model, held_cycles, slips, settle_cycles, cycles=24, jitter=5e-12,
+               share=0.01):
+    """Whether a closed-loop run reached and held lock, judged against the model's track from
+    the same start.
+
+    transistor and model are phase errors every reference cycle (s), the model's at least as
+    long. held_cycles is how long LOCK had been asserted without a drop at the end of the run (0
+    if it never rose or fell again). slips is the run's FB edge count less its REF edges. Over
+    the last `cycles` cycles the residual (transistor less model) must have a mean within
+    jitter plus share of the first error, and a fitted slope that moves it less than that over
+    settle_cycles (the filter's R1 C1 in reference cycles). Returns the figures and locked (0 or
+    1).
+    """
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 2:
+        raise ValueError(f"cycles must be an integer of at least 2, got {cycles!r}")
+    measured = _series(transistor, "transistor", cycles)
+    predicted = _series(model, "model", len(measured))[:len(measured)]
+    held = _number(held_cycles, "held_cycles")
+    settle = _number(settle_cycles, "settle_cycles")
+    if held < 0 or settle <= 0:
+        raise ValueError(f"held_cycles {held} must not be negative and settle_cycles {settle} must be positive")
+    if isinstance(slips, bool) or not isinstance(slips, (int, np.integer)):
+        raise ValueError(f"slips must be an integer, got {slips!r}")
+
+    residual = (measured - predicted)[-cycles:]
+    index = np.arange(cycles)
+    slope = float(np.polyfit(index, residual, 1)[0])
+    mean = float(np.mean(residual))
+    bound = _number(jitter, "jitter") + _number(share, "share") * abs(measured[0])
+    drift = slope * settle
+    locked = held > 0 and slips == 0 and abs(mean) <= bound and abs(drift) < bound
+    return {"residual_mean": mean, "residual_slope": slope, "residual_drift": drift, "bound": bound,
+            "held_cycles": held, "slips": slips, "locked": int(locked)}
 
 
 def model_error_pct(transistor, model):

@@ -120,10 +120,17 @@ Nheader source pre_enb vdd vdd pmos_rvt l=40n nfin=400 $ rvt and long to block l
 Ndrive vctrl gate source vdd pmos_slvt l=20n nfin=1200 $ carries the sink plus the charging current of the filter
 Nsink vctrl bgate foot vss nmos_slvt l=40n nfin=400 $ 1 ma narrows the drive current range, and its leakage offsets the header's
 Nfoot foot en vss vss nmos_rvt l=20n nfin=520
-Rzero vctrl comp {150*rscale}
+Rzero zmid comp {120*rscale}
 Cmiller comp gate {3p*cscale}
 Cw_source source vss {wire_c}
 Cw_foot foot vss {wire_c}
 Cw_comp comp vss {wire_c}
+
+* miller path switch, open while the buffer is off
+* Without it the off buffer hung the miller capacitor on vctrl through the gate's park switch, a
+* 3 pF and 14 kohm branch with its corner near 3.7 MHz, inside the loop's bandwidth.
+Nzn vctrl en zmid vss nmos_slvt l=20n nfin=256 $ wide, since its on-resistance (about 30 ohm) adds to rzero
+Nzp vctrl pre_enb zmid vdd pmos_slvt l=20n nfin=256
+Cw_zmid zmid vss {wire_c}
 
 .ends vref

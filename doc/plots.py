@@ -5,7 +5,7 @@
 
 BUILD_SPEC_FOLDER is build/signoff/shortringclock/spec (or a signoff sim folder with the same
 layout). Writes doc/tuning_curves.png from bands/tt/bands.csv, doc/lock_transient.png from
-the phase errors that the loop bench prints at tt, transistors and model, and
+the loop bench's tracks of the transistors and the model at tt (tracks.csv), and
 doc/phase_noise.png from the noise budget's spectra at its worst corner. PLOT names some of
 tuning_curves, lock_transient and phase_noise; without it all three are drawn. The PNGs are
 generated: rerun this script after the runs change.
@@ -48,23 +48,30 @@ def tuning_curves(spec):
 
 
 def lock_transient(spec):
-    path = spec / "loop" / "tt" / "command.log"
-    rows = re.findall(r"^# cycle (\d+) phase_error_ps (\S+) vctrl (\S+)", path.read_text(), re.MULTILINE)
+    folder = spec / "loop" / "tt"
+    rows = list(csv.DictReader((folder / "tracks.csv").open()))
     if not rows:
-        raise SystemExit(f"{path} holds no phase errors")
-    model = re.findall(r"^# cycle (\d+) model_phase_error_ps (\S+)", path.read_text(), re.MULTILINE)
-    if not model:
-        raise SystemExit(f"{path} holds no model phase errors")
-    cycles = [int(cycle) for cycle, _, _ in rows]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
-    top.plot(cycles, [float(error) for _, error, _ in rows], marker=".", lw=0.8, label="transistors")
-    top.plot([int(cycle) for cycle, _ in model], [float(error) for _, error in model], lw=0.8,
-             ls="--", label="model")
+        raise SystemExit(f"{folder / 'tracks.csv'} is empty")
+    log = (folder / "command.log").read_text()
+    vctrl = re.findall(r"^# cycle (\d+) phase_error_ps \S+ vctrl (\S+)", log, re.MULTILINE)
+    lock = re.findall(r"^lock_cycles = (\S+)", log, re.MULTILINE)
+    window = re.findall(r"^fit_window_ref_ps = (\S+)", log, re.MULTILINE)
+    if not vctrl or not lock or not window:
+        raise SystemExit(f"{folder / 'command.log'} lacks vctrl, lock_cycles or fit_window_ref_ps")
+    cycles = [int(row["cycle"]) for row in rows]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.6, 4.6), dpi=100, sharex=True)
+    top.plot(cycles, [float(row["transistor_ps"]) for row in rows], marker=".", lw=0.8,
+             label="transistors (schematic)")
+    top.plot(cycles, [float(row["model_ps"]) for row in rows], lw=0.8, ls="--", label="model")
+    for edge in (1, -1):
+        top.axhline(edge * float(window[-1]), color="grey", lw=0.5, ls=":")
+    top.axvline(float(lock[-1]), color="green", lw=0.8, label="LOCK asserted")
     top.axhline(0, color="grey", lw=0.5)
     top.legend(fontsize=7)
     top.set_ylabel("FB - REF (ps)")
-    top.set_title("Whole loop from the lock voltage, tt: transistors (schematic) and model", fontsize=9)
-    bottom.plot(cycles, [1e3 * float(vctrl) for _, _, vctrl in rows], marker=".", lw=0.8)
+    top.set_title("Whole loop from a phase error, tt", fontsize=9)
+    bottom.plot([int(cycle) for cycle, _ in vctrl], [1e3 * float(volts) for _, volts in vctrl],
+                marker=".", lw=0.8)
     bottom.set_xlabel("reference cycle after the pump's enable")
     bottom.set_ylabel("vctrl (mV)")
     figure.tight_layout()

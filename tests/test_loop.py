@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import loop
+import measure
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -179,13 +180,13 @@ def bench():
 
 
 def test_move_takes_the_followers_along(bench):
-    state = {"v(vctrl)": 0.4800, "v(xpll.xlf.zero)": 0.4801, "v(xpll.xvref.comp)": 0.4799,
+    state = {"v(vctrl)": 0.4800, "v(xpll.xlf.zero)": 0.4801, "v(xpll.xreg.in)": 0.4799,
              "v(xpll.xcp.park)": 0.4780, "v(xpll.xvref.gate)": 0.3400}
     lines = bench.initial(state, 0.4850)
     values = {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in lines}
     assert values["v(vctrl)"] == pytest.approx(0.4850)
     assert values["v(xpll.xlf.zero)"] == pytest.approx(0.4850)
-    assert values["v(xpll.xvref.comp)"] == pytest.approx(0.4849)
+    assert values["v(xpll.xreg.in)"] == pytest.approx(0.4849)
     assert values["v(xpll.xcp.park)"] == pytest.approx(0.4830)
     assert values["v(xpll.xvref.gate)"] == pytest.approx(0.3400)
     assert state["v(vctrl)"] == 0.4800
@@ -260,3 +261,52 @@ def test_agreement_takes_the_larger_figure(bench, monkeypatch, capsys):
     assert float(printed["model_gain_fit"]) == pytest.approx(1.3, rel=0.01)
     assert float(printed["model_error_pct"]) == pytest.approx(30, abs=1)
     assert float(printed["model_error_pct"]) >= float(printed["model_track_error_pct"])
+
+
+# the lock criterion on the model's own tracks (tt parameters, code 5, trim 40)
+
+@pytest.fixture(scope="module")
+def model_tracks(tmp_path_factory):
+    import run as model_run
+    params = CASES / "model_tt.params"
+    leaky = tmp_path_factory.mktemp("leak") / "model_leak.params"
+    leaky.write_text(params.read_text() + "leak = 0.3e-6\n")
+    clean = model_run.step_response(params, 5, 40, 20, 150e-12, 44)["phase_error_s"]
+    leak = model_run.step_response(leaky, 5, 40, 20, 150e-12, 44)["phase_error_s"]
+    settle = 1.015e3 * 225e-12 / 4e-9
+    return np.asarray(clean), np.asarray(leak), settle
+
+
+def test_clean_model_passes_against_itself(model_tracks):
+    clean, _, settle = model_tracks
+    assert measure.lock_proof(clean, clean, 10, 0, settle)["locked"] == 1
+
+
+def test_leak_on_vctrl_fails(model_tracks):
+    clean, leak, settle = model_tracks
+    proof = measure.lock_proof(leak, clean, 10, 0, settle)
+    assert proof["residual_mean"] > proof["bound"]
+    assert proof["locked"] == 0
+
+
+def test_slipped_cycle_fails(model_tracks):
+    clean, _, settle = model_tracks
+    ref = 10e-9 + np.arange(len(clean)) * 4e-9
+    fb = ref + clean
+    # FB falls a whole period behind from cycle 30: its edge there is lost
+    slipped = np.concatenate((fb[:30], fb[31:]))
+    errors = measure.edge_phase(ref, slipped)
+    slips = measure.feedback_slips(ref, slipped)
+    assert slips == -1
+    assert measure.lock_proof(errors, clean, 10, slips, settle)["locked"] == 0
+
+
+def test_lock_held_counts_one_rise_without_a_drop(bench):
+    t = np.linspace(0, 200e-9, 20001)
+    lock = np.where(t > 150e-9, 0.7, 0.0)
+    held, rise = bench.held_cycles(t, lock, 0.35, 190e-9)
+    assert held == pytest.approx(10, abs=0.01) and len(rise) == 1
+    dropped = lock.copy()
+    dropped[(t > 170e-9) & (t < 175e-9)] = 0.0
+    assert bench.held_cycles(t, dropped, 0.35, 190e-9)[0] == 0
+    assert bench.held_cycles(t, np.zeros_like(t), 0.35, 190e-9)[0] == 0

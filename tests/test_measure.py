@@ -69,13 +69,79 @@ def test_edge_phase_pairs_the_nearest_edge():
     assert measure.edge_phase(ref, fb) == pytest.approx([0.1e-9, -0.2e-9, 0.2e-9])
 
 
-def test_locked_looks_at_the_last_samples_only():
-    errors = [1e-9, -1e-9, 50e-12, -80e-12, 100e-12]
-    assert measure.locked(errors, 100e-12, 3) == 1
-    assert measure.locked(errors, 100e-12, 4) == 0
-    assert measure.locked(errors[::-1], 100e-12, 3) == 0
+def test_slips_count_gained_and_lost_edges():
+    ref = 1e-9 + np.arange(40) * 4e-9
+    assert measure.feedback_slips(ref, ref + 100e-12) == 0
+    lost = np.concatenate((ref[:20] + 100e-12, ref[21:] + 100e-12))
+    assert measure.feedback_slips(ref, lost) == -1
+    gained = np.sort(np.append(ref + 100e-12, ref[10] + 2e-9))
+    assert measure.feedback_slips(ref, gained) == 1
+    # edges outside the run are not counted
+    assert measure.feedback_slips(ref, np.concatenate(([ref[0] - 3e-9], ref, [ref[-1] + 3e-9]))) == 0
+
+
+def test_window_entry_is_the_first_cycle_that_stays_inside():
+    errors = [800e-12, 500e-12, 300e-12, 400e-12, 200e-12, 100e-12]
+    assert measure.window_entry(errors, 374e-12) == 4
+    assert measure.window_entry([-e for e in errors], 374e-12) == 4
+    assert measure.window_entry(errors[2:], 500e-12) == 0
+    assert measure.window_entry(errors[::-1], 374e-12) is None
     with pytest.raises(ValueError):
-        measure.locked(errors, 100e-12, 6)
+        measure.window_entry(errors, 0)
+
+
+def track(cycles=44, start=150e-12):
+    return start * np.exp(-np.arange(cycles + 1) / 7.0)
+
+
+def test_lock_proof_of_a_matching_run():
+    model = track()
+    proof = measure.lock_proof(model + 1e-12, model, 10, 0, 57)
+    assert proof["locked"] == 1
+    assert proof["residual_mean"] == pytest.approx(1e-12)
+    assert proof["residual_slope"] == pytest.approx(0, abs=1e-18)
+    assert proof["bound"] == pytest.approx(5e-12 + 0.01 * 151e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_proof_fails_an_offset_in_either_sign(sign):
+    model = track()
+    assert measure.lock_proof(model + sign * 7e-12, model, 10, 0, 57)["locked"] == 0
+    assert measure.lock_proof(model + sign * 6e-12, model, 10, 0, 57)["locked"] == 1
+
+
+def test_lock_proof_fails_a_creeping_residual():
+    model = track()
+    creep = np.zeros_like(model)
+    creep[-24:] = 0.2e-12 * np.arange(24)
+    proof = measure.lock_proof(model + creep, model, 10, 0, 57)
+    assert proof["residual_slope"] == pytest.approx(0.2e-12)
+    assert proof["residual_drift"] == pytest.approx(0.2e-12 * 57)
+    assert abs(proof["residual_mean"]) < proof["bound"]
+    assert proof["locked"] == 0
+    assert measure.lock_proof(model + creep, model, 10, 0, 20)["locked"] == 1
+
+
+def test_lock_proof_needs_lock_held_and_no_slip():
+    model = track()
+    assert measure.lock_proof(model, model, 0, 0, 57)["locked"] == 0
+    assert measure.lock_proof(model, model, 10, -1, 57)["locked"] == 0
+    assert measure.lock_proof(model, model, 10, 1, 57)["locked"] == 0
+
+
+@pytest.mark.parametrize("transistor, model", [
+    (None, track()), (track(), None), (track()[:10], track()), (track(), track()[:30]),
+    (np.append(track()[:-1], np.nan), track())])
+def test_lock_proof_of_garbled_tracks_fails(transistor, model):
+    with pytest.raises(ValueError):
+        measure.lock_proof(transistor, model, 10, 0, 57)
+
+
+def test_lock_proof_refuses_garbled_arguments():
+    model = track()
+    for held, slips, settle in ((-1, 0, 57), (10, 0.5, 57), (10, 0, 0), ("x", 0, 57)):
+        with pytest.raises(ValueError):
+            measure.lock_proof(model, model, held, slips, settle)
 
 
 # reference spur
@@ -175,9 +241,11 @@ def test_garbled_arguments_fail():
     with pytest.raises(ValueError):
         measure.edge_phase([1e-9, float("nan")], [1e-9])
     with pytest.raises(ValueError):
-        measure.locked([0.0, float("nan")], 1e-10, 1)
+        measure.window_entry([0.0, float("nan")], 1e-10)
     with pytest.raises(ValueError):
-        measure.locked([0.0], -1e-10, 1)
+        measure.feedback_slips([1e-9], [1e-9])
+    with pytest.raises(ValueError):
+        measure.feedback_slips([1e-9, 5e-9], [2e-9, float("nan")])
     with pytest.raises(ValueError):
         measure.spur_dbc(modulated_edges(1e-3), 0)
     with pytest.raises(ValueError):

@@ -5,6 +5,7 @@ import subprocess
 
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 from scipy.linalg import expm
 
 import bench as model_bench
@@ -342,3 +343,36 @@ def test_code_check_of_garbled_readings_fails(garble):
         readings[0.48], readings[0.50] = readings[0.50], readings[0.48]
     with pytest.raises(model_bench.fit.FitError):
         model_bench.check_figures(5, 0.49, f_model, 17e9, readings)
+
+
+def test_ring_phase_across_a_table_voltage(bench):
+    # UP held from the first REF edge with the dividers in restart lifts vreg from 0.47 V across
+    # the table's 0.48 V, and the first FB edge after the release follows the ring's phase
+    # through both segments
+    params = run.read_params(PARAMS)
+    start, enable, release, n = 0.47, 1.015e-9, 25.015e-9, 20
+    values = simulate(bench, [1.0, 25.0], vstart=start, enable_edge=0, release_edge=1, stop_ns=40.0)
+    fb = float(values["fb_edge_ns"][0]) * 1e-9
+
+    current = 35 * params["icp_unit"]
+    r1, c1, c2 = params["r1"], params["c1"], params["c2"]
+    tau = r1 * c1 * c2 / (c1 + c2)
+    across = current * r1 * c1 / (c1 + c2)
+    pole = 2 * math.pi * params["reg_pole_hz"]
+
+    def vctrl(t):
+        h = max(t - enable, 0.0)
+        return start + (current * h + c1 * across * (1 - math.exp(-h / tau))) / (c1 + c2)
+
+    def slope(t, y):
+        return [pole * (vctrl(t) - y[0]), float(np.interp(y[0], params["ring_volts"], params["ring_freq"][5]))]
+
+    path = solve_ivp(slope, (0, fb), [start, 0.0], method="DOP853", rtol=1e-12, atol=[1e-12, 1e-9],
+                     max_step=1e-12, dense_output=True)
+    assert path.sol(enable + 5e-9)[0] > 0.48
+    threshold = math.ceil(path.sol(release)[1]) + n
+    low, high = release, fb
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if path.sol(middle)[1] < threshold else (low, middle)
+    assert fb == pytest.approx(high + params["div_delay_s"], abs=20e-15)
