@@ -2,16 +2,19 @@
 """Noise budget at 5 GHz: an estimate from simulated sensitivities and device noise, never the
 jitter of a transient, since ngspice devices are silent in transient.
 
-The loop is the model fitted to the blocks at the corner, locked from reset with its gain
-calibration. The ring, regulator, pump and edge noise are simulated on transistors at the lock
-point that the loop bench's own search finds. The reference's noise lies outside the IP and is
-left out.
+The loop is the model fitted to the blocks at the corner, locked from reset with its band search
+and gain calibration. The ring, regulator, pump and edge noise are simulated on transistors at
+the band code that search ends on, with the ring supply at which that code runs 5 GHz. The
+reference's noise lies outside the IP and is left out.
 """
 
 import csv
 import math
 import pathlib
 import sys
+import time
+
+STARTED = time.monotonic()
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 for folder in ("budget", "benches", "model"):
@@ -84,31 +87,35 @@ def main():
     # loop after gain trim
     path = model_bench.fitted(corner["name"])
     params, locked, response, trimmed = trimmed_loop(path)
-    print(f"model_code = {locked['code']}")
-    print(f"trim = {locked['trim']}")
+    code, trim = locked["code"], locked["trim"]
+    print(f"code = {code}")
+    print(f"trim = {trim}")
     print(f"kvco_ghz_per_v = {trimmed['kvco'] / 1e9:.4g}")
     print(f"loop_bw_mhz = {response['bw_hz'] / 1e6:.4g}")
     print(f"loop_peaking_db = {response['peaking_db']:.3g}")
-    print(f"model_cpu_min = {(spice.cpu_seconds() - begin) / 60:.2f}")
+    print(f"model_cpu_s = {spice.cpu_seconds() - begin:.1f}")
 
-    # lock point on transistors
+    # lock point on transistors at the model's code
     mark = spice.cpu_seconds()
-    point = ring.lock_point(corner)
+    model_vctrl, _ = model_run.lock_volts(params, code, N_DIV)
+    point = ring.lock_point(corner, code, model_vctrl + params["reg_offset"], trimmed["kvco"])
     vctrl = point["supply"] - params["reg_offset"]
-    print(f"code = {point['code']}")
     print(f"vreg_v = {point['supply']:.5f}")
     print(f"vctrl_v = {vctrl:.5f}")
-    if point["code"] != locked["code"]:
-        print(f"# the transistor search picked code {point['code']}, the model's search {locked['code']}")
+    print(f"kvco_transistor_ghz_per_v = {point['gain'] / 1e9:.4g}")
+    print(f"kvco_difference_pct = {100 * (point['gain'] / trimmed['kvco'] - 1):.2f}")
+    print(f"lock_cpu_s = {spice.cpu_seconds() - mark:.1f}")
 
     # block noise
-    oscillator = ring.ring_noise(corner, point["code"], point["supply"])
-    print(f"ring_cpu_min = {(spice.cpu_seconds() - mark) / 60:.2f}")
     mark = spice.cpu_seconds()
-    regulator = sources.regulator_noise(corner, point["code"], point["supply"], vctrl)
-    pump = sources.pump_noise(corner, locked["trim"], vctrl)[:2]
-    edge = edges.edge_noise(corner, point["code"], point["supply"])
-    print(f"blocks_cpu_min = {(spice.cpu_seconds() - mark) / 60:.2f}")
+    oscillator = ring.ring_noise(corner, code, point["supply"],
+                                 (point["period"], point["drawn"], point["swing"]))
+    print(f"ring_cpu_s = {spice.cpu_seconds() - mark:.1f}")
+    mark = spice.cpu_seconds()
+    regulator = sources.regulator_noise(corner, code, point["supply"], vctrl)
+    pump = sources.pump_noise(corner, trim, vctrl)[:2]
+    edge = edges.edge_noise(corner, code, point["supply"])
+    print(f"blocks_cpu_s = {spice.cpu_seconds() - mark:.1f}")
 
     # shaped and integrated
     f = noise.grid()
@@ -124,8 +131,9 @@ def main():
     print(f"free_running_1mhz_dbc = "
           f"{float(noise.dbc_per_hz(noise.free_running(1e6, oscillator['white'], oscillator['flicker']))):.1f}")
     write_spectra(spice.rundir() / "phase_noise.csv", f, densities)
-    print(f"cpu_min = {(spice.cpu_seconds() - begin) / 60:.2f}")
     print(f"jitter_ps = {total * 1e12:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    print(f"wall_s = {time.monotonic() - STARTED:.1f}")
 
 
 if __name__ == "__main__":

@@ -40,7 +40,9 @@ RAMP = 100e-12
 RING_SETTLE = 0.5e-9
 RELEASE = 1.0e-9
 RELEASE_EDGE = 20e-12
-COUNT_CYCLES = 14 + N_DIV + 4
+# the count's second fb edge comes 6.51 ns after the release at tt, and the run ends 0.49 ns
+# later
+COUNT_CYCLES = 14 + N_DIV + 1
 CHGTOL = 1e-17
 
 # the phase detector's edges after its power-up has cleared

@@ -19,10 +19,11 @@ import spice  # noqa: E402
 
 NODES = ("n1", "n2", "n3")
 
-# lock point
+# Lock point. A secant that starts within the tolerance still takes a second run, at least
+# LEAST_STEP away, so that the gain between its runs is read over 0.9 MHz or more at tt.
 LOCK_TOLERANCE = 5e-4
 LOCK_RUNS = 4
-GAIN_GUESS = 18e9
+LEAST_STEP = 50e-6
 
 # supply current and period ahead of the kicks
 PROBE_TIME = 4e-9
@@ -43,14 +44,17 @@ PROBE_STEP = 2e-12
 # the mean of its size, and ten kicks a node put it within a factor of 2.7 of thirty a node
 # (tt, code 5, 0.493 V, schematic).
 KICKS_PER_NODE = 10
-KICK_SPACING = 5
+KICK_SPACING = 3
 KICK_START = 3e-9
 KICK_SHARE = 0.01
 KICK_WIDTH = 3e-12
 MAX_STEP = 1e-12
 
-# crossings from 1.5 cycles after a kick are fitted, and 2.5 moved no step by more than 1 fs
-# (tt schematic)
+# Crossings from 1.5 cycles after a kick are fitted, and 2.5 moved no step by more than 1 fs
+# (tt schematic). The transient's length is set by the spacing, which leaves 1.5 settled cycles
+# between kicks at 3. Against kicks 5 cycles apart, the median standard error of a step rose
+# from 0.05% to 0.13%, each node's rms sensitivity moved by at most 0.22% and the mean of h^2
+# over all kicks by 0.003%, for 36% fewer time points (tt, code 5, 0.4924 V, schematic).
 SETTLE_CYCLES = 1.5
 KICK_GUARD = 3e-12
 
@@ -417,6 +421,15 @@ def bias_points(vectors, supply, before, positions):
             for time in times]
 
 
+def operating_point(lines, name):
+    """Every node voltage of a deck's operating point, by name, from an op run."""
+    spice.run(name, "\n".join(lines + [".control", "op", "set filetype=binary", "write op.raw all", ".endc",
+                                       ".end"]) + "\n")
+    vectors = spice.raw(spice.rundir() / name / "op.raw")
+    return {key[2:-1]: float(values[0]) for key, values in vectors.items()
+            if key.startswith("v(") and "#" not in key}
+
+
 def noise_run(corner, code, supply, points, nodes, name="ring_noise"):
     """.noise into each held node at each bias point: the noise current (A^2/Hz) of nodes[k]
     with every ring node held at points[k]. Returns the frequencies and one density a point."""
@@ -424,6 +437,17 @@ def noise_run(corner, code, supply, points, nodes, name="ring_noise"):
     deck += [f"vhold_{node} {node} 0 {points[0][node]:.9g}{' ac 1' if node == NODES[0] else ''}"
              for node in NODES]
     deck += [f"hsense_{node} sense_{node} 0 vhold_{node} 1" for node in NODES]
+
+    # With the ring's nodes held, every other node has the same operating point at every bias
+    # point, so each .noise starts from the first point's, given as .nodeset. Without it each
+    # operating point took dynamic gmin stepping, about 720 iterations and nine tenths of the
+    # run, and the spectra came out the same to the last digit (tt, code 5, 0.4924 V).
+    guesses = [f"v({node})={value:.9g}" for node, value in operating_point(deck, f"{name}_op").items()
+               if node not in NODES and not node.startswith("sense_")]
+    if not guesses:
+        raise spice.SimulationError(f"{name}_op: the operating point holds no node voltage")
+    deck += [".nodeset " + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
+
     deck += [".control"]
     for k, (point, node) in enumerate(zip(points, nodes)):
         deck += [f"alter vhold_{other} dc = {point[other]:.9g}" for other in NODES]
@@ -446,41 +470,49 @@ def noise_run(corner, code, supply, points, nodes, name="ring_noise"):
 
 # the two entry points
 
-def lock_point(corner, target=5e9):
-    """The band code of the loop bench's search at vsearch, and the ring supply at which that
-    code runs target, by secant on the same oscillator deck from the search's frequency.
+def lock_point(corner, code, supply, gain, target=5e9):
+    """The ring supply at which band code `code` runs target on the oscillator deck, by secant
+    from a first supply and gain (the model's at that code). Returns the code, supply and
+    frequency, the gain between the last two runs, and the last run's period, ring current and
+    swing charge.
 
     The secant reads the frequency on n1 and not on clkdiv as the search does. The output
     buffer's coupled input settles for tens of ns after start-up and stretches clkdiv's period
     meanwhile: clkdiv read 2450 ppm below n1 from 2 to 4 ns and 160 ppm below from 10 to 12 ns,
     while n1 moved 54 ppm (a 12 ns run of this deck at tt, code 5, 0.493 V, schematic)."""
-    bench = oscillator_bench()
-    code, f = bench.search(corner)
-    supply, slope = bench.V_SEARCH, GAIN_GUESS
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 16:
+        raise ValueError(f"band code must be a whole number from 0 to 16, got {code!r}")
+    supply = _positive(supply, "first ring supply")
+    slope = _positive(gain, "first gain")
+    last = None
     for run in range(LOCK_RUNS + 1):
+        if not 0 < supply < corner["vdd"]:
+            raise spice.SimulationError(f"code {code}: the secant asks for a ring supply of {supply:.4f} V")
+        period, drawn, swing = probe(corner, code, supply, f"lock_{run}")
+        f = 1 / period
         error = f / target - 1
         print(f"# lock code {code} supply {supply:.5f} v f_ghz {f / 1e9:.5f} error_ppm {error * 1e6:.0f}")
-        if run > 0 and abs(error) < LOCK_TOLERANCE:
-            return {"code": int(code), "supply": float(supply), "f_hz": float(f)}
-        if run == LOCK_RUNS:
-            break
-        if run > 0:
-            slope = (f - last_f) / (supply - last_supply)
+        if last is not None:
+            slope = (f - last[1]) / (supply - last[0])
             if not slope > 0:
                 raise spice.SimulationError(f"code {code} reads no rising supply gain near {supply:.4f} V: "
                                             f"{slope / 1e9:.2f} GHz/V")
-        last_supply, last_f = supply, f
-        supply += (target - f) / slope
-        f = 1 / probe(corner, code, supply, f"lock_{run}")[0]
+            if abs(error) < LOCK_TOLERANCE:
+                return {"code": int(code), "supply": float(supply), "f_hz": float(f), "gain": float(slope),
+                        "period": period, "drawn": drawn, "swing": swing}
+        last = (supply, f)
+        step = (target - f) / slope
+        supply += math.copysign(max(abs(step), LEAST_STEP), step)
     raise spice.SimulationError(f"code {code} is not within {LOCK_TOLERANCE:.0e} of {target / 1e9:g} GHz "
-                                f"after {LOCK_RUNS} runs: {f / 1e9:.5f} GHz at {supply:.5f} V")
+                                f"after {LOCK_RUNS + 1} runs: {f / 1e9:.5f} GHz at {last[0]:.5f} V")
 
 
-def impulse_sensitivity(corner, code, supply, scale=1.0, name="ring_kicks"):
+def impulse_sensitivity(corner, code, supply, scale=1.0, name="ring_kicks", measured=None):
     """Kicks of scale times KICK_SHARE of the swing charge into each ring node in turn, in one
-    transient. Returns the plan, the charge each kick delivered, the fitted steps and the
-    transient's vectors."""
-    period, drawn, swing = probe(corner, code, supply)
+    transient. measured is the period, ring current and swing charge of a probe run at (code,
+    supply), such as the lock point's last run; without it a probe runs first. Returns the plan,
+    the charge each kick delivered, the fitted steps and the transient's vectors."""
+    period, drawn, swing = probe(corner, code, supply) if measured is None else measured
     print(f"# probe f_ghz {1 / period / 1e9:.5f} ring_ma {drawn * 1e3:.4f} swing_fc {swing * 1e15:.2f}")
     plan = kick_plan(period, scale * KICK_SHARE * swing)
     vectors = kick_run(corner, code, supply, period, plan, name)
@@ -494,11 +526,11 @@ def impulse_sensitivity(corner, code, supply, scale=1.0, name="ring_kicks"):
     return plan, charges, steps, vectors
 
 
-def ring_noise(corner, code, supply):
+def ring_noise(corner, code, supply, measured=None):
     """The free-running ring's phase noise at (code, supply): S_phi(f) = white / f^2 +
     flicker / f^3 (rad^2/Hz), with the impulse sensitivity of each node, the device noise into
-    it and each node's share."""
-    plan, charges, steps, vectors = impulse_sensitivity(corner, code, supply)
+    it and each node's share. measured is as for impulse_sensitivity."""
+    plan, charges, steps, vectors = impulse_sensitivity(corner, code, supply, measured=measured)
     if not np.all(charges > 0):
         raise ValueError("a kick delivered no charge")
     h = steps["phase"] / charges

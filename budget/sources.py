@@ -21,9 +21,11 @@ STOP = 1e9
 PER_DECADE = 20
 LEAST_PER_DECADE = 10
 
-# ring load, read as benches/reg.py reads it
+# Ring load, read as benches/reg.py reads it. The four cycles it averages end near 1.2 ns, as the
+# ring runs near 5 GHz at every lock point, and a 2 ns run read the same current and slope as a
+# 3 ns one (tt, code 5).
 RING_STEP_PS = 2
-RING_STOP_PS = 3000
+RING_STOP_PS = 2000
 RING_CYCLES = reg.RING_CYCLES
 SLOPE_STEP = 0.01
 CODES = range(17)

@@ -249,3 +249,137 @@ def test_the_plan_steps_each_node_through_the_cycle():
     assert np.all(np.diff(times) > (ring.KICK_SPACING - 0.1) * PERIOD)
     phases = np.sort(((times - 3e-9) / PERIOD) % 1.0)
     assert np.max(np.diff(phases)) < 1.5 / len(plan)
+
+
+# lock point
+
+CORNER = {"name": "tt", "vdd": 0.7}
+
+
+def linear_ring(monkeypatch, gain, f_at=(0.49, 4.97e9), curve=0.0):
+    """A ring whose probe reads f_at[1] + gain (v - f_at[0]) + curve (v - f_at[0])^2."""
+    runs = []
+
+    def probe(corner, code, supply, name="ring_probe"):
+        runs.append(supply)
+        shift = supply - f_at[0]
+        return 1 / (f_at[1] + gain * shift + curve * shift ** 2), 1.7e-3, 115e-15
+
+    monkeypatch.setattr(ring, "probe", probe)
+    return runs
+
+
+def test_the_secant_reads_the_gain_of_the_transistors(monkeypatch):
+    runs = linear_ring(monkeypatch, 18e9)
+    point = ring.lock_point(CORNER, 5, 0.49, 9e9)
+    assert abs(point["f_hz"] / 5e9 - 1) < ring.LOCK_TOLERANCE
+    assert point["gain"] == approx(18e9, rel=1e-6)
+    assert point["supply"] == approx(runs[-1])
+    assert point["period"] == approx(1 / point["f_hz"])
+    assert point["code"] == 5
+
+
+def test_the_secant_from_a_gain_twice_too_high(monkeypatch):
+    runs = linear_ring(monkeypatch, 16e9, curve=-2e11)
+    point = ring.lock_point(CORNER, 5, 0.49, 32e9)
+    assert abs(point["f_hz"] / 5e9 - 1) < ring.LOCK_TOLERANCE
+    assert len(runs) >= 3
+    # the slope between the last two runs of a curved ring
+    slope = 16e9 - 2e11 * (runs[-1] + runs[-2] - 2 * 0.49)
+    assert point["gain"] == approx(slope, rel=1e-6)
+
+
+def test_a_first_run_on_target_still_takes_a_second(monkeypatch):
+    runs = linear_ring(monkeypatch, 18e9, f_at=(0.49, 5e9 * (1 - 1e-5)))
+    point = ring.lock_point(CORNER, 5, 0.49, 18e9)
+    assert len(runs) == 2
+    assert runs[1] - runs[0] == approx(ring.LEAST_STEP)
+    assert point["gain"] == approx(18e9, rel=1e-6)
+    assert abs(point["f_hz"] / 5e9 - 1) < ring.LOCK_TOLERANCE
+
+
+def test_a_falling_gain_fails(monkeypatch):
+    linear_ring(monkeypatch, -18e9)
+    with pytest.raises(ring.spice.SimulationError):
+        ring.lock_point(CORNER, 5, 0.49, 18e9)
+
+
+def test_a_ring_that_never_arrives_fails(monkeypatch):
+    # the supply it asks for climbs past vdd
+    linear_ring(monkeypatch, 1e8, curve=0.0)
+    with pytest.raises(ring.spice.SimulationError):
+        ring.lock_point(CORNER, 5, 0.49, 18e9)
+
+
+def test_a_secant_that_runs_out_of_runs_fails(monkeypatch):
+    runs = linear_ring(monkeypatch, 16e9, curve=-2e11)
+    monkeypatch.setattr(ring, "LOCK_RUNS", 1)
+    with pytest.raises(ring.spice.SimulationError, match="after 2 runs"):
+        ring.lock_point(CORNER, 5, 0.49, 32e9)
+    assert len(runs) == 2
+
+
+@pytest.mark.parametrize("code, supply, gain", [(17, 0.49, 18e9), (-1, 0.49, 18e9), (True, 0.49, 18e9),
+                                                (5.0, 0.49, 18e9), (5, -0.49, 18e9), (5, 0.49, 0.0),
+                                                (5, float("nan"), 18e9)])
+def test_bad_lock_requests_fail(monkeypatch, code, supply, gain):
+    linear_ring(monkeypatch, 18e9)
+    with pytest.raises(ValueError):
+        ring.lock_point(CORNER, code, supply, gain)
+
+
+# the noise run's starting point
+
+def fake_runs(monkeypatch, tmp_path, vectors):
+    decks = {}
+
+    def run(name, deck, folder=None):
+        decks[name] = deck
+        return ""
+
+    def raw(path):
+        if vectors is None:
+            raise ring.spice.SimulationError(f"no raw file {path}")
+        return vectors
+
+    def wrdata(path, columns):
+        f = np.logspace(3, 10, 36)
+        return f, [np.full_like(f, 1e-11)]
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.spice, "raw", raw)
+    monkeypatch.setattr(ring.spice, "wrdata", wrdata)
+    monkeypatch.setattr(ring, "circuit", lambda corner, code, supply: [
+        "title", "vsupply vdd 0 pwl(0 0 1n 0.7)", "vring ring_supply 0 pwl(0 0 1n 0.49)", ".ic v(n1)=0"])
+    return decks
+
+
+POINTS = [{"n1": 0.1, "n2": 0.2, "n3": 0.3}, {"n1": 0.4, "n2": 0.05, "n3": 0.25}]
+
+
+def test_noise_runs_start_from_the_operating_point(monkeypatch, tmp_path):
+    vectors = {"v(n1)": [0.1], "v(n2)": [0.2], "v(n3)": [0.3], "v(sense_n1)": [1e-6],
+               "v(xout.a)": [0.3512], "v(xbank.b00n1)": [1e-9], "v(n.xbank.nd00a#di)": [0.7],
+               "i(vring)": [-1.7e-3]}
+    decks = fake_runs(monkeypatch, tmp_path, vectors)
+    frequency, densities = ring.noise_run(CORNER, 5, 0.49, POINTS, ["n1", "n2"])
+    assert len(densities) == 2
+    assert "write op.raw all" in decks["ring_noise_op"]
+    nodeset = [line for line in decks["ring_noise"].splitlines() if line.startswith(".nodeset")]
+    assert nodeset == [".nodeset v(xout.a)=0.3512 v(xbank.b00n1)=1e-09"]
+    # each point's holds are set before its own sweep
+    control = decks["ring_noise"].split(".control")[1]
+    assert control.index("alter vhold_n1 dc = 0.4") < control.index("noise v(sense_n2)")
+
+
+def test_a_missing_operating_point_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, None)
+    with pytest.raises(ring.spice.SimulationError):
+        ring.noise_run(CORNER, 5, 0.49, POINTS, ["n1", "n2"])
+
+
+def test_an_operating_point_of_held_nodes_only_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, {"v(n1)": [0.1], "v(n2)": [0.2], "v(n3)": [0.3]})
+    with pytest.raises(ring.spice.SimulationError):
+        ring.noise_run(CORNER, 5, 0.49, POINTS, ["n1", "n2"])
