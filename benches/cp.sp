@@ -1,6 +1,8 @@
 cp bench: up and dn currents over the vctrl window, each trim bit, en low, and net charge in lock
 
-.options method=trap
+* Every operating point of this deck fails its first plain Newton solve at tt and ss_cold and is
+* found by gmin stepping, so the plain attempt is skipped.
+.options method=trap noopiter
 
 Vdd vdd 0 {vdd}
 Iib vdd ibias {10u/rscale}
@@ -66,8 +68,7 @@ Vpreset preset 0 0.48
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set lo = 0
 set hi = "$&supply"
 
@@ -100,12 +101,15 @@ let i_dn_ua = i_dn[4]*1e6
 echo "cp_mismatch_pct = $&cp_mismatch_pct"
 echo "i_up_ua = $&i_up_ua"
 echo "i_dn_ua = $&i_dn_ua"
+set up_code32 = "$&i_up_ua"
+set dn_code32 = "$&i_dn_ua"
 alter vsdn dc = $hi
 alter vsdnb dc = $lo
 
 * every trim bit alone, at 0.48 V
+* bit 5 alone is code 32, which the window sweep has already solved at 0.48 V
 alter vhold dc = 0.48
-foreach bit 0 1 2 3 4 5
+foreach bit 0 1 2 3 4
   alter vst0 dc = $hi
   alter vst1 dc = $hi
   alter vst2 dc = $hi
@@ -129,6 +133,8 @@ foreach bit 0 1 2 3 4 5
   echo "i_up_ua_bit$bit = $bit_up"
   echo "i_dn_ua_bit$bit = $&bit_dn"
 end
+echo "i_up_ua_bit5 = $up_code32"
+echo "i_dn_ua_bit5 = $dn_code32"
 
 * en low at code 32, read at the end of a transient because the operating point with every source off fails at ss_cold
 alter vst0 dc = $hi
@@ -156,7 +162,14 @@ echo "i_en_low_up_na = $off_up"
 echo "i_en_low_dn_na = $&off_dn"
 
 * net charge with up and dn pulsing together, over cycles 3 to 5
-tran 1p 21.5n
+* The kit's devices hold too little charge to reach the default chgtol, so without a tighter one
+* every step is the largest step and the quiet parts of a cycle cost as much as the pulses. With
+* trtol=2 the charge is within 0.0004 fC of a run at a 0.25 ps step at tt and ss_cold, as close as
+* a fixed 1 ps step comes.
+* The integral is of the filter's own charge, so the trapezoidal ringing that longer steps put on
+* a source current cancels in it. The en-low reads above take one point and keep their 5 ps step.
+option chgtol=1e-18 trtol=2
+tran 1p 21.5n 0 20p
 meas tran charge integ i(vsense) from=9n to=21n
 meas tran v_start find v(filter) at=9n
 meas tran v_end find v(filter) at=21n
@@ -164,6 +177,9 @@ let cp_net_charge_fc = charge/3*1e15
 let vctrl_drift_uv = (v_end - v_start)/3*1e6
 echo "cp_net_charge_fc = $&cp_net_charge_fc"
 echo "vctrl_drift_uv = $&vctrl_drift_uv"
+
+* cpu and wall time, for the post script
+shell python3 $ROOT/benches/runtime.py probe
 .endc
 
 .end

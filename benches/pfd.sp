@@ -1,6 +1,9 @@
 pfd bench: overlap in lock, lock-window delays and a 100 ps phase error of each sign
 
-.options method=trap
+* The kit's devices hold too little charge to reach the default chgtol, so without a tighter one
+* every step is the largest step and the quiet parts of a cycle cost as much as the edges. trtol
+* is held at 3 because the default of 7 stalls on a kit inverter's inner drain node at tt.
+.options method=trap chgtol=1e-18 trtol=3
 
 * the supply ramps up from zero, because a latch state gives the operating point no unique answer
 Vdd vdd 0 pwl(0 0 100p {vdd})
@@ -59,18 +62,19 @@ Xwires2 fb2 up2 dn2 upb2 dnb2 wires
 Xlr0 0 vdd rl0 lr0 INVx1_ASAP7_75t_R
 Xlf0 0 vdd fl0 lf0 INVx1_ASAP7_75t_R
 
-.tran 0.5p 12n
+* the run ends 1.5 ns past the measured edges, beyond the longest lock window the rows accept
+.tran 0.5p 6.5n 0 20p
 
 .control
 set num_threads=1
 run
 let half = vdd/2
 
-* third cycle (from 8.5 ns), once the power-up state has cleared
-meas tran up_rise when v(up0)=half rise=1 td=8.5n
-meas tran up_fall when v(up0)=half fall=1 td=8.5n
-meas tran dn_rise when v(dn0)=half rise=1 td=8.5n
-meas tran dn_fall when v(dn0)=half fall=1 td=8.5n
+* second cycle (from 4.5 ns), since the first clears the power-up state
+meas tran up_rise when v(up0)=half rise=1 td=4.5n
+meas tran up_fall when v(up0)=half fall=1 td=4.5n
+meas tran dn_rise when v(dn0)=half rise=1 td=4.5n
+meas tran dn_fall when v(dn0)=half fall=1 td=4.5n
 let first_fall = up_fall
 if dn_fall < up_fall
   let first_fall = dn_fall
@@ -83,28 +87,28 @@ let up_overlap_ps = (first_fall - last_rise)*1e12
 let up_width_lock_ps = (up_fall - up_rise)*1e12
 let dn_width_lock_ps = (dn_fall - dn_rise)*1e12
 
-meas tran ref_rise when v(ref0)=half rise=1 td=8.5n
-meas tran ref_late_rise when v(rl0)=half rise=1 td=8.5n
-meas tran fb_rise when v(fb0)=half rise=1 td=8.5n
-meas tran fb_late_rise when v(fl0)=half rise=1 td=8.5n
+meas tran ref_rise when v(ref0)=half rise=1 td=4.5n
+meas tran ref_late_rise when v(rl0)=half rise=1 td=4.5n
+meas tran fb_rise when v(fb0)=half rise=1 td=4.5n
+meas tran fb_late_rise when v(fl0)=half rise=1 td=4.5n
 let window_ref_ps = (ref_late_rise - ref_rise)*1e12
 let window_fb_ps = (fb_late_rise - fb_rise)*1e12
 let window_diff_ps = window_ref_ps - window_fb_ps
 
 * crossings of upb and dnb against up and dn, on the rising edge of up
-meas tran upb_fall when v(upb0)=half fall=1 td=8.5n
-meas tran dnb_fall when v(dnb0)=half fall=1 td=8.5n
+meas tran upb_fall when v(upb0)=half fall=1 td=4.5n
+meas tran dnb_fall when v(dnb0)=half fall=1 td=4.5n
 let upb_skew_ps = (upb_fall - up_rise)*1e12
 let dnb_skew_ps = (dnb_fall - dn_rise)*1e12
 
-meas tran up_lead_rise when v(up1)=half rise=1 td=8.5n
-meas tran up_lead_fall when v(up1)=half fall=1 td=8.5n
-meas tran dn_lead_rise when v(dn1)=half rise=1 td=8.5n
-meas tran dn_lead_fall when v(dn1)=half fall=1 td=8.5n
-meas tran up_lag_rise when v(up2)=half rise=1 td=8.5n
-meas tran up_lag_fall when v(up2)=half fall=1 td=8.5n
-meas tran dn_lag_rise when v(dn2)=half rise=1 td=8.5n
-meas tran dn_lag_fall when v(dn2)=half fall=1 td=8.5n
+meas tran up_lead_rise when v(up1)=half rise=1 td=4.5n
+meas tran up_lead_fall when v(up1)=half fall=1 td=4.5n
+meas tran dn_lead_rise when v(dn1)=half rise=1 td=4.5n
+meas tran dn_lead_fall when v(dn1)=half fall=1 td=4.5n
+meas tran up_lag_rise when v(up2)=half rise=1 td=4.5n
+meas tran up_lag_fall when v(up2)=half fall=1 td=4.5n
+meas tran dn_lag_rise when v(dn2)=half rise=1 td=4.5n
+meas tran dn_lag_fall when v(dn2)=half fall=1 td=4.5n
 let w_up_lead = up_lead_fall - up_lead_rise
 let w_dn_lead = dn_lead_fall - dn_lead_rise
 let w_up_lag = up_lag_fall - up_lag_rise
@@ -130,6 +134,9 @@ echo "net_fb_lead_ps = $&net_fb_lead_ps"
 echo "up_width_fb_lag_ps = $&up_width_fb_lag_ps"
 echo "dn_width_fb_lag_ps = $&dn_width_fb_lag_ps"
 echo "net_fb_lag_ps = $&net_fb_lag_ps"
+
+* cpu and wall time, for the post script
+shell python3 $ROOT/benches/runtime.py probe
 .endc
 
 .end

@@ -10,6 +10,7 @@ import os
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -22,6 +23,11 @@ ROWS, COLUMNS = 5, 4
 RING_CYCLES = 4
 SETTLE_PS = 6000
 RIPPLE_STOP_PS = 12000
+# The ripple window opens once vreg has settled for SETTLE_TAUS loop time constants, 1 / (2 pi f_ugb),
+# and never later than SETTLE_PS, so a slow corner reads as before. At tt the code 0 start-up error
+# of 2.2 mV falls under 1 uV in 4 ns.
+SETTLE_TAUS = 8
+SETTLE_MIN_PS = 2000
 
 
 def reg_text():
@@ -86,7 +92,12 @@ xbank n1 n2 n3 {rows} {columns} vdd 0 bank
 * the ring's own operating point fails at ss_cold, so it starts from a held state
 .ic v(n1)=0 v(n2)={supply} v(n3)=0
 .tran {step}p {stop}p 0 {step}p
+* Each run ends at this crossing, one cycle past the last that the measures below use, so the
+* second run's level 5 mV higher is inside it too. A measure in the deck makes batch mode run the
+* analysis again after the control section, so it ends with quit.
+.meas tran ring_end when v(n1)={half} rise={4 + RING_CYCLES}
 .control
+set autostop
 run
 meas tran ring_start when v(n1)={half} rise=3
 meas tran ring_stop when v(n1)={half} rise={3 + RING_CYCLES}
@@ -96,6 +107,7 @@ run
 meas tran up_start when v(n1)={half + 0.005} rise=3
 meas tran up_stop when v(n1)={half + 0.005} rise={3 + RING_CYCLES}
 meas tran ring_i_up avg i(vring) from=$&up_start to=$&up_stop
+quit
 .endc
 .end
 """
@@ -155,7 +167,15 @@ wrdata noise.txt onoise_spectrum
 """
 
 
-def ripple_deck(code, supply, step):
+def settle_ps(crossing_hz):
+    """Start of the ripple window: SETTLE_TAUS loop time constants, within SETTLE_MIN_PS and SETTLE_PS."""
+    if not crossing_hz > 0:
+        raise spice.SimulationError(f"loop crossing {crossing_hz} Hz, no settling time")
+    taus = SETTLE_TAUS / (2 * math.pi * crossing_hz) * 1e12
+    return round(min(SETTLE_PS, max(SETTLE_MIN_PS, taus)))
+
+
+def ripple_deck(code, supply, step, settle=SETTLE_PS):
     driver, rows, columns = controls(code)
     half = supply / 2
     return f"""regulator with ring
@@ -173,14 +193,18 @@ xreg vctrl vpre sel vreg ib vdd 0 reg
 xring n1 n2 n3 vreg 0 ring
 xbank n1 n2 n3 {rows} {columns} vdd 0 bank
 .ic v(n1)=0 v(n2)={supply} v(n3)=0
-.tran {step}p {RIPPLE_STOP_PS}p 0 {step}p
+.tran {step}p {settle + RIPPLE_STOP_PS - SETTLE_PS}p 0 {step}p
+* the run ends a cycle past the window, as the ring deck's does
+.meas tran window_end when v(n1)={half} rise={2 + RING_CYCLES} td={settle}p
 .control
+set autostop
 run
-meas tran window_start when v(n1)={half} rise=1 td={SETTLE_PS}p
-meas tran window_stop when v(n1)={half} rise={1 + RING_CYCLES} td={SETTLE_PS}p
+meas tran window_start when v(n1)={half} rise=1 td={settle}p
+meas tran window_stop when v(n1)={half} rise={1 + RING_CYCLES} td={settle}p
 meas tran vreg_avg avg v(vreg) from=$&window_start to=$&window_stop
 meas tran vreg_max max v(vreg) from=$&window_start to=$&window_stop
 meas tran vreg_min min v(vreg) from=$&window_start to=$&window_stop
+quit
 .endc
 .end
 """
@@ -206,6 +230,7 @@ def average_density(frequency, spectrum, low=1e5, high=1e8):
 
 
 def main():
+    started = time.monotonic()
     spice.corner()
     folder = spice.rundir()
     opened_reg = opened(reg_text())
@@ -235,7 +260,9 @@ def main():
         found = spice.measures(log)
         overhead.append(found["supply_current"] - found["load_current"])
 
-        found = spice.measures(spice.run(f"ripple_{name}", ripple_deck(code, supply, step)))
+        settle = settle_ps(crossing_hz)
+        print(f"reg_settle_{name}_ps = {settle}")
+        found = spice.measures(spice.run(f"ripple_{name}", ripple_deck(code, supply, step, settle)))
         error.append(found["vreg_avg"] - supply)
         ripple.append(found["vreg_max"] - found["vreg_min"])
         print(f"reg_error_{name}_mv = {error[-1] * 1e3:.2f}")
@@ -247,6 +274,8 @@ def main():
     print(f"reg_error_mv = {max(error, key=abs) * 1e3:.2f}")
     print(f"reg_ripple_mv = {max(ripple) * 1e3:.3f}")
     print(f"reg_current_ua = {max(overhead) * 1e6:.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,9 @@
 preset reference: start-up, taps, precharge of the discharged filter, leakage with the buffer off
-.options method=trap
+* The kit's devices hold too little charge to reach the default chgtol, so without a tighter one
+* every step is the largest step. With it the steps follow the start-up and the edges, and the
+* tight trtol keeps them small enough when the replica starts, where a 200 ps step with trtol=3
+* stalls on ibias at tt.
+.options method=trap chgtol=1e-18 trtol=1
 .param tedge=20p
 
 * supplies and bias, one ibias for each copy
@@ -59,7 +63,7 @@ vleakhigh vctrlhigh 0 0.56
 cprehigh vprehigh 0 20f
 cw_vprehigh vprehigh 0 {wire_c}
 
-.tran 10p 300n 0 10p
+.tran 10p 300n 0 200p
 
 * start-up from the ramp
 * The band is 1% of the nominal tap, IBIAS x R, because a measure cannot take a later
@@ -93,5 +97,13 @@ cw_vprehigh vprehigh 0 {wire_c}
 .meas tran vref_leak_v400_na param='leak_low_a*1e9'
 .meas tran vref_leak_v480_na param='leak_a*1e9'
 .meas tran vref_leak_v560_na param='leak_high_a*1e9'
+
+* cpu and wall time, for the post script
+* With a .control section, batch mode runs the analysis again after it, so it ends with quit.
+.control
+run
+shell python3 $ROOT/benches/runtime.py probe
+quit
+.endc
 
 .end
