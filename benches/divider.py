@@ -1,6 +1,7 @@
 """Divider bench: prescaler and counter at both ends of the bank's reach, N = 16, 20 and 24."""
 
 import sys
+import time
 
 import numpy as np
 
@@ -8,7 +9,9 @@ import measure
 import spice
 
 # end, code, vctrl, and the divider clock as a share of the ring's reach there
-ENDS = [("top", 0, 0.56, 1.1), ("bottom", 16, 0.40, 1.0)]
+# the bottom end is clocked below its nominal reach, since mismatch moves the bank's curve by
+# -5.3% to +3.4% and a dynamic prescaler can fail slow at 125 C
+ENDS = [("top", 0, 0.56, 1.1), ("bottom", 16, 0.40, 0.9)]
 RATIOS = [(16, 0, 0), (20, 0, 1), (24, 1, 0)]
 
 # ngspice's default charge tolerance (1e-14 C) is far above the charge on any node here (a
@@ -18,17 +21,25 @@ RATIOS = [(16, 0, 0), (20, 0, 1), (24, 1, 0)]
 CHGTOL = 1e-17
 
 # ring runs
-# the period settled to 0.1% within 5.2 ns at every corner (ss, schematic, ring runs of this
-# bench); the lengths allow for rings slower than the slowest seen (7.9 GHz top at ss, 1.10 GHz
-# bottom at ss_cold)
-RING_SETTLE_NS = 6.0
+# a unit that is switched off leaves its capacitor's lower plate floating on the switch's
+# drain. From the operating point that node sits near ground and the ring pumps it up over tens
+# of nanoseconds, which kept the code 0 period creeping (0.05% after 6 ns at tt). It is preset
+# to its running level, a little under half of vctrl, so only the regulator has to settle.
+FLOATING_UNIT_DROP = 0.03
+# the regulator settles slowest at ss: 4 ns leaves the top reach within 0.02% of a 12 ns run,
+# and the bottom needs 6 ns to stay well inside the drift limit (0.014% against 0.05%)
+RING_SETTLE_NS = {"top": 4.0, "bottom": 6.0}
+# the lengths allow for rings slower than the slowest seen (7.9 GHz top at ss, 1.10 GHz bottom
+# at ss_cold)
 RING_CYCLES = 8
 RING_FLOOR_GHZ = {"top": 6.0, "bottom": 0.9}
 # the bottom ring stalled on ibias at 5 ps (ff with R and C at 1.15, code 16 at 0.40 V, at 253 ps)
-# and ran through at 2 ps
-RING_STEP_PS = {"top": 1.2, "bottom": 2.0}
+# and at 8 ps (tt, at 1.17 ns); 4 ps moved the tt reach by 0.006% against 2 ps
+RING_STEP_PS = {"top": 1.2, "bottom": 4.0}
 RING_STEPS_PER_CYCLE = 50
 RING_DRIFT = 5e-4
+# the ring decks keep the default sparse solver, since with KLU the code 16 operating point
+# failed at ss_cold
 
 # divider runs
 # the clock is an exact PWL and the devices are noiseless, so every fb period after restart
@@ -41,10 +52,14 @@ RESTART_CYCLES = 4
 CLOCK_START_NS = 0.3
 EDGE_PS = 10
 CONTROL_EDGE_PS = 20
+# steps grow to a twentieth of a cycle between edges, which halves the bottom end's cost against
+# the former 3 ps cap and moved no fb edge by more than 0.1 ps at tt. A prescaler node slowed by
+# a long route (8.3 fF on c2) stalls these long steps at tt, and runs through and miscounts at ss
+# and ff_hot.
 STEPS_PER_CYCLE = 20
-# a prescaler node loaded by a long route (6 fF or more on c2) edged slowly and stalled the
-# bottom run at steps of 10 ps and more (tt, ss_cold and ff); it ran through at 3 ps
-MAX_STEP = 3e-12
+# a 10 uV node tolerance saves a fifth of the Newton iterations at the bottom end, and KLU about
+# a sixth of the time a step; neither moved an fb edge by more than 0.1 ps
+VNTOL = 1e-5
 FIRST_STEP_PS = 1
 # each PWL corner is a breakpoint, so a ramp in short segments keeps the step short while
 # every node powers up from zero
@@ -56,7 +71,25 @@ def pwl(points):
     return " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points)
 
 
-def ring_deck(code, vctrl, floor_ghz, step_ps):
+def floating_units(code):
+    """Bank units whose switch is off at a code, named as in the bank (b00 to b33).
+
+    Unit r k is on when row r + 1 is set, or row r and the column wired to it, which runs in
+    order on even rows and reversed on odd rows.
+    """
+    if not isinstance(code, int) or not 0 <= code <= 16:
+        raise ValueError(f"bank code {code!r} is not a whole number from 0 to 16")
+    rows, columns = spice.bank_levels(code)
+    units = []
+    for row in range(4):
+        for position in range(4):
+            column = position if row % 2 == 0 else 3 - position
+            if not (rows[row + 1] or (rows[row] and columns[column])):
+                units.append(f"b{row}{position}")
+    return units
+
+
+def ring_deck(code, vctrl, settle_ns, floor_ghz, step_ps):
     rows, columns = spice.bank_levels(code)
     drivers = []
     for name, bits in (("row", rows), ("col", columns)):
@@ -64,7 +97,11 @@ def ring_deck(code, vctrl, floor_ghz, step_ps):
             drivers.append(f"vs{name}{index} s{name}{index} 0 {{{1 - bit}*vdd}}")
             drivers.append(f"xd{name}{index} 0 vdd s{name}{index} {name}{index} INVx1_ASAP7_75t_R")
     drivers = "\n".join(drivers)
-    stop = RING_SETTLE_NS * 1e-9 + RING_CYCLES / (floor_ghz * 1e9)
+    level = vctrl / 2 - FLOATING_UNIT_DROP
+    nodes = [f"v(xbank.{unit}n{phase})={level:.4g}" for unit in floating_units(code) for phase in (1, 2, 3)]
+    presets = "".join(f".ic {' '.join(nodes[start:start + 6])}\n" for start in range(0, len(nodes), 6))
+    presets = "* units switched off, at their running level\n" + presets if presets else ""
+    stop = settle_ns * 1e-9 + RING_CYCLES / (floor_ghz * 1e9)
     return f"""ring at code {code} and vctrl {vctrl}
 {spice.preamble()}
 vdd vdd 0 {{vdd}}
@@ -97,7 +134,7 @@ cw_clkdiv clkdiv 0 {{wire_c}}
 
 * the operating point leaves the ring at its trip point, so one kick starts it
 .nodeset v(n1)={vctrl / 2} v(n2)={vctrl / 2} v(n3)={vctrl / 2} v(vreg)={vctrl}
-ikick 0 n1 pulse(0 200u 10p 5p 5p 20p)
+{presets}ikick 0 n1 pulse(0 200u 10p 5p 5p 20p)
 
 .options method=trap chgtol={CHGTOL:g}
 .control
@@ -109,12 +146,12 @@ write ring.raw v(clkdiv)
 """
 
 
-def reach(t, clkdiv, vdd, step_ps):
+def reach(t, clkdiv, vdd, step_ps, settle_ns):
     """Ring frequency over the last RING_CYCLES cycles after the settling time, and its drift."""
     edges = measure.crossings(t, clkdiv, vdd / 2, "rise")
-    edges = edges[edges >= RING_SETTLE_NS * 1e-9]
+    edges = edges[edges >= settle_ns * 1e-9]
     if len(edges) < RING_CYCLES + 1:
-        raise ValueError(f"{len(edges)} clkdiv edges after {RING_SETTLE_NS} ns, {RING_CYCLES + 1} needed")
+        raise ValueError(f"{len(edges)} clkdiv edges after {settle_ns} ns, {RING_CYCLES + 1} needed")
     edges = edges[-(RING_CYCLES + 1):]
     period = (edges[-1] - edges[0]) / RING_CYCLES
     if period < RING_STEPS_PER_CYCLE * step_ps * 1e-12:
@@ -176,7 +213,7 @@ def divider_deck(ghz):
                 after = high if RATIOS[index + 1][position] else low
                 nsel[bit] += [(change, before), (change + edge, after)]
 
-    step = min(1e-9 / (ghz * STEPS_PER_CYCLE), MAX_STEP)
+    step = 1e-9 / (ghz * STEPS_PER_CYCLE)
     return f"""divider at {ghz:.3f} GHz
 {spice.preamble()}
 vdd vdd 0 pwl({pwl(supply_ramp())})
@@ -200,7 +237,7 @@ cw_clk clk 0 {{wire_c}}
 cw_clk4 clk4 0 {{wire_c}}
 cw_fb fb 0 {{wire_c}}
 
-.options method=trap chgtol={CHGTOL:g}
+.options klu method=trap chgtol={CHGTOL:g} vntol={VNTOL:g}
 .control
 set filetype=binary
 tran {FIRST_STEP_PS}p {stop:.5g} 0 {step:.4g}
@@ -283,18 +320,20 @@ def count_run(t, clock, fb, rst, vdd):
 
 
 def main():
+    started = time.monotonic()
     vdd = spice.corner()["vdd"]
     folder = spice.rundir()
 
     # reach of the bank
-    rings = {f"ring_{end}": ring_deck(code, vctrl, RING_FLOOR_GHZ[end], RING_STEP_PS[end])
+    rings = {f"ring_{end}": ring_deck(code, vctrl, RING_SETTLE_NS[end], RING_FLOOR_GHZ[end],
+                                      RING_STEP_PS[end])
              for end, code, vctrl, _ in ENDS}
     spice.run_many(rings)
     ring_cpu = spice.cpu_seconds()
     reaches = {}
     for end, code, vctrl, _ in ENDS:
         t, (clkdiv,) = waveforms(folder / f"ring_{end}" / "ring.raw", ["v(clkdiv)"])
-        frequency, drift = reach(t, clkdiv, vdd, RING_STEP_PS[end])
+        frequency, drift = reach(t, clkdiv, vdd, RING_STEP_PS[end], RING_SETTLE_NS[end])
         if abs(drift) > RING_DRIFT:
             raise ValueError(f"{end}: the ring period still moves {drift * 100:.3f}% over the last "
                              f"{RING_CYCLES} cycles, so the regulator has not settled")
@@ -325,6 +364,7 @@ def main():
     print(f"run_count = {len(rings) + len(ENDS)}")
     print(f"ring_cpu_s = {ring_cpu:.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
     print(f"div_fmax_ghz = {max(counted.values()):.3f}")
     print(f"div_fmin_ghz = {min(counted.values()):.3f}")
 

@@ -21,9 +21,9 @@ OUT = ROOT / "build" / "wires2x"
 
 # Each row at its tightest corner in the CI run of commit e9817db (schematic), with the value
 # there. A two-sided row is taken at the tightest corner for each limit. A 0/1 or count row is
-# taken where its bench is hardest: the divider at its top reach, and the loop at every corner
-# that binds one of its other rows. A name with a dot is a figure that the bench prints with no
-# row of its own.
+# taken where its bench is hardest: the divider at the highest top reach (ff) and hot with the
+# fast devices (ff_hot), and the loop at every corner that binds one of its other rows. A name
+# with a dot is a figure that the bench prints with no row of its own.
 CHECKS = [
     # phase detector
     ("pfd_overlap", "ff"),  # 30.034 ps
@@ -49,6 +49,9 @@ CHECKS = [
     ("step_ratio_high", "ff_hot"),  # 1.0148
 
     # divider at its top reach
+    ("divider_count", "ff"),  # 0
+    ("divider.reach_top_ghz", "ff"),
+    ("divider.div_fmax_ghz", "ff"),
     ("divider_count", "ff_hot"),  # 0
     ("divider.reach_top_ghz", "ff_hot"),
     ("divider.div_fmax_ghz", "ff_hot"),

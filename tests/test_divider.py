@@ -112,32 +112,35 @@ def test_a_missing_restart_fails():
 
 # ring frequency
 
+SETTLE_NS = divider.RING_SETTLE_NS["bottom"]
+
+
 def ring(ghz, chirp=0.0, stop=None):
-    stop = stop or divider.RING_SETTLE_NS * 1e-9 + 10e-9 / ghz
+    stop = stop or SETTLE_NS * 1e-9 + 10e-9 / ghz
     t = np.arange(0, stop, 1e-12)
     phase = 2 * np.pi * ghz * 1e9 * t * (1 + chirp * t / stop)
     return t, VDD / 2 + VDD / 2 * np.sin(phase)
 
 
 def test_reach_of_a_settled_ring():
-    frequency, drift = divider.reach(*ring(2.0), VDD, 5.0)
+    frequency, drift = divider.reach(*ring(2.0), VDD, 5.0, SETTLE_NS)
     assert frequency == pytest.approx(2e9, rel=1e-4)
     assert abs(drift) < 1e-4
 
 
 def test_reach_shows_a_moving_ring():
-    _, drift = divider.reach(*ring(2.0, chirp=0.05), VDD, 5.0)
+    _, drift = divider.reach(*ring(2.0, chirp=0.05), VDD, 5.0, SETTLE_NS)
     assert abs(drift) > divider.RING_DRIFT
 
 
 def test_reach_needs_its_cycles_after_settling():
     with pytest.raises(ValueError):
-        divider.reach(*ring(2.0, stop=divider.RING_SETTLE_NS * 1e-9 + 2e-9), VDD, 5.0)
+        divider.reach(*ring(2.0, stop=SETTLE_NS * 1e-9 + 2e-9), VDD, 5.0, SETTLE_NS)
 
 
 def test_reach_refuses_a_ring_too_fast_for_its_step():
     with pytest.raises(ValueError):
-        divider.reach(*ring(20.0), VDD, 5.0)
+        divider.reach(*ring(20.0), VDD, 5.0, SETTLE_NS)
 
 
 def test_releases_fall_midway_between_clock_edges():
@@ -146,3 +149,65 @@ def test_releases_fall_midway_between_clock_edges():
     offsets = [(release - divider.CLOCK_START_NS * 1e-9) / cycle % 1 for release in releases]
     assert offsets == pytest.approx([0.5] * len(releases))
     assert all(end > release for release, end in zip(releases, ends)) and stop > ends[-1]
+
+
+# floating bank units
+
+def test_every_unit_floats_at_code_0_and_none_at_code_16():
+    assert divider.floating_units(0) == [f"b{row}{position}" for row in range(4) for position in range(4)]
+    assert divider.floating_units(16) == []
+
+
+def test_units_switch_on_along_the_snake():
+    assert divider.floating_units(1)[0] == "b01"
+    assert "b00" not in divider.floating_units(1)
+    # row 1 runs reversed, so its first unit on is the last in the netlist
+    on = set(divider.floating_units(4)) - set(divider.floating_units(5))
+    assert on == {"b13"}
+    assert divider.floating_units(15) == ["b30"]
+    assert [len(divider.floating_units(code)) for code in range(17)] == list(range(16, -1, -1))
+
+
+@pytest.mark.parametrize("code", [-1, 17, 2.0, "3", None])
+def test_a_code_outside_the_bank_fails(code):
+    with pytest.raises(ValueError):
+        divider.floating_units(code)
+
+
+def test_the_top_ring_presets_its_floating_units(monkeypatch):
+    monkeypatch.setattr(divider.spice, "preamble", lambda: "")
+    deck = divider.ring_deck(0, 0.56, 4.0, 6.0, 1.2)
+    presets = [word for line in deck.splitlines() if line.startswith(".ic") for word in line.split()[1:]]
+    assert len(presets) == 48
+    assert "v(xbank.b21n3)=0.25" in presets
+    assert all(word.endswith("=0.25") for word in presets)
+    bottom = divider.ring_deck(16, 0.40, 6.0, 0.9, 4.0)
+    assert ".ic" not in bottom
+    assert "tran 4.0p 1.4889e-08 0 4.0p" in bottom
+
+
+# divider clock
+
+def test_ends_and_shares():
+    shares = {end: share for end, _, _, share in divider.ENDS}
+    assert shares == {"top": 1.1, "bottom": 0.9}
+
+
+@pytest.mark.parametrize("ghz, step", [(1.0, 50e-12), (12.5, 4e-12)])
+def test_divider_steps_are_a_twentieth_of_a_cycle(monkeypatch, ghz, step):
+    monkeypatch.setattr(divider.spice, "preamble", lambda: "")
+    deck = divider.divider_deck(ghz)
+    words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    assert float(words[4]) == pytest.approx(step, rel=1e-3)
+    assert float(words[2]) == pytest.approx(divider.schedule(ghz)[2], rel=1e-4)
+
+
+def test_reach_ignores_the_cycles_before_settling():
+    t = np.arange(0, 16e-9, 1e-12)
+    settle = 10.2e-9
+    phase = np.where(t < settle, 2 * np.pi * 1e9 * t, 2 * np.pi * (1e9 * settle + 2e9 * (t - settle)))
+    clkdiv = VDD / 2 + VDD / 2 * np.sin(phase)
+    frequency, _ = divider.reach(t, clkdiv, VDD, 2.0, settle * 1e9)
+    assert frequency == pytest.approx(2e9, rel=1e-4)
+    early, _ = divider.reach(t[t < settle], clkdiv[t < settle], VDD, 2.0, 0.0)
+    assert early == pytest.approx(1e9, rel=1e-4)

@@ -118,12 +118,25 @@ def test_figure_from_the_values_file(tmp_path):
     assert wires2x.read_figure(check, tmp_path, wires2x.Run(1, "")) == wires2x.Reading(29.95)
 
 
-def test_printed_figure_from_the_bench_log(tmp_path):
-    log = tmp_path / "spec" / "divider" / "ff_hot" / "command.log"
+@pytest.mark.parametrize("corner, reach", [("ff", 16.485), ("ff_hot", 13.969)])
+def test_printed_figure_from_the_bench_log(tmp_path, corner, reach):
+    log = tmp_path / "spec" / "divider" / corner / "command.log"
     log.parent.mkdir(parents=True)
-    log.write_text("top: clock 17.796 GHz, 1.1 x the reach\nreach_top_ghz = 16.179\nmiscounts = 0\n")
-    check = wires2x.Check("divider.reach_top_ghz", "ff_hot", "divider", printed=True)
-    assert wires2x.read_figure(check, tmp_path, wires2x.Run(0, "")).value == pytest.approx(16.179)
+    log.write_text(f"top: clock {1.1 * reach:.3f} GHz, 1.1 x the reach\nreach_top_ghz = {reach}\nmiscounts = 0\n")
+    check = wires2x.Check("divider.reach_top_ghz", corner, "divider", printed=True)
+    assert wires2x.read_figure(check, tmp_path, wires2x.Run(0, "")).value == pytest.approx(reach)
+
+
+def test_divider_runs_at_both_fast_corners():
+    config = wires2x.load_config(wires2x.CONFIG)
+    checks = wires2x.build_checks(config)
+    divider = {(check.name, check.corner) for check in checks if check.bench == "divider"}
+    for corner in ("ff", "ff_hot"):
+        assert {("divider_count", corner), ("divider.reach_top_ghz", corner),
+                ("divider.div_fmax_ghz", corner)} <= divider
+    count = next(check for check in checks if check.name == "divider_count" and check.corner == "ff")
+    assert (count.high, count.low) == (0, None)
+    assert wires2x.doubled_load(config, "ff") == "wire_c=3e-16"
 
 
 def test_missing_figure_fails(tmp_path):
