@@ -40,10 +40,9 @@ CSHUNT = 2e-16
 SEARCH_TIME = 4e-9
 SEARCH_FROM = 2e-9
 
-# pump-off start-up: run, then continue from the written state, until the filter has settled
-STARTUP = 24e-9
-STARTUP_MORE = 12e-9
-STARTUP_RUNS = 4
+# Pump-off start-up with vctrl held. The first-edge run that follows, free, must end with vctrl
+# less C1's node under SETTLED_FILTER, or the start has left a transient on the filter.
+STARTUP = 16e-9
 SETTLED_FILTER = 0.1e-3
 KEEP = 5e-9
 
@@ -81,9 +80,9 @@ SPUR_CYCLES = 8
 GAIN_FIT_RANGE = (0.5, 2.0)
 GAIN_FIT_STEPS = 12
 
-# the band code and trim from the logic's search and calibration on the model at the corner, and
-# the phase error at the start
-Preset = collections.namedtuple("Preset", "code trim phase", defaults=(PHASE_ERROR,))
+# the band code and trim from the logic's search and calibration on the model at the corner, the
+# phase error at the start, and the ring's frequency error there (relative)
+Preset = collections.namedtuple("Preset", "code trim phase start", defaults=(PHASE_ERROR, 0.0))
 
 LOGIC_NETS = {
     "ref_clk": "ref", "rst_n": "rst_n", "up": "up", "dn": "dn",
@@ -184,15 +183,16 @@ def idle_bias(corner, volts, trim, name="idle"):
 
 
 def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None, operating=None):
-    """The whole loop. From zero (no state) the supply ramps, the filter, the regulator's output
-    and one ring node start at volts and the nodes in operating at theirs. From a state every node is
-    held there for the operating point, since uic would start each device's two internal nodes
-    at zero and kick every node of the deck. With keep, all nodes are written over the last
-    `keep` seconds, else only the probes."""
+    """The whole loop. From zero (no state) the supply ramps, vctrl is held at volts by a source
+    that only this start has, C1's node, the regulator's output and one ring node start at volts,
+    and the nodes in operating at theirs. From a state every node is held there for the
+    operating point, since uic would start each device's two internal nodes at zero and kick
+    every node of the deck. With keep, all nodes are written over the last `keep` seconds, else
+    only the probes."""
     vdd = corner["vdd"]
     if state is None:
-        supply = f"vsupply vdd 0 pwl(0 0 1n {vdd})"
-        start = [f".ic v(vctrl)={volts:.6g} v(xpll.xlf.zero)={volts:.6g} v(vreg)={volts:.6g} v(xpll.n1)=0"]
+        supply = f"vsupply vdd 0 pwl(0 0 1n {vdd})\nvstart vctrl 0 {volts:.6g}"
+        start = [f".ic v(xpll.xlf.zero)={volts:.6g} v(vreg)={volts:.6g} v(xpll.n1)=0"]
         start += [f".ic {node}={value:.9g}" for node, value in (operating or {}).items()]
         uic = " uic"
     else:
@@ -310,6 +310,37 @@ def preset_from_model(path, corner_name):
     return Preset(locked["code"], locked["trim"], phase), volts, slope, params
 
 
+def deck_balance(corner, preset, volts, params):
+    """The phase detector and pump's offset as this deck has it: their balance at the preset's
+    trim, with CSHUNT on every node, in the fit's offset run. The shunt slows the kit inverter
+    that drives REF (its extracted network has many nodes), which moves the balance by several
+    ps (about 9 at ss)."""
+    found = model_bench.fit.pump_offset(corner["vdd"], volts, preset.trim, params["icp_mismatch"],
+                                        params["pfd_reset_s"], CSHUNT)
+    print(f"pump_balance_ps = {found['lock_error'] * 1e12:.2f}")
+    print(f"pfd_offset_ps = {found['pfd_offset_s'] * 1e12:.2f}")
+    print(f"pump_charge_gain_ua = {found['charge_gain'] * 1e6:.2f}")
+    return found["pfd_offset_s"]
+
+
+def start_leak(vectors):
+    """Current drawn out of vctrl by the blocks on it, from the source that holds it in the
+    start-up, over the kept window."""
+    t, current = vectors["time"], vectors["i(vstart)"]
+    return -float(np.trapezoid(current, t) / (t[-1] - t[0]))
+
+
+def adjusted(path, offset, leak):
+    """The model's parameters with this deck's phase detector offset and vctrl leak."""
+    text = pathlib.Path(path).read_text()
+    for key in ("pfd_offset_s", "leak"):
+        if re.search(rf"^{key}\s*=", text, re.MULTILINE):
+            raise SystemExit(f"{path} already holds {key}")
+    moved = spice.rundir() / "model_loop.params"
+    moved.write_text(text + f"pfd_offset_s = {offset:.6g}\nleak = {leak:.6g}\n")
+    return moved
+
+
 def run_cycles(path, preset, window):
     """Reference cycles of the closed run: the cycle at which the model's error from the same
     start enters the lock window, then LOCK_CYCLES for LOCK to rise and HOLD_CYCLES held."""
@@ -324,28 +355,16 @@ def run_cycles(path, preset, window):
 # lock voltage
 
 def startup(corner, preset, volts):
-    """The whole deck with the pump off from zero, the pump and the preset reference starting
-    at their operating point, continued until vctrl less C1's node is under SETTLED_FILTER.
-    Returns the written state, its last vectors and the time simulated."""
-    vdd = corner["vdd"]
-    vectors = simulate("startup_0", corner, preset, STARTUP, volts=volts, keep=KEEP,
-                       operating=idle_bias(corner, volts, preset.trim))
-    elapsed = STARTUP
-    for run in range(1, STARTUP_RUNS + 1):
-        offset = filter_offset(vectors)
-        print(f"# startup {elapsed * 1e9:.0f} ns vctrl {vectors['v(vctrl)'][-1]:.5f} "
-              f"less c1 {offset * 1e3:.3f} mv f_ghz {ring_frequency(vectors, vdd)[0] / 1e9:.5f}")
-        if abs(offset) < SETTLED_FILTER:
-            return written(vectors), vectors, elapsed
-        if run == STARTUP_RUNS:
-            break
-        state = written(vectors)
-        volts = state["v(xpll.xlf.zero)"]
-        vectors = simulate(f"startup_{run}", corner, preset, STARTUP_MORE, state=state,
-                           volts=volts, keep=KEEP)
-        elapsed += STARTUP_MORE
-    raise SystemExit(f"the pump-off start-up had not settled after {elapsed * 1e9:.0f} ns: "
-                     f"vctrl less C1's node {offset * 1e3:.3f} mV")
+    """The whole deck with the pump off from zero, vctrl held at volts, and the pump, the preset
+    reference and the bank's off plates starting at their operating points. Returns the written
+    state and its last vectors."""
+    plate = model_bench.fit.plate_bias()(volts)
+    operating = idle_bias(corner, volts, preset.trim)
+    operating.update({f"v(xpll.xbank.{name})": plate for name in model_bench.fit.off_plates(preset.code)})
+    vectors = simulate("startup", corner, preset, STARTUP, volts=volts, keep=KEEP, operating=operating)
+    print(f"# startup {STARTUP * 1e9:.0f} ns vctrl {vectors['v(vctrl)'][-1]:.5f} "
+          f"f_ghz {ring_frequency(vectors, corner['vdd'])[0] / 1e9:.5f}")
+    return written(vectors), vectors
 
 
 # closed run
@@ -371,6 +390,12 @@ def first_edge(corner, preset, state, volts, slope):
         volts -= error * target / slope
     else:
         raise SystemExit(f"no lock voltage within {PERIOD_TOLERANCE:.1e} after {PROBE_RUNS} runs")
+
+    offset = filter_offset(vectors)
+    print(f"filter_offset_after_start_mv = {offset * 1e3:.4f}")
+    if abs(offset) >= SETTLED_FILTER:
+        raise SystemExit(f"vctrl less C1's node is {offset * 1e3:.3f} mV at the end of the first-edge run: "
+                         f"the start has not settled")
 
     t = vectors["time"]
     fb = measure.crossings(t, vectors["v(fb)"], vdd / 2, "rise")
@@ -477,8 +502,8 @@ def model_track(path, preset, cycles, scale=1.0):
         scaled.write_text(re.sub(r"^icp_unit = \S+$", f"icp_unit = {unit * scale:.6g}", text,
                                  flags=re.MULTILINE))
         path = scaled
-    return model_run.step_response(path, preset.code, preset.trim, N_DIV, preset.phase,
-                                   cycles)["phase_error_s"]
+    return model_run.step_response(path, preset.code, preset.trim, N_DIV, preset.phase, cycles,
+                                   start_error=preset.start)["phase_error_s"]
 
 
 def fitted_gain(path, preset, errors):
@@ -564,22 +589,27 @@ def main():
 
     # the filter moves to the lock voltage by the transistors' gain at the code
     slope = model_bench.code_check(path, preset.code, N_DIV)["kvco_transistor_hz_per_v"]
-    cycles, entry = run_cycles(path, preset, params["window_delay_s"])
+    offset = deck_balance(corner, preset, volts, params)
     print(f"code = {preset.code}")
     print(f"trim = {preset.trim}")
     print(f"model_lock_vctrl_v = {volts:.5f}")
     print(f"kvco_ghz_per_v = {slope / 1e9:.2f}")
-    print(f"planned_cycles = {cycles}")
-    print(f"model_window_entry_cycle = {entry}")
     print(f"model_cpu_min = {(spice.cpu_seconds() - begin) / 60:.1f}")
     mark = spice.cpu_seconds()
 
-    state, vectors, elapsed = startup(corner, preset, volts)
+    state, vectors = startup(corner, preset, volts)
+    leak = start_leak(vectors)
+    print(f"vctrl_leak_na = {leak * 1e9:.2f}")
     start_f, _ = ring_frequency(vectors, corner["vdd"])
     volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope
-    print(f"startup_ns = {elapsed * 1e9:.0f}")
     print(f"startup_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
     mark = spice.cpu_seconds()
+
+    # the model from here on holds the deck's phase detector offset and vctrl leak
+    path = adjusted(path, offset, leak)
+    cycles, entry = run_cycles(path, preset, params["window_delay_s"])
+    print(f"planned_cycles = {cycles}")
+    print(f"model_window_entry_cycle = {entry}")
 
     volts, error, fb, driver = first_edge(corner, preset, state, volts, slope)
     print(f"lock_vctrl_v = {volts:.5f}")
@@ -590,7 +620,7 @@ def main():
     vectors, ref_edges = closed(corner, preset, state, volts, fb, driver, cycles)
     print(f"closed_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
     errors, held, slips = report(corner, vectors, ref_edges)
-    measured = preset._replace(phase=float(errors[0]))
+    measured = preset._replace(phase=float(errors[0]), start=float(error))
     model = model_agreement(path, measured, errors)
     lock_verdict(errors, model, held, slips, params)
     write_tracks(errors, model)

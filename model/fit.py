@@ -81,6 +81,18 @@ PFD_FIT_STEP = 2e-12
 PFD_STOP = 6e-9
 PFD_FROM = 4.5e-9
 
+# The phase detector and pump together balance at a phase error of their own, because REF comes
+# through a kit inverter and FB through the counter's small output inverter, and the pump's
+# switches inject charge. The offset run drives them so, with the top's wires and the filter, at
+# FB less REF of each of OFFSET_ERRORS for OFFSET_CYCLES each, and reads the pump's net charge on
+# the last cycle of each.
+OFFSET_PERIOD = 2e-9
+OFFSET_ERRORS = (-20e-12, 0.0, 20e-12)
+OFFSET_CYCLES = 2
+OFFSET_START = 1e-9
+OFFSET_EDGE = 20e-12
+OFFSET_HIGH = 0.5e-9
+
 # divider delay run, N = 20 from a 5 GHz clock through kit inverters. The charge tolerance makes
 # the step follow every edge, so the largest step only sets it between edges.
 DIVIDER_GHZ = 5.0
@@ -671,6 +683,110 @@ def pfd(vdd):
             "window_ref": windows[0], "window_fb": windows[1]}
 
 
+def offset_edges():
+    """REF and FB source edges of the offset run, and the cycle measured at each error."""
+    ref, fb, measured = [], [], []
+    for index, error in enumerate(OFFSET_ERRORS):
+        for cycle in range(OFFSET_CYCLES):
+            edge = OFFSET_START + (index * OFFSET_CYCLES + cycle) * OFFSET_PERIOD
+            ref.append(edge)
+            fb.append(edge + error)
+        measured.append(len(ref) - 1)
+    return ref, fb, measured
+
+
+def falling_pulses(edges, vdd):
+    """A PWL that drops for OFFSET_HIGH at each edge, so an inverter after it rises there."""
+    points = [(0.0, vdd)]
+    for edge in edges:
+        points += [(edge - OFFSET_EDGE / 2, vdd), (edge + OFFSET_EDGE / 2, 0.0),
+                   (edge + OFFSET_HIGH - OFFSET_EDGE / 2, 0.0), (edge + OFFSET_HIGH + OFFSET_EDGE / 2, vdd)]
+    return " ".join(f"{time * 1e9:.6f}n {level:g}" for time, level in points)
+
+
+def pump_offset_deck(vdd, volts, trim_code, shunt):
+    trim = {f"trim{bit}": int(trim_code >> bit & 1) for bit in range(TRIM_BITS)}
+    ref, fb, _ = offset_edges()
+    stop = ref[-1] + OFFSET_PERIOD
+    return f"""phase detector and pump offset fit
+{spice.preamble()}
+vdd vdd 0 {vdd}
+iib vdd ibias {{10u/rscale}}
+{drivers({"en": 1, **trim})}
+vref_src ref_src 0 pwl({falling_pulses(ref, vdd)})
+vfb_src fb_src 0 pwl({falling_pulses(fb, vdd)})
+xdref 0 vdd ref_src ref INVx1_ASAP7_75t_R
+* the counter's output inverter
+nfbp fb fb_src vdd vdd pmos_lvt l=20n nfin=2
+nfbn fb fb_src 0 0 nmos_lvt l=20n nfin=2
+xpfd ref fb up dn upb dnb ref_late fb_late vdd 0 pfd
+xcp up dn upb dnb vctrl trim5 trim4 trim3 trim2 trim1 trim0 en ibias vdd 0 cp
+* the filter, whose swing the pump's outputs see, set near the lock voltage through a resistor
+* far too large to move its charge over the run
+vsense vctrl filter 0
+xlf filter 0 lf
+rpreset filter preset 1meg
+vpreset preset 0 {volts:.5f}
+cw_vctrl vctrl 0 {{wire_c}}
+.ic v(filter)={volts:.5f} v(xlf.zero)={volts:.5f}
+cw_fb fb 0 {{wire_c}}
+cw_up up 0 {{wire_c}}
+cw_dn dn 0 {{wire_c}}
+cw_upb upb 0 {{wire_c}}
+cw_dnb dnb 0 {{wire_c}}
+* the step follows the edges at a charge tolerance near the nodes' own charge
+.options method=trap chgtol=1e-18 trtol=3 cshunt={shunt:g}
+.control
+set filetype=binary
+tran 0.5p {stop:.6g} 0 20p
+write offset_run.raw v(ref) v(fb) i(vsense)
+.endc
+.end
+"""
+
+
+def zero_charge(errors, charges):
+    """The phase error at which the pump's net charge a cycle is zero, and the charge a second of
+    phase error there (A), from a straight line through (error, charge) points."""
+    try:
+        errors = np.asarray(errors, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError("errors and charges must be numbers") from None
+    if errors.ndim != 1 or errors.shape != charges.shape or len(errors) < 2:
+        raise FitError(f"errors {errors.shape} and charges {charges.shape}: two or more of each needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise FitError("an error or a charge is not finite")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise FitError(f"the pump's net charge does not rise with FB's lag ({slope * 1e6:.3g} uA)")
+    return float(-intercept / slope), float(slope)
+
+
+def pump_offset(vdd, volts, trim_code, mismatch, overlap, shunt=0.0):
+    """The phase error at which the phase detector and pump balance at trim_code, from the offset
+    run with shunt on every node, and that less the part the model's own pump mismatch gives over
+    the reset overlap, which is the model's pfd_offset_s."""
+    name = "offset_run"
+    spice.run(name, pump_offset_deck(vdd, volts, trim_code, shunt))
+    vectors = spice.raw(spice.rundir() / name / "offset_run.raw")
+    t = vectors["time"]
+    ref = measure.crossings(t, vectors["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, vectors["v(fb)"], vdd / 2, "rise")
+    sources, _, measured = offset_edges()
+    if len(ref) != len(sources) or len(fb) != len(sources):
+        raise FitError(f"offset run: {len(ref)} REF and {len(fb)} FB edges, {len(sources)} expected")
+    errors, charges = [], []
+    for cycle in measured:
+        start = min(ref[cycle], fb[cycle]) - OFFSET_PERIOD / 4
+        inside = (t >= start) & (t <= start + OFFSET_PERIOD)
+        errors.append(fb[cycle] - ref[cycle])
+        charges.append(float(np.trapezoid(vectors["i(vsense)"][inside], t[inside])))
+    locked, gain = zero_charge(errors, charges)
+    own = -mismatch * overlap / (1 + mismatch / 2)
+    return {"pfd_offset_s": locked - own, "lock_error": locked, "charge_gain": gain}
+
+
 def vref_deck(vdd):
     taps = "\n".join(f"let tap_{tap} = v(xvref.{tap})" for tap in TAPS)
     names = " ".join(f"tap_{tap}" for tap in TAPS)
@@ -984,6 +1100,7 @@ def fit():
     report["fit_up_ua"] = pumped["up"] * 1e6
     report["fit_dn_ua"] = pumped["dn"] * 1e6
     report["fit_pfd_reset_ps"] = parameters["pfd_reset_s"] * 1e12
+
     report["fit_window_ref_ps"] = detector["window_ref"] * 1e12
     report["fit_window_fb_ps"] = detector["window_fb"] * 1e12
     report["fit_buffer_r_ohm"] = parameters["buffer_r"]

@@ -39,8 +39,9 @@ module pll_model (
   real buffer_r, buffer_current;
   real vctrl_min, vctrl_max;
   real buffer_offset = 0.0;
-  real leak = 0.0;
+  real leak = 0.0;  // out of vctrl, negative into it
   real freq_scale = 1.0;
+  real pfd_offset_s = 0.0;
 
   // The filter, the regulator and the ring phase are solved in closed form from one event to the
   // next. A change of the pump's compliance or of the buffer's limit between events ends a piece
@@ -68,7 +69,7 @@ module pll_model (
 
   // parameter file, required keys first
   localparam int REQUIRED = 21;
-  localparam int KNOBS = 24;
+  localparam int KNOBS = 25;
 
   function automatic string key_name(input int index);
     case (index)
@@ -96,6 +97,7 @@ module pll_model (
       21: return "buffer_offset";
       22: return "leak";
       23: return "freq_scale";
+      24: return "pfd_offset_s";
       default: return "";
     endcase
   endfunction
@@ -254,6 +256,7 @@ module pll_model (
         21: buffer_offset = x;
         22: leak = x;
         23: freq_scale = x;
+        24: pfd_offset_s = x;
       endcase
     end
     $fclose(fd);
@@ -270,8 +273,8 @@ module pll_model (
     if (!(f_ref > 0.0 && icp_unit > 0.0 && r1 > 0.0 && c1 > 0.0 && c2 > 0.0 && reg_pole_hz > 0.0
           && buffer_r > 0.0 && buffer_current > 0.0 && freq_scale > 0.0))
       $fatal(1, "%s: f_ref, icp_unit, r1, c1, c2, reg_pole_hz, buffer_r, buffer_current and freq_scale must be above 0", path);
-    if (!(pfd_reset_s >= 0.0 && window_delay_s >= 0.0 && div_delay_s >= 0.0 && leak >= 0.0))
-      $fatal(1, "%s: delays and leak must not be negative", path);
+    if (!(pfd_reset_s >= 0.0 && window_delay_s >= 0.0 && div_delay_s >= 0.0))
+      $fatal(1, "%s: delays must not be negative", path);
     if (!(vctrl_max > vctrl_min)) $fatal(1, "%s: vctrl_max must lie above vctrl_min", path);
     if (!(icp_mismatch > -2.0 && icp_mismatch < 2.0)) $fatal(1, "%s: icp_mismatch out of range", path);
   endtask
@@ -765,7 +768,10 @@ module pll_model (
     fb = 1'b0;
   end
 
+  // The later of UP and DN is set pfd_offset_s behind its edge, so that the model can lock at
+  // the phase error where a transistor deck's phase detector and pump balance.
   always @(posedge ref_clk) begin
+    if (pfd_offset_s > 0.0) #(pfd_offset_s * 1e9);
     advance();
     up = 1'b1;
     if (pump_on) begin
@@ -778,6 +784,7 @@ module pll_model (
   always @(negedge ref_clk) advance();
 
   always @(posedge fb) begin
+    if (pfd_offset_s < 0.0) #(-pfd_offset_s * 1e9);
     advance();
     dn = 1'b1;
     if (pump_on) begin

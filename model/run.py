@@ -30,7 +30,7 @@ REQUIRED = ("f_ref", "ring_volts", "vsearch", "vlo", "vhi", "vtop", "vbottom", "
             "icp_mismatch", "r1", "c1", "c2", "reg_pole_hz", "reg_offset", "pfd_reset_s",
             "window_delay_s", "buffer_r", "buffer_current", "vctrl_min", "vctrl_max",
             "div_delay_s")
-KNOBS = {"buffer_offset": 0.0, "leak": 0.0, "freq_scale": 1.0}
+KNOBS = {"buffer_offset": 0.0, "leak": 0.0, "freq_scale": 1.0, "pfd_offset_s": 0.0}
 MAX_POINTS = 16
 
 # largest frequency error, relative, that a locked run may show
@@ -119,7 +119,7 @@ def read_params(path):
                 "buffer_current", "freq_scale"):
         if params[key] <= 0:
             raise ModelError(f"{path}: {key} must be above 0")
-    for key in ("pfd_reset_s", "window_delay_s", "div_delay_s", "leak"):
+    for key in ("pfd_reset_s", "window_delay_s", "div_delay_s"):
         if params[key] < 0:
             raise ModelError(f"{path}: {key} must not be negative")
     if params["vctrl_max"] <= params["vctrl_min"]:
@@ -299,17 +299,21 @@ def _nearest(edges, fb):
     return nearest - edges
 
 
-def step_response(params_path, code, trim, n, phase_error_s, cycles, step_s=None):
+def step_response(params_path, code, trim, n, phase_error_s, cycles, step_s=None, start_error=0.0):
     """Phase error (s) at every reference edge from the pump's enable, FB late positive.
 
-    The model starts in lock at the code's lock voltage from its own ring table, with the pump
-    enabled on the fourth REF edge, phase_error_s ahead of the first FB edge after the restart.
-    step_s overrides the model's integration step.
+    The model starts at the code's lock voltage from its own ring table, moved so that the ring
+    runs start_error (relative) off N f_ref, with the pump enabled on the fourth REF edge,
+    phase_error_s ahead of the first FB edge after the restart. step_s overrides the model's
+    integration step.
     """
     params = read_params(params_path)
     if isinstance(cycles, bool) or int(cycles) != cycles or not 1 <= cycles <= 4000:
         raise ModelError(f"cycles must be an integer 1 to 4000, got {cycles!r}")
-    volts, _ = lock_volts(params, code, n)
+    if not (isinstance(start_error, (int, float)) and math.isfinite(start_error) and abs(start_error) < 0.01):
+        raise ModelError(f"start_error must be a relative error under 1%, got {start_error!r}")
+    volts, gain = lock_volts(params, code, n)
+    volts += start_error * n * params["f_ref"] / gain
     start = _cpu()
     binary = _binary([MODEL, LOOP_BENCH], "model_loop_tb")
     with tempfile.TemporaryDirectory(prefix="model_step_") as folder:
