@@ -184,23 +184,252 @@ def test_deck_starts_off_plates_and_only_those():
 
 # run sizing
 
-def test_expected_frequency_runs_the_period_linearly_between_the_ends():
-    ends = (8e9, 2e9)
-    assert bands.expected(0, ends) == pytest.approx(8e9)
-    assert bands.expected(16, ends) == pytest.approx(2e9)
-    assert bands.expected(8, ends) == pytest.approx(1 / ((1 / 8e9 + 1 / 2e9) / 2))
+def test_the_predicted_period_runs_linearly_through_the_last_two_codes():
+    known = {0: 1 / 8e9, 16: 1 / 2e9}
+    assert 1 / bands.predicted_period(0, known) == pytest.approx(8e9)
+    assert 1 / bands.predicted_period(16, known) == pytest.approx(2e9)
+    assert 1 / bands.predicted_period(8, known) == pytest.approx(1 / ((1 / 8e9 + 1 / 2e9) / 2))
+    assert bands.predicted_period(5, {1: 1e-10, 2: 1.2e-10, 3: 1.3e-10}) == pytest.approx(1.5e-10)
+
+
+def test_one_code_read_gives_the_typical_bank_slope():
+    period = bands.predicted_period(4, {2: 1e-10})
+    assert period == pytest.approx(1e-10 * (1 + 4 * bands.SLOWDOWN) / (1 + 2 * bands.SLOWDOWN))
 
 
 @pytest.mark.parametrize("ends", [(2e9, 8e9), (8e9, 8e9), (8e9, 0.0), (float("nan"), 2e9)])
-def test_expected_frequency_refuses_ends_out_of_order(ends):
+def test_the_predicted_period_refuses_ends_out_of_order(ends):
+    known = {0: 1 / ends[0], 16: 1 / ends[1] if ends[1] else float("inf")}
     with pytest.raises(ValueError):
-        bands.expected(4, ends)
+        bands.predicted_period(4, known)
 
 
-def test_a_sized_run_covers_its_cycles_at_the_expected_frequency():
-    deck = bands.deck(8, 0.48, "* models", 0.17, frequency=8e9)
+@pytest.mark.parametrize("known", [{}, {3: 0.0}, {3: float("nan")}, {3: -1e-10}])
+def test_the_predicted_period_refuses_no_or_a_bad_code(known):
+    with pytest.raises(ValueError):
+        bands.predicted_period(4, known)
+
+
+def test_the_wait_grows_with_the_band_above_its_floor():
+    assert bands.recovery(1 / 10e9) == pytest.approx(bands.RECOVERY_AT_10GHZ)
+    assert bands.recovery(1 / 5e9) == pytest.approx(max(bands.RECOVERY, bands.RECOVERY_AT_10GHZ / 2))
+    assert bands.recovery(1 / 2e9) == bands.RECOVERY
+    assert bands.recovery(1 / 9e9) < bands.recovery(1 / 10e9)
+
+
+def test_windows_wait_then_hold_the_last_cycles():
+    first, second = bands.windows([3, 4], [1.5e-10, 2e-10], previous=2)
+    wait = bands.recovery(1.5e-10)
+    assert first == pytest.approx((0.0, wait, wait + bands.WINDOW_CYCLES * 1.5e-10))
+    assert second[0] == first[2]
+    assert second[1] - second[0] == pytest.approx(bands.recovery(2e-10))
+    assert second[2] - second[1] == pytest.approx(bands.WINDOW_CYCLES * 2e-10)
+    (restart,) = bands.windows([5], [2e-10], previous=5)
+    assert restart == pytest.approx((0.0, bands.RESTART_CYCLES * 2e-10,
+                                     (bands.RESTART_CYCLES + bands.WINDOW_CYCLES) * 2e-10))
+    assert bands.WINDOW_CYCLES > 7 / 6
+
+
+def test_a_run_holds_codes_of_one_step_and_no_more_than_two_from_a_guess():
+    known = {0: 1 / 9e9}
+    codes, periods, step = bands.next_run(list(range(17)), known)
+    assert codes == [0]
+    assert step == pytest.approx(1 / (bands.STEPS_PER_CYCLE * 9e9))
+    slow = {8: 1 / 3.8e9}
+    codes, periods, step = bands.next_run(list(range(8, 17)), slow)
+    assert codes == [8, 9]
+    assert step == bands.STEP_CAP
+    codes, periods, step = bands.next_run(list(range(10, 17)), {8: 1 / 3.8e9, 9: 1 / 3.5e9})
+    assert codes == list(range(10, 17))
+    assert periods[-1] == pytest.approx(bands.predicted_period(16, {8: 1 / 3.8e9, 9: 1 / 3.5e9}))
+
+
+def test_a_run_at_a_faster_step_stops_where_the_step_grows():
+    known = {0: 1 / 9e9, 1: 1 / 7.6e9}
+    codes, periods, step = bands.next_run([2, 3, 4], known)
+    assert codes == [2]
+    assert step == pytest.approx(bands.predicted_period(2, known) / bands.STEPS_PER_CYCLE)
+
+
+def test_a_restart_run_covers_its_windows_at_the_expected_frequency():
+    state = {"v(n1)": 0.1, "v(vreg)": 0.48, "v(xbank.b30n1)": 0.17}
+    deck, spans = bands.restart_deck(7, [8], [1 / 8e9], 1 / (bands.STEPS_PER_CYCLE * 8e9), 0.48,
+                                     "* models", state, 0.7)
     step, stop = (float(word) for word in deck.split(".tran ")[1].split()[:2])
-    assert step == pytest.approx(1 / (bands.STEPS_PER_CYCLE * 8e9), rel=1e-2)
-    assert (stop - bands.settle(8e9)) * 8e9 == pytest.approx(bands.CYCLES + 2, rel=1e-3)
+    assert step == pytest.approx(1 / (bands.STEPS_PER_CYCLE * 8e9), rel=1e-3)
+    assert (stop - bands.recovery(1 / 8e9)) * 8e9 == pytest.approx(bands.WINDOW_CYCLES, rel=1e-3)
+    assert ".ic v(xbank.b30n1)=0.17" in deck
+    assert ".ic v(vreg)=0.48" in deck
+    assert "Ikick" not in deck and ".nodeset" not in deck
     assert bands.settle(8e9) == bands.SETTLE
     assert bands.settle(1e9) == pytest.approx(bands.SETTLE_CYCLES / 1e9)
+
+
+def test_a_start_run_seeds_every_node_from_an_operating_point():
+    seeded = bands.deck(0, 0.48, "* models", 0.17, operating={"v(n1)": 0.241, "v(xreg.gate)": 0.5})
+    assert ".nodeset v(n1)=0.241\n.nodeset v(xreg.gate)=0.5\n" in seeded
+    assert "v(ibias)=0.25" not in seeded
+    assert "v(ibias)=0.25" in bands.deck(0, 0.48, "* models", 0.17)
+
+
+def test_the_start_run_settles_at_the_start_step():
+    deck = bands.deck(8, 0.48, "* models", 0.17, frequency=8e9)
+    step, stop = (float(word) for word in deck.split(".tran ")[1].split()[:2])
+    assert step == bands.START_STEP
+    assert stop == pytest.approx(bands.settle(8e9))
+    assert "Ikick" in deck
+    held = bands.deck(16, 0.40, "* models", 0.17, hold=1e-9)
+    assert float(held.split(".tran ")[1].split()[1]) == pytest.approx(bands.settle(bands.guess(16, 0.40)) + 1e-9)
+
+
+# bank lines
+
+def pwl(deck, name):
+    line = next(line for line in deck if line.startswith(f"Vs{name} "))
+    return [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+
+
+def test_lines_step_the_code_columns_first():
+    lines = bands.stepped_drivers(3, [4, 5], [0.0, 1e-9], 0.7)
+    delay = bands.LINE_DELAY
+    assert pwl(lines, "col0") == pytest.approx([0, 0, delay, 0, delay + bands.LINE_EDGE, 0.7,
+                                                1e-9 + delay, 0.7, 1e-9 + delay + bands.LINE_EDGE, 0])
+    row = delay + bands.ROW_DELAY
+    assert pwl(lines, "row1") == pytest.approx([0, 0.7, row, 0.7, row + bands.LINE_EDGE, 0])
+    assert pwl(lines, "row2") == [0, 0.7]
+    assert pwl(lines, "col3") == [0, 0.7]
+    assert sum(1 for line in lines if "INVx1_ASAP7_75t_R" in line) == 9
+
+
+def test_lines_hold_a_code_that_does_not_change():
+    lines = bands.stepped_drivers(6, [6], [0.0], 0.7)
+    rows, cols = spice.bank_levels(6)
+    for index, bit in enumerate(rows):
+        assert pwl(lines, f"row{index}") == [0, (1 - bit) * 0.7]
+    for index, bit in enumerate(cols):
+        assert pwl(lines, f"col{index}") == [0, (1 - bit) * 0.7]
+
+
+@pytest.mark.parametrize("previous, codes", [(5, [4]), (3, [4, 4]), (3, [5, 4])])
+def test_lines_refuse_a_falling_code(previous, codes):
+    with pytest.raises(ValueError, match="rise"):
+        bands.stepped_drivers(previous, codes, [0.0] * len(codes), 0.7)
+
+
+# reading a code
+
+def ring(t, period_before, period_after, change, phase=0.0):
+    """Sine ring node whose period changes at `change`, with a continuous phase."""
+    cycles = np.where(t < change, t / period_before,
+                      change / period_before + (t - change) / period_after)
+    return 0.24 + 0.24 * np.sin(2 * np.pi * cycles + phase)
+
+
+def test_a_code_reads_its_last_whole_cycle():
+    t = np.linspace(0, 2e-9, 20001)
+    waves = [ring(t, 1e-10, 1.25e-10, 1e-9, phase) for phase in (0, 2 * np.pi / 3, 4 * np.pi / 3)]
+    period, before = bands.code_period(t, waves, 0.24, 1e-9, 1.3e-9, 1.8e-9)
+    assert period == pytest.approx(1.25e-10, rel=1e-4)
+    assert before == pytest.approx(1.25e-10, rel=1e-4)
+    period, before = bands.code_period(t, waves, 0.24, 0.0, 0.5e-9, 0.95e-9)
+    assert period == pytest.approx(1e-10, rel=1e-4)
+
+
+def test_a_code_reads_the_rate_after_the_step_in_both_orders():
+    t = np.linspace(0, 2e-9, 20001)
+    for before_step, after_step in ((1e-10, 1.25e-10), (1.25e-10, 1e-10)):
+        waves = [ring(t, before_step, after_step, 1e-9)]
+        period, _ = bands.code_period(t, waves, 0.24, 1e-9, 1.2e-9, 1.9e-9)
+        assert period == pytest.approx(after_step, rel=1e-4)
+
+
+def test_the_cycle_before_shows_a_band_still_moving():
+    t = np.linspace(0, 1e-9, 20001)
+    chirp = 0.24 + 0.24 * np.sin(2 * np.pi * (t / 1e-10 + 0.5 * (t / 1e-9) ** 2 * 2))
+    period, before = bands.code_period(t, [chirp], 0.24, 0.0, 0.5e-9, 1e-9)
+    assert before > period
+
+
+def test_a_window_without_a_whole_cycle_fails():
+    t = np.linspace(0, 2e-9, 20001)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        bands.code_period(t, [ring(t, 1e-10, 1e-10, 1.0)], 0.24, 0.0, 0.5e-9, 0.55e-9)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        bands.code_period(t, [np.full_like(t, 0.1)], 0.24, 0.0, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        bands.code_period(t, [np.full(10, 0.1)], 0.24, 0.0, 0.0, 2e-9)
+
+
+# output buffer (design review R30)
+
+def square(t, period, delay=0.0, high=0.7):
+    return np.where(((t - delay) / period) % 1 < 0.5, high, 0.0)
+
+
+def test_live_outputs_pass():
+    t = np.linspace(0, 2e-9, 20001)
+    periods = bands.output_periods(t, {"clkdiv": square(t, 1e-10, 3e-11), "clkout": square(t, 1e-10, 5e-11)},
+                                   0.35, 1e-9, 1.3e-9, 1e-10)
+    assert periods == pytest.approx({"clkdiv": 1e-10, "clkout": 1e-10}, rel=1e-3)
+
+
+@pytest.mark.parametrize("dead", ["flat low", "flat high", "half rate", "double rate"])
+def test_a_dead_output_fails(dead):
+    t = np.linspace(0, 2e-9, 20001)
+    wave = {"flat low": np.zeros_like(t), "flat high": np.full_like(t, 0.7),
+            "half rate": square(t, 2e-10, 3e-11), "double rate": square(t, 5e-11, 3e-11)}[dead]
+    for name in ("clkdiv", "clkout"):
+        outputs = {"clkdiv": square(t, 1e-10, 3e-11), "clkout": square(t, 1e-10, 5e-11)}
+        outputs[name] = wave
+        with pytest.raises(ValueError, match=name):
+            bands.output_periods(t, outputs, 0.35, 1e-9, 1.5e-9, 1e-10)
+
+
+def test_an_output_off_by_more_than_the_tolerance_fails_in_both_directions():
+    t = np.linspace(0, 2e-9, 40001)
+    for scale in (1 + 2 * bands.OUTPUT_TOLERANCE, 1 - 2 * bands.OUTPUT_TOLERANCE):
+        with pytest.raises(ValueError, match="clkout"):
+            bands.output_periods(t, {"clkout": square(t, 1e-10 * scale)}, 0.35, 1e-9, 1.5e-9, 1e-10)
+
+
+def test_a_start_up_reads_its_last_cycle():
+    t = np.linspace(0, 2e-9, 20001)
+    assert bands.start_period(t, ring(t, 1e-10, 2e-10, 1e-9), 0.24) == pytest.approx(2e-10, rel=1e-4)
+    with pytest.raises(ValueError, match="rose"):
+        bands.start_period(t, ring(t, 1e-9, 1e-9, 1.0), 0.24)
+
+
+# written state and chains
+
+def write_raw(path, names, rows):
+    header = ["Title: state", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    data = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+
+
+def test_the_written_state_is_the_last_point_of_every_node(tmp_path):
+    path = tmp_path / "state.raw"
+    names = ["time", "v(n1)", "v(vreg)", "v(n.xring.nn1#di)", "i(vdd)", "v(xbank.b00n1)"]
+    write_raw(path, names, [[0, 0.1, 0.48, 0.2, -1e-3, 0.0], [1e-9, 0.3, 0.47, 0.25, -2e-3, 0.17]])
+    assert bands.written(path) == {"v(n1)": 0.3, "v(vreg)": 0.47, "v(xbank.b00n1)": 0.17}
+
+
+def test_a_state_without_the_ring_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    write_raw(path, ["time", "v(vreg)"], [[0, 0.48]])
+    with pytest.raises(spice.SimulationError, match="ring"):
+        bands.written(path)
+    with pytest.raises(spice.SimulationError):
+        bands.written(tmp_path / "missing.raw")
+
+
+def test_chains_cover_every_code_at_every_supply_and_each_sample_at_vsearch_and_the_range_ends():
+    jobs = bands.chains((1, 2), alone=False)
+    assert jobs[:3] == [(bands.NOMINAL, vctrl, list(bands.CODES)) for vctrl in bands.SUPPLIES]
+    assert (1, bands.VSEARCH, list(bands.CODES)) in jobs
+    assert (2, bands.VTOP, [0]) in jobs and (2, bands.VBOTTOM, [16]) in jobs
+    assert len(jobs) == 3 + 2 * 3
+    alone = bands.chains((4,), alone=True)
+    assert alone == [(4, vctrl, list(bands.CODES)) for vctrl in bands.SUPPLIES]
