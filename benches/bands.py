@@ -60,10 +60,11 @@ SLOWDOWN = 0.176
 SLOWEST, FASTEST = 0.66, 1.45
 
 # Keep the largest step at 3 ps. At 5 ps one tt sample run stopped with "timestep too small" in
-# the kit inverter that drives sel. Against a quarter of these steps, trap reads a band about
-# 2.5e6 / N^2 ppm low at N steps a cycle: 700 ppm at 60 steps a cycle (every band above 5.5 GHz),
-# 320 ppm for code 8 and 120 ppm for code 16 at vsearch at the 3 ps cap (tt schematic runs). The
-# error is the same share of every band at 60 steps a cycle, so the step ratios hardly see it.
+# the kit inverter that drives sel. Trap reads a band about 2.5e6 / N^2 ppm low at N steps a
+# cycle: against runs at a quarter of the step, this bench read code 0 at vsearch 690 ppm low (60
+# steps a cycle, as every band above 5.5 GHz), and code 8 390 ppm and code 16 140 ppm low at the
+# 3 ps cap (tt schematic). Neighbouring bands share nearly the same error, so the step ratios hardly
+# see it.
 STEPS_PER_CYCLE = 60
 STEP_CAP = 3e-12
 START_STEP = 3e-12

@@ -301,6 +301,20 @@ def test_lines_step_the_code_columns_first():
     assert sum(1 for line in lines if "INVx1_ASAP7_75t_R" in line) == 9
 
 
+def test_no_unit_that_stays_off_is_switched_on_on_the_way():
+    for code in range(16):
+        lines = bands.stepped_drivers(code, [code + 1], [0.0], 0.7)
+        levels = {f"{name}{index}": pwl(lines, f"{name}{index}") for name, count in (("row", 5), ("col", 4))
+                  for index in range(count)}
+        stays_off = [(row, position) for row in range(4) for position in range(4)
+                     if not bands.unit_on(code, row, position) and not bands.unit_on(code + 1, row, position)]
+        for at in np.linspace(0, 60e-12, 601):
+            bit = {name: np.interp(at, points[0::2], points[1::2]) < 0.35 for name, points in levels.items()}
+            for row, position in stays_off:
+                column = position if row % 2 == 0 else 3 - position
+                assert not (bit[f"row{row + 1}"] or (bit[f"row{row}"] and bit[f"col{column}"])), (code, at)
+
+
 def test_lines_hold_a_code_that_does_not_change():
     lines = bands.stepped_drivers(6, [6], [0.0], 0.7)
     rows, cols = spice.bank_levels(6)
@@ -333,6 +347,15 @@ def test_a_code_reads_its_last_whole_cycle():
     assert before == pytest.approx(1.25e-10, rel=1e-4)
     period, before = bands.code_period(t, waves, 0.24, 0.0, 0.5e-9, 0.95e-9)
     assert period == pytest.approx(1e-10, rel=1e-4)
+
+
+def test_a_code_reads_the_wave_that_crosses_last_in_either_order():
+    t = np.linspace(0, 2e-9, 40001)
+    fast, slow = ring(t, 1e-10, 1e-10, 1.0), ring(t, 1.25e-10, 1.25e-10, 1.0)
+    # the fast wave crosses last at 1.15 ns before 1.17 ns, the slow one at 1.1875 ns before 1.19 ns
+    for waves in ([fast, slow], [slow, fast]):
+        assert bands.code_period(t, waves, 0.24, 0.0, 0.5e-9, 1.17e-9)[0] == pytest.approx(1e-10, rel=1e-4)
+        assert bands.code_period(t, waves, 0.24, 0.0, 0.5e-9, 1.19e-9)[0] == pytest.approx(1.25e-10, rel=1e-4)
 
 
 def test_a_code_reads_the_rate_after_the_step_in_both_orders():
@@ -397,6 +420,28 @@ def test_a_start_up_reads_its_last_cycle():
     assert bands.start_period(t, ring(t, 1e-10, 2e-10, 1e-9), 0.24) == pytest.approx(2e-10, rel=1e-4)
     with pytest.raises(ValueError, match="rose"):
         bands.start_period(t, ring(t, 1e-9, 1e-9, 1.0), 0.24)
+
+
+def write_probes(path, t, waves):
+    np.savetxt(path, np.column_stack([column for wave in waves for column in (t, wave)]))
+
+
+def test_a_run_reads_each_code_and_its_outputs(tmp_path):
+    t = np.linspace(0, 2e-9, 40001)
+    nodes = [ring(t, 1e-10, 1.25e-10, 1e-9, phase) for phase in (0, 2 * np.pi / 3, 4 * np.pi / 3)]
+    outputs = [0.7 * (nodes[0] > 0.24), 0.7 * (nodes[1] > 0.24)]
+    write_probes(tmp_path / "probes.dat", t, nodes + outputs)
+    spans = [(0.0, 0.3e-9, 0.95e-9), (1e-9, 1.5e-9, 2e-9)]
+    found = bands.read_codes(tmp_path, [4, 5], spans, 0.48, 0.7)
+    assert [found[4][0], found[5][0]] == pytest.approx([1e10, 8e9], rel=1e-4)
+    assert found[5][1:3] == pytest.approx((8e9, 8e9), rel=1e-3)
+    assert abs(found[4][3]) < 50 and abs(found[5][3]) < 50
+    write_probes(tmp_path / "probes.dat", t, nodes + [outputs[0], np.zeros_like(t)])
+    with pytest.raises(ValueError, match="clkout"):
+        bands.read_codes(tmp_path, [4, 5], spans, 0.48, 0.7)
+    (tmp_path / "probes.dat").write_text("0 0.1 0 0.2\n")
+    with pytest.raises(spice.SimulationError):
+        bands.read_codes(tmp_path, [4, 5], spans, 0.48, 0.7)
 
 
 # written state and chains
