@@ -102,6 +102,10 @@ TOP_PORTS = ("ref up dn ref_late fb_late fb clk4 clkout vctrl vreg row4 row3 row
 
 FILTER = ("v(vctrl)", "v(xpll.xlf.zero)")
 
+# the regulator's load in the operating point that reads the blocks' leak on vctrl, near the
+# ring's at 5 GHz (1.7 mA at 0.49 V at tt)
+RING_LOAD = 290
+
 # nodes that sit at vctrl at DC move with the filter, so that a move shares no charge
 FOLLOWERS = ("v(vreg)", "v(xpll.xreg.in)", "v(xpll.xvref.source)", "v(xpll.xcp.rep)",
              "v(xpll.xcp.park)", "v(xpll.xcp.pd)", "v(xpll.xcp.nd)")
@@ -145,8 +149,9 @@ def instances(*names):
 
 
 def idle_bias(corner, volts, trim, name="idle"):
-    """Operating point of the pump and the preset reference, both off, with vctrl held at volts,
-    as .ic values for their nodes inside the whole deck."""
+    """Operating point of the pump and the preset reference, both off, and of the regulator on a
+    resistive load, with vctrl held at volts: .ic values for the pump's and the preset
+    reference's nodes inside the whole deck, and the current that the three draw out of vctrl."""
     vdd = corner["vdd"]
     trim_lines = [f"vtrim{bit} trim{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(6)]
     lines = [
@@ -157,6 +162,7 @@ def idle_bias(corner, volts, trim, name="idle"):
         f"vhold vctrl 0 {volts:.6g}",
         "iib_cp vdd ibias_cp {10u/rscale}",
         "iib_ref vdd ibias_ref {10u/rscale}",
+        "iib_reg vdd ibias_reg {10u/rscale}",
         "vup up 0 0",
         "vdn dn 0 0",
         f"vupb upb 0 {vdd}",
@@ -166,7 +172,9 @@ def idle_bias(corner, volts, trim, name="idle"):
         "vpsel1 psel1 0 0",
         "vpsel0 psel0 0 0",
         "vpre_en pre_en 0 0",
-        *instances("xcp", "xvref"),
+        "vreg_sel reg_sel 0 0",
+        f"rring vreg vss {RING_LOAD:g}",
+        *instances("xcp", "xvref", "xreg"),
         "* the off pump's operating point fails at ss_cold and ff without a shunt",
         ".options rshunt=1e9",
         ".control",
@@ -178,8 +186,9 @@ def idle_bias(corner, volts, trim, name="idle"):
     ]
     spice.run(name, "\n".join(lines) + "\n")
     vectors = spice.raw(spice.rundir() / name / "idle.raw")
-    return {node.replace("v(x", "v(xpll.x", 1): float(values[0]) for node, values in vectors.items()
-            if node.startswith(("v(xcp.", "v(xvref.")) and "#" not in node}
+    operating = {node.replace("v(x", "v(xpll.x", 1): float(values[0]) for node, values in vectors.items()
+                 if node.startswith(("v(xcp.", "v(xvref.")) and "#" not in node}
+    return operating, -float(vectors["i(vhold)"][0])
 
 
 def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None, operating=None):
@@ -323,13 +332,6 @@ def deck_balance(corner, preset, volts, params):
     return found["pfd_offset_s"]
 
 
-def start_leak(vectors):
-    """Current drawn out of vctrl by the blocks on it, from the source that holds it in the
-    start-up, over the kept window."""
-    t, current = vectors["time"], vectors["i(vstart)"]
-    return -float(np.trapezoid(current, t) / (t[-1] - t[0]))
-
-
 def adjusted(path, offset, leak):
     """The model's parameters with this deck's phase detector offset and vctrl leak."""
     text = pathlib.Path(path).read_text()
@@ -357,14 +359,15 @@ def run_cycles(path, preset, window):
 def startup(corner, preset, volts):
     """The whole deck with the pump off from zero, vctrl held at volts, and the pump, the preset
     reference and the bank's off plates starting at their operating points. Returns the written
-    state and its last vectors."""
+    state, its last vectors and the current that the pump, the preset reference and the
+    regulator draw out of vctrl at their operating point."""
     plate = model_bench.fit.plate_bias()(volts)
-    operating = idle_bias(corner, volts, preset.trim)
+    operating, leak = idle_bias(corner, volts, preset.trim)
     operating.update({f"v(xpll.xbank.{name})": plate for name in model_bench.fit.off_plates(preset.code)})
     vectors = simulate("startup", corner, preset, STARTUP, volts=volts, keep=KEEP, operating=operating)
     print(f"# startup {STARTUP * 1e9:.0f} ns vctrl {vectors['v(vctrl)'][-1]:.5f} "
           f"f_ghz {ring_frequency(vectors, corner['vdd'])[0] / 1e9:.5f}")
-    return written(vectors), vectors
+    return written(vectors), vectors, leak
 
 
 # closed run
@@ -597,8 +600,7 @@ def main():
     print(f"model_cpu_min = {(spice.cpu_seconds() - begin) / 60:.1f}")
     mark = spice.cpu_seconds()
 
-    state, vectors = startup(corner, preset, volts)
-    leak = start_leak(vectors)
+    state, vectors, leak = startup(corner, preset, volts)
     print(f"vctrl_leak_na = {leak * 1e9:.2f}")
     start_f, _ = ring_frequency(vectors, corner["vdd"])
     volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope

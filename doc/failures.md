@@ -250,7 +250,8 @@ supply.
 
 **A 20 ps step stalled the preset-reference bench at ss.** At 350.03 ns, on the tap switch,
 ngspice stopped with "trouble with node ibiastaps", and 10 fF on the bias pins did not cure it. The
-bench keeps a 10 ps step and runs 300 ns in place of 500 ns.
+bench runs 300 ns in place of 500 ns, with chgtol=1e-18 and trtol=1, which keep the step small at
+the start-up and the tap switches.
 
 **A faster regulator lost phase margin.** Trials with 70 pF of decoupling reached 177 to 189 MHz
 of unity-gain bandwidth at ss, but with the amplifier's current doubled ss_cold fell to 58.3
@@ -343,8 +344,11 @@ doubled (phase detector bench, schematic).
 code 16 and 0.40 V stopped on "trouble with node ibias" at 253 ps, at its 5 ps step, and again in
 a rerun. A 2 ps step runs through. The same bench stalled on the bottom divider run when a long
 wire slowed a prescaler node (6 fF or more on c2), at steps of 10 ps and more, and a divider that
-stopped raised an error in place of a miscount. The divider runs now take at most 3 ps, and a
-period whose fb edge never comes counts as a miscount.
+stopped raised an error in place of a miscount. The divider runs then took at most 3 ps, and a
+period whose fb edge never comes counts as a miscount. The cap is now a twentieth of a clock
+cycle, since the charge tolerance already holds each edge to 30 to 40 steps; with the planted
+long c2 route the bottom run at tt then stalls at 5.81 ns, and the bench fails there in place of
+miscounting (it miscounts 24 at ss and ff_hot).
 
 **Kicks were not the charge they were meant to be.** ngspice sets no time point at the corners of
 a PWL current source after its first, so a 3 ps triangle at a 1 ps step delivered 0.89 to 1.10 of
@@ -356,7 +360,8 @@ read within 1% of a run at 0.25 ps everywhere.
 clkdiv from 2 to 4 ns, when the level restorer's coupled input is still settling, and reads the
 ring about 0.25% low (2450 ppm at 2 to 4 ns, 160 ppm at 10 to 12 ns, tt, code 5). The code choice
 can differ from a settled reading only near a tie. The budget's secant for the ring supply times
-n1 in place of clkdiv. The search is not changed.
+n1 in place of clkdiv. The loop bench has since dropped its search and takes the code that the
+logic's search ends on, run on the model.
 
 **The design review's known answer for the regulator case is not reproduced.** Flat 8 nV/rtHz at
 24.6 GHz/V through a 10 MHz loop with damping 1.3 gives 2.58 ps over 10 kHz to 100 MHz, which
@@ -364,3 +369,70 @@ quadrature of the type-II high-pass confirms, against the review's 3.2 ps. The r
 follows if the natural frequency is taken as the bandwidth over 1 + 2 zeta^2 (2.28 MHz) in place of
 the -3 dB relation (3.36 MHz). The test of the review's figure stays in tests/test_budget.py as an
 expected failure.
+
+## Lock proof and CI cost
+
+**The lock criterion passed a leaking loop.** LOCK rose at the detector's minimum whatever the
+loop did, because the run started inside the lock window, and the 25 ps bound on the last eight
+cycles was met by the fast pole alone while R1 C1 was still moving. On the model at tt a 0.3 uA
+leak on vctrl read +15.6 to +16.6 ps over cycles 37 to 44 and passed. Lock is now judged against
+the model's track from the same code, trim, phase error and start: LOCK held to the end, the
+residual's mean over the last 24 cycles within 5 ps plus 1% of the start error, its fitted slope
+moving it less than that over one R1 C1, and no FB slip. The leak case fails by its mean (25.6 ps
+against 6.5 ps) and a slipped cycle by its count (tests/test_loop.py).
+
+**The off preset buffer loaded the loop filter.** With pre_en low the buffer's 3 pF Miller
+capacitor hung on vctrl through 150 ohm and the drive gate's park switch, a branch of about 3 pF
+and 14 kohm with its corner near 3.7 MHz, inside the loop's bandwidth (ac run of the idle pump,
+buffer and regulator on vctrl at tt). It took part of every pump pulse and returned it slowly, so
+the transistor loop at tt from 0.8 ns settled 6.8% away from the model, and the residual's slope
+moved it 13.8 ps over one R1 C1 against a bound of 13.0 ps. A transmission gate of 256 slvt fins a
+side now opens the Miller path while the buffer is off, and the idle blocks then load vctrl with
+a flat 63 fF. The same tt run then read 2.3% of model error and 5.4 ps of drift. The preset
+bench's sag and settling moved by under 0.1 mV and 1.4 ns at tt, ss and ff_hot.
+
+**The loop deck's shunt slowed REF at the phase detector.** The 0.2 fF that the loop deck puts on
+every node against time-step stalls also lands on the internal nodes of the kit inverter that
+drives REF, whose extracted network has many. REF's edge at the phase detector then takes 40 ps
+from 20 to 80% at ss, against 7 ps without the shunt, and FB's 14 ps against 7.5 ps. The phase
+detector and pump then balance 9.5 ps late at ss, against 0.5 ps without the shunt (offset run at
+trim 51), and the transistor loop at ss read 8.4 ps of residual against the model, over its
+6.5 ps bound. A 1 ps step gave the same edges, so the shunt and not the step is the cause. The
+loop bench now gives the model the balance of the fit's offset run made with the deck's shunt at
+the loop's trim, the leak that its start-up reads on vctrl, and the start's frequency error. On
+the same ss run the residual then reads -1.7 ps and stays flat. The shunt stays, since the deck
+stalls without it (see the loop bring-up).
+
+**CLKOUT ran too few cycles for the spur window.** With LOCK rising 40 cycles after the pump's
+enable (tt, 0.8 ns start) and the run ending five cycles later, the gated CLKOUT gave 99 edges
+where the eight-cycle window needs 160, and the bench stopped. The run now lasts ten cycles past
+the cycle at which LOCK is expected, counted from the model's entry into the lock window.
+
+**The model fit read the off plates while they were still charging.** An off unit's bottom plate
+floats on its switch's leakage, and the fit's ring runs started it at ground and read the ring in
+its first 2 ns, so every fitted table ran fast at low codes (code 0 by 0.41 to 0.49% at tt). The
+off plates now start at the bias one unit reaches after 200 ns of a sine of the ring's swing, as in
+the oscillator bench, and code 0 at 0.48 V agrees with a 28 ns run within about 0.02%.
+
+**The regulator offset sweep had stray points.** At ngspice's default tolerance single points of
+the fit's offset sweep sat up to 0.34 mV off the curve, which moved a settled ring frequency by up
+to 0.04%. The sweep runs at reltol=1e-6.
+
+**The oscillator bench read low-supply bands while the regulator recovered.** Each old run read
+its code 1.5 to 2.5 ns after the operating point, while the regulator still ran high: code 4 at
+0.40 V read 600 ppm fast at 1.5 ns and 160 ppm fast at 2.1 ns and settled by about 3 ns (tt). The
+bench now steps the bank code through one chain a supply and sample, each code waiting for the
+decoder and the regulator's recovery, and nominal codes 1 to 11 at 0.40 V read 190 to 356 ppm
+lower than before.
+
+**The divider bench's top reach crept with the off plates.** At code 0 all 48 off units float, and
+from the operating point the ring pumps them up, so the old reach read 0.12% high at ss after its
+6 ns settle. They now start at their running level, and the reach agrees with a 12 ns run within
+0.02%.
+
+**The phase detector bench stalled at the default trtol.** With chgtol=1e-18, which lets the step
+follow the edges, trtol=7 stopped at tt on a kit inverter's drain node; trtol=3 runs through.
+
+**The preset bench's sag at ff was not judged.** At ff the sag reads 0.156 mV, and signoff's check
+for a missing unit prefix took it for one against the 10 mV limit. The bench entry lists the
+figure as printed in mV.
