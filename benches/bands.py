@@ -22,7 +22,6 @@ NOMINAL = "nominal"
 # the project's cells that the bench instantiates once each, so a device line is one device
 SAMPLED = ("ring", "bank", "outbuf", "reg")
 UNITS = ("bank", "Cu")
-ROWS, POSITIONS, STAGES = 4, 4, 3
 
 # Each supply of each sample is one chain of runs. The first run starts the ring with a kick from
 # the operating point, and every later run restarts from the state the one before it wrote. Within
@@ -54,10 +53,13 @@ LINE_EDGE = 10e-12
 # The first run of each chain guesses its band from a typical-corner estimate (code 0 at the three
 # supplies, and about 1 + 0.176 code for the bank). Later runs are sized from the codes that the
 # chain has read, with the period linear in the code as the bank's capacitance is.
-# The corners span 0.66 to 1.45 times the typical frequency (schematic runs of this bench).
+# The corners span 0.66 to 1.45 times the typical frequency (schematic runs of this bench), and a
+# mismatch sample lower still: seed 3 at ss_cold ran code 16 at 0.40 V at 0.61 times it. A band read
+# in its start-up holds WINDOW_CYCLES of the slowest guess, which must span 1.5 of its periods for
+# every output to show a whole cycle, so the slowest guess is 0.5.
 F_CODE0 = {VBOTTOM: 6.3e9, VSEARCH: 8.9e9, VTOP: 11.4e9}
 SLOWDOWN = 0.176
-SLOWEST, FASTEST = 0.66, 1.45
+SLOWEST, FASTEST = 0.5, 1.45
 
 # Keep the largest step at 3 ps. At 5 ps one tt sample run stopped with "timestep too small" in
 # the kit inverter that drives sel. Trap reads a band about 2.5e6 / N^2 ppm low at N steps a
@@ -164,21 +166,6 @@ def windows(codes, periods, previous):
     return spans
 
 
-def unit_on(code, row, position):
-    """The bank's decode: on = row(r+1) or (row(r) and col), columns reversed in odd rows."""
-    rows, cols = spice.bank_levels(code)
-    column = position if row % 2 == 0 else POSITIONS - 1 - position
-    return bool(rows[row + 1] or (rows[row] and cols[column]))
-
-
-def off_plates(code):
-    names = [f"b{row}{position}n{stage}" for row in range(ROWS) for position in range(POSITIONS)
-             if not unit_on(code, row, position) for stage in range(1, STAGES + 1)]
-    if len(names) != STAGES * (ROWS * POSITIONS - code):
-        raise ValueError(f"code {code}: {len(names) // STAGES} units off, {ROWS * POSITIONS - code} expected")
-    return names
-
-
 def static_drivers(code):
     """Bank lines held at a code, through kit inverters, so each source sits at the inverted level."""
     rows, cols = spice.bank_levels(code)
@@ -264,7 +251,7 @@ def deck(code, vctrl, include, plate, frequency=None, hold=0.0, operating=None):
     """Start-up of a chain at a code and supply: the operating point, one kick, the settle, and
     `hold` more where the run reads its code. A nominal operating point of the same code and supply,
     where given, seeds every node."""
-    plates = " ".join(f"v(xbank.{name})={plate:.5f}" for name in off_plates(code))
+    plates = " ".join(f"v(xbank.{name})={plate:.5f}" for name in spice.off_plates(code))
     plates = f".ic {plates}" if plates else ""
     stop = settle(frequency or guess(code, vctrl)) + hold
     if operating:

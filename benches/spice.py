@@ -139,6 +139,26 @@ def subcircuit(netlist, name):
     raise ValueError(f"no .subckt {name} in the cells netlist")
 
 
+BANK_ROWS, BANK_POSITIONS, BANK_STAGES = 4, 4, 3
+
+
+def unit_on(code, row, position):
+    """The bank's decode: on = row(r+1) or (row(r) and col), columns reversed in odd rows."""
+    rows, columns = bank_levels(code)
+    column = position if row % 2 == 0 else BANK_POSITIONS - 1 - position
+    return bool(rows[row + 1] or (rows[row] and columns[column]))
+
+
+def off_plates(code):
+    """Bottom-plate nodes of the bank's units that are off at a code, inside the bank."""
+    names = [f"b{row}{position}n{stage}" for row in range(BANK_ROWS) for position in range(BANK_POSITIONS)
+             if not unit_on(code, row, position) for stage in range(1, BANK_STAGES + 1)]
+    if len(names) != BANK_STAGES * (BANK_ROWS * BANK_POSITIONS - code):
+        raise ValueError(f"code {code}: {len(names) // BANK_STAGES} units off, "
+                         f"{BANK_ROWS * BANK_POSITIONS - code} expected")
+    return names
+
+
 def bank_levels(code):
     """Row and column levels of a bank code: row[i] = code >= 4i, col[j] = code mod 4 > j."""
     rows = [int(code >= 4 * row) for row in range(5)]

@@ -62,7 +62,6 @@ PLATE_TIME = 200e-9
 PLATE_WINDOW = 10e-9
 PLATE_FREQUENCY = 5e9
 PLATE_STEP = 4e-12
-ROWS, POSITIONS, STAGES = 4, 4, 3
 
 # 0.1 fF on every node against the time-step stalls of the oscillator bench, which measured
 # it to slow code 0 by 1.35% and code 16 by 0.04% (tt, schematic). The loop bench carries it too.
@@ -328,19 +327,11 @@ def ring_guess(code, vctrl):
     return code0 / (1 + GUESS_SLOWDOWN * code)
 
 
-def unit_on(code, row, position):
-    """The bank's decode: on = row(r+1) or (row(r) and col), columns reversed in odd rows."""
-    rows, columns = spice.bank_levels(code)
-    column = position if row % 2 == 0 else POSITIONS - 1 - position
-    return bool(rows[row + 1] or (rows[row] and columns[column]))
-
-
 def off_plates(code):
-    names = [f"b{row}{position}n{stage}" for row in range(ROWS) for position in range(POSITIONS)
-             if not unit_on(code, row, position) for stage in range(1, STAGES + 1)]
-    if len(names) != STAGES * (ROWS * POSITIONS - code):
-        raise FitError(f"code {code}: {len(names) // STAGES} units off, {ROWS * POSITIONS - code} expected")
-    return names
+    try:
+        return spice.off_plates(code)
+    except ValueError as error:
+        raise FitError(str(error)) from None
 
 
 def plate_deck(bank, vctrl):
@@ -734,8 +725,9 @@ cw_up up 0 {{wire_c}}
 cw_dn dn 0 {{wire_c}}
 cw_upb upb 0 {{wire_c}}
 cw_dnb dnb 0 {{wire_c}}
-* the step follows the edges at a charge tolerance near the nodes' own charge
-.options method=trap chgtol=1e-18 trtol=3 cshunt={shunt:g}
+* The step follows the edges at a charge tolerance near the nodes' own charge. The operating point
+* failed on ibias at ss_cold without the 1 Gohm shunt, which moves the balance by 0.1 ps at ss.
+.options method=trap chgtol=1e-18 trtol=3 cshunt={shunt:g} rshunt=1e9
 .control
 set filetype=binary
 tran 0.5p {stop:.6g} 0 20p
@@ -856,8 +848,9 @@ iload vreg 0 0
 .nodeset v(vreg)={levels[0]} v(xreg.in)={levels[0]} v(xreg.gate)=0.5 v(xreg.mirror)=0.5 v(xreg.tail)=0.2
 
 * At the default tolerance single points of the sweep sat up to 0.34 mV off the curve (tt), which
-* moved a settled ring frequency by up to 0.04%.
-.options reltol=1e-6
+* moved a settled ring frequency by up to 0.04%. At this tolerance the operating point at ss_cold
+* stalled on ibias, and 1 Tohm from every node, 0.5 pA at the supply, lets it converge.
+.options reltol=1e-6 rshunt=1e12
 .control
 {sweeps}
 .endc

@@ -501,31 +501,21 @@ module pll_model (
   endtask
 
   task evaluate(input real t);
-    real e0, e1, e_pole;
+    real e, e_pole;
     e_pole = $exp(-pole * t);
     at_vctrl = drift + ramp * t;
     at_vzero = zero_drift + ramp * t;
     at_vreg = reg_drift + reg_ramp * t + reg_tail * e_pole;
     at_slew = reg_ramp - pole * reg_tail * e_pole;
     at_phase = origin_phase + (phase_rate + phase_bend * t) * t + phase_tail * (e_pole - 1.0);
-    if (terms > 0) begin
-      e0 = $exp(rate[0] * t);
-      at_vctrl += amp[0] * e0;
-      at_vzero += zero_amp[0] * e0;
-      if (reg_terms > 0) begin
-        at_vreg += reg_amp[0] * e0;
-        at_slew += reg_amp[0] * rate[0] * e0;
-        at_phase += phase_amp[0] * (e0 - 1.0);
-      end
-    end
-    if (terms > 1) begin
-      e1 = $exp(rate[1] * t);
-      at_vctrl += amp[1] * e1;
-      at_vzero += zero_amp[1] * e1;
-      if (reg_terms > 1) begin
-        at_vreg += reg_amp[1] * e1;
-        at_slew += reg_amp[1] * rate[1] * e1;
-        at_phase += phase_amp[1] * (e1 - 1.0);
+    for (int i = 0; i < terms; i++) begin
+      e = $exp(rate[i] * t);
+      at_vctrl += amp[i] * e;
+      at_vzero += zero_amp[i] * e;
+      if (reg_terms > i) begin
+        at_vreg += reg_amp[i] * e;
+        at_slew += reg_amp[i] * rate[i] * e;
+        at_phase += phase_amp[i] * (e - 1.0);
       end
     end
     at_f = f_base + f_slope * at_vreg;

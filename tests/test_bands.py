@@ -152,12 +152,12 @@ def test_a_missing_code_fails():
 # bank decode and plates
 
 def test_units_on_follow_the_code():
-    assert [bands.unit_on(1, 0, p) for p in range(4)] == [True, False, False, False]
-    assert [bands.unit_on(5, 1, p) for p in range(4)] == [False, False, False, True]
+    assert [spice.unit_on(1, 0, p) for p in range(4)] == [True, False, False, False]
+    assert [spice.unit_on(5, 1, p) for p in range(4)] == [False, False, False, True]
     for code in bands.CODES:
-        on = sum(bands.unit_on(code, r, p) for r in range(4) for p in range(4))
+        on = sum(spice.unit_on(code, r, p) for r in range(4) for p in range(4))
         assert on == code
-        assert len(bands.off_plates(code)) == 3 * (16 - code)
+        assert len(spice.off_plates(code)) == 3 * (16 - code)
 
 
 def test_plate_deck_is_built_from_the_bank_lines():
@@ -307,7 +307,7 @@ def test_no_unit_that_stays_off_is_switched_on_on_the_way():
         levels = {f"{name}{index}": pwl(lines, f"{name}{index}") for name, count in (("row", 5), ("col", 4))
                   for index in range(count)}
         stays_off = [(row, position) for row in range(4) for position in range(4)
-                     if not bands.unit_on(code, row, position) and not bands.unit_on(code + 1, row, position)]
+                     if not spice.unit_on(code, row, position) and not spice.unit_on(code + 1, row, position)]
         for at in np.linspace(0, 60e-12, 601):
             bit = {name: np.interp(at, points[0::2], points[1::2]) < 0.35 for name, points in levels.items()}
             for row, position in stays_off:

@@ -216,7 +216,7 @@ and the clock gate is closed in all of those states.
 | Phase detector | nine-NAND detector with a delayed reset (34 to 55 ps of overlap over the corners), and matched 400 ps delay lines for the lock window |
 | Charge pump | replica-biased, six-bit binary trim, unit current IBIAS / 8, sources biased by the trim alone, both switches steered against a park node held at vctrl and gated by the enable |
 | Loop filter | R1 1.015 kOhm in series with C1 225 pF, C2 5.63 pF across |
-| Preset reference | ladder at IBIAS x R with five taps, a replica loop that holds the ladder current to IBIAS, a start-up kick, and a two-stage buffer with an rvt input pair that holds vctrl at vsearch |
+| Preset reference | ladder at IBIAS x R with five taps, a replica loop that holds the ladder current to IBIAS, a start-up kick, and a two-stage buffer with an rvt input pair that holds vctrl at vsearch, whose Miller path a transmission gate opens while the buffer is off, so that it does not load the loop filter |
 | Regulator | five-transistor OTA with an NMOS pair driving a 1200-fin PMOS pass device, 200 pF on vreg |
 | Ring | three slvt inverters, l = 40 nm, 192 fins |
 | Bank | 4 x 4 positions, each a local OAI decoder and three 23.3 fF units switched to vss, plus 72 fF fixed on each node |
@@ -331,15 +331,16 @@ The real-number model (model/pll_model.sv) stands in for the analog top in Icaru
 logic runs from reset through the band search, the gain calibration and lock. Its parameters are
 read at time 0 from a file named by `+model_params`, one key and value a line in SI units, so one
 compile serves every corner. The model bench fits them on transistors at each corner (model/fit.py,
-about 25 short runs and 90 to 150 CPU-s): the ring table from codes 0, 5 and 16 at five supplies
-through the regulator, fitted as a parabola in code and checked at the lock points (worst error
-0.5%), the pump's unit current and mismatch, the regulator's pole at the loop's load, the phase
-detector's reset overlap and window delays, the preset buffer and the dividers' delay.
+26 short runs and about 110 CPU-s at tt): the ring table from codes 0, 5 and 16 at five supplies
+through the regulator, with the bank's off plates started at the bias they are pumped to, fitted as
+a parabola in code and checked at the lock points (worst error 0.5%), the pump's unit current and
+mismatch, the regulator's pole at the loop's load, the phase detector's reset overlap and window
+delays, the preset buffer and the dividers' delay.
 
 | Block | Model |
 |---|---|
-| Phase detector | UP set on REF and DN on FB, both cleared pfd_reset_s after both are high; ref_late and fb_late are REF and FB delayed by window_delay_s |
-| Charge pump | trim x icp_unit, with UP larger than DN by icp_mismatch, on while cp_en is high and vctrl lies within the pump's compliance |
+| Phase detector | UP set on REF and DN on FB, both cleared pfd_reset_s after both are high, the later of the two set pfd_offset_s (0 unless given) behind its edge; ref_late and fb_late are REF and FB delayed by window_delay_s |
+| Charge pump | trim x icp_unit, with UP larger than DN by icp_mismatch, on while cp_en is high and vctrl lies within the pump's compliance, and a leak out of vctrl (0 unless given, negative into it) |
 | Loop filter | R1 in series with C1, C2 across both, solved exactly over each interval of constant current |
 | Preset buffer | while pre_en is high, a conductance of 1 / buffer_r towards vsearch plus buffer_offset, limited to buffer_current |
 | Regulator | one pole at reg_pole_hz, plus reg_offset; its input is vctrl, or the psel tap while reg_sel is high |
@@ -347,8 +348,10 @@ detector's reset overlap and window delays, the preset buffer and the dividers' 
 | Dividers | divide by 4, then by 4, 5 or 6, held by div_rst; FB rises N ring cycles after the first ring edge after the release, plus div_delay_s |
 | Output | CLKOUT at the ring frequency, opened on a ring edge one cycle after out_en |
 
-The regulator and the ring's phase are integrated in steps of at most 20 ps, and every divider
-edge is placed between steps from the ring frequency. The bandwidth and peaking are measured with
+The filter, the regulator and the ring's phase are solved in closed form between events, and
+every ring edge is placed where that phase reaches its threshold, by Newton's method to well under
+a femtosecond. A change of the pump's compliance or of the buffer's limit ends a piece, no sooner
+than 20 ps after its start. The bandwidth and peaking are measured with
 25 small tones on the REF phase, 0.5 to 30 MHz, and agree with an exact sampled analysis of the
 same loop within 0.3% at every tone. The model leaves out noise, the ring's own dynamics, the
 pump's switching edges and charge sharing, the regulator's load dependence and slew, mismatch
@@ -365,22 +368,45 @@ for N = 24 and at ff_hot for N = 16, and a preset-buffer offset of plus and minu
 ## Closed loop on transistors
 
 The loop bench runs the whole analog top on transistors, with the logic co-simulated through
-d_cosim and its outputs through kit inverters. It fits the model at the corner and takes the trim
-that the model's calibration sets at N = 20, picks the bank code by a search on transistors at
-vsearch, runs the deck with the pump off until vctrl less C1's node is under 0.1 mV, writes every
-node's voltage, and finds the lock voltage from that state with a settled probe pair 20 mV apart
-and a check of the FB period to 0.05%. Restarts from the written state solve the operating point
-with every node held, because the device models' internal nodes cannot take an initial condition.
-The logic leaves reset on the second reference edge, restarts the dividers on the third, and
-enables the pump on the fourth, which reaches the phase detector 150 ps ahead of the first FB
-edge. The run lasts 44 reference cycles after the pump's enable. It counts as locked when LOCK is
-asserted before the last eight cycles and held to the end, and every phase error of the last
-eight cycles lies within 25 ps (an eighth of the output period). Spur and power are read over the
-last eight whole reference cycles. The model is run from the same code, trim and phase error, and
-model_error_pct is the larger of the largest cycle-by-cycle difference over the first error and
-the difference from 1 of the model's pump scale that fits the transistors' track best. Every node
-carries 0.2 fF to ground against time-step stalls, which slows the ring by 0.6 to 1.8%; the lock
-voltage takes it up.
+d_cosim and its outputs through kit inverters. It fits the model at the corner, and the logic's
+band search and gain calibration, run on that model from reset at N = 20, give the bank code and
+the trim. The fit's ring deck then reads the transistors' frequency and gain at that code and the
+model's lock voltage (code_check), and that gain moves the filter to the lock voltage.
+
+The deck starts from zero with the pump off, vctrl held at the model's lock voltage by a source
+that only this start has, and the pump's and preset reference's nodes and the bank's off plates at
+their operating points. After 16 ns every node's voltage is written, and each later run restarts
+from that state with every node held for its operating point, because the device models' internal
+nodes cannot take an initial condition. A first run of the closed deck, identical to the closed
+run until the first FB edge after the dividers' restart, reads the FB period to 0.05% and moves
+the filter until it holds, and must end with vctrl less C1's node under 0.1 mV. The logic leaves
+reset on the second reference edge, restarts the dividers on the third and enables the pump on the
+fourth; these first three edges come 1.5 ns apart. The pump's edge reaches the phase detector a
+chosen phase error ahead of the first FB edge: 0.8 ns at tt, outside the lock window, so that
+LOCK's rise shows the loop pulling in, and 150 ps at the other corners. The run lasts until ten
+cycles after the cycle at which LOCK is expected, counted from the cycle at which the model's
+error from the same start enters the lock window.
+
+The model is run from the same code, trim, phase error and start frequency error. Its parameters
+take two figures of this deck that the block fit does not hold: the phase detector and pump's
+balance, from the fit's offset run at the loop's trim with the deck's 0.2 fF on every node (which
+slows REF's kit inverter and moves the balance by several ps), and the current that the pump,
+preset reference and regulator draw from vctrl at their operating point. locked is 1 when all of
+these hold:
+
+- LOCK rose once and stayed asserted to the end of the run.
+- No FB edge was gained or lost over the run.
+- Over the last 24 cycles the transistors' phase error less the model's has a mean within 5 ps
+  (the jitter limit) plus 1% of the start error.
+- The residual's fitted slope would move it less than that bound over one R1 C1.
+
+A leak of 0.3 uA on vctrl fails the mean and a slipped cycle fails the count, on the model's own
+tracks (tests/test_loop.py). Spur and power are read on CLKOUT over the last eight whole reference
+cycles. model_error_pct is the larger of the largest cycle-by-cycle difference over the first
+error and the difference from 1 of the model's pump scale that fits the transistors' track best.
+Every node carries 0.2 fF to ground against time-step stalls, which slows the ring by 0.6 to 1.8%
+(the lock voltage takes it up), and the largest step is 4 ps, 50 steps a cycle; 6 ps stalled at tt
+in the closed run.
 
 | Corner | Code | Trim | Gain (GHz/V) | Lock voltage (V) | Start error (ppm) | LOCK (cycles) | Phase error, last eight, mean (ps) | Locked | Spur (dBc) | Power (mW) | Model error (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -412,11 +438,13 @@ corner in this order:
 1. The model is fitted to the blocks on transistors and locked from reset at N = 20, which sets
    the band code and the gain trim. The loop transfer is model/loop.py's open loop with the
    fitted filter, pump current, gain at the lock point, regulator pole and sampling delay.
-2. The lock point on transistors is found as the loop bench finds it: the band code by the binary
-   search at vsearch, then the ring supply at which that code runs 5 GHz, by secant to 0.05% on
-   the same oscillator deck.
+2. The lock point on transistors takes the band code that the model's search ends on and the
+   trim calibrated at that code. The ring supply at which that code runs 5 GHz is found by secant
+   to 0.05% on the loop bench's oscillator deck, from the model's lock supply and gain. The bench
+   prints the model's gain (kvco_ghz_per_v), the gain between the secant's last two runs
+   (kvco_transistor_ghz_per_v) and their difference (kvco_difference_pct).
 3. The ring's impulse sensitivity is read from 30 charge kicks of 1% of the swing charge in one
-   transient, ten on each ring node, spread over the cycle. Each kick's phase step comes from a
+   transient, ten on each ring node, 3 cycles apart, spread over the cycle. Each kick's phase step comes from a
    least-squares fit of the crossings, and each kick's charge is summed on the simulator's own
    time points. At each kick's phase the ring nodes are held at their voltages from the unkicked
    cycle, and .noise gives the noise current into each held node from 1 kHz to 10 GHz, split into
