@@ -7,9 +7,10 @@ SHELL := /bin/bash
 
 .PHONY: check test logic loop bands divider pfd cp reg vref model model-params budget wires2x crossings
 
+# the cost table is printed whatever the verdict, and the verdict's status is kept
 check: test
-	signoff run $(CONFIG)
-	$(PYTHON) benches/cost.py build/signoff/shortringclock
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(PYTHON) benches/cost.py build/signoff/shortringclock; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

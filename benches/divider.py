@@ -1,7 +1,9 @@
 """Divider bench: prescaler and counter at both ends of the bank's reach, N = 16, 20 and 24."""
 
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -61,6 +63,11 @@ STEPS_PER_CYCLE = 20
 # a sixth of the time a step; neither moved an fb edge by more than 0.1 ps
 VNTOL = 1e-5
 FIRST_STEP_PS = 1
+# with the prescaler's c2 routed long (8.3 fF), the trapezoidal rule stalled at tt on the clock
+# source's inner node at 20, 30 and 60 steps a cycle alike ("timestep too small"), while Gear's
+# rule ran through (156 CPU-s against about 50). A run that stalls is run again with Gear, and
+# the bench says so; a run that fails again fails the bench.
+STALL = "timestep too small"
 # each PWL corner is a breakpoint, so a ramp in short segments keeps the step short while
 # every node powers up from zero
 RAMP_SEGMENTS = 20
@@ -196,7 +203,7 @@ def supply_ramp():
     return [(k * RAMP_SEGMENT_PS * 1e-12, f"{{{k / RAMP_SEGMENTS:g}*vdd}}") for k in range(RAMP_SEGMENTS + 1)]
 
 
-def divider_deck(ghz):
+def divider_deck(ghz, method="trap"):
     releases, ends, stop = schedule(ghz)
     edge = CONTROL_EDGE_PS * 1e-12
 
@@ -237,7 +244,7 @@ cw_clk clk 0 {{wire_c}}
 cw_clk4 clk4 0 {{wire_c}}
 cw_fb fb 0 {{wire_c}}
 
-.options klu method=trap chgtol={CHGTOL:g} vntol={VNTOL:g}
+.options klu method={method} chgtol={CHGTOL:g} vntol={VNTOL:g}
 .control
 set filetype=binary
 tran {FIRST_STEP_PS}p {stop:.5g} 0 {step:.4g}
@@ -245,6 +252,19 @@ write divider.raw v(clk) v(fb) v(rst)
 .endc
 .end
 """
+
+
+def divider_run(name, ghz):
+    """One divider run; a trapezoidal run that stalls is run again with Gear's rule. Returns a
+    line that says so, or None."""
+    try:
+        spice.run(name, divider_deck(ghz))
+        return None
+    except spice.SimulationError as stall:
+        if STALL not in str(stall).lower():
+            raise
+    spice.run(name, divider_deck(ghz, method="gear"))
+    return f"{name}: the trapezoidal run stalled (timestep too small); rerun with Gear's rule"
 
 
 def waveforms(path, names):
@@ -343,7 +363,11 @@ def main():
 
     # prescaler and counter
     clocks = {end: share * reaches[end] for end, _, _, share in ENDS}
-    spice.run_many({f"divider_{end}": divider_deck(clocks[end]) for end, _, _, _ in ENDS})
+    workers = int(os.environ.get("BENCH_JOBS", "1"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for note in pool.map(lambda end: divider_run(f"divider_{end}", clocks[end]), clocks):
+            if note:
+                print(note)
     total, counted = 0, {}
     for end, _, _, share in ENDS:
         path = folder / f"divider_{end}" / "divider.raw"

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. Rows R1 to R10 are the faults of that first review, rows S1 to S3 the cases of a
-second review of the plan, and rows R11 to R19 the faults of a review of the first closed loop.
+second review of the plan, rows R11 to R19 the faults of a review of the first closed loop, and
+rows R20 to R32 the faults of a review of the loop at five corners.
 Each row gives the failing case, its severity, the fix taken, and the test or run that covers it. A row whose cover is not built yet says so and names the part that
 will carry it.
 
@@ -215,6 +216,106 @@ will carry it.
        every corner (124 MHz at ss, 431 MHz at tt), and the model bench's peaking row holds with it. The
        regulator bench prints reg_ugb_mhz and is held by regulator_phase_margin and regulator_noise at
        every corner.
+   * - R20
+     - locked could not fail for the reasons it names: the run started inside the lock window, so
+       LOCK rose at the detector's minimum whatever the loop did, and the 25 ps bound on the last
+       eight cycles was met by the fast pole while R1 C1 still moved. A 0.3 uA leak on vctrl passed.
+     - serious
+     - Lock is judged against the model's track from the same code, trim, phase error and start
+       frequency error: LOCK rose once and held to the end, no FB edge gained or lost, and over the
+       last 24 cycles the residual's mean within 5 ps plus 1% of the start error and its fitted
+       slope moving it less than that over one R1 C1. tt starts 0.8 ns out, outside the window.
+       The model holds the deck's own phase detector balance and vctrl leak (see the failures).
+     - The loop bench prints window_entry_cycle, lock_cycles, lock_held_cycles, fb_slips,
+       residual_mean_ps, residual_slope_ps_per_cycle, residual_drift_ps, residual_bound_ps and the
+       static error split into the model's tail and the rest. tests/test_loop.py runs the criterion
+       on the model's own tracks: the clean model passes, a 0.3 uA leak fails by its mean (25.6 ps
+       against 6.5 ps) and a slipped cycle by its count. tests/test_measure.py covers the criterion's
+       arithmetic in both signs and its garbled inputs.
+   * - R21
+     - The logic bench drops the reset test's passed and failed counts.
+     - serious
+     - Open: the mending of the logic's hazards takes it.
+     - None yet.
+   * - R22
+     - LOCK and the CLKOUT enable can glitch when ACQUIRE ends on the edge where lock_seen rises,
+       and the gate check compares one net with itself.
+     - serious
+     - Open: the mending of the logic's hazards takes it.
+     - None yet.
+   * - R23
+     - The logic bench's corner cases run only on tt's parameter file, and the park bound sits on
+       its limit at tt and fails at ff_hot.
+     - moderate
+     - Open: the mending of the logic's hazards takes it.
+     - None yet.
+   * - R24
+     - The ring's flicker is combined coherently over independent devices, so the NMOS and PMOS
+       parts cancel.
+     - serious
+     - Open: the calibration of the ring's noise takes it.
+     - None yet.
+   * - R25
+     - The ring alone beats the ring-oscillator bound, and the impulse-sensitivity method has no
+       known-answer check of its absolute scale.
+     - serious
+     - Open: the calibration of the ring's noise takes it.
+     - None yet.
+   * - R26
+     - Three rules picked the band code: the RTL's search, the loop bench's nearest code, and the
+       budget's model gain with the transistors' noise.
+     - moderate
+     - One rule, the RTL's: the loop and budget benches take the code of the logic's search on the
+       model fitted at the corner and the trim calibrated at that code, with no transistor search.
+       The model bench's code_check reads the transistors' frequency and gain at that code and the
+       model's lock voltage.
+     - The loop bench prints code, trim and the gain it moves the filter by (the transistors'); the
+       budget prints code, trim, kvco_ghz_per_v, kvco_transistor_ghz_per_v and their difference;
+       the model and loop benches print code_check_f_error_pct and code_check_kvco_error_pct
+       (tt: -0.066% and -1.0%, ss: -0.39% and -0.63%).
+   * - R27
+     - The budget shapes every source with the continuous closed form, 10 to 12% wider than the
+       sampled loop.
+     - moderate
+     - Open: the calibration of the ring's noise takes it.
+     - None yet.
+   * - R28
+     - The known-answer case's 3.2 ps was the review's error.
+     - minor
+     - Open: the calibration of the ring's noise takes it; the case's expected failure and the
+       pending row budget_review_case stay until then.
+     - tests/test_budget.py keeps the case as an expected failure.
+   * - R29
+     - The pump's mismatch is run on nominal devices only.
+     - moderate
+     - Open: the block proofs still to finish take it.
+     - None yet.
+   * - R30
+     - A dead clkdiv or clkout was only logged, the divider's bottom end was clocked at its nominal
+       reach, and the doubled-wire divider ran at ff_hot only.
+     - moderate
+     - A dead or wrong-rate output fails the oscillator bench, the divider's bottom end is clocked
+       at 0.9 times its reach, and make wires2x runs the doubled-wire divider at ff as well.
+     - tests/test_bands.py fails flat, half-rate and double-rate clkdiv and clkout; the divider bench
+       at every corner in CI; tests/test_wires2x.py holds both corners.
+   * - R31
+     - CI failed on a clean clone of a second machine: the loop bench overran its 23 minutes at
+       every corner, and two faults' reruns overran theirs.
+     - serious
+     - A cheaper loop bench (the code from the model, no probe pair, a 16 ns start-up with vctrl
+       held, the pre-restart edges 1.5 ns apart, a 4 ps step and KLU) and every block bench cut by 2
+       to 7 times. Each bench's minutes are about twice its wall time measured in the whole CI run.
+     - Every bench prints its CPU and wall time, benches/cost.py lists them after signoff run, and
+       .ci/run prints its wall time and whole CPU.
+   * - R32
+     - CI's whole CPU, about 290 CPU-minutes, did not fit a 2-core machine within 120 minutes.
+     - serious
+     - Every bench made cheaper without a check weakened (the fit 3.2 times, the oscillator bench
+       3.8 times, the logic bench and the model's runs 7 to 18 times, the block benches 3 to 7 times,
+       the divider 1.5 times, the budget 1.9 times). The loop bench's proof of lock costs 27 to 31
+       CPU-minutes a corner on this machine in its closed run alone, so the whole is over 150
+       CPU-minutes.
+     - .ci/run prints the whole CPU; the closing figures are in the README.
 
 Planted faults
 --------------

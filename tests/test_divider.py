@@ -211,3 +211,40 @@ def test_reach_ignores_the_cycles_before_settling():
     assert frequency == pytest.approx(2e9, rel=1e-4)
     early, _ = divider.reach(t[t < settle], clkdiv[t < settle], VDD, 2.0, 0.0)
     assert early == pytest.approx(1e9, rel=1e-4)
+
+
+def test_a_stalled_run_is_run_again_with_gear(monkeypatch):
+    decks = []
+
+    def run(name, deck):
+        decks.append(deck)
+        if "method=trap" in deck:
+            raise divider.spice.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 5.8e-09")
+        return ""
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    monkeypatch.setattr(divider.spice, "preamble", lambda: "")
+    note = divider.divider_run("divider_bottom", 2.0)
+    assert "Gear" in note
+    assert ["method=trap" in deck for deck in decks] == [True, False]
+    assert "method=gear" in decks[1]
+
+
+def test_any_other_failure_fails_the_run(monkeypatch):
+    def run(name, deck):
+        raise divider.spice.SimulationError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    monkeypatch.setattr(divider.spice, "preamble", lambda: "")
+    with pytest.raises(divider.spice.SimulationError):
+        divider.divider_run("divider_top", 8.0)
+
+
+def test_a_run_that_stalls_twice_fails(monkeypatch):
+    def run(name, deck):
+        raise divider.spice.SimulationError(f"{name}: Timestep too small")
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    monkeypatch.setattr(divider.spice, "preamble", lambda: "")
+    with pytest.raises(divider.spice.SimulationError):
+        divider.divider_run("divider_top", 8.0)

@@ -436,3 +436,28 @@ follow the edges, trtol=7 stopped at tt on a kit inverter's drain node; trtol=3 
 **The preset bench's sag at ff was not judged.** At ff the sag reads 0.156 mV, and signoff's check
 for a missing unit prefix took it for one against the 10 mV limit. The bench entry lists the
 figure as printed in mV.
+
+**At a 4 ps step the output gate moved the ring.** In CI on a second machine `locked` failed at
+ss and one other corner. At ss_cold here the residual sat flat at -2.3 ps until LOCK rose at
+cycle 34, then fell to -4.6 ps while the model's track rose, and its slope read -7.9 ps over one
+R1 C1 against 6.5 ps. The ring's period, read over each reference cycle from clkdiv, rose by
+about 100 ppm once CLKOUT started, at an unchanged vreg. The fit's ring deck, at its fine step,
+reads no change when the gate opens (0.06 ppm), and the oscillator deck at the loop's options
+reads +22 ppm at 4 ps, -1.2 ppm at 3 ps and -1.1 ppm at 2 ps (ss_cold, code 3, 0.5106 V, 8 ns
+each): the move was the integration's, as the output buffer's fast edges changed where the steps
+fell. The loop deck now takes a 3 ps largest step, at a third more CPU in the closed run.
+
+**At ss the free runs started on a step of vctrl.** The held start-up at the model's lock voltage
+ran the ring 0.57% slow at ss, so the first free run began 2.1 mV higher, and over its last two FB
+periods the ring still sped up by 196 ppm as the regulator and the bank's off plates followed.
+The loop then pulled against a drift that the model does not hold, and the residual read
+-14.6 ps. A start-up whose ring runs more than 5e-4 off target is now held again at the moved
+voltage before the free runs.
+
+**The divider bench crashed on a slowed prescaler rather than counting it.** With the prescaler's
+c2 routed about 45 um long (8.3 fF, the planted route fault), the bottom end's divider run stalled
+at tt on the clock source's inner node ("timestep too small"), at 20, 30 and 60 steps a cycle
+alike, so three corners gave no count and the fault was not shown caught (CI on a second
+machine). Gear's rule runs the same deck through (tt: counts right, 317 CPU-s for the whole
+bench; ss: 24 periods miscounted). A run that stalls is now run again with Gear's rule and the
+bench prints that it was; a second stall fails the bench.
