@@ -23,10 +23,14 @@ T_REF = 1 / F_REF
 N_DIV = 20
 NSEL = {16: 0b00, 20: 0b01, 24: 0b10}
 V_SEARCH = 0.48
-STEP = 4e-12
-# 50 steps a cycle at 5 GHz. The ring runs about 800 ppm slower than with a 2 ps step, which the
-# lock voltage takes up, since every run of the bench takes the same step.
-MAX_STEP = 4e-12
+STEP = 3e-12
+# 67 steps a cycle at 5 GHz. At 4 ps the ring's period depended on the output gate: opening it
+# moved the oscillator deck by +22 ppm (ss_cold, code 3), and the closed loop at ss_cold by about
+# +100 ppm when LOCK rose, which read as a creeping residual (-7.9 ps over R1 C1 against 6.5 ps);
+# at 3 ps and 2 ps the gate moves it by -1.2 and -1.1 ppm. The ring runs about 530 ppm slower
+# than with a 1 ps step, which the lock voltage takes up, since every run of the bench takes
+# the same step.
+MAX_STEP = 3e-12
 
 # 0.2 fF on every node. With 0.1 fF the whole deck from zero stalled on the time step at 3.87 ns
 # at ff, as the output buffer's unloaded dummy inverter (d2) switched in 4 ps while ckb and
@@ -356,7 +360,7 @@ def run_cycles(path, preset, window):
 
 # lock voltage
 
-def startup(corner, preset, volts):
+def startup(corner, preset, volts, name="startup"):
     """The whole deck with the pump off from zero, vctrl held at volts, and the pump, the preset
     reference and the bank's off plates starting at their operating points. Returns the written
     state, its last vectors and the current that the pump, the preset reference and the
@@ -364,7 +368,7 @@ def startup(corner, preset, volts):
     plate = model_bench.fit.plate_bias()(volts)
     operating, leak = idle_bias(corner, volts, preset.trim)
     operating.update({f"v(xpll.xbank.{name})": plate for name in model_bench.fit.off_plates(preset.code)})
-    vectors = simulate("startup", corner, preset, STARTUP, volts=volts, keep=KEEP, operating=operating)
+    vectors = simulate(name, corner, preset, STARTUP, volts=volts, keep=KEEP, operating=operating)
     print(f"# startup {STARTUP * 1e9:.0f} ns vctrl {vectors['v(vctrl)'][-1]:.5f} "
           f"f_ghz {ring_frequency(vectors, corner['vdd'])[0] / 1e9:.5f}")
     return written(vectors), vectors, leak
@@ -601,8 +605,14 @@ def main():
     mark = spice.cpu_seconds()
 
     state, vectors, leak = startup(corner, preset, volts)
-    print(f"vctrl_leak_na = {leak * 1e9:.2f}")
     start_f, _ = ring_frequency(vectors, corner["vdd"])
+    if abs(start_f / (N_DIV * F_REF) - 1) > PERIOD_TOLERANCE:
+        # held again at the moved voltage, so that the free runs start near it and the regulator
+        # and the bank's off plates settle there rather than after a step of vctrl
+        volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope
+        state, vectors, leak = startup(corner, preset, volts, "startup_1")
+        start_f, _ = ring_frequency(vectors, corner["vdd"])
+    print(f"vctrl_leak_na = {leak * 1e9:.2f}")
     volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope
     print(f"startup_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
     mark = spice.cpu_seconds()
