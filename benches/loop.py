@@ -48,6 +48,12 @@ SEARCH_FROM = 2e-9
 # less C1's node under SETTLED_FILTER, or the start has left a transient on the filter.
 STARTUP = 16e-9
 SETTLED_FILTER = 0.1e-3
+# The ring's nodes start at half of vctrl, near their running mean, with n1 a little below to
+# start it. From n1 at zero the ring's rise to its mean lifted the bank's off plates through their
+# units by about 0.1 V, and at ss they then fell 4.4 mV/ns at the end of the start-up, speeding
+# the ring by 51 ppm/ns. The output buffer's self-biased restorers start at their operating
+# point for the same reason.
+RING_KICK = 0.01
 KEEP = 5e-9
 
 # the first run of the closed loop checks the period at the lock voltage
@@ -153,9 +159,10 @@ def instances(*names):
 
 
 def idle_bias(corner, volts, trim, name="idle"):
-    """Operating point of the pump and the preset reference, both off, and of the regulator on a
-    resistive load, with vctrl held at volts: .ic values for the pump's and the preset
-    reference's nodes inside the whole deck, and the current that the three draw out of vctrl."""
+    """Operating point of the pump and the preset reference, both off, of the regulator on a
+    resistive load, and of the output buffer with the ring's nodes at half of vctrl, with vctrl
+    held at volts: .ic values for the pump's, the preset reference's and the output buffer's
+    nodes inside the whole deck, and the current that the blocks draw out of vctrl."""
     vdd = corner["vdd"]
     trim_lines = [f"vtrim{bit} trim{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(6)]
     lines = [
@@ -178,7 +185,9 @@ def idle_bias(corner, volts, trim, name="idle"):
         "vpre_en pre_en 0 0",
         "vreg_sel reg_sel 0 0",
         f"rring vreg vss {RING_LOAD:g}",
-        *instances("xcp", "xvref", "xreg"),
+        *[f"v{node} {node} 0 {volts / 2:.6g}" for node in ("n1", "n2", "n3")],
+        "vout_en out_en 0 0",
+        *instances("xcp", "xvref", "xreg", "xout"),
         "* the off pump's operating point fails at ss_cold and ff without a shunt",
         ".options rshunt=1e9",
         ".control",
@@ -191,7 +200,7 @@ def idle_bias(corner, volts, trim, name="idle"):
     spice.run(name, "\n".join(lines) + "\n")
     vectors = spice.raw(spice.rundir() / name / "idle.raw")
     operating = {node.replace("v(x", "v(xpll.x", 1): float(values[0]) for node, values in vectors.items()
-                 if node.startswith(("v(xcp.", "v(xvref.")) and "#" not in node}
+                 if node.startswith(("v(xcp.", "v(xvref.", "v(xout.")) and "#" not in node}
     return operating, -float(vectors["i(vhold)"][0])
 
 
@@ -205,7 +214,9 @@ def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None
     vdd = corner["vdd"]
     if state is None:
         supply = f"vsupply vdd 0 pwl(0 0 1n {vdd})\nvstart vctrl 0 {volts:.6g}"
-        start = [f".ic v(xpll.xlf.zero)={volts:.6g} v(vreg)={volts:.6g} v(xpll.n1)=0"]
+        ring = volts / 2
+        start = [f".ic v(xpll.xlf.zero)={volts:.6g} v(vreg)={volts:.6g}",
+                 f".ic v(xpll.n1)={ring - RING_KICK:.6g} v(xpll.n2)={ring:.6g} v(xpll.n3)={ring:.6g}"]
         start += [f".ic {node}={value:.9g}" for node, value in (operating or {}).items()]
         uic = " uic"
     else:

@@ -374,9 +374,11 @@ the trim. The fit's ring deck then reads the transistors' frequency and gain at 
 model's lock voltage (code_check), and that gain moves the filter to the lock voltage.
 
 The deck starts from zero with the pump off, vctrl held at the model's lock voltage by a source
-that only this start has, and the pump's and preset reference's nodes and the bank's off plates at
-their operating points. After 16 ns every node's voltage is written, and each later run restarts
-from that state with every node held for its operating point, because the device models' internal
+that only this start has, the ring's nodes near their running mean, and the pump's, preset
+reference's and output buffer's nodes and the bank's off plates at their operating points. After
+16 ns every node's voltage is written; if the ring then runs more than 0.05% off target, the
+start is held again at the voltage moved by the transistors' gain. Each later run restarts
+from the written state with every node held for its operating point, because the device models' internal
 nodes cannot take an initial condition. A first run of the closed deck, identical to the closed
 run until the first FB edge after the dividers' restart, reads the FB period to 0.05% and moves
 the filter until it holds, and must end with vctrl less C1's node under 0.1 mV. The logic leaves
@@ -405,8 +407,10 @@ tracks (tests/test_loop.py). Spur and power are read on CLKOUT over the last eig
 cycles. model_error_pct is the larger of the largest cycle-by-cycle difference over the first
 error and the difference from 1 of the model's pump scale that fits the transistors' track best.
 Every node carries 0.2 fF to ground against time-step stalls, which slows the ring by 0.6 to 1.8%
-(the lock voltage takes it up), and the largest step is 4 ps, 50 steps a cycle; 6 ps stalled at tt
-in the closed run.
+(the lock voltage takes it up), and the largest step is 3 ps, 67 steps a cycle. At 4 ps the ring's
+period moved when the output gate opened (by about 100 ppm in the closed loop at ss_cold), which
+the residual read as a creep; at 3 ps and 2 ps the gate moves the oscillator deck's ring by about
+1 ppm. 6 ps stalled at tt in the closed run.
 
 | Corner | Code | Trim | Gain (GHz/V) | Lock voltage (V) | Start error (ppm) | LOCK (cycles) | Phase error, last eight, mean (ps) | Locked | Spur (dBc) | Power (mW) | Model error (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

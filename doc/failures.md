@@ -447,12 +447,19 @@ reads +22 ppm at 4 ps, -1.2 ppm at 3 ps and -1.1 ppm at 2 ps (ss_cold, code 3, 0
 each): the move was the integration's, as the output buffer's fast edges changed where the steps
 fell. The loop deck now takes a 3 ps largest step, at a third more CPU in the closed run.
 
-**At ss the free runs started on a step of vctrl.** The held start-up at the model's lock voltage
-ran the ring 0.57% slow at ss, so the first free run began 2.1 mV higher, and over its last two FB
-periods the ring still sped up by 196 ppm as the regulator and the bank's off plates followed.
-The loop then pulled against a drift that the model does not hold, and the residual read
--14.6 ps. A start-up whose ring runs more than 5e-4 off target is now held again at the moved
-voltage before the free runs.
+**The start-up kicked the bank's off plates.** At ss the ring ran 0.57% slow at the end of the
+held start-up, the first free run began 2.1 mV higher, and over its last two FB periods the ring
+still sped up by 196 ppm; the loop then pulled against a drift that the model does not hold, and
+the residual read -14.6 ps. Holding the start-up again at the moved voltage brought its end
+within 30 ppm of target but left the drift (146 ppm at ss, 34 to 113 ppm elsewhere): at vctrl
+held, the ring sped up 13 to 51 ppm/ns over the start-up's last 5 ns. The start-up began the ring
+with n1 at zero and the other nodes at zero too, and their rise to the running mean lifted every
+off plate through its unit, from the 0.17 V of the plate run to 0.27 V, from where the plates fell
+4.4 mV/ns at ss; the output buffer's restorers, self-biased through 2 Mohm, also began at zero.
+The ring's nodes now start at half of vctrl with n1 10 mV below, and the restorers at their
+operating point. At ss the plates then stay within 2 mV of 0.165 V over the start-up's last 5 ns
+and the ring's frequency shows no trend (5.0047, 5.0050, 5.0047 GHz). A start-up whose ring
+runs more than 5e-4 off target is still held again at the moved voltage.
 
 **The divider bench crashed on a slowed prescaler rather than counting it.** With the prescaler's
 c2 routed about 45 um long (8.3 fF, the planted route fault), the bottom end's divider run stalled
