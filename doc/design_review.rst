@@ -231,7 +231,11 @@ will carry it.
        static error split into the model's tail and the rest. tests/test_loop.py runs the criterion
        on the model's own tracks: the clean model passes, a 0.3 uA leak fails by its mean (25.6 ps
        against 6.5 ps) and a slipped cycle by its count. tests/test_measure.py covers the criterion's
-       arithmetic in both signs and its garbled inputs.
+       arithmetic in both signs and its garbled inputs. The loop bench at commit ee9c7a9 read
+       locked = 1 at all five corners (residual mean -0.7 to -2.8 ps, drift -0.4 to 3.7 ps over
+       R1 C1; at tt the error entered the window at cycle 5 and LOCK rose at cycle 40), after two
+       failures of the deck that the review's criterion exposed: a 4 ps step moved the ring when
+       the output gate opened, and the start-up kicked the bank's off plates (see the failures).
    * - R21
      - The logic bench drops the reset test's passed and failed counts.
      - serious
@@ -303,7 +307,7 @@ will carry it.
        every corner, and two faults' reruns overran theirs.
      - serious
      - A cheaper loop bench (the code from the model, no probe pair, a 16 ns start-up with vctrl
-       held, the pre-restart edges 1.5 ns apart, a 4 ps step and KLU) and every block bench cut by 2
+       held, the pre-restart edges 1.5 ns apart, a 3 ps step and KLU) and every block bench cut by 2
        to 7 times. Each bench's minutes are about twice its wall time measured in the whole CI run.
      - Every bench prints its CPU and wall time, benches/cost.py lists them after signoff run, and
        .ci/run prints its wall time and whole CPU.

@@ -64,12 +64,13 @@ def lock_transient(spec):
              label="transistors (schematic)")
     top.plot(cycles, [float(row["model_ps"]) for row in rows], lw=0.8, ls="--", label="model")
     for edge in (1, -1):
-        top.axhline(edge * float(window[-1]), color="grey", lw=0.5, ls=":")
+        top.axhline(edge * float(window[-1]), color="grey", lw=0.5, ls=":",
+                    label="lock window" if edge > 0 else None)
     top.axvline(float(lock[-1]), color="green", lw=0.8, label="LOCK asserted")
     top.axhline(0, color="grey", lw=0.5)
     top.legend(fontsize=7)
     top.set_ylabel("FB - REF (ps)")
-    top.set_title("Whole loop from a phase error, tt", fontsize=9)
+    top.set_title("Whole loop from 0.8 ns of phase error, tt (schematic and model)", fontsize=9)
     bottom.plot([int(cycle) for cycle, _ in vctrl], [1e3 * float(volts) for _, volts in vctrl],
                 marker=".", lw=0.8)
     bottom.set_xlabel("reference cycle after the pump's enable")

@@ -230,19 +230,11 @@ def test_a_stalled_run_is_run_again_with_gear(monkeypatch):
     assert "method=gear" in decks[1]
 
 
-def test_any_other_failure_fails_the_run(monkeypatch):
+@pytest.mark.parametrize("message", ["ngspice exited 1", "Timestep too small"])
+def test_any_other_failure_or_a_second_stall_fails_the_run(monkeypatch, message):
+    """A failure other than a stall fails at once; a stall fails when the Gear run stalls too."""
     def run(name, deck):
-        raise divider.spice.SimulationError(f"{name}: ngspice exited 1")
-
-    monkeypatch.setattr(divider.spice, "run", run)
-    monkeypatch.setattr(divider.spice, "preamble", lambda: "")
-    with pytest.raises(divider.spice.SimulationError):
-        divider.divider_run("divider_top", 8.0)
-
-
-def test_a_run_that_stalls_twice_fails(monkeypatch):
-    def run(name, deck):
-        raise divider.spice.SimulationError(f"{name}: Timestep too small")
+        raise divider.spice.SimulationError(f"{name}: {message}")
 
     monkeypatch.setattr(divider.spice, "run", run)
     monkeypatch.setattr(divider.spice, "preamble", lambda: "")

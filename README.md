@@ -38,10 +38,10 @@ Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
 | Lock from reset, search and calibration included | at most 3 us | 2.19 us (ss_cold) | model bench, model |
 | Bandwidth after gain trim, 5 GHz | 8 to 12 MHz | 9.80 (ff) to 10.78 MHz (ss) | model bench, model |
 | Peaking after gain trim, 5 GHz | at most 1.5 dB | 0.88 dB (ff) | model bench, model |
-| Lock at 5 GHz on transistors | locks and holds | locked at all five corners, LOCK 34 cycles after the pump's enable | loop bench, schematic |
-| Reference spur | at most -35 dBc | -57.0 dBc (ff) | loop bench, last eight reference cycles, schematic |
-| Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic |
-| Model against transistors on a phase step | at most 20% | 11.2% (ss) | loop bench, model and schematic |
+| Lock at 5 GHz on transistors | locks and holds | locked at all five corners: at tt from 0.8 ns out, LOCK at cycle 40 and held; residual against the model within 2.8 ps and drifting at most 3.7 ps over R1 C1 (ff), bound 6.5 ps | loop bench, schematic and model, commit ee9c7a9 |
+| Reference spur | at most -35 dBc | -47.6 dBc (tt, nine cycles after LOCK) | loop bench, last eight reference cycles, schematic, commit ee9c7a9 |
+| Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic, commit ee9c7a9 |
+| Model against transistors on a phase step | at most 20% | 6.0% (ff) | loop bench, model and schematic, commit ee9c7a9 |
 | Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
 | Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model |
 | Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.76 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise, schematic |
@@ -56,16 +56,16 @@ Icarus, is not in it.
 
 ## Recorded runs
 
-The loop bench ran at all five corners with `signoff sim` on commit 7697a16 and its working
-tree (the same bench as this commit's), in 14.0 to 15.1 CPU-minutes a corner with five runs on the
-machine. At tt the model's calibration set trim 40 and the transistor search picked code 5
-(4.99 GHz at vsearch, with 0.2 fF on every node). The pump-off start-up brought vctrl less C1's
-node under 0.1 mV in 40 ns, a settled probe pair gave 17.48 GHz/V, and the lock voltage came out
-at 0.49296 V, 101 ppm from target. From a 150 ps phase error the loop settled within about 20
-cycles, LOCK rose 34 cycles after the pump's enable and held, and the last eight cycles gave
--58.7 dBc of spur and 3.29 mA from the 0.7 V supply (2.30 mW). The model, fitted to the blocks in
-the same run and started from the same code, trim and phase error, followed the transistors
-within 2.9% of the step.
+The loop bench ran at all five corners with `signoff sim` on commit ee9c7a9, five at a time on
+this machine, in 34 to 38 CPU-minutes a corner (25 to 29 of them in the closed run). At tt the
+logic's search and calibration on the model fitted in the same run set code 5 and trim 40; the
+transistors at that code read 0.07% off the model's frequency and 1.0% off its gain
+(17.55 GHz/V). The held start-up and one free run set the lock voltage at 0.49291 V, 64 ppm from
+target. From 0.8 ns of phase error, outside the 374 ps lock window, the error entered the window
+at cycle 5, LOCK rose at cycle 40 and held to the end, no FB edge slipped, and over the last 24
+cycles the transistors' phase error stayed 2.8 ps from the model's, started from the same code,
+trim, phase error and frequency error, with no trend (0.08 ps over one R1 C1). The last eight
+cycles gave -47.6 dBc of spur and 3.29 mA from the 0.7 V supply (2.30 mW).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -79,7 +79,7 @@ Two commands do all the set-up from a fresh clone:
 | Command | What it does |
 |---|---|
 | `make loop CORNER=tt` | the whole loop on transistors with the logic co-simulated, from the lock voltage found on the same deck with a phase error; prints lock, reference spur, supply current and power |
-| `make check` | the unit tests, the logic testbenches, and `signoff run` on every configuration in signoff/ |
+| `make check` | the unit tests, `signoff run signoff/shortringclock.toml` (every bench at every corner, the logic testbenches and the planted faults), and a table of every run's CPU and wall time |
 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it. Block
 benches run one at a time with `make pfd`, `make cp`, `make reg`, `make vref`, `make bands` and
@@ -87,7 +87,7 @@ benches run one at a time with `make pfd`, `make cp`, `make reg`, `make vref`, `
 runs the noise budget at one corner and prints jitter_ps with each source's share. `make wires2x`
 reruns the bench of every row at its tightest corner at the estimated wire load and at twice it,
 and prints one table of figures and margins, three runs at once by default (`-j N` or
-WIRES2X_JOBS), in about 75 minutes. With eight at once the loop bench overran its 23 minutes. `make crossings`
+WIRES2X_JOBS), in about 75 minutes. `make crossings`
 runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. `make bands CORNER=ff
 SEED=4` runs one mismatch sample alone. `make model CORNER=ss` fits the model at the corner and
 prints its lock time, bandwidth and peaking, runs the logic testbench, and runs the loop bench,

@@ -412,21 +412,27 @@ period moved when the output gate opened (by about 100 ppm in the closed loop at
 the residual read as a creep; at 3 ps and 2 ps the gate moves the oscillator deck's ring by about
 1 ppm. 6 ps stalled at tt in the closed run.
 
-| Corner | Code | Trim | Gain (GHz/V) | Lock voltage (V) | Start error (ppm) | LOCK (cycles) | Phase error, last eight, mean (ps) | Locked | Spur (dBc) | Power (mW) | Model error (%) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 40 | 17.48 | 0.49296 | 101 | 34 | -8.2 | yes | -58.7 | 2.30 | 2.9 | 14.2 |
-| ss | 2 | 51 | 13.56 | 0.50479 | -90 | 34 | 0.8 | yes | -70.0 | 1.86 | 11.2 | 14.4 |
-| ss_cold | 2 | 38 | 21.34 | 0.47814 | 138 | 34 | -3.3 | yes | -61.9 | 1.74 | 4.9 | 14.0 |
-| ff | 10 | 36 | 20.81 | 0.47819 | 46 | 34 | -6.8 | yes | -57.0 | 2.93 | 2.5 | 14.7 |
-| ff_hot | 9 | 49 | 14.62 | 0.48483 | -70 | 34 | -8.1 | yes | -61.0 | 2.98 | 2.7 | 15.1 |
+| Corner | Code | Trim | Gain (GHz/V) | Lock voltage (V) | Start error (ps) | Start error (ppm) | Window entry (cycle) | LOCK (cycle) | LOCK held (cycles) | FB slips | Residual mean (ps) | Residual drift over R1 C1 (ps) | Bound (ps) | Locked | Spur (dBc) | Power (mW) | Model error (%) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 40 | 17.55 | 0.49291 | 798 | -64 | 5 | 40 | 9 | 0 | -2.78 | 0.08 | 12.98 | yes | -47.6 | 2.30 | 1.8 | 38.1 |
+| ss | 2 | 52 | 13.58 | 0.50483 | 150 | 4 | 0 | 34 | 10 | 0 | -0.66 | 0.18 | 6.50 | yes | -69.3 | 1.86 | 5.2 | 34.2 |
+| ss_cold | 3 | 38 | 18.29 | 0.51101 | 150 | -55 | 0 | 34 | 10 | 0 | -2.53 | 1.89 | 6.50 | yes | -66.4 | 1.94 | 4.0 | 34.4 |
+| ff | 11 | 36 | 19.37 | 0.49283 | 150 | -85 | 0 | 34 | 10 | 0 | -1.51 | 3.65 | 6.50 | yes | -58.9 | 3.08 | 6.0 | 36.7 |
+| ff_hot | 9 | 49 | 14.50 | 0.48482 | 150 | -56 | 0 | 34 | 10 | 0 | -1.41 | -0.43 | 6.50 | yes | -61.4 | 2.98 | 4.6 | 35.1 |
 
-(loop bench, `signoff sim ... loop` at each corner on commit 7697a16 and its working tree with the
-3 ps largest step, run five at a time; schematic, and the model error from the model fitted in the
-same run.) vctrl less C1's node was under 0.06 mV at the pump's enable at every corner, and the
-start-up settled within 40 to 60 ns. The largest model error is at ss, where the model's pump
-scale that fits the transistors best is 0.89: the transistor loop there settles slightly slower
-than the model. The phase error settles within 9 ps of zero at every corner, the rest of the
-offset being the phase detector's output skew and the residue of the start.
+(loop bench, `signoff sim ... loop` at each corner on commit ee9c7a9, run five at a time on this
+machine; schematic, and the model error and the residual against the model fitted and run in the
+same bench.) Gain is the transistors' at the code and the model's lock voltage (code_check), by
+which the filter is moved. The start errors are the phase error at the pump's first edge and the
+ring's frequency error over the last two FB periods before it. LOCK is counted in reference cycles
+from the pump's enable; at tt, where the run starts 0.8 ns out, the error enters the lock window
+at cycle 5 and LOCK rises at cycle 40, and at the other corners the run starts inside the window
+and LOCK rises at the detector's minimum of 34 cycles. The residual is the transistors' phase
+error less the model's over the last 24 cycles; its drift is its fitted slope times R1 C1 (about
+41 to 76 cycles), and the bound is 5 ps plus 1% of the start error. vctrl less C1's node was
+under 0.02 mV at the pump's enable at every corner. The spur at tt is the largest because its run
+ends nine cycles after LOCK, while the pull-in from 0.8 ns still moves the filter; it is read over
+the last eight cycles all the same.
 
 ![Lock transient at tt](lock_transient.png)
 
