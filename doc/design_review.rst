@@ -308,18 +308,24 @@ will carry it.
      - serious
      - A cheaper loop bench (the code from the model, no probe pair, a 16 ns start-up with vctrl
        held, the pre-restart edges 1.5 ns apart, a 3 ps step and KLU) and every block bench cut by 2
-       to 7 times. Each bench's minutes are about twice its wall time measured in the whole CI run.
+       to 7 times. Each bench's minutes are twice its longest wall time in the whole CI run of
+       commit ee9c7a9, rounded up to the next half minute. A divider run that stalls on a slowed
+       prescaler is run again with Gear's rule, so that the prescaler fault's rerun gives a count
+       at every corner.
      - Every bench prints its CPU and wall time, benches/cost.py lists them after signoff run, and
-       .ci/run prints its wall time and whole CPU.
+       .ci/run prints its wall time and whole CPU. The CI run of commit ee9c7a9 on a clean clone
+       with an empty HOME ended SIGNOFF OPEN (only the pending flow rows failing) with all four
+       faults caught, in 62 min 27 s on eight cores; tests/test_divider.py holds the Gear rerun.
    * - R32
      - CI's whole CPU, about 290 CPU-minutes, did not fit a 2-core machine within 120 minutes.
      - serious
      - Every bench made cheaper without a check weakened (the fit 3.2 times, the oscillator bench
        3.8 times, the logic bench and the model's runs 7 to 18 times, the block benches 3 to 7 times,
-       the divider 1.5 times, the budget 1.9 times). The loop bench's proof of lock costs 27 to 31
-       CPU-minutes a corner on this machine in its closed run alone, so the whole is over 150
-       CPU-minutes.
-     - .ci/run prints the whole CPU; the closing figures are in the README.
+       the divider 1.5 times, the budget 1.9 times). The loop bench's proof of lock costs 25 to 29
+       CPU-minutes a corner in its closed run alone (44 to 49 reference cycles at a 3 ps step), and
+       32 to 36 in all, so the whole is over 150 CPU-minutes. Unmet.
+     - .ci/run prints the whole CPU: 315 CPU-minutes in the CI run of commit ee9c7a9, 169 of them
+       in the loop bench (README).
 
 Planted faults
 --------------

@@ -44,7 +44,7 @@ Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
 | Model against transistors on a phase step | at most 20% | 6.0% (ff) | loop bench, model and schematic, commit ee9c7a9 |
 | Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
 | Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model |
-| Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.76 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise, schematic |
+| Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.75 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise, schematic, CI run of commit ee9c7a9; the ring's noise model is still under review |
 | Logic flow slack and violations | none | not built | OpenROAD flow |
 
 The oscillator, divider, model, loop and budget figures come from `signoff sim` of each bench at
@@ -81,7 +81,12 @@ Two commands do all the set-up from a fresh clone:
 | `make loop CORNER=tt` | the whole loop on transistors with the logic co-simulated, from the lock voltage found on the same deck with a phase error; prints lock, reference spur, supply current and power |
 | `make check` | the unit tests, `signoff run signoff/shortringclock.toml` (every bench at every corner, the logic testbenches and the planted faults), and a table of every run's CPU and wall time |
 
-`make check` is the test command, and `.ci/run` installs what it needs and calls it. Block
+`make check` is the test command, and `.ci/run` installs what it needs and calls it. It prints
+its wall time and its whole CPU: on a clean clone of commit ee9c7a9 with an empty HOME, on this
+machine's eight cores, 62 min 27 s and 315 CPU-minutes, of which the loop bench took 169 (32 to
+36 a corner), the oscillator bench 38, the budget 29, the divider 21 and its fault's rerun 24.
+That is over the 150 CPU-minutes within which a 2-core machine would finish well inside CI's
+120 minutes; the loop's proof of lock at five corners alone is over it. Block
 benches run one at a time with `make pfd`, `make cp`, `make reg`, `make vref`, `make bands` and
 `make divider`, each with `CORNER=` one of tt, ss, ss_cold, ff, ff_hot. `make budget CORNER=ss`
 runs the noise budget at one corner and prints jitter_ps with each source's share. `make wires2x`

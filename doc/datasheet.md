@@ -475,19 +475,21 @@ corner in this order:
 
 | Corner | Code | Trim | Kvco (GHz/V) | Ring, thermal | Ring, flicker | Regulator | R1 | Pump | Phase detector | Divider | Output buffer | Total (ps rms) | Ring alone at 1 MHz (dBc/Hz) | Output at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 40 | 17.47 | 0.62 | 0.01 | 0.67 | 1.13 | 0.62 | 0.19 | 0.12 | 0.06 | 1.59 | -92.2 | -101.2 |
-| ss | 2 | 51 | 13.64 | 0.84 | 0.01 | 0.77 | 1.12 | 0.64 | 0.34 | 0.18 | 0.08 | 1.76 | -89.9 | -100.1 |
-| ss_cold | 2 | 38 | 18.53 | 0.66 | 0.01 | 0.68 | 1.14 | 0.76 | 0.19 | 0.11 | 0.04 | 1.68 | -91.9 | -100.2 |
-| ff | 10 | 36 | 19.27 | 0.49 | 0.01 | 0.54 | 1.01 | 0.55 | 0.12 | 0.08 | 0.04 | 1.37 | -94.0 | -103.2 |
-| ff_hot | 9 | 49 | 14.37 | 0.66 | 0.01 | 0.61 | 0.98 | 0.52 | 0.21 | 0.15 | 0.09 | 1.45 | -91.4 | -103.0 |
+| tt | 5 | 40 | 17.38 | 0.62 | 0.01 | 0.67 | 1.12 | 0.62 | 0.19 | 0.12 | 0.06 | 1.59 | -92.2 | -101.2 |
+| ss | 2 | 52 | 13.51 | 0.84 | 0.01 | 0.76 | 1.10 | 0.63 | 0.34 | 0.18 | 0.08 | 1.75 | -90.0 | -100.3 |
+| ss_cold | 3 | 38 | 18.43 | 0.58 | 0.01 | 0.66 | 1.14 | 0.76 | 0.19 | 0.11 | 0.04 | 1.64 | -93.0 | -100.3 |
+| ff | 11 | 36 | 19.29 | 0.46 | 0.01 | 0.54 | 1.01 | 0.55 | 0.12 | 0.08 | 0.04 | 1.36 | -94.5 | -103.2 |
+| ff_hot | 9 | 49 | 14.40 | 0.65 | 0.01 | 0.61 | 0.98 | 0.52 | 0.21 | 0.15 | 0.09 | 1.45 | -91.4 | -103.0 |
 
-(budget bench, `signoff sim ... budget` at tt, ss, ff and ff_hot on commit f6d489b, and at
-ss_cold in the wire-load run below at the estimated load; the ring, regulator, pump and edges
-simulated on transistors, schematic, and the loop from the model fitted in the same run. The
-code is the transistor search's, the trim the model's calibration at N = 20; at ss_cold and ff
-the model's own search picked the next code up. 5.7 to 6.9 CPU-minutes a corner.) Each source's
-column is its jitter alone; the total adds them in power. The worst corner is ss at 1.76 ps
-against the specification's 5 ps, and the stretch row's 4 ps is met as well.
+(budget bench, in the CI run of commit ee9c7a9 on a clean clone, every corner; the ring,
+regulator, pump and edges simulated on transistors, schematic, and the loop from the model fitted
+in the same run. The code and trim are those of the logic's search and calibration on that model
+at N = 20, the rule that the loop bench follows; Kvco is the model's at that code, and the bench
+also prints the transistors' gain there and the difference. 5.5 to 6.2 CPU-minutes a corner.)
+Each source's column is its jitter alone; the total adds them in power. The worst corner is
+ss at 1.75 ps against the specification's 5 ps, and the stretch row's 4 ps is met as
+well. These figures stand on the ring's noise as the budget computes it today, whose flicker
+combination and absolute scale are still open in the design review (R24, R25).
 
 ![Phase noise by source](phase_noise.png)
 
