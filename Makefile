@@ -7,10 +7,12 @@ SHELL := /bin/bash
 
 .PHONY: check test logic loop bands divider pfd cp reg vref model model-params budget wires2x crossings
 
-# the cost table is printed whatever the verdict, and the verdict's status is kept
+# the cost table and the pending list are printed whatever the verdict, and the verdict's status
+# is kept
 check: test
 	status=0; signoff run $(CONFIG) || status=$$?; \
-	$(PYTHON) benches/cost.py build/signoff/shortringclock; exit $$status
+	$(PYTHON) benches/cost.py build/signoff/shortringclock || status=1; \
+	echo "open items, signoff/pending:"; cat signoff/pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
