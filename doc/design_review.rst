@@ -191,7 +191,7 @@ will carry it.
        voltage and prints kvco_ghz_per_v: 17.45 GHz/V at tt and 13.53 at ss, against 17.30 and 13.28
        from the oscillator bench at the same code and supply (0.9% and 1.9%). The model's ring table is
        fitted on transistors at each corner, and its gain at the lock point agrees with the loop bench's
-       within 0.2% at tt.
+       within 0.2% at tt. The probe pair has since given way to code_check on the fit's deck (R26).
    * - R17
      - The preset buffer sags 22 mV and takes 449 ns to settle at ss while the filter charges.
      - moderate

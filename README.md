@@ -29,15 +29,15 @@ Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
 
 | Figure | Specification | Value, worst corner | Run and source |
 |---|---|---|---|
-| Lowest frequency, code 16 at 0.40 V | at most 4.0 GHz | 2.68 GHz (ff_hot, seed 1) | oscillator bench with four mismatch samples, schematic |
-| Highest frequency, code 0 at 0.56 V | at least 6.0 GHz | 7.63 GHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic |
-| Band overlap, least | at least 25% | 58.8% (ss) | oscillator bench, nominal, schematic |
-| Smallest band step | at least 1 MHz | 77.4 MHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic |
-| Step ratio to the neighbours' mean | 0.5 to 1.5 | 0.939 to 1.015 | oscillator bench with four mismatch samples, schematic |
-| Divider count over the bank's reach | no miscount | 0 at every corner, clocked up to 18.1 GHz (ff) | divider bench, schematic |
-| Lock from reset, search and calibration included | at most 3 us | 2.19 us (ss_cold) | model bench, model |
-| Bandwidth after gain trim, 5 GHz | 8 to 12 MHz | 9.80 (ff) to 10.78 MHz (ss) | model bench, model |
-| Peaking after gain trim, 5 GHz | at most 1.5 dB | 0.88 dB (ff) | model bench, model |
+| Lowest frequency, code 16 at 0.40 V | at most 4.0 GHz | 2.67 GHz (ff_hot, seed 1) | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
+| Highest frequency, code 0 at 0.56 V | at least 6.0 GHz | 7.63 GHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
+| Band overlap, least | at least 25% | 58.8% (ss) | oscillator bench, nominal, schematic, CI run of commit ee9c7a9 |
+| Smallest band step | at least 1 MHz | 77.1 MHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
+| Step ratio to the neighbours' mean | 0.5 to 1.5 | 0.939 to 1.015 | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
+| Divider count over the bank's reach | no miscount | 0 at every corner, clocked from 0.99 GHz (ss_cold) up to 18.1 GHz (ff) | divider bench, schematic, CI run of commit ee9c7a9 |
+| Lock from reset, search and calibration included | at most 3 us | 2.19 us (ss, ss_cold) | model bench, model, CI run of commit ee9c7a9 |
+| Bandwidth after gain trim, 5 GHz | 8 to 12 MHz | 9.81 (ff) to 10.89 MHz (ss) | model bench, model, CI run of commit ee9c7a9 |
+| Peaking after gain trim, 5 GHz | at most 1.5 dB | 0.87 dB (ff) | model bench, model, CI run of commit ee9c7a9 |
 | Lock at 5 GHz on transistors | locks and holds | locked at all five corners: at tt from 0.8 ns out, LOCK at cycle 40 and held; residual against the model within 2.8 ps and drifting at most 3.7 ps over R1 C1 (ff), bound 6.5 ps | loop bench, schematic and model, commit ee9c7a9 |
 | Reference spur | at most -35 dBc | -47.6 dBc (tt, nine cycles after LOCK) | loop bench, last eight reference cycles, schematic, commit ee9c7a9 |
 | Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic, commit ee9c7a9 |

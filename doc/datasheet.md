@@ -316,14 +316,14 @@ sampled loop, so the calibration's constant is set from the model's simulation (
 
 | Corner | Trim at N = 20 | Bandwidth (MHz) | Peaking (dB) | Lock from reset, worst of N = 16, 20, 24 (us) |
 |---|---|---|---|---|
-| tt | 40 | 10.15 | 0.69 | 1.89 |
-| ss | 51 | 10.78 | 0.58 | 2.17 |
-| ss_cold | 38 | 10.26 | 0.56 | 2.19 |
-| ff | 36 | 9.80 | 0.88 | 1.80 |
-| ff_hot | 49 | 10.27 | 0.87 | 1.75 |
-(model bench, `signoff sim ... model` at each corner on commit 7697a16 and its working tree; the model fitted to the
-blocks on transistors at that corner, then run with the logic; model figures, 95 to 103 CPU-s a
-corner.)
+| tt | 40 | 10.08 | 0.69 | 1.90 |
+| ss | 52 | 10.89 | 0.58 | 2.19 |
+| ss_cold | 38 | 10.19 | 0.57 | 2.19 |
+| ff | 36 | 9.81 | 0.87 | 1.81 |
+| ff_hot | 49 | 10.29 | 0.87 | 1.75 |
+
+(model bench, in the CI run of commit ee9c7a9 on a clean clone; the model fitted to the blocks on
+transistors at that corner, then run with the logic; model figures, 76 to 105 CPU-s a corner.)
 
 ## Real-number model
 
@@ -422,7 +422,8 @@ the residual read as a creep; at 3 ps and 2 ps the gate moves the oscillator dec
 
 (loop bench, `signoff sim ... loop` at each corner on commit ee9c7a9, run five at a time on this
 machine; schematic, and the model error and the residual against the model fitted and run in the
-same bench.) Gain is the transistors' at the code and the model's lock voltage (code_check), by
+same bench. The CI run of the same commit on a clean clone printed the same figures to the last
+digit shown.) Gain is the transistors' at the code and the model's lock voltage (code_check), by
 which the filter is moved. The start errors are the phase error at the pump's first edge and the
 ring's frequency error over the last two FB periods before it. LOCK is counted in reference cycles
 from the pump's enable; at tt, where the run starts 0.8 ns out, the error enters the lock window
