@@ -308,8 +308,8 @@ will carry it.
      - serious
      - A cheaper loop bench (the code from the model, no probe pair, a 16 ns start-up with vctrl
        held, the pre-restart edges 1.5 ns apart, a 3 ps step and KLU) and every block bench cut by 2
-       to 7 times. Each bench's minutes are twice its longest wall time in the whole CI run of
-       commit ee9c7a9, rounded up to the next half minute. A divider run that stalls on a slowed
+       to 7 times. Each bench's minutes are twice its longest wall time in the whole CI runs of
+       commits ee9c7a9 and f3b8bb5, rounded up to the next half minute. A divider run that stalls on a slowed
        prescaler is run again with Gear's rule, so that the prescaler fault's rerun gives a count
        at every corner.
      - Every bench prints its CPU and wall time, benches/cost.py lists them after signoff run, and
