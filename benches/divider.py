@@ -1,9 +1,7 @@
 """Divider bench: prescaler and counter at both ends of the bank's reach, N = 16, 20 and 24."""
 
-import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -363,11 +361,9 @@ def main():
 
     # prescaler and counter
     clocks = {end: share * reaches[end] for end, _, _, share in ENDS}
-    workers = int(os.environ.get("BENCH_JOBS", "1"))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        for note in pool.map(lambda end: divider_run(f"divider_{end}", clocks[end]), clocks):
-            if note:
-                print(note)
+    notes = spice.run_many({f"divider_{end}": ghz for end, ghz in clocks.items()}, runner=divider_run)
+    for note in filter(None, notes.values()):
+        print(note)
     total, counted = 0, {}
     for end, _, _, share in ENDS:
         path = folder / f"divider_{end}" / "divider.raw"

@@ -206,8 +206,8 @@ def idle_bias(corner, volts, trim, name="idle"):
 
 def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None, operating=None):
     """The whole loop. From zero (no state) the supply ramps, vctrl is held at volts by a source
-    that only this start has, C1's node, the regulator's output and one ring node start at volts,
-    and the nodes in operating at theirs. From a state every node is held there for the
+    that only this start has, C1's node and the regulator's output start at volts, the ring's
+    nodes near half of it, and the nodes in operating at theirs. From a state every node is held there for the
     operating point, since uic would start each device's two internal nodes at zero and kick
     every node of the deck. With keep, all nodes are written over the last `keep` seconds, else
     only the probes."""
@@ -373,7 +373,7 @@ def run_cycles(path, preset, window):
 
 def startup(corner, preset, volts, name="startup"):
     """The whole deck with the pump off from zero, vctrl held at volts, and the pump, the preset
-    reference and the bank's off plates starting at their operating points. Returns the written
+    reference, the output buffer and the bank's off plates starting at their operating points. Returns the written
     state, its last vectors and the current that the pump, the preset reference and the
     regulator draw out of vctrl at their operating point."""
     plate = model_bench.fit.plate_bias()(volts)
@@ -615,16 +615,16 @@ def main():
     print(f"model_cpu_min = {(spice.cpu_seconds() - begin) / 60:.1f}")
     mark = spice.cpu_seconds()
 
-    state, vectors, leak = startup(corner, preset, volts)
-    start_f, _ = ring_frequency(vectors, corner["vdd"])
-    if abs(start_f / (N_DIV * F_REF) - 1) > PERIOD_TOLERANCE:
-        # held again at the moved voltage, so that the free runs start near it and the regulator
-        # and the bank's off plates settle there rather than after a step of vctrl
-        volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope
-        state, vectors, leak = startup(corner, preset, volts, "startup_1")
+    # a start-up whose ring runs more than PERIOD_TOLERANCE off is held again at the moved
+    # voltage, so that the free runs start near it and the regulator and the bank's off plates
+    # settle there rather than after a step of vctrl
+    for name in ("startup", "startup_1"):
+        state, vectors, leak = startup(corner, preset, volts, name)
         start_f, _ = ring_frequency(vectors, corner["vdd"])
+        volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope
+        if abs(start_f / (N_DIV * F_REF) - 1) <= PERIOD_TOLERANCE:
+            break
     print(f"vctrl_leak_na = {leak * 1e9:.2f}")
-    volts = state["v(xpll.xlf.zero)"] + (N_DIV * F_REF - start_f) / slope
     print(f"startup_cpu_min = {(spice.cpu_seconds() - mark) / 60:.1f}")
     mark = spice.cpu_seconds()
 

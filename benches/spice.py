@@ -100,11 +100,13 @@ def run(name, deck, folder=None):
     return text
 
 
-def run_many(jobs, workers=None):
-    """jobs: {name: deck}. One ngspice thread a run, BENCH_JOBS runs at once."""
+def run_many(jobs, workers=None, runner=None):
+    """jobs: {name: deck}, or {name: argument} of runner(name, argument) in place of run. One
+    ngspice thread a run, BENCH_JOBS runs at once; returns {name: result}."""
     workers = workers or int(os.environ.get("BENCH_JOBS", "1"))
+    runner = runner or run
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run, name, deck) for name, deck in jobs.items()}
+        futures = {name: pool.submit(runner, name, deck) for name, deck in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
