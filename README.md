@@ -42,8 +42,8 @@ Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
 | Reference spur | at most -35 dBc | -47.6 dBc (tt, nine cycles after LOCK) | loop bench, last eight reference cycles, schematic, commit ee9c7a9 |
 | Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic, commit ee9c7a9 |
 | Model against transistors on a phase step | at most 20% | 6.0% (ff) | loop bench, model and schematic, commit ee9c7a9 |
-| Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus) |
-| Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model |
+| Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus, RTL), CI run of commit f3b8bb5 |
+| Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model, CI run of commit f3b8bb5 |
 | Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.75 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise, schematic, CI run of commit ee9c7a9; the ring's noise model is still under review |
 | Logic flow slack and violations | none | not built | OpenROAD flow |
 
