@@ -36,13 +36,21 @@ SOURCES = ("ring_thermal", "ring_flicker", "regulator", "filter_r1", "pump", "pf
 
 
 def trimmed_loop(path):
-    """The model's loop at N = 20 after its own search and gain calibration."""
+    """The model's loop at N = 20 after its own search and gain calibration, as a sampled loop.
+
+    The response holds the sampled loop's bandwidth and peaking at the output, its bandwidth at
+    the FB edges (the model bench's figure) and the continuous form's for comparison.
+    """
     params = model_run.read_params(path)
     locked = model_run.lock_from_reset(path, N_DIV)
-    response, kvco, td = model_run.closed_form(params, locked["code"], locked["trim"], N_DIV)
+    continuous, kvco, _ = model_run.closed_form(params, locked["code"], locked["trim"], N_DIV)
     trimmed = {"r1": params["r1"], "c1": params["c1"], "c2": params["c2"],
                "icp": locked["trim"] * params["icp_unit"], "kvco": kvco, "n": N_DIV,
-               "f_reg": params["reg_pole_hz"], "td": td}
+               "f_reg": params["reg_pole_hz"], "f_ref": params["f_ref"],
+               "delay": params["div_delay_s"]}
+    response = noise.response(trimmed)
+    response["bw_hz_continuous"] = continuous["bw_hz"]
+    response["peaking_db_continuous"] = continuous["peaking_db"]
     return params, locked, response, trimmed
 
 
@@ -93,6 +101,9 @@ def main():
     print(f"kvco_ghz_per_v = {trimmed['kvco'] / 1e9:.4g}")
     print(f"loop_bw_mhz = {response['bw_hz'] / 1e6:.4g}")
     print(f"loop_peaking_db = {response['peaking_db']:.3g}")
+    print(f"loop_bw_mhz_fb_edges = {response['bw_hz_fb'] / 1e6:.4g}")
+    print(f"loop_bw_mhz_continuous = {response['bw_hz_continuous'] / 1e6:.4g}")
+    print(f"loop_peaking_db_continuous = {response['peaking_db_continuous']:.3g}")
     print(f"model_cpu_s = {spice.cpu_seconds() - begin:.1f}")
 
     # lock point on transistors at the model's code

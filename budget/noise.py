@@ -1,8 +1,9 @@
 """Phase noise of each source at the PLL output, and the jitter it integrates to.
 
 Every density is one-sided. Phase is in rad at the output frequency f0, timing in s, and Kvco in
-Hz/V. The loop is model/loop.py's open loop G, so a source at the oscillator's input is shaped by
-1 / (1 + G) and a source at the phase detector's input by H = N G / (1 + G).
+Hz/V. The loop is model/loop.py's sampled loop: with L(z) its loop gain and G0 the continuous open
+loop without the half period, a source at the oscillator is shaped by 1 - G0 / (1 + L) and a
+source at the phase detector's input by G0 / (1 + L).
 """
 
 import math
@@ -53,20 +54,41 @@ def resample(f, f_source, density, name):
 
 # loop transfers
 
-def open_loop(f, trimmed):
-    return loop.open_loop(f, trimmed["r1"], trimmed["c1"], trimmed["c2"], trimmed["icp"],
-                          trimmed["kvco"], trimmed["n"], trimmed.get("f_reg"), trimmed.get("td", 0.0))
+def transfers(f, trimmed):
+    return loop.sampled_transfers(f, trimmed["r1"], trimmed["c1"], trimmed["c2"], trimmed["icp"],
+                                  trimmed["kvco"], trimmed["n"], trimmed["f_ref"],
+                                  trimmed.get("f_reg"), trimmed.get("delay", 0.0))
 
+
+def response(trimmed):
+    return loop.sampled_response(trimmed["r1"], trimmed["c1"], trimmed["c2"], trimmed["icp"],
+                                 trimmed["kvco"], trimmed["n"], trimmed["f_ref"],
+                                 trimmed.get("f_reg"), trimmed.get("delay", 0.0))
+
+
+# Oscillator noise near each multiple of f_ref also folds onto f through the sampler, and is left
+# out. For a density falling as 1 / f^2 or faster it adds about (pi^2 / 3) (f / f_ref)^2 of the
+# density at f, weighted by |H / N|^2, which is under 0.5% of the ring's power at f_ref / BW
+# near 25.
 
 def oscillator_transfer(f, trimmed):
-    """From the oscillator's own phase to the output: the loop's high-pass 1 / (1 + G)."""
-    return 1 / (1 + open_loop(f, trimmed))
+    """From the oscillator's own phase to the output: the sampled loop's high-pass."""
+    return transfers(f, trimmed)["oscillator"]
 
 
 def reference_transfer(f, trimmed):
     """From phase at the phase detector's input, in output rad, to the output: H / N."""
-    g = open_loop(f, trimmed)
-    return g / (1 + g)
+    return transfers(f, trimmed)["reference"]
+
+
+def _sampled_source(f, trimmed):
+    """|H / N|^2 for a source that is one value at each REF edge. Its density is given up to
+    f_ref / 2 and repeats past it, so an offset there is refused rather than read unfolded."""
+    f = np.asarray(f, dtype=float)
+    if np.any(f >= trimmed["f_ref"] / 2):
+        raise ValueError(f"offsets reach f_ref / 2 = {trimmed['f_ref'] / 2e6:g} MHz, past which "
+                         "a source sampled at the phase detector folds")
+    return np.abs(reference_transfer(f, trimmed)) ** 2
 
 
 def regulator_pole(f, trimmed):
@@ -104,7 +126,7 @@ def pump(f, current_density, duty, trimmed):
     if not 0 < duty < 1:
         raise ValueError(f"the pump's conducting share {duty} lies outside 0 to 1")
     scale = (2 * math.pi * trimmed["n"] / trimmed["icp"]) ** 2
-    return scale * duty * current_density * np.abs(reference_transfer(f, trimmed)) ** 2
+    return scale * duty * current_density * _sampled_source(f, trimmed)
 
 
 def edge_timing(f, sigma_s, flicker_s2, rate_hz):
@@ -118,7 +140,7 @@ def edge_timing(f, sigma_s, flicker_s2, rate_hz):
 
 def input_edges(f, timing_density, f0, trimmed):
     """Timing noise at the phase detector's input, as phase at the output."""
-    return (2 * math.pi * f0) ** 2 * timing_density * np.abs(reference_transfer(f, trimmed)) ** 2
+    return (2 * math.pi * f0) ** 2 * timing_density * _sampled_source(f, trimmed)
 
 
 def output_edges(f, timing_density, f0):

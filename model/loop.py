@@ -9,6 +9,11 @@ with Z(s) the filter (R1 in series with C1, C2 across both), Hreg(s) the regulat
 and Td the PFD's sampling delay, half a reference period. The delay is kept as a pure delay, which
 is exact on the frequency axis, so no Pade approximant is used. Kvco is in Hz/V and the closed loop
 H = N G / (1 + G) is referred to the output.
+
+The sampled loop takes the pump's charge Icp te as an impulse at each REF edge and reads the ring's
+phase one divider delay ahead of the next, which gives the loop gain L(z) as the z-transform of
+the continuous chain's impulse response. Its closed loop is 10 to 12% narrower than the
+continuous form's at f_ref / BW near 25.
 """
 
 import argparse
@@ -112,10 +117,18 @@ def response(r1, c1, c2, icp, kvco, n, f_reg=None, td=0.0):
     if margin <= 0:
         raise UnstableLoop(f"phase margin {margin:.1f} deg: the closed loop is unstable")
 
+    peaking, bandwidth = _peak_and_bandwidth(relative, GRID)
+    return {"bw_hz": bandwidth, "peaking_db": peaking, "pm_deg": margin, "fc_hz": fc}
+
+
+def _peak_and_bandwidth(relative, grid):
+    """Peaking (dB) of a closed loop relative to its low-frequency gain, and its -3 dB point past
+    the peak (Hz)."""
+
     # peak
-    closed = relative(GRID)
+    closed = relative(grid)
     j = int(np.argmax(closed))
-    low, high = GRID[max(j - 1, 0)], GRID[min(j + 1, len(GRID) - 1)]
+    low, high = grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)]
     best = optimize.minimize_scalar(lambda x: -relative(math.exp(x)),
                                     bounds=(math.log(low), math.log(high)), method="bounded",
                                     options={"xatol": 1e-9})
@@ -126,11 +139,119 @@ def response(r1, c1, c2, icp, kvco, n, f_reg=None, td=0.0):
     level = 1 / math.sqrt(2)
     below = np.nonzero(closed[j:] < level)[0]
     if len(below) == 0:
-        raise ValueError("closed loop does not fall 3 dB below 100 GHz")
+        raise ValueError(f"closed loop does not fall 3 dB below {grid[-1]:.3g} Hz")
     k = j + below[0]
     bandwidth = math.exp(optimize.brentq(lambda x: relative(math.exp(x)) - level,
-                                         math.log(GRID[k - 1]), math.log(GRID[k]), xtol=1e-12))
-    return {"bw_hz": bandwidth, "peaking_db": peaking, "pm_deg": margin, "fc_hz": fc}
+                                         math.log(grid[k - 1]), math.log(grid[k]), xtol=1e-12))
+    return peaking, bandwidth
+
+
+# sampled loop
+
+def impulse_terms(r1, c1, c2, kvco, f_reg=None):
+    """The ring's phase (rad) after a unit charge into the filter at t = 0, as
+    g(t) = ramp t + step + sum weight exp(-rate t), from 2pi Kvco Z(s) Hreg(s) / s.
+
+    Returns ramp, step and a list of (rate, weight), with the C2 pole left out when C2 is 0 and
+    the regulator's when f_reg is None.
+    """
+    p = _check(r1, c1, c2, 1.0, kvco, 1.0, f_reg, 0.0)
+    rates = []
+    if p["c2"] > 0:
+        rates.append((p["c1"] + p["c2"]) / (p["r1"] * p["c1"] * p["c2"]))
+    if p["f_reg"] is not None:
+        rates.append(2 * math.pi * p["f_reg"])
+    if len(rates) == 2 and abs(rates[0] / rates[1] - 1) < 1e-6:
+        raise ValueError("the C2 pole and the regulator's pole coincide")
+    zero = p["r1"] * p["c1"]
+    ramp = 2 * math.pi * p["kvco"] / (p["c1"] + p["c2"])
+    step = ramp * (zero - sum(1 / rate for rate in rates))
+    terms = []
+    for i, rate in enumerate(rates):
+        others = [other for j, other in enumerate(rates) if j != i]
+        weight = ramp * (1 - rate * zero) / rate
+        for other in others:
+            weight *= other / (other - rate)
+        terms.append((rate, weight))
+    return ramp, step, terms
+
+
+def _sampled_check(f_ref, delay):
+    f_ref = _positive("f_ref", f_ref)
+    delay = _positive("delay", delay, allow_zero=True)
+    if delay >= 1 / f_ref:
+        raise ValueError(f"the divider delay {delay:.3g} s is not shorter than a reference period")
+    return f_ref, delay
+
+
+def sampled_open_loop(f, r1, c1, c2, icp, kvco, n, f_ref, f_reg=None, delay=0.0):
+    """L(z) at z = exp(j 2pi f / f_ref): a REF edge's charge Icp te into the filter, regulator and
+    ring, read as phase at the next FB edge, which leads the REF edge by the divider's delay."""
+    f_ref, delay = _sampled_check(f_ref, delay)
+    ramp, step, terms = impulse_terms(r1, c1, c2, kvco, f_reg)
+    period = 1 / f_ref
+    x = 2j * np.pi * np.asarray(f, dtype=float) * period
+    back = np.exp(-x)
+    gap = -np.expm1(-x)
+    total = ramp * (period * back / gap ** 2 - delay * back / gap) + step * back / gap
+    for rate, weight in terms:
+        total = total + weight * math.exp(-rate * (period - delay)) * back / -np.expm1(-rate * period - x)
+    return _positive("Icp", icp) * total / (2 * np.pi * _positive("N", n) * f_ref)
+
+
+def sampled_poles(r1, c1, c2, icp, kvco, n, f_ref, f_reg=None, delay=0.0):
+    """Roots in z of 1 + L(z), the sampled closed loop's poles."""
+    f_ref, delay = _sampled_check(f_ref, delay)
+    ramp, step, terms = impulse_terms(r1, c1, c2, kvco, f_reg)
+    period = 1 / f_ref
+    scale = _positive("Icp", icp) / (2 * np.pi * _positive("N", n) * f_ref)
+
+    # L(z) = scale (ramp T z / (z - 1)^2 + (step - ramp delay) / (z - 1) + sum c / (z - a))
+    sinks = [math.exp(-rate * period) for rate, _ in terms]
+    others = np.poly(sinks) if sinks else np.array([1.0])
+    denominator = np.polymul([1.0, -2.0, 1.0], others)
+    numerator = np.polymul([ramp * period, 0.0], others)
+    numerator = np.polyadd(numerator, np.polymul([step - ramp * delay, -(step - ramp * delay)], others))
+    for i, (rate, weight) in enumerate(terms):
+        rest = np.poly([a for j, a in enumerate(sinks) if j != i]) if len(sinks) > 1 else np.array([1.0])
+        numerator = np.polyadd(numerator, weight * math.exp(-rate * (period - delay))
+                               * np.polymul([1.0, -2.0, 1.0], rest))
+    return np.roots(np.polyadd(denominator, scale * numerator))
+
+
+def sampled_transfers(f, r1, c1, c2, icp, kvco, n, f_ref, f_reg=None, delay=0.0):
+    """The sampled loop's transfers at offset f, every one relative (1 at low offsets for the
+    first and third):
+
+    reference   phase at the phase detector's input (output rad) to the output, G0 / (1 + L)
+    oscillator  the oscillator's own phase to the output, 1 - G0 / (1 + L)
+    feedback    REF edge shift to FB edge shift, L / (1 + L), as the model bench reads it
+
+    G0 is the continuous open loop with the divider's delay and no half period. The output's
+    part at f alone is given; its images at f + k f_ref are not.
+    """
+    sampled = sampled_open_loop(f, r1, c1, c2, icp, kvco, n, f_ref, f_reg, delay)
+    direct = open_loop(f, r1, c1, c2, icp, kvco, n, f_reg, delay)
+    return {"reference": direct / (1 + sampled), "oscillator": 1 - direct / (1 + sampled),
+            "feedback": sampled / (1 + sampled)}
+
+
+def sampled_response(r1, c1, c2, icp, kvco, n, f_ref, f_reg=None, delay=0.0):
+    """Bandwidth (Hz) and peaking (dB) of the sampled loop, at the output and at the FB edges.
+
+    A pole of 1 + L(z) on or outside the unit circle raises UnstableLoop.
+    """
+    args = (r1, c1, c2, icp, kvco, n, f_ref, f_reg, delay)
+    largest = float(np.max(np.abs(sampled_poles(*args))))
+    if largest >= 1:
+        raise UnstableLoop(f"a sampled closed-loop pole lies at |z| = {largest:.4f}: the loop is unstable")
+    grid = GRID[GRID < f_ref / 2]
+    peaking, bandwidth = _peak_and_bandwidth(
+        lambda f: np.abs(sampled_transfers(f, *args)["reference"]), grid)
+    edge_peaking, edge_bandwidth = _peak_and_bandwidth(
+        lambda f: np.abs(sampled_transfers(f, *args)["feedback"]), grid)
+    return {"bw_hz": bandwidth, "peaking_db": peaking, "bw_hz_fb": edge_bandwidth,
+            "peaking_db_fb": edge_peaking, "pole_radius": largest}
 
 
 def pump_current(trim, rscale=1.0):

@@ -21,13 +21,17 @@ def approx(expected, rel=1e-6):
     return pytest.approx(expected, rel=rel, abs=0)
 
 
+# sampled far above the loop, where the sampled loop is the continuous one within 0.02%
+FAST_REFERENCE = 250e9
+
+
 def plain_loop(bandwidth, zeta, kvco=KVCO, n=20, c1=240e-12):
     """Icp and R1 of a loop with no C2, delay or regulator pole, for a -3 dB bandwidth."""
     b = 1 + 2 * zeta ** 2
     wn = 2 * math.pi * bandwidth / math.sqrt(b + math.sqrt(b ** 2 + 1))
     icp = wn ** 2 * n * c1 / kvco
     return {"r1": 2 * zeta / (c1 * wn), "c1": c1, "c2": 0.0, "icp": icp, "kvco": kvco, "n": n,
-            "f_reg": None, "td": 0.0}, wn / (2 * math.pi)
+            "f_reg": None, "f_ref": FAST_REFERENCE, "delay": 0.0}, wn / (2 * math.pi)
 
 
 def regulator_jitter(trimmed, kvco=KVCO):
@@ -56,19 +60,16 @@ def test_regulator_noise_through_plain_loop(zeta):
 
 def test_regulator_case_of_the_review():
     # flat 8 nV/rtHz at 24.6 GHz/V through a 10 MHz loop with damping 1.3 reads 2.58 ps over
-    # 10 kHz to 100 MHz (2.66 ps over every frequency, Kvco v sqrt(pi / (4 zeta fn)) / (2 pi f0))
+    # 10 kHz to 100 MHz (2.66 ps over every frequency, Kvco v sqrt(pi / (4 zeta fn)) / (2 pi f0)).
+    # The design review first gave 3.2 ps for this case, which was its own error: that figure
+    # takes the natural frequency as the bandwidth over 1 + 2 zeta^2 (2.28 MHz), where the -3 dB
+    # relation of the type-II loop gives fn = BW / 2.98 (3.36 MHz).
     trimmed, fn = plain_loop(10e6, 1.3)
+    assert fn == approx(10e6 / 2.98, rel=0.002)
     unbounded = KVCO * REGULATOR * math.sqrt(math.pi / (4 * 1.3 * fn)) / (2 * math.pi * F0)
     assert unbounded == approx(2.66e-12, rel=0.01)
-    assert regulator_jitter(trimmed) == approx(2.58e-12, rel=0.01)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the design review's 3.2 ps for this case follows "
-                   "only with the natural frequency taken as 10 MHz / (1 + 2 zeta^2); the -3 dB "
-                   "bandwidth of the type-II loop gives 2.58 ps")
-def test_regulator_case_as_the_review_states_it():
-    trimmed, _ = plain_loop(10e6, 1.3)
-    assert regulator_jitter(trimmed) == approx(3.2e-12, rel=0.05)
+    assert regulator_jitter(trimmed) == approx(2.58e-12, rel=0.05)
+    assert regulator_jitter(trimmed) == approx(closed_form_jitter(10e6, 1.3), rel=0.005)
 
 
 def test_factor_two_in_gain_is_caught():
@@ -83,8 +84,9 @@ def test_factor_two_in_gain_is_caught():
 def test_swapped_sign_of_the_loop_is_caught(monkeypatch):
     trimmed, _ = plain_loop(10e6, 1.3)
     expected = closed_form_jitter(10e6, 1.3)
-    original = noise.open_loop
-    monkeypatch.setattr(noise, "open_loop", lambda f, loop: -original(f, loop))
+    for name in ("open_loop", "sampled_open_loop"):
+        original = getattr(noise.loop, name)
+        monkeypatch.setattr(noise.loop, name, lambda *args, original=original: -original(*args))
     assert abs(regulator_jitter(trimmed) / expected - 1) > 0.05
 
 
