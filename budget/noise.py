@@ -66,10 +66,11 @@ def response(trimmed):
                                  trimmed.get("f_reg"), trimmed.get("delay", 0.0))
 
 
-# Oscillator noise near each multiple of f_ref also folds onto f through the sampler, and is left
-# out. For a density falling as 1 / f^2 or faster it adds about (pi^2 / 3) (f / f_ref)^2 of the
-# density at f, weighted by |H / N|^2, which is under 0.5% of the ring's power at f_ref / BW
-# near 25.
+# Two things are approximated. The pump's pulse is taken as an impulse at the REF edge, since it
+# lasts a few ps of a 4 ns period. Oscillator noise near each multiple of f_ref, which the sampler
+# folds onto f through |H / N|^2, is left out: for a density falling as 1 / f^2 it adds about
+# (pi^2 / 3) (f / f_ref)^2 of the density at f, 0.24% of such a source's power over the band at
+# tt, and less for the ring's flicker.
 
 def oscillator_transfer(f, trimmed):
     """From the oscillator's own phase to the output: the sampled loop's high-pass."""

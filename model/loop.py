@@ -12,8 +12,8 @@ H = N G / (1 + G) is referred to the output.
 
 The sampled loop takes the pump's charge Icp te as an impulse at each REF edge and reads the ring's
 phase one divider delay ahead of the next, which gives the loop gain L(z) as the z-transform of
-the continuous chain's impulse response. Its closed loop is 10 to 12% narrower than the
-continuous form's at f_ref / BW near 25.
+the continuous chain's impulse response. The continuous form reads the bandwidth 10 to 12% above
+the sampled loop's at f_ref / BW near 25.
 """
 
 import argparse

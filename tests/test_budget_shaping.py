@@ -174,7 +174,7 @@ def test_folded_oscillator_noise_is_small():
     through = np.abs(noise.reference_transfer(f, trimmed)) ** 2
     folded = sum(np.trapezoid(through / (f - k * trimmed["f_ref"]) ** 2, f)
                  for k in range(-400, 401) if k)
-    assert 0 < folded / direct < 0.005
+    assert 0 < folded / direct < 0.003
 
 
 def test_unstable_sampled_loop_fails():
