@@ -55,8 +55,8 @@ will carry it.
        with the model's own gain and trim there (row jitter; 1.76 ps at ss, the worst corner). tests/test_budget.py
        integrates flat 8 nV/rtHz at 24.6 GHz/V through a 10 MHz loop with damping 1.3 against
        quadrature of the type-II high-pass (2.58 ps over 10 kHz to 100 MHz) and fails a factor of 2
-       in Kvco and a swapped sign of the loop. The review's 3.2 ps for that case is not reproduced;
-       its test stays in as an expected failure.
+       in Kvco and a swapped sign of the loop. The review first gave 3.2 ps for that case, which was
+       its own error (R28).
    * - R5
      - The whole transistor loop takes about an hour a corner to settle.
      - serious
@@ -281,14 +281,22 @@ will carry it.
      - The budget shapes every source with the continuous closed form, 10 to 12% wider than the
        sampled loop.
      - moderate
-     - Open: the calibration of the ring's noise takes it.
-     - None yet.
+     - The budget shapes every source with the sampled loop. The pump's charge at each REF edge
+       drives the filter, the regulator's pole and the ring's gain, and the phase is read at the FB
+       edge one divider delay early, as an exact z-domain loop gain L. Sources at the oscillator
+       take 1 - G0 / (1 + L) and sources at the phase detector G0 / (1 + L), at continuous offsets,
+       with G0 the continuous open loop without the sampling delay.
+     - tests/test_budget_shaping.py holds both transfers and the bandwidth to a time-stepped run of
+       the same sampled loop at tt's fitted parameters, which the continuous form misses by 10%,
+       and holds the FB-edge bandwidth to the model bench's 10.15 MHz. The budget prints
+       loop_bw_mhz and loop_peaking_db from the sampled loop, with the FB-edge and continuous
+       figures beside them (budget bench at tt: 10.03, 10.08 and 11.26 MHz).
    * - R28
-     - The known-answer case's 3.2 ps was the review's error.
+     - The known-answer case's 3.2 ps was the review's error: it took the natural frequency as the
+       bandwidth over 1 + 2 zeta^2 in place of the exact -3 dB relation.
      - minor
-     - Open: the calibration of the ring's noise takes it; the case's expected failure and the
-       pending row budget_review_case stay until then.
-     - tests/test_budget.py keeps the case as an expected failure.
+     - The case expects 2.58 ps within 5%, and its expected failure and pending row are gone.
+     - tests/test_budget.py.
    * - R29
      - The pump's mismatch is run on nominal devices only.
      - moderate

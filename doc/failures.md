@@ -363,12 +363,11 @@ can differ from a settled reading only near a tie. The budget's secant for the r
 n1 in place of clkdiv. The loop bench has since dropped its search and takes the code that the
 logic's search ends on, run on the model.
 
-**The design review's known answer for the regulator case is not reproduced.** Flat 8 nV/rtHz at
+**The design review's known answer for the regulator case was wrong.** Flat 8 nV/rtHz at
 24.6 GHz/V through a 10 MHz loop with damping 1.3 gives 2.58 ps over 10 kHz to 100 MHz, which
 quadrature of the type-II high-pass confirms, against the review's 3.2 ps. The review's figure
 follows if the natural frequency is taken as the bandwidth over 1 + 2 zeta^2 (2.28 MHz) in place of
-the -3 dB relation (3.36 MHz). The test of the review's figure stays in tests/test_budget.py as an
-expected failure.
+the -3 dB relation (3.36 MHz). The case now expects 2.58 ps within 5%.
 
 ## Lock proof and CI cost
 
