@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the self-checking cases around the real-number model, the block checks and the
-Icarus reset test. Prints failures (checks failed, plus cases that could not run) and
-unknown_outputs (the most outputs unknown at any check of the reset test)."""
+Icarus reset test. Prints failures (checks failed in all three, plus cases that could not run)
+and unknown_outputs (the most outputs unknown at any check of the reset test)."""
 
 import os
 import pathlib
@@ -15,16 +15,23 @@ import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-TYPICAL = CASES / "model_tt.params"
+TYPICAL = ("tt",)
 
-# case, model parameters, expected verdict
+# Cases whose verdict rests on the corner's ring table, search voltages and pump run with every
+# corner's parameter file. The range cases push tt's table out of range by fixed scales and the
+# offsets case turns on the window delay, which the PFD bench measures at the corners.
+EVERY_CORNER = ("tt", "ss", "ss_cold", "ff", "ff_hot")
+
+# case, corners of the model parameters, expected verdict
 LOGIC_CASES = (
-    ("lock_n16", TYPICAL, "lock within 3 us on the first code at or below 4 GHz at vsearch, trim by the rule, err low"),
+    ("lock_n16", EVERY_CORNER, "lock within 3 us on the first code at or below 4 GHz at vsearch, trim by the rule, "
+                               "err low"),
     ("lock_n20", TYPICAL, "lock within 3 us on the first code at or below 5 GHz at vsearch, trim by the rule, err low"),
-    ("lock_n24", TYPICAL, "lock within 3 us on the first code at or below 6 GHz at vsearch, trim by the rule, err low"),
-    ("ref_lost", TYPICAL, "REF stopped 10 us: pump off, regulator on vlo, LOCK and CLKOUT off, err high within 12 FB "
-                          "periods with no REF edge, FB running; on return the dividers restart and lock comes back "
-                          "on the same code within 3 us"),
+    ("lock_n24", EVERY_CORNER, "lock within 3 us on the first code at or below 6 GHz at vsearch, trim by the rule, "
+                               "err low"),
+    ("ref_lost", EVERY_CORNER, "REF stopped 10 us: pump off, regulator on vlo, LOCK and CLKOUT off, err high within "
+                               "LIMIT + 4 FB edges of the last REF edge, FB running; on return the dividers restart "
+                               "and lock comes back on the same code within 3 us"),
     ("range_slow", TYPICAL, "freq_scale 0.5 at N = 24: code 0 raced on vtop and still slow, err_range, no LOCK"),
     ("range_fast", TYPICAL, "freq_scale 2.5 at N = 16: code 16 raced on vbottom and still fast, err_range, no LOCK"),
     ("range_top_retry", TYPICAL, "freq_scale 0.6 at N = 24: code 0 slow at vsearch, fast on vtop, lock on code 0"),
@@ -33,13 +40,13 @@ LOGIC_CASES = (
     ("cal_fail", TYPICAL, "vhi equal to vlo: err_cal, trim 32, lock within 3 us"),
     ("writes", TYPICAL, "writes that change nothing in use keep LOCK and the dividers; N from 20 to 16 drops LOCK "
                         "before any control moves, then lock at N = 16 within 3 us"),
-    ("misses", TYPICAL, "locked on code 16 at 4 GHz: an unrelated write keeps LOCK, four forced misses drop it, "
-                        "lock returns within 256 cycles on the same code and trim, CLKOUT never above target"),
+    ("misses", EVERY_CORNER, "locked on code 16 at 4 GHz: an unrelated write keeps LOCK, four forced misses drop "
+                             "it, lock returns within 256 cycles on the same code and trim, CLKOUT never above target"),
+    ("acquire_end", TYPICAL, "a restart and the 256-cycle time-out on the edge where the lock verdict rises: LOCK, "
+                             "the clock gate and the detector's flop stay low, then lock within 3 us"),
     ("offsets", TYPICAL, "steady offsets of +-0.2 ns lock, +-0.5 and +-3 ns do not, in mirror-image pairs"),
-    ("buffer_offset_p42", TYPICAL, "preset buffer +42 mV: lock within 3 us on the code found at vsearch + 42 mV"),
-    ("buffer_offset_m42", TYPICAL, "preset buffer -42 mV: lock within 3 us on the code found at vsearch - 42 mV"),
-    ("search_ss_cold_n24", CASES / "model_ss_cold.params", "ss_cold at N = 24: no err_range, lock within 3 us"),
-    ("search_ff_hot_n16", CASES / "model_ff_hot.params", "ff_hot at N = 16: no err_range, lock within 3 us"),
+    ("buffer_offset_p42", EVERY_CORNER, "preset buffer +42 mV: lock within 3 us on the code found at vsearch + 42 mV"),
+    ("buffer_offset_m42", EVERY_CORNER, "preset buffer -42 mV: lock within 3 us on the code found at vsearch - 42 mV"),
 )
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
@@ -94,26 +101,34 @@ def main():
         if bad:
             misses.append(("blocks", "decoder, lock detector, calibration arithmetic and cosim wrapper timing"))
 
-        for name, params, verdict in LOGIC_CASES:
-            print(f"case {name}: expected {verdict}")
-            if not params.exists():
-                print(f"FAIL {name}: not run, {params.relative_to(ROOT)} does not exist")
-                failed += 1
-                misses.append((name, f"not run: no {params.name}"))
-                continue
-            before = spice.cpu_seconds()
-            output, good, bad = run_bench(logic_tb, f"+model_params={params}", f"+case={name}")
-            print(output, end="")
-            print(f"{name}: {spice.cpu_seconds() - before:.1f} CPU-s")
-            passed, failed = passed + good, failed + bad
-            if bad:
-                misses.append((name, f"{bad} checks failed"))
+        for name, corners, verdict in LOGIC_CASES:
+            for corner in corners:
+                params = CASES / f"model_{corner}.params"
+                label = f"{name} {corner}"
+                print(f"case {name} at {corner}: expected {verdict}")
+                if not params.exists():
+                    print(f"FAIL {label}: not run, {params.relative_to(ROOT)} does not exist")
+                    failed += 1
+                    misses.append((label, f"not run: no {params.name}"))
+                    continue
+                before = spice.cpu_seconds()
+                output, good, bad = run_bench(logic_tb, f"+model_params={params}", f"+case={name}")
+                print(output, end="")
+                print(f"{label}: {spice.cpu_seconds() - before:.1f} CPU-s")
+                passed, failed = passed + good, failed + bad
+                if bad:
+                    misses.append((label, f"{bad} checks failed"))
 
-        output, _, _ = run_bench(reset_tb, f"+model_params={TYPICAL}")
+        before = spice.cpu_seconds()
+        output, good, bad = run_bench(reset_tb, f"+model_params={CASES / 'model_tt.params'}")
         print(output, end="")
+        print(f"reset: {spice.cpu_seconds() - before:.1f} CPU-s")
         unknown = re.findall(r"^unknown_outputs = (\d+)$", output, re.MULTILINE)
         if len(unknown) != 1:
             raise BenchError("the reset test printed no unknown_outputs")
+        passed, failed = passed + good, failed + bad
+        if bad:
+            misses.append(("reset", f"{bad} checks failed"))
     except (BenchError, FileNotFoundError) as problem:
         sys.exit(f"logic bench: {problem}")
 

@@ -77,7 +77,7 @@ module pll_logic #(
   );
 
   // sequence
-  logic       lost, clear_lost, lock_seen, err_range, err_cal;
+  logic       lost, lost_seen, clear_lost, lock_seen, err_range, err_cal;
   logic       search_start, search_hold, search_vpre, search_done, search_out_of_range;
   logic [4:0] search_code;
   logic [1:0] search_tap;
@@ -86,7 +86,7 @@ module pll_logic #(
   logic [5:0] cal_trim;
   logic [9:0] fast_total;
   logic [1:0] psel_ref;
-  logic       reg_sel_ref, cp_en_ref;
+  logic       reg_sel_ref, cp_en_ref, cp_en_next;
 
   sequencer #(
     .PRESET_CODE  (PRESET_CODE),
@@ -124,10 +124,12 @@ module pll_logic #(
     .pre_en,
     .reg_sel      (reg_sel_ref),
     .cp_en        (cp_en_ref),
+    .cp_en_next,
     .div_rst,
     .clear_lost,
     .err_range,
     .err_cal,
+    .lost_seen,
     .state_code
   );
 
@@ -176,7 +178,7 @@ module pll_logic #(
   lock_detect lock_detect (
     .ref_clk,
     .rst_n (rst_ref_n),
-    .enable(cp_en_ref),
+    .enable(cp_en_next),
     .up,
     .dn,
     .ref_late,
@@ -193,13 +195,17 @@ module pll_logic #(
   );
 
   // A lost reference overrides the REF flops from the fb domain, because no REF edge will come
-  // to clear them. The REF flops are still while it acts, so these gates cannot glitch.
+  // to clear them. The REF flops are still while it acts, so these gates cannot glitch. LOCK
+  // and the clock gate come from the detector's flop alone, which the pump's next enable
+  // clears on the edge where the pump stops.
   assign cp_en   = cp_en_ref & ~lost;
   assign reg_sel = reg_sel_ref | lost;
   assign psel    = lost ? 2'b00 : psel_ref;
-  assign lock    = lock_seen & cp_en_ref & ~lost;
+  assign lock    = lock_seen & ~lost;
   assign out_en  = lock;
   assign err     = err_range | err_cal | lost;
-  assign status  = {state_code, lost, err_cal, err_range, lock};
+
+  // status from REF flops only, with the lost flag through the sequencer's synchroniser
+  assign status  = {state_code, lost_seen, err_cal, err_range, lock_seen & ~lost_seen};
 
 endmodule

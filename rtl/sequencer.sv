@@ -45,10 +45,12 @@ module sequencer #(
   output logic       pre_en,
   output logic       reg_sel,
   output logic       cp_en,
+  output logic       cp_en_next,
   output logic       div_rst,
   output logic       clear_lost,
   output logic       err_range,
   output logic       err_cal,
+  output logic       lost_seen,
   output logic [3:0] state_code
 );
 
@@ -73,7 +75,6 @@ module sequencer #(
   logic [COUNT_BITS-1:0] count;
   logic [4:0]            held_code;
   logic [1:0]            lost_sync;
-  logic                  lost_seen;
 
   assign state_code   = state;
   assign search_start = state == SEARCH;
@@ -127,6 +128,10 @@ module sequencer #(
     if (lost_seen && state != LOST) next = LOST;
   end
 
+  // The lock detector runs on this, so its verdict clears on the edge where the pump stops and
+  // LOCK needs no gate with the pump's own flop.
+  assign cp_en_next = next == ACQUIRE || next == LOCKED || next == REACQUIRE;
+
   // Every output is a flop, so the analog side sees single clean edges. A stop only turns the
   // pump off, which closes the clock gate one cycle before the code or vctrl can move.
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -148,6 +153,7 @@ module sequencer #(
       state      <= next;
       count      <= (next == state) ? count + 1'b1 : '0;
       clear_lost <= state == LOST && next == LOST;
+      cp_en      <= cp_en_next;
 
       // code, trim and N in use
       if (state == PRESET) begin
@@ -168,53 +174,44 @@ module sequencer #(
       case (next)
         PRESET, SETTLE: begin
           div_rst <= 1'b1;
-          cp_en   <= 1'b0;
           pre_en  <= PRECHARGE;
           reg_sel <= 1'b0;
           psel    <= 2'b00;
         end
         SEARCH: begin
           div_rst <= search_hold;
-          cp_en   <= 1'b0;
           pre_en  <= PRECHARGE;
           reg_sel <= search_vpre;
           psel    <= search_tap;
         end
         CALIBRATE: begin
           div_rst <= 1'b0;
-          cp_en   <= 1'b0;
           pre_en  <= PRECHARGE;
           reg_sel <= 1'b1;
           psel    <= cal_tap;
         end
         RELEASE: begin
           div_rst <= 1'b0;
-          cp_en   <= 1'b0;
           pre_en  <= 1'b0;
           reg_sel <= 1'b0;
           psel    <= 2'b00;
         end
         ACQUIRE, LOCKED, REACQUIRE: begin
           div_rst <= 1'b0;
-          cp_en   <= 1'b1;
           pre_en  <= 1'b0;
           reg_sel <= 1'b0;
           psel    <= 2'b00;
         end
-        STOP:
-          cp_en <= 1'b0;
 
         // parked on vlo: lost reference with the dividers held, range fault with them running
         LOST: begin
           div_rst <= 1'b1;
-          cp_en   <= 1'b0;
           pre_en  <= PRECHARGE;
           reg_sel <= 1'b1;
           psel    <= 2'b00;
         end
         FAULT: begin
           div_rst <= 1'b0;
-          cp_en   <= 1'b0;
           pre_en  <= PRECHARGE;
           reg_sel <= 1'b1;
           psel    <= 2'b00;

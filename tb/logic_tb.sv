@@ -23,8 +23,10 @@ module logic_tb;
   localparam logic [2:0] TRIM_USED  = 3'd6;
   localparam logic [2:0] DIFFERENCE = 3'd7;
 
-  localparam logic [3:0] LOCKED_STATE = 4'd6;
-  localparam logic [3:0] FAULT_STATE  = 4'd10;
+  localparam logic [3:0] ACQUIRE_STATE = 4'd5;
+  localparam logic [3:0] LOCKED_STATE  = 4'd6;
+  localparam logic [3:0] STOP_STATE    = 4'd8;
+  localparam logic [3:0] FAULT_STATE   = 4'd10;
 
   string case_name;
   int    passed = 0;
@@ -102,10 +104,9 @@ module logic_tb;
         units_on += (r[i+1] || (r[i] && c[j])) ? 1 : 0;
   endfunction
 
-  // clock gate: CLKOUT never runs above target and is enabled only with LOCK
+  // clock gate: CLKOUT never runs above target while it runs
   int  gate_over = 0;
   real gate_worst = 0.0;
-  int  gate_apart = 0;
 
   always @(posedge clkout) begin
     real target;
@@ -114,20 +115,35 @@ module logic_tb;
     if (f_osc > target * (1.0 + GATE_MARGIN)) gate_over++;
   end
 
-  always @(out_en, lock) #0.001 if (rst_n && out_en !== lock) gate_apart++;
-
   // lock events and divider restarts
   int  lock_rises = 0;
   int  lock_falls = 0;
   int  restarts = 0;
   real first_lock_ns = -1.0;
+  real lock_fell_ns = -1.0;
 
   always @(posedge lock) begin
     lock_rises++;
     if (first_lock_ns < 0.0) first_lock_ns = $realtime;
   end
-  always @(negedge lock) lock_falls++;
+  always @(negedge lock) begin
+    lock_falls++;
+    lock_fell_ns = $realtime;
+  end
   always @(posedge div_rst) restarts++;
+
+  // No CLKOUT edge while LOCK is low, except within one ring cycle of its fall, in which the
+  // gate lets the last high phase end. This is checked at the model's output, not at out_en.
+  int  gate_stray = 0;
+  real gate_late_ns = 0.0;
+
+  always @(posedge clkout or negedge clkout)
+    if ($realtime > 0.0 && lock !== 1'b1) begin
+      real since_ns;
+      since_ns = $realtime - lock_fell_ns;
+      if (lock_fell_ns >= 0.0 && since_ns > gate_late_ns) gate_late_ns = since_ns;
+      if (lock_fell_ns < 0.0 || since_ns > 1e9 / f_osc) gate_stray++;
+    end
 
   task automatic clear_counts;
     gate_over = 0;
@@ -449,13 +465,101 @@ module logic_tb;
                     first_slow_code(16 * model.f_ref, model.vsearch)));
   endtask
 
+  // Exits from ACQUIRE on the edge where the lock detector's verdict rises, seen before the edge
+  int  verdict_exits = 0;
+  real verdict_exit_ns = -1.0;
+  int  out_en_rises = 0;
+  int  verdict_rises = 0;
+
+  always @(posedge out_en) out_en_rises++;
+  always @(posedge dut.lock_detect.lock) verdict_rises++;
+
+  always @(posedge ref_clk)
+    if (dut.sequencer.state == ACQUIRE_STATE && dut.sequencer.next == STOP_STATE &&
+        dut.lock_detect.run_done && !dut.lock_detect.miss && dut.lock_detect.count_good) begin
+      verdict_exits++;
+      verdict_exit_ns = $realtime;
+    end
+
+  // A restart and the 256-cycle time-out, each on the edge of the verdict. The write goes in on
+  // a run two cycles from its end whose next two samples are already clean, and is tried again
+  // when the edge count spoils it. The time-out is brought to that edge by forcing the
+  // sequencer's count, since a run that fails for 255 cycles and passes on the next is not
+  // otherwise made. The detector's own flop is watched as well as the pins, because in a
+  // zero-delay simulation two flops that cross on one edge show no runt at their gate.
+  task automatic case_acquire_end;
+    localparam int WINDOW = 32;
+    int  attempts, rises_before, opens_before, verdicts_before, taken;
+    bit  fired;
+
+    reset_dut();
+    attempts = 0;
+    while (verdict_exits == 0 && attempts < 4) begin
+      wait (dut.sequencer.state == ACQUIRE_STATE);
+      attempts++;
+      fired = 1'b0;
+      while (!fired && dut.sequencer.state == ACQUIRE_STATE) begin
+        @(negedge ref_clk);
+        if (dut.lock_detect.run == WINDOW - 2 && dut.lock_detect.up_sync == 2'b00 &&
+            dut.lock_detect.dn_sync == 2'b00) begin
+          reg_addr = CONTROL;
+          reg_wdata = (nsel == 2'b01) ? 8'h00 : 8'h01;
+          reg_we = 1'b1;
+          @(negedge ref_clk);
+          reg_we = 1'b0;
+          fired = 1'b1;
+        end
+      end
+      cycles(4);
+    end
+    $display("%s: restart on the verdict's edge at %0.1f ns (-1 if not reached, %0d attempts), LOCK rose %0d times, out_en %0d times, the detector's flop %0d times",
+             case_name, verdict_exits > 0 ? verdict_exit_ns : -1.0, attempts, lock_rises, out_en_rises,
+             verdict_rises);
+    check(verdict_exits == 1, "a restart on the edge of the lock verdict was not reached");
+    check(lock_rises == 0 && out_en_rises == 0 && verdict_rises == 0,
+          "LOCK, the clock gate or the detector's flop rose on a restart at the lock verdict");
+
+    rises_before = lock_rises;
+    opens_before = out_en_rises;
+    verdicts_before = verdict_rises;
+    fired = 1'b0;
+    for (int k = 0; k < 2000 && !fired; k++) begin
+      @(negedge ref_clk);
+      if (dut.sequencer.state == ACQUIRE_STATE && dut.lock_detect.run_done &&
+          !dut.lock_detect.miss && dut.lock_detect.count_good) begin
+        force dut.sequencer.count = dut.sequencer.RELOCK_CYCLES - 1;
+        @(negedge ref_clk);
+        release dut.sequencer.count;
+        fired = 1'b1;
+      end
+    end
+    cycles(4);
+    $display("%s: time-out on the verdict's edge at %0.1f ns (-1 if not reached), LOCK rose %0d times, out_en %0d times, the detector's flop %0d times",
+             case_name, verdict_exits > 1 ? verdict_exit_ns : -1.0, lock_rises - rises_before,
+             out_en_rises - opens_before, verdict_rises - verdicts_before);
+    check(verdict_exits == 2, "a time-out on the edge of the lock verdict was not reached");
+    check(lock_rises == rises_before && out_en_rises == opens_before && verdict_rises == verdicts_before,
+          "LOCK, the clock gate or the detector's flop rose on a time-out at the lock verdict");
+
+    first_lock_ns = -1.0;
+    released_ns = verdict_exit_ns;
+    wait_lock(900, taken);
+    $display("%s: lock %0.3f us after the time-out, code %0d", case_name,
+             (first_lock_ns - released_ns) * 1e-3, units_on(row, col));
+    check(taken > 0 && (first_lock_ns - released_ns) * 1e-3 <= LOCK_LIMIT_US,
+          "no lock within the limit after the time-out");
+    cycles(16);
+  endtask
+
   task automatic case_misses;
     int         taken, code_before, trim_before, restarts_before, pre_rises;
     logic [7:0] status;
     bit         dropped, reacquiring;
 
-    // code 16 is the searched code at 4 GHz with this scale
-    model.freq_scale = 1.66;
+    // the scale puts 4 GHz midway between codes 15 and 16 at vsearch, in ratio
+    model.freq_scale = 16.0 * model.f_ref /
+                       $sqrt(model.ring_frequency(15, model.vsearch) * model.ring_frequency(16, model.vsearch));
+    $display("%s: freq_scale %0.3f", case_name, model.freq_scale);
     lock_from_reset(16, model.vsearch, taken);
     if (taken <= 0) return;
     code_before = units_on(row, col);
@@ -504,7 +608,7 @@ module logic_tb;
 
   // reference stopped for 10 us, then restored
   task automatic case_ref_lost;
-    int         taken, code_before, restarts_before, edges_before, rises_before;
+    int         taken, code_before, restarts_before, edges_before, rises_before, park_bound, park_edges;
     real        last_edge_ns, parked_ns, return_ns, parked_target;
     bit         parked, restarted, cleared;
 
@@ -514,20 +618,31 @@ module logic_tb;
     code_before = units_on(row, col);
     rises_before = lock_rises;
 
-    // Stop with REF low, then wait for the park without any REF edge. The watch needs 8 FB edges
-    // after the last reference edge it has seen, and its synchroniser sees that edge 3 FB edges late.
+    // Stop with REF low, then wait for the park without any REF edge, counting FB edges. The
+    // watch needs LIMIT quiet FB edges, its synchroniser and last-value stage see the final gray
+    // count 3 FB edges late, and one more is allowed for an FB edge that samples it as it changes.
     @(posedge ref_clk);
     last_edge_ns = $realtime;
+    edges_before = fb_edges;
     ref_run = 1'b0;
+    park_bound = dut.ref_watch.LIMIT + 4;
     parked = 1'b0;
-    for (int k = 0; k < 400 && !parked; k++) begin
-      #0.5;
-      parked = !cp_en && reg_sel && psel == 2'b00 && !lock && !out_en && err;
-    end
+    park_edges = -1;
+    fork : park_wait
+      begin
+        wait (!cp_en && reg_sel && psel == 2'b00 && !lock && !out_en && err);
+        parked = 1'b1;
+        park_edges = fb_edges - edges_before;
+      end
+      #(4.0 * park_bound * period_ns);
+    join_any
+    disable park_wait;
     parked_ns = $realtime - last_edge_ns;
-    $display("%s: parked %0.1f ns after the last reference edge", case_name, parked_ns);
-    check(parked && parked_ns <= 12.0 * period_ns,
-          $sformatf("pump, regulator, LOCK and err not parked within 12 FB periods (%0.1f ns)", parked_ns));
+    $display("%s: parked on FB edge %0d after the last reference edge (%0.1f ns), bound %0d edges",
+             case_name, park_edges, parked_ns, park_bound);
+    check(parked && park_edges <= park_bound,
+          $sformatf("pump, regulator, LOCK and err not parked within %0d FB edges of the last reference edge",
+                    park_bound));
 
     // parked for the rest of the 10 us, with FB still running
     #(10000.0 - ($realtime - last_edge_ns) - 1000.0);
@@ -615,8 +730,6 @@ module logic_tb;
     if (case_name == "lock_n16") case_lock(16, 0.0);
     else if (case_name == "lock_n20") case_lock(20, 0.0);
     else if (case_name == "lock_n24") case_lock(24, 0.0);
-    else if (case_name == "search_ss_cold_n24") case_lock(24, 0.0);
-    else if (case_name == "search_ff_hot_n16") case_lock(16, 0.0);
     else if (case_name == "buffer_offset_p42") begin
       model.buffer_offset = 0.042;
       case_lock(20, 0.042);
@@ -631,14 +744,18 @@ module logic_tb;
     else if (case_name == "cal_fail") case_cal_fail();
     else if (case_name == "writes") case_writes();
     else if (case_name == "misses") case_misses();
+    else if (case_name == "acquire_end") case_acquire_end();
     else if (case_name == "offsets") case_offsets();
     else if (case_name == "ref_lost") case_ref_lost();
     else check(1'b0, "unknown case");
 
     check(gate_over == 0, $sformatf("CLKOUT ran %0.2f%% above target while enabled (%0d edges)",
                                     gate_worst * 100.0, gate_over));
-    check(gate_apart == 0, $sformatf("out_en differed from lock %0d times", gate_apart));
+    check(gate_stray == 0, $sformatf("%0d CLKOUT edges while LOCK was low, beyond one ring cycle after its fall",
+                                     gate_stray));
     $display("%s: CLKOUT at most %0.3f%% above target while enabled", case_name, gate_worst * 100.0);
+    $display("%s: %0d CLKOUT edges with LOCK low beyond the allowance, latest %0.3f ns after LOCK fell",
+             case_name, gate_stray, gate_late_ns);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -23,7 +23,13 @@ module reset_tb;
   logic [7:0] reg_rdata;
   real        vctrl, vreg, f_osc;
 
+  localparam real ABSENT_NS = 1000.0;
+
   always #(PERIOD / 2.0) if (ref_run) ref_clk = ~ref_clk;
+
+  int clkout_edges = 0;
+
+  always @(posedge clkout) clkout_edges++;
 
   pll_logic dut (.*);
 
@@ -60,6 +66,24 @@ module reset_tb;
     rst_n = 1'b0;
     #(1.0);
     check_known("in reset before the first reference edge");
+
+    // Released with no reference: the synchroniser holds every flop in reset, and the watch has
+    // no FB to count, so err stays low. The rest must be safe.
+    rst_n = 1'b1;
+    #(ABSENT_NS);
+    check_known("released with no reference");
+    $display("reference absent from power-up: LOCK %b, out_en %b, %0d CLKOUT edges, cp_en %b, div_rst %b, err %b, ring %0.3f GHz",
+             lock, out_en, clkout_edges, cp_en, div_rst, err, f_osc * 1e-9);
+    if (lock === 1'b0 && out_en === 1'b0 && clkout_edges == 0 && cp_en === 1'b0 && div_rst === 1'b1 &&
+        err === 1'b0)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0.1f ns: with no reference, LOCK, the gate, the pump, the dividers or err moved",
+               $realtime);
+    end
+    rst_n = 1'b0;
+    #(1.0);
 
     // reference starts in reset
     ref_run = 1'b1;
