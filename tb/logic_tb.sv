@@ -609,6 +609,7 @@ module logic_tb;
   // reference stopped for 10 us, then restored
   task automatic case_ref_lost;
     int         taken, code_before, restarts_before, edges_before, rises_before, park_bound, park_edges;
+    int         lost_reads, lost_locked_reads;
     real        last_edge_ns, parked_ns, return_ns, parked_target;
     bit         parked, restarted, cleared;
 
@@ -658,20 +659,29 @@ module logic_tb;
     check(lock_rises == rises_before && !lock && !out_en && !cp_en && err,
           "LOCK, the clock gate, the pump or err moved while the reference was lost");
 
-    // return: dividers restarted on a REF edge, the flag taken, then the search and lock
+    // return: dividers restarted on a REF edge, the flag taken, then the search and lock, with
+    // STATUS read every cycle
     restarts_before = restarts;
+    reg_addr = STATUS;
     ref_run = 1'b1;
     return_ns = $realtime;
     restarted = 1'b0;
     cleared = 1'b0;
+    lost_reads = 0;
+    lost_locked_reads = 0;
     for (int k = 0; k < 8; k++) begin
       @(posedge ref_clk);
       #0.1;
       if (restarts > restarts_before) restarted = 1'b1;
       if (restarted && !err) cleared = 1'b1;
+      if (reg_rdata[3]) lost_reads++;
+      if (reg_rdata[3] && reg_rdata[0]) lost_locked_reads++;
     end
+    $display("%s: STATUS read the lost flag in %0d of 8 cycles after the return, with lock in %0d",
+             case_name, lost_reads, lost_locked_reads);
     check(restarted, "dividers not restarted within 8 REF edges of the return");
     check(cleared, "lost-reference flag not taken within 8 REF edges of the return");
+    check(lost_reads > 0 && lost_locked_reads == 0, "STATUS did not show the lost flag alone after the return");
     first_lock_ns = -1.0;
     released_ns = return_ns;
     wait_lock(900, taken);
