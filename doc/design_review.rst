@@ -25,9 +25,9 @@ will carry it.
        corners and code 16 below 3.8 GHz at the fast ones. An end code is raced once more on vtop
        or vbottom.
      - The oscillator bench (bands) prints f_code0_vsearch_ghz, f_code16_vsearch_ghz and
-       bank_ratio at every corner. The logic testbench runs the search from reset at N = 24 on the
-       ss_cold model parameters and at N = 16 on the ff_hot ones, and the cases with the target between
-       code 0 at vsearch and code 0 at vtop (and code 16 at vbottom), around the model.
+       bank_ratio at every corner. The logic testbench runs the search from reset at N = 16 and 24
+       on all five corners' model parameters, and the cases with the target between code 0 at
+       vsearch and code 0 at vtop (and code 16 at vbottom), around the model.
    * - R2
      - The first-cut loop gave 3 MHz of bandwidth and 2.5 dB of peaking, and a second-order sizing
        for 10 MHz lands near 15 MHz once C2, the sampling delay and the regulator pole are in.
@@ -239,20 +239,38 @@ will carry it.
    * - R21
      - The logic bench drops the reset test's passed and failed counts.
      - serious
-     - Open: the mending of the logic's hazards takes it.
-     - None yet.
+     - benches/logic.py adds the reset test's passed and failed counts to the bench's totals and
+       lists the reset test among the misses. A copy with the reset test's lock wait cut from 520
+       to 100 cycles printed failures = 1 and the miss, where the bench before printed 0.
+     - The planted fault reset_sync_assert_on_edge (the reset synchroniser's second stage without
+       its asynchronous clear) fails logic_bench (4 reset-test checks and 2 block checks) and
+       logic_reset. The block checks catch it as well, so this fault alone would not show a bench
+       that dropped the reset test's counts again; no reset-path fault was found that only the
+       reset test catches.
    * - R22
      - LOCK and the CLKOUT enable can glitch when ACQUIRE ends on the edge where lock_seen rises,
        and the gate check compares one net with itself.
      - serious
-     - Open: the mending of the logic's hazards takes it.
-     - None yet.
+     - LOCK and out_en are the lock detector's flop with only the asynchronous lost-reference term
+       after it. The detector is enabled by the pump's enable for the next cycle, so its verdict
+       clears on the edge where ACQUIRE ends.
+     - The logic-bench case acquire_end puts a restart, and then the 256-cycle time-out, on the
+       edge of the lock verdict, and checks LOCK, out_en and the detector's flop (on the old logic
+       the flop rose at each exit and the case failed 2 checks). Every case counts CLKOUT edges at
+       the model's output while LOCK is low, beyond one ring cycle after its fall. The planted
+       fault gate_open_after_pump_stop fails logic_bench (39 and 68 CLKOUT edges with LOCK low).
    * - R23
      - The logic bench's corner cases run only on tt's parameter file, and the park bound sits on
        its limit at tt and fails at ff_hot.
      - moderate
-     - Open: the mending of the logic's hazards takes it.
-     - None yet.
+     - ref_lost, misses, lock from reset at N = 16 and 24 and the buffer offsets run on all five
+       parameter files. The park is bounded in FB edges after the last REF edge by the watch's
+       limit plus 4 (3 edges of synchroniser and last-value stage, and one for an edge that
+       samples the count as it changes). STATUS reads the sequencer's synchronised lost flag. A
+       reference absent from power-up is a limitation written in the datasheet.
+     - The logic bench: the park came on FB edge 11 of 12 at every corner (46.9 to 48.4 ns). The
+       reset test holds the state with no reference from power-up (LOCK, out_en, cp_en and err
+       low, dividers held, no CLKOUT edge).
    * - R24
      - The ring's flicker is combined coherently over independent devices, so the NMOS and PMOS
        parts cancel.
