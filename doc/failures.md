@@ -328,6 +328,17 @@ width mismatch; a reset held low from time 0 only by an initializer gives no edg
 an asynchronous reset stays unknown (the model's lock testbench drives rst_n low at 1 ps); and
 `always @(posedge fb) n++;` hung at time zero where `n = n + 1` runs.
 
+**LOCK was the AND of two REF flops that could cross on one edge.** `lock = lock_seen & cp_en_ref
+& ~lost` let a restart or the 256-cycle time-out end ACQUIRE on the edge where the detector's
+verdict rose, so a runt could reach the LOCK pin and the output gate. The zero-delay testbench
+could not show the runt, and its gate check compared out_en with lock, which were one net. LOCK
+now comes from the detector's flop alone, the detector runs on the pump's next enable, and the
+bench counts CLKOUT edges at the model's output while LOCK is low.
+
+**The logic bench ignored the reset test's verdicts.** It read only unknown_outputs from the
+reset test, so its lock and second-reset checks could fail unseen. Their counts now go into the
+bench's totals.
+
 ## Noise budget, wire load and crossings
 
 **The phase detector bench lacked the top's wire loads.** The analog top puts a wire on fb, up,
@@ -467,16 +478,3 @@ alike, so three corners gave no count and the fault was not shown caught (CI on 
 machine). Gear's rule runs the same deck through (tt: counts right, 317 CPU-s for the whole
 bench; ss: 24 periods miscounted). A run that stalls is now run again with Gear's rule and the
 bench prints that it was; a second stall fails the bench.
-
-## Logic hazards
-
-**LOCK was the AND of two REF flops that could cross on one edge.** `lock = lock_seen & cp_en_ref
-& ~lost` let a restart or the 256-cycle time-out end ACQUIRE on the edge where the detector's
-verdict rose, so a runt could reach the LOCK pin and the output gate. The zero-delay testbench
-could not show the runt, and its gate check compared out_en with lock, which were one net. LOCK
-now comes from the detector's flop alone, the detector runs on the pump's next enable, and the
-bench counts CLKOUT edges at the model's output while LOCK is low.
-
-**The logic bench ignored the reset test's verdicts.** It read only unknown_outputs from the
-reset test, so its lock and second-reset checks could fail unseen. Their counts now go into the
-bench's totals.
