@@ -13,6 +13,7 @@ for folder in ("benches", "budget"):
     if str(ROOT / folder) not in sys.path:
         sys.path.insert(0, str(ROOT / folder))
 
+import calibration  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import spice  # noqa: E402
@@ -63,7 +64,11 @@ NOISE_START = 1e3
 NOISE_STOP = 10e9
 NOISE_PER_DECADE = 5
 FLICKER_TOP = 1e6
-FLICKER_LEAST = 0.01
+FLICKER_SPREAD = 0.01
+FLICKER_LEAST = 1e-6
+
+# the ring-oscillator bound, L(f) >= 7.33 kT / P (f0 / f)^2
+BOUND_FACTOR = 7.33
 
 
 def oscillator_bench():
@@ -191,19 +196,24 @@ def phase_steps(series, kicks, period, settle=SETTLE_CYCLES, guard=KICK_GUARD, r
 
 # device noise and the combination
 
-def split_noise(frequency, density, f0, flicker_top=FLICKER_TOP):
-    """White level W (A^2/Hz) at f0 and flicker coefficient K (A^2) of a current density
-    W + K / f. K comes from a fit of a level plus K / f to the points up to flicker_top, each
-    weighted by its own size. A bias point whose devices carry almost no current has no
-    flicker noise to speak of, and a fit that lands just below zero there reads zero."""
+def device_noise(frequency, total, flicker, f0, least=0.0, flicker_top=FLICKER_TOP):
+    """White level W (A^2/Hz) at f0 and flicker coefficient K (A^2) of one device's noise into a
+    node, from its total density and the kit's own 1/f term in it. K is the mean of the 1/f
+    term times f up to flicker_top, and that product must hold within FLICKER_SPREAD there
+    unless K is below least. A device that reaches the node through a capacitance has a
+    flicker term that rises with f, and next to the ring's drivers it is negligible."""
     frequency = _array(frequency, "noise frequencies", 2)
-    density = _array(density, "noise density", 2)
-    if frequency.shape != density.shape:
-        raise ValueError(f"{len(frequency)} noise frequencies for {len(density)} densities")
+    total = _array(total, "noise density", 2)
+    flicker = _array(flicker, "flicker density", 2)
+    if not frequency.shape == total.shape == flicker.shape:
+        raise ValueError(f"{len(frequency)} noise frequencies for {len(total)} densities and "
+                         f"{len(flicker)} flicker densities")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ValueError("noise frequencies must be positive and rising")
-    if np.any(density <= 0):
-        raise ValueError("a noise density is not positive")
+    if np.any(total < 0) or np.any(flicker < 0):
+        raise ValueError("a noise density is negative")
+    if np.any(flicker > total * (1 + 1e-9)):
+        raise ValueError("the flicker term exceeds the device's total noise")
     f0 = _positive(f0, "f0")
     if not frequency[0] <= f0 <= frequency[-1]:
         raise ValueError(f"f0 {f0:.4g} Hz lies outside the sweep, {frequency[0]:.4g} to "
@@ -211,15 +221,19 @@ def split_noise(frequency, density, f0, flicker_top=FLICKER_TOP):
     low = frequency <= flicker_top
     if np.count_nonzero(low) < 3:
         raise ValueError(f"fewer than 3 noise points up to {flicker_top:.4g} Hz")
-    white = float(np.exp(np.interp(math.log(f0), np.log(frequency), np.log(density))))
-
-    matrix = np.column_stack((np.ones(np.count_nonzero(low)), 1 / frequency[low])) / density[low, None]
-    level, flicker = np.linalg.lstsq(matrix, np.ones(np.count_nonzero(low)), rcond=None)[0]
-    if flicker / frequency[0] < -FLICKER_LEAST * level:
-        raise ValueError(f"the noise falls towards low frequencies: {density[0]:.4g} A^2/Hz at "
-                         f"{frequency[0]:.4g} Hz against {density[low][-1]:.4g} A^2/Hz at "
-                         f"{frequency[low][-1]:.4g} Hz")
-    return white, max(float(flicker), 0.0)
+    rest = np.maximum(total - flicker, 0.0)
+    above = min(int(np.searchsorted(frequency, f0)), len(frequency) - 1)
+    pair = rest[max(above - 1, 0):above + 1]
+    if np.all(pair > 0):
+        white = float(np.exp(np.interp(math.log(f0), np.log(frequency), np.log(np.maximum(rest, 1e-300)))))
+    else:
+        white = float(np.interp(math.log(f0), np.log(frequency), rest))
+    product = flicker[low] * frequency[low]
+    coefficient = float(np.mean(product))
+    if coefficient > least and np.max(np.abs(product / coefficient - 1)) > FLICKER_SPREAD:
+        raise ValueError(f"the flicker term is not 1/f: its product with f runs from "
+                         f"{np.min(product):.4g} to {np.max(product):.4g} A^2")
+    return white, coefficient
 
 
 def cycle_mean(position, values):
@@ -242,27 +256,40 @@ def cycle_mean(position, values):
 
 def combine(nodes):
     """Phase-noise coefficients of S_phi(f) = white / f^2 + flicker / f^3 (rad^2/Hz) from each
-    node's impulse sensitivity h (rad/C) and its noise W + K / f (A^2/Hz), all sampled at the
-    same positions in the cycle. Only the cycle mean of h sqrt(K) converts flicker noise."""
+    node's impulse sensitivity h (rad/C) and the noise W + K / f (A^2/Hz) of every source into
+    it, all sampled at the same positions in the cycle.
+
+    Sources are independent, so they add in power: each source converts flicker noise through
+    its own cycle mean of h sqrt(K), and only within one source can the two edges cancel."""
     if not nodes:
         raise ValueError("no nodes to combine")
     shares = {}
     for name, node in nodes.items():
         try:
-            position, h, white, flicker = (node[key] for key in ("position", "h", "white", "flicker"))
+            position, h, sources = (node[key] for key in ("position", "h", "sources"))
         except (KeyError, TypeError):
-            raise ValueError(f"node {name} needs position, h, white and flicker") from None
-        white = _array(white, f"{name} white noise", 3)
-        flicker = _array(flicker, f"{name} flicker noise", 3)
-        if np.any(white <= 0) or np.any(flicker < 0):
-            raise ValueError(f"{name}: a white level is not positive or a flicker level is negative")
+            raise ValueError(f"node {name} needs position, h and sources") from None
         h = _array(h, f"{name} impulse sensitivity", 3)
-        if not h.shape == white.shape == flicker.shape:
-            raise ValueError(f"{name}: h, white and flicker differ in length")
-        shares[name] = {
-            "white": cycle_mean(position, h ** 2 * white) / (2 * math.pi) ** 2,
-            "flicker": cycle_mean(position, h * np.sqrt(flicker)) ** 2 / (2 * math.pi) ** 2,
-        }
+        if not sources:
+            raise ValueError(f"node {name} has no noise sources")
+        share = {"white": 0.0, "flicker": 0.0, "sources": {}}
+        for source, levels in sources.items():
+            try:
+                white, flicker = levels["white"], levels["flicker"]
+            except (KeyError, TypeError):
+                raise ValueError(f"{name}, {source}: needs white and flicker") from None
+            white = _array(white, f"{name}, {source} white noise", 3)
+            flicker = _array(flicker, f"{name}, {source} flicker noise", 3)
+            if np.any(white < 0) or np.any(flicker < 0):
+                raise ValueError(f"{name}, {source}: a noise level is negative")
+            if not h.shape == white.shape == flicker.shape:
+                raise ValueError(f"{name}, {source}: h, white and flicker differ in length")
+            part = {"white": cycle_mean(position, h ** 2 * white) / (2 * math.pi) ** 2,
+                    "flicker": cycle_mean(position, h * np.sqrt(flicker)) ** 2 / (2 * math.pi) ** 2}
+            share["sources"][source] = part
+            share["white"] += part["white"]
+            share["flicker"] += part["flicker"]
+        shares[name] = share
     return {"white": sum(share["white"] for share in shares.values()),
             "flicker": sum(share["flicker"] for share in shares.values()),
             "shares": shares}
@@ -430,9 +457,46 @@ def operating_point(lines, name):
             if key.startswith("v(") and "#" not in key}
 
 
+def device_spectra(vectors, where):
+    """Each device's noise density into the sensed node (A^2/Hz) and the 1/f term within it,
+    from the vectors of a .noise plot run with a summary at every point. A device's total is
+    the vector whose name, with an underscore, begins its parts' names. The totals must add up
+    to the node's own spectrum."""
+    try:
+        spectrum = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    except KeyError:
+        raise spice.SimulationError(f"{where}: no onoise_spectrum") from None
+    names = {key[len("onoise_"):] for key in vectors if key.startswith("onoise_")} - {"spectrum"}
+    parts = {}
+    for name in names:
+        device, _, part = name.rpartition("_")
+        if device in names:
+            parts.setdefault(device, set()).add(part)
+    if not parts:
+        raise spice.SimulationError(f"{where}: the noise plot holds no device's parts; "
+                                    "was the summary asked for?")
+    devices = {}
+    for device, kinds in parts.items():
+        total = np.asarray(vectors[f"onoise_{device}"], dtype=float) ** 2
+        if not np.any(total > 0):
+            continue
+        flicker = (np.asarray(vectors[f"onoise_{device}_1overf"], dtype=float) ** 2 if "1overf" in kinds
+                   else np.zeros_like(total))
+        devices[device] = (total, flicker)
+    if not any(np.any(flicker > 0) for _, flicker in devices.values()):
+        raise spice.SimulationError(f"{where}: no device carries a 1overf noise term")
+    summed = sum(total for total, _ in devices.values())
+    if not np.allclose(summed, spectrum, rtol=1e-3, atol=0):
+        worst = float(np.max(np.abs(summed / spectrum - 1)))
+        raise spice.SimulationError(f"{where}: the devices' noise differs from the node's by up to "
+                                    f"{100 * worst:.2f} %")
+    return devices
+
+
 def noise_run(corner, code, supply, points, nodes, name="ring_noise"):
     """.noise into each held node at each bias point: the noise current (A^2/Hz) of nodes[k]
-    with every ring node held at points[k]. Returns the frequencies and one density a point."""
+    with every ring node held at points[k]. Returns the frequencies and, for each point, each
+    device's total density and its 1/f term, by device name."""
     deck = steady(circuit(corner, code, supply))
     deck += [f"vhold_{node} {node} 0 {points[0][node]:.9g}{' ac 1' if node == NODES[0] else ''}"
              for node in NODES]
@@ -448,24 +512,27 @@ def noise_run(corner, code, supply, points, nodes, name="ring_noise"):
         raise spice.SimulationError(f"{name}_op: the operating point holds no node voltage")
     deck += [".nodeset " + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
 
-    deck += [".control"]
+    # a summary at every point puts each device's own spectrum in the plot
+    deck += [".control", "set filetype=binary"]
     for k, (point, node) in enumerate(zip(points, nodes)):
         deck += [f"alter vhold_{other} dc = {point[other]:.9g}" for other in NODES]
         deck += [f"noise v(sense_{node}) vhold_{NODES[0]} dec {NOISE_PER_DECADE} "
-                 f"{NOISE_START:g} {NOISE_STOP:g}",
+                 f"{NOISE_START:g} {NOISE_STOP:g} 1",
                  f"setplot noise{2 * k + 1}",
-                 f"wrdata noise_{k}.dat onoise_spectrum"]
+                 f"write noise_{k}.raw all"]
     deck += [".endc", ".end"]
     spice.run(name, "\n".join(deck) + "\n")
-    frequency, densities = None, []
+    frequency, spectra = None, []
     for k in range(len(points)):
-        f, (amplitude,) = spice.wrdata(spice.rundir() / name / f"noise_{k}.dat", 1)
+        where = f"{name} point {k}"
+        vectors = spice.raw(spice.rundir() / name / f"noise_{k}.raw")
+        f = np.asarray(vectors.get("frequency", []), dtype=float)
         if frequency is None:
             frequency = f
         elif len(f) != len(frequency) or not np.allclose(f, frequency):
             raise spice.SimulationError(f"{name}: the sweeps of points 0 and {k} differ")
-        densities.append(amplitude ** 2)
-    return frequency, densities
+        spectra.append(device_spectra(vectors, where))
+    return frequency, spectra
 
 
 # the two entry points
@@ -526,10 +593,25 @@ def impulse_sensitivity(corner, code, supply, scale=1.0, name="ring_kicks", meas
     return plan, charges, steps, vectors
 
 
+def figure_of_merit(white, f0, power, temp_c):
+    """The ring's figure of merit from its 1/f^2 part, L(f) (f / f0)^2 P / 1 mW in dB, and the
+    ring-oscillator bound 7.33 kT / 1 mW at temp_c, in dB."""
+    white = _positive(white, "white coefficient")
+    f0 = _positive(f0, "f0")
+    power = _positive(power, "ring power")
+    kelvin = _positive(temp_c + 273.15, "temperature")
+    fom = 10 * math.log10(white / (2 * f0 ** 2) * power / 1e-3)
+    bound = 10 * math.log10(BOUND_FACTOR * noise.BOLTZMANN * kelvin / 1e-3)
+    return fom, bound
+
+
 def ring_noise(corner, code, supply, measured=None):
     """The free-running ring's phase noise at (code, supply): S_phi(f) = white / f^2 +
-    flicker / f^3 (rad^2/Hz), with the impulse sensitivity of each node, the device noise into
-    it and each node's share. measured is as for impulse_sensitivity."""
+    flicker / f^3 (rad^2/Hz), with the impulse sensitivity of each node, the noise of every
+    device into it, each node's share, the figure of merit against the bound and the
+    calibration of the method. measured is as for impulse_sensitivity."""
+    if measured is None:
+        measured = probe(corner, code, supply)
     plan, charges, steps, vectors = impulse_sensitivity(corner, code, supply, measured=measured)
     if not np.all(charges > 0):
         raise ValueError("a kick delivered no charge")
@@ -542,36 +624,64 @@ def ring_noise(corner, code, supply, measured=None):
           f"of a step {np.median(relative) * 100:.2f} %")
 
     points = bias_points(vectors, supply, plan[0][0] - KICK_GUARD, steps["position"])
-    frequency, densities = noise_run(corner, code, supply, points, [node for _, node, _ in plan])
-    white, flicker = zip(*(split_noise(frequency, density, f0) for density in densities))
-    white, flicker = np.array(white), np.array(flicker)
+    frequency, spectra = noise_run(corner, code, supply, points, [node for _, node, _ in plan])
+    levels = []
+    low = frequency <= FLICKER_TOP
+    for spectrum in spectra:
+        largest = max(float(np.mean(flicker[low] * frequency[low])) for _, flicker in spectrum.values())
+        levels.append({device: device_noise(frequency, total, flicker, f0, FLICKER_LEAST * largest)
+                       for device, (total, flicker) in spectrum.items()})
 
     nodes, isf = {}, {}
     for node in NODES:
-        mine = np.array([target == node for _, target, _ in plan])
-        order = np.argsort(steps["position"][mine])
-        isf[node] = {"phase": steps["position"][mine][order], "h": h[mine][order],
-                     "charge": charges[mine][order]}
-        nodes[node] = {"position": isf[node]["phase"], "h": isf[node]["h"],
-                       "white": white[mine][order], "flicker": flicker[mine][order]}
+        mine = [k for k, (_, target, _) in enumerate(plan) if target == node]
+        mine = [mine[k] for k in np.argsort(steps["position"][mine])]
+        isf[node] = {"phase": steps["position"][mine], "h": h[mine], "charge": charges[mine]}
+        devices = sorted({device for k in mine for device in levels[k]})
+        sources = {device: {"white": np.array([levels[k].get(device, (0.0, 0.0))[0] for k in mine]),
+                            "flicker": np.array([levels[k].get(device, (0.0, 0.0))[1] for k in mine])}
+                   for device in devices}
+        nodes[node] = {"position": isf[node]["phase"], "h": isf[node]["h"], "sources": sources}
     combined = combine(nodes)
     for node in NODES:
         share = combined["shares"][node]
         share["isf_rms"] = math.sqrt(cycle_mean(nodes[node]["position"], nodes[node]["h"] ** 2))
         share["isf_mean"] = cycle_mean(nodes[node]["position"], nodes[node]["h"])
         print(f"# {node} isf_rms {share['isf_rms']:.4g} rad/c isf_mean {share['isf_mean']:.4g} rad/c "
-              f"white {share['white']:.4g} flicker {share['flicker']:.4g}")
+              f"white {share['white']:.4g} flicker {share['flicker']:.4g} from {len(share['sources'])} devices")
+    largest = sorted(((part["flicker"], f"{device} into {node}")
+                      for node in NODES for device, part in combined["shares"][node]["sources"].items()),
+                     reverse=True)[:4]
+    print("# largest flicker sources " + ", ".join(f"{name} {value:.4g}" for value, name in largest))
+
+    period, drawn, _ = measured
+    power = drawn * supply
+    white = _positive(combined["white"], "white coefficient")
+    flicker = _positive(combined["flicker"], "flicker coefficient")
+    fom, bound = figure_of_merit(white, f0, power, corner["temp"])
     result = {
         "f0_hz": f0,
-        "white": _positive(combined["white"], "white coefficient"),
-        "flicker": _positive(combined["flicker"], "flicker coefficient"),
+        "white": white,
+        "flicker": flicker,
+        "corner_hz": flicker / white,
+        "power_w": power,
+        "fom_db": fom,
+        "bound_db": bound,
         "isf": isf,
         "kicks": len(plan),
         "shares": combined["shares"],
-        "noise": {node: {"phase": nodes[node]["position"], "white": nodes[node]["white"],
-                         "flicker": nodes[node]["flicker"]} for node in NODES},
     }
-    print(f"# ring white {result['white']:.4g} rad2hz flicker {result['flicker']:.4g} rad2hz2, "
-          f"{float(noise.dbc_per_hz(noise.free_running(1e6, result['white'], result['flicker']))):.1f} dbc/hz at 1 mhz, "
-          f"flicker corner {result['flicker'] / result['white'] / 1e3:.1f} khz")
+    print(f"# ring white {white:.4g} rad2hz flicker {flicker:.4g} rad2hz2, "
+          f"{float(noise.dbc_per_hz(noise.free_running(1e6, white, flicker))):.1f} dbc/hz at 1 mhz, "
+          f"flicker corner {result['corner_hz'] / 1e3:.1f} khz, fom {fom:.2f} db on {power * 1e3:.4f} mw "
+          f"against {bound:.2f} db")
+
+    mark = spice.cpu_seconds()
+    flat = {node: {"position": nodes[node]["position"], "h": nodes[node]["h"],
+                   "sources": {"injected": {"white": np.ones(len(nodes[node]["h"])),
+                                            "flicker": np.zeros(len(nodes[node]["h"]))}}}
+            for node in NODES}
+    result["calibration"] = calibration.calibrate(circuit(corner, code, supply), supply, period,
+                                                  combine(flat)["white"])
+    result["calibration"]["cpu_s"] = spice.cpu_seconds() - mark
     return result

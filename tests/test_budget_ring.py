@@ -96,48 +96,114 @@ def test_phase_steps_refuse_bad_input(change):
         ring.phase_steps(series, kicks, period)
 
 
-# noise split
+# device noise
+
+F = np.logspace(3, 10, 36)
+
 
 def test_white_and_flicker_are_split():
-    f = np.logspace(3, 10, 36)
     white, flicker = 7.7e-23, 1.5e-17
-    assert ring.split_noise(f, white + flicker / f, 5e9) == pytest.approx((white, flicker), rel=1e-3, abs=0)
+    assert ring.device_noise(F, white + flicker / F, flicker / F, 5e9) == pytest.approx(
+        (white, flicker), rel=1e-9, abs=0)
 
 
 def test_the_white_level_is_read_at_f0():
     # a level that rises above 1 GHz, as noise through the bank's switches does
-    f = np.logspace(3, 10, 36)
     white, flicker = 7.7e-23, 1.5e-17
-    density = white * (1 + (f / 5e9) ** 2) + flicker / f
+    density = white * (1 + (F / 5e9) ** 2)
     f0 = 10 ** 9.6
-    assert ring.split_noise(f, density, f0) == pytest.approx((white * (1 + (f0 / 5e9) ** 2), flicker),
-                                                             rel=1e-3, abs=0)
+    found = ring.device_noise(F, density + flicker / F, flicker / F, f0)
+    assert found == pytest.approx((white * (1 + (f0 / 5e9) ** 2), flicker), rel=1e-6, abs=0)
 
 
-def test_white_noise_alone_has_no_flicker():
-    f = np.logspace(3, 10, 36)
-    white, flicker = ring.split_noise(f, np.full_like(f, 7.7e-23), 5e9)
-    assert white == approx(7.7e-23)
-    assert 0 <= flicker < 1e-9 * 7.7e-23 * 1e3
+def test_a_device_with_no_flicker_term():
+    assert ring.device_noise(F, np.full_like(F, 7.7e-23), np.zeros_like(F), 5e9) == (
+        approx(7.7e-23), 0.0)
 
 
-@pytest.mark.parametrize("change", ["falling", "negative", "nan", "short", "f0 outside"])
-def test_noise_split_refuses_bad_input(change):
-    f = np.logspace(3, 10, 36)
-    density = 7.7e-23 + 1.5e-17 / f
+def test_gate_coupled_noise_that_rises_is_kept():
+    # noise through a gate capacitance rises as f^2 and carries no 1/f term
+    density = 1e-40 * F ** 2
+    white, flicker = ring.device_noise(F, density, np.zeros_like(F), 5e9)
+    assert white == approx(1e-40 * 25e18, rel=1e-6)
+    assert flicker == 0.0
+
+
+def test_a_small_flicker_term_need_not_be_1_over_f():
+    # 1/f noise of a gate through its capacitance rises as f
+    part = 1e-50 * F
+    white, flicker = ring.device_noise(F, 1e-30 + part, part, 5e9, least=1e-36)
+    assert flicker == approx(np.mean(part[F <= ring.FLICKER_TOP] * F[F <= ring.FLICKER_TOP]))
+    with pytest.raises(ValueError, match="not 1/f"):
+        ring.device_noise(F, 1e-30 + part, part, 5e9, least=1e-45)
+
+
+@pytest.mark.parametrize("change", ["not 1/f", "above total", "negative", "nan", "short", "f0 outside"])
+def test_device_noise_refuses_bad_input(change):
+    white, flicker = 7.7e-23, 1.5e-17
+    part = flicker / F
+    total = white + part
     f0 = 5e9
-    if change == "falling":
-        density = 7.7e-23 * (1 + f / (f + 1e5))
+    if change == "not 1/f":
+        part = flicker / F ** 1.2
+        total = white + part
+    elif change == "above total":
+        total = total * 0.5
     elif change == "negative":
-        density[3] = -density[3]
+        total[3] = -total[3]
     elif change == "nan":
-        density[10] = np.nan
+        total[10] = np.nan
     elif change == "short":
-        density = density[:-1]
+        total = total[:-1]
     elif change == "f0 outside":
         f0 = 20e9
     with pytest.raises(ValueError):
-        ring.split_noise(f, density, f0)
+        ring.device_noise(F, total, part, f0)
+
+
+def plot(devices, parts=("1overf", "id", "rd")):
+    """Vectors of a .noise plot with a summary: each device's total and its parts."""
+    vectors = {"frequency": F}
+    spectrum = np.zeros_like(F)
+    for device, (white, flicker) in devices.items():
+        vectors[f"onoise_{device}_1overf"] = np.sqrt(flicker / F)
+        vectors[f"onoise_{device}_id"] = np.sqrt(np.full_like(F, white))
+        vectors[f"onoise_{device}_rd"] = np.zeros_like(F)
+        vectors[f"onoise_{device}"] = np.sqrt(white + flicker / F)
+        spectrum += white + flicker / F
+    vectors["onoise_spectrum"] = np.sqrt(spectrum)
+    vectors["inoise_spectrum"] = np.sqrt(spectrum)
+    return vectors
+
+
+def test_each_device_spectrum_is_read():
+    vectors = plot({"n.xring.nn3": (3.5e-22, 2.8e-16), "n.xring.np3": (1.3e-25, 2.1e-23),
+                    "n.xring.nn1": (0.0, 0.0), "n.xbank.nd00a": (1e-24, 0.0)})
+    devices = ring.device_spectra(vectors, "test")
+    assert sorted(devices) == ["n.xbank.nd00a", "n.xring.nn3", "n.xring.np3"]
+    total, flicker = devices["n.xring.nn3"]
+    assert total == approx(3.5e-22 + 2.8e-16 / F)
+    assert flicker == approx(2.8e-16 / F)
+
+
+def test_a_missing_device_fails():
+    vectors = plot({"n.xring.nn3": (3.5e-22, 2.8e-16), "n.xring.np3": (1.3e-25, 2.1e-23)})
+    for key in [key for key in vectors if key.startswith("onoise_n.xring.nn3")]:
+        del vectors[key]
+    with pytest.raises(ring.spice.SimulationError, match="differs"):
+        ring.device_spectra(vectors, "test")
+
+
+def test_a_plot_without_the_summary_fails():
+    vectors = {"frequency": F, "onoise_spectrum": np.ones_like(F), "inoise_spectrum": np.ones_like(F)}
+    with pytest.raises(ring.spice.SimulationError, match="summary"):
+        ring.device_spectra(vectors, "test")
+
+
+def test_a_plot_without_flicker_terms_fails():
+    vectors = plot({"n.xring.nn3": (3.5e-22, 0.0)})
+    with pytest.raises(ring.spice.SimulationError, match="1overf"):
+        ring.device_spectra(vectors, "test")
 
 
 # combination
@@ -145,8 +211,9 @@ def test_noise_split_refuses_bad_input(change):
 def nodes(h, white=1e-22, flicker=1e-17, count=10):
     position = (np.arange(count) + 0.25) / count
     values = h(position) if callable(h) else np.full(count, h)
-    return {name: {"position": position, "h": values, "white": np.full(count, white),
-                   "flicker": np.full(count, flicker)} for name in ring.NODES}
+    return {name: {"position": position, "h": values,
+                   "sources": {"device": {"white": np.full(count, white), "flicker": np.full(count, flicker)}}}
+            for name in ring.NODES}
 
 
 def test_constant_sensitivity_and_white_noise():
@@ -157,7 +224,31 @@ def test_constant_sensitivity_and_white_noise():
     assert combined["shares"]["n2"]["white"] == approx(each * 1e-22)
 
 
-def test_an_odd_sensitivity_converts_no_flicker():
+def test_two_sources_on_opposite_edges_do_not_cancel():
+    # the pull-down device is noisy on the falling half, the pull-up on the rising half, and
+    # h changes sign between them: each converts its own flicker noise
+    count = 20
+    position = (np.arange(count) + 0.5) / count
+    h = 2e12 * np.sin(2 * math.pi * position)
+    rising = np.where(position < 0.5, 1e-17, 0.0)
+    falling = np.where(position < 0.5, 0.0, 1e-17)
+    given = {"n1": {"position": position, "h": h,
+                    "sources": {"pull-up": {"white": np.full(count, 1e-22), "flicker": rising},
+                                "pull-down": {"white": np.full(count, 1e-22), "flicker": falling}}}}
+    combined = ring.combine(given)
+    half = ring.cycle_mean(position, h * np.sqrt(rising))
+    assert half > 0
+    assert combined["flicker"] == approx(2 * half ** 2 / (2 * math.pi) ** 2)
+    assert combined["shares"]["n1"]["sources"]["pull-up"]["flicker"] == approx(
+        combined["shares"]["n1"]["sources"]["pull-down"]["flicker"])
+    # the two summed into one source would cancel, as the budget once had it
+    merged = {"n1": {"position": position, "h": h,
+                     "sources": {"node": {"white": np.full(count, 2e-22), "flicker": rising + falling}}}}
+    assert ring.combine(merged)["flicker"] < 1e-6 * combined["flicker"]
+    assert ring.combine(merged)["white"] == approx(combined["white"])
+
+
+def test_one_source_common_to_both_edges_cancels():
     combined = ring.combine(nodes(lambda phase: 2e12 * np.sin(2 * math.pi * phase)))
     assert combined["flicker"] < 1e-20 * combined["white"] / 1e-22 * 1e-17
     # half the square of the peak, the mean of sin^2
@@ -188,27 +279,49 @@ def test_cycle_mean_of_uneven_samples():
     assert ring.cycle_mean(position, position) == approx(expected)
 
 
-@pytest.mark.parametrize("change", ["empty", "missing key", "nan h", "negative flicker", "length",
-                                    "shared position", "position outside"])
+@pytest.mark.parametrize("change", ["empty", "missing key", "no sources", "missing level", "nan h",
+                                    "negative flicker", "length", "shared position", "position outside"])
 def test_combine_refuses_bad_input(change):
     given = nodes(1e12)
     node = given["n1"]
+    source = node["sources"]["device"]
     if change == "empty":
         given = {}
     elif change == "missing key":
-        del node["flicker"]
+        del node["sources"]
+    elif change == "no sources":
+        node["sources"] = {}
+    elif change == "missing level":
+        del source["flicker"]
     elif change == "nan h":
         node["h"][4] = np.nan
     elif change == "negative flicker":
-        node["flicker"][0] = -1e-18
+        source["flicker"][0] = -1e-18
     elif change == "length":
-        node["white"] = node["white"][:-1]
+        source["white"] = source["white"][:-1]
     elif change == "shared position":
         node["position"][1] = node["position"][0]
     elif change == "position outside":
         node["position"][-1] = 1.0
     with pytest.raises(ValueError):
         ring.combine(given)
+
+
+# figure of merit
+
+def test_the_figure_of_merit_of_the_tt_ring():
+    # white 1213 rad^2 Hz at 5.00129 GHz on 1.7265 mA at 0.4924 V
+    fom, bound = ring.figure_of_merit(1213, 5.00129e9, 1.7265e-3 * 0.4924, 26.85)
+    assert fom == pytest.approx(-166.85, abs=0.01)
+    assert bound == pytest.approx(-165.18, abs=0.01)
+    # a ring with 1.7 dB more noise meets the bound
+    assert ring.figure_of_merit(1213 * 10 ** 0.17, 5.00129e9, 1.7265e-3 * 0.4924, 26.85)[0] > bound
+
+
+def test_the_bound_follows_temperature():
+    cold = ring.figure_of_merit(1e3, 5e9, 1e-3, -40)[1]
+    hot = ring.figure_of_merit(1e3, 5e9, 1e-3, 125)[1]
+    assert hot - cold == pytest.approx(10 * math.log10(398.15 / 233.15), abs=1e-9)
 
 
 # kicks
@@ -338,18 +451,15 @@ def fake_runs(monkeypatch, tmp_path, vectors):
         return ""
 
     def raw(path):
+        if path.name.startswith("noise_"):
+            return plot({"n.xring.nn3": (3.5e-22, 2.8e-16), "n.xring.np3": (1.3e-25, 2.1e-23)})
         if vectors is None:
             raise ring.spice.SimulationError(f"no raw file {path}")
         return vectors
 
-    def wrdata(path, columns):
-        f = np.logspace(3, 10, 36)
-        return f, [np.full_like(f, 1e-11)]
-
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(ring.spice, "run", run)
     monkeypatch.setattr(ring.spice, "raw", raw)
-    monkeypatch.setattr(ring.spice, "wrdata", wrdata)
     monkeypatch.setattr(ring, "circuit", lambda corner, code, supply: [
         "title", "vsupply vdd 0 pwl(0 0 1n 0.7)", "vring ring_supply 0 pwl(0 0 1n 0.49)", ".ic v(n1)=0"])
     return decks
@@ -363,14 +473,17 @@ def test_noise_runs_start_from_the_operating_point(monkeypatch, tmp_path):
                "v(xout.a)": [0.3512], "v(xbank.b00n1)": [1e-9], "v(n.xbank.nd00a#di)": [0.7],
                "i(vring)": [-1.7e-3]}
     decks = fake_runs(monkeypatch, tmp_path, vectors)
-    frequency, densities = ring.noise_run(CORNER, 5, 0.49, POINTS, ["n1", "n2"])
-    assert len(densities) == 2
+    frequency, spectra = ring.noise_run(CORNER, 5, 0.49, POINTS, ["n1", "n2"])
+    assert len(spectra) == 2
+    assert sorted(spectra[1]) == ["n.xring.nn3", "n.xring.np3"]
     assert "write op.raw all" in decks["ring_noise_op"]
     nodeset = [line for line in decks["ring_noise"].splitlines() if line.startswith(".nodeset")]
     assert nodeset == [".nodeset v(xout.a)=0.3512 v(xbank.b00n1)=1e-09"]
     # each point's holds are set before its own sweep
     control = decks["ring_noise"].split(".control")[1]
     assert control.index("alter vhold_n1 dc = 0.4") < control.index("noise v(sense_n2)")
+    # each sweep asks for every device's own spectrum
+    assert "noise v(sense_n2) vhold_n1 dec 5 1000 1e+10 1" in control
 
 
 def test_a_missing_operating_point_fails(monkeypatch, tmp_path):
