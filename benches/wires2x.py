@@ -62,9 +62,12 @@ CHECKS = [
     ("bandwidth", "ff"),  # 9.804 MHz
     ("peaking", "ff"),  # 0.875 dB
 
-    # noise budget, not in that run
+    # noise budget, not in that run; the ring's rows ride on the same run, since their
+    # tightest corner is not known yet (tt and ff_hot only were run)
     ("jitter", "ss_cold"),
     ("jitter_stretch", "ss_cold"),
+    ("ring_calibration", "ss_cold"),
+    ("ring_fom_margin", "ss_cold"),
 
     # loop, with the output buffer into 20 fF
     ("locked_typical", "tt"),  # 1
