@@ -111,7 +111,7 @@ def main():
     oscillator = ring.ring_noise(corner, code, point["supply"],
                                  (point["period"], point["drawn"], point["swing"]))
     print(f"ring_cpu_s = {spice.cpu_seconds() - mark:.1f}")
-    print(f"ring_flicker_corner_khz = {oscillator['corner_hz'] / 1e3:.4g}")
+    print(f"ring_flicker_corner_khz = {oscillator['flicker_corner_hz'] / 1e3:.4g}")
     print(f"ring_power_mw = {oscillator['power_w'] * 1e3:.4f}")
     print(f"ring_fom_db = {oscillator['fom_db']:.2f}")
     print(f"ring_fom_bound_db = {oscillator['bound_db']:.2f}")

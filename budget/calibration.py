@@ -29,9 +29,9 @@ NODES = ("n1", "n2", "n3")
 STEP = 2e-12
 SEED = 1
 
-# The density is sized for a period jitter of JITTER_SHARE of the period, about 1 ps: at
-# four times that (tt, code 5) the noise slowed the ring by 0.26%, and a noiseless run of
-# the same deck and step read 3 fs of period jitter, 1e-5 of the variance at 1 ps.
+# The density is sized for a period jitter of JITTER_SHARE of the period, about 1 ps. At five
+# times that the noise slowed the ring by 0.26%, and a noiseless run of the same deck at the
+# same step read 3.6 fs of period jitter, 1.3e-5 of the variance at 1 ps (tt, code 5).
 JITTER_SHARE = 0.005
 NOISE_FROM = 2e-9
 SETTLE = 1

@@ -221,13 +221,16 @@ def device_noise(frequency, total, flicker, f0, least=0.0, flicker_top=FLICKER_T
     low = frequency <= flicker_top
     if np.count_nonzero(low) < 3:
         raise ValueError(f"fewer than 3 noise points up to {flicker_top:.4g} Hz")
+
+    # on log axes between the two points around f0, unless one of them is zero
     rest = np.maximum(total - flicker, 0.0)
-    above = min(int(np.searchsorted(frequency, f0)), len(frequency) - 1)
-    pair = rest[max(above - 1, 0):above + 1]
+    above = int(np.clip(np.searchsorted(frequency, f0), 1, len(frequency) - 1))
+    around, pair = frequency[above - 1:above + 1], rest[above - 1:above + 1]
     if np.all(pair > 0):
-        white = float(np.exp(np.interp(math.log(f0), np.log(frequency), np.log(np.maximum(rest, 1e-300)))))
+        white = float(np.exp(np.interp(math.log(f0), np.log(around), np.log(pair))))
     else:
-        white = float(np.interp(math.log(f0), np.log(frequency), rest))
+        white = float(np.interp(f0, around, pair))
+
     product = flicker[low] * frequency[low]
     coefficient = float(np.mean(product))
     if coefficient > least and np.max(np.abs(product / coefficient - 1)) > FLICKER_SPREAD:
@@ -663,7 +666,7 @@ def ring_noise(corner, code, supply, measured=None):
         "f0_hz": f0,
         "white": white,
         "flicker": flicker,
-        "corner_hz": flicker / white,
+        "flicker_corner_hz": flicker / white,
         "power_w": power,
         "fom_db": fom,
         "bound_db": bound,
@@ -673,7 +676,7 @@ def ring_noise(corner, code, supply, measured=None):
     }
     print(f"# ring white {white:.4g} rad2hz flicker {flicker:.4g} rad2hz2, "
           f"{float(noise.dbc_per_hz(noise.free_running(1e6, white, flicker))):.1f} dbc/hz at 1 mhz, "
-          f"flicker corner {result['corner_hz'] / 1e3:.1f} khz, fom {fom:.2f} db on {power * 1e3:.4f} mw "
+          f"flicker corner {result['flicker_corner_hz'] / 1e3:.1f} khz, fom {fom:.2f} db on {power * 1e3:.4f} mw "
           f"against {bound:.2f} db")
 
     mark = spice.cpu_seconds()

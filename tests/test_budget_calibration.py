@@ -38,7 +38,7 @@ def test_the_samples_carry_the_density(step):
     expected = density * width * step / 2
     error = math.sqrt(2 / len(charges))
     assert np.var(charges) / expected == pytest.approx(1.0, abs=4 * error)
-    # samples sized as if the density were two-sided carry half of it
+    # half the density is told apart
     halved = calibration.sampled_noise(np.random.default_rng(3), density / 2, step, 400_001)
     assert abs(np.var(window_charges(halved, step, width)) / expected - 1) > 10 * error
 
