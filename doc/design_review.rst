@@ -275,14 +275,25 @@ will carry it.
      - The ring's flicker is combined coherently over independent devices, so the NMOS and PMOS
        parts cancel.
      - serious
-     - Open: the calibration of the ring's noise takes it.
-     - None yet.
+     - The ring's noise run returns each device's own spectrum into each held node. Each device
+       converts flicker through its own cycle mean of h sqrt(K) and white noise through its cycle
+       mean of h^2 W, and the devices add in power.
+     - tests/test_budget_ring.py: two independent sources on opposite edges do not cancel, and one
+       source common to both edges does. The budget prints ring_flicker_corner_khz at every corner
+       (budget bench at tt: 279 kHz, where the coherent sum gave 1.3 kHz; the ring's flicker
+       share 0.150 ps against 0.010 ps).
    * - R25
      - The ring alone beats the ring-oscillator bound, and the impulse-sensitivity method has no
        known-answer check of its absolute scale.
      - serious
-     - Open: the calibration of the ring's noise takes it.
-     - None yet.
+     - Seeded white current noise of known density is injected into n1, n2 and n3 of the
+       oscillator deck at the lock point (XSPICE filesource, a sample every 2 ps), and the timing
+       variance that each of 161 cycles adds is compared with the prediction from the same impulse
+       sensitivity. The budget prints the ratio, ring_fom_db and the bound at the corner's
+       temperature.
+     - Rows ring_calibration (0.7 to 1.3, met at tt, ff_hot and ss_cold in the budget bench) and
+       ring_fom_margin (missed by 1.3 to 1.7 dB at those corners, on the pending list);
+       tests/test_budget_calibration.py.
    * - R26
      - Three rules picked the band code: the RTL's search, the loop bench's nearest code, and the
        budget's model gain with the transistors' noise.

@@ -380,6 +380,12 @@ quadrature of the type-II high-pass confirms, against the review's 3.2 ps. The r
 follows if the natural frequency is taken as the bandwidth over 1 + 2 zeta^2 (2.28 MHz) in place of
 the -3 dB relation (3.36 MHz). The case now expects 2.58 ps within 5%.
 
+**The ring's flicker cancelled across its edges.** The budget summed each node's devices into one
+1/f coefficient before the cycle mean of h sqrt(K), so the pull-down's noise on the falling edge
+cancelled the pull-up's on the rising edge. Independent devices add in power, and with each
+device's own cycle mean the flicker coefficient at tt is 211 times the old one (the 1/f^3 corner
+279 kHz against 1.3 kHz).
+
 ## Lock proof and CI cost
 
 **The lock criterion passed a leaking loop.** LOCK rose at the detector's minimum whatever the
