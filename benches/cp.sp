@@ -1,8 +1,10 @@
 cp bench: up and dn currents over the vctrl window, each trim bit, en low, and net charge in lock
 
 * Every operating point of this deck fails its first plain Newton solve at tt and ss_cold and is
-* found by gmin stepping, so the plain attempt is skipped.
-.options method=trap noopiter
+* found by gmin stepping, so the plain attempt is skipped once the window sweeps are done. The sweeps
+* keep it, because under noopiter ngspice steps gmin at every point of a sweep, which took 40% of
+* the deck's time at tt.
+.options method=trap
 
 Vdd vdd 0 {vdd}
 Iib vdd ibias {10u/rscale}
@@ -105,6 +107,7 @@ set up_code32 = "$&i_up_ua"
 set dn_code32 = "$&i_dn_ua"
 alter vsdn dc = $hi
 alter vsdnb dc = $lo
+option noopiter
 
 * every trim bit alone, at 0.48 V
 * bit 5 alone is code 32, which the window sweep has already solved at 0.48 V
@@ -178,8 +181,6 @@ let vctrl_drift_uv = (v_end - v_start)/3*1e6
 echo "cp_net_charge_fc = $&cp_net_charge_fc"
 echo "vctrl_drift_uv = $&vctrl_drift_uv"
 
-* cpu and wall time, for the post script
-shell python3 $ROOT/benches/runtime.py probe
 .endc
 
 .end

@@ -61,29 +61,34 @@ def _device_lines(lines, cells):
     return found
 
 
-def apply(netlist, seed, sigma_vt, sigma_cu, cells, units):
+def apply(netlist, seed, sigma_vt, sigma_cu, cells, units=None):
     """A sample of netlist: text, threshold shifts and unit spreads by (cell, instance).
 
     Every BSIM-CMG instance (name N...) of `cells` gets delvtrand, and every capacitor of the cell
-    and name prefix in `units` (cell, prefix) has its value scaled by 1 plus its own draw.
+    and name prefix in `units` (cell, prefix) has its value scaled by 1 plus its own draw. Cells
+    without unit capacitors (a pump, a reference) pass units=None.
     """
     if not isinstance(netlist, str) or not netlist.strip():
         raise ValueError("the netlist is empty")
     sigma_vt, sigma_cu = _sigma(sigma_vt, "sigma_vt"), _sigma(sigma_cu, "sigma_cu")
     lines = netlist.split("\n")
     found = _device_lines(lines, cells)
-    unit_cell, unit_prefix = units[0].lower(), units[1].lower()
-    if unit_cell not in found:
-        raise ValueError(f"unit capacitors in {unit_cell}, which is not among {sorted(found)}")
     for cell, indices in found.items():
         if not indices:
             raise ValueError(f"cell {cell} is missing from the netlist or has no instances")
 
     devices = [(cell, index) for cell, indices in found.items() for index in indices
                if lines[index].split()[0].lower().startswith("n")]
-    capacitors = [index for index in found[unit_cell] if lines[index].split()[0].lower().startswith(unit_prefix)]
-    if not capacitors:
-        raise ValueError(f"no capacitor named {unit_prefix}* in {unit_cell}")
+    if not devices:
+        raise ValueError(f"no device named N* in {', '.join(found)}")
+    capacitors, unit_cell = [], None
+    if units is not None:
+        unit_cell, unit_prefix = units[0].lower(), units[1].lower()
+        if unit_cell not in found:
+            raise ValueError(f"unit capacitors in {unit_cell}, which is not among {sorted(found)}")
+        capacitors = [index for index in found[unit_cell] if lines[index].split()[0].lower().startswith(unit_prefix)]
+        if not capacitors:
+            raise ValueError(f"no capacitor named {unit_prefix}* in {unit_cell}")
     shifts, spreads = {}, {}
 
     # thresholds
@@ -104,6 +109,34 @@ def apply(netlist, seed, sigma_vt, sigma_cu, cells, units):
         spreads[(unit_cell, words[0])] = spread
 
     return "\n".join(lines), shifts, spreads
+
+
+def copies(netlist, cell, seeds, sigma_vt, sigma_cu, units=None):
+    """One sample of `cell` for each seed, renamed {cell}_s{seed}, as text; and the device and unit
+    counts of each.
+
+    A copy draws exactly as apply(netlist, seed, sigma_vt, sigma_cu, (cell,), units) does, so a run
+    of that netlist repeats any one of them.
+    """
+    seeds = [_seed(seed) for seed in seeds]
+    if not seeds:
+        raise ValueError("no seeds")
+    if len(set(seeds)) != len(seeds):
+        raise ValueError(f"a seed repeats in {seeds}")
+    body = spice.subcircuit(netlist, cell)
+    header = next((line for line in netlist.split("\n") if line.split()[:2]
+                   and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell.lower()))
+    cell_text = "\n".join([header, *body, f".ends {cell}"])
+    texts, counts = [], {}
+    for seed in seeds:
+        text, shifts, spreads = apply(cell_text, seed, sigma_vt, sigma_cu, (cell,), units)
+        lines = text.split("\n")
+        words = lines[0].split()
+        lines[0] = " ".join([words[0], f"{cell}_s{seed}", *words[2:]])
+        lines[-1] = f".ends {cell}_s{seed}"
+        texts.append("\n".join(lines))
+        counts[seed] = (len(shifts), len(spreads))
+    return "\n\n".join(texts) + "\n", counts
 
 
 def threshold_check(folder, sigma, models=("nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt")):

@@ -98,11 +98,9 @@ cw_vprehigh vprehigh 0 {wire_c}
 .meas tran vref_leak_v480_na param='leak_a*1e9'
 .meas tran vref_leak_v560_na param='leak_high_a*1e9'
 
-* cpu and wall time, for the post script
 * With a .control section, batch mode runs the analysis again after it, so it ends with quit.
 .control
 run
-shell python3 $ROOT/benches/runtime.py probe
 quit
 .endc
 

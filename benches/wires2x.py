@@ -34,11 +34,12 @@ CHECKS = [
     ("pfd_window_fb", "ss"),  # 529.169 ps
 
     # pump, regulator and preset
-    ("pump_mismatch", "ff_hot"),  # 0.729 %
+    ("pump_mismatch", "ss_cold"),  # 148.2 %, the worst seeded sample at tt, ss_cold and ff_hot, after that run
     ("regulator_phase_margin", "ff"),  # 65.9 deg
     ("regulator_noise", "ss"),  # 2.6 nV/rtHz
     ("preset_sag", "ss"),  # 1.863 mV
     ("preset_settle", "ss"),  # 7.652 ns
+    ("buffer_offset", "ss_cold"),  # 32.66 mV, the worst seeded sample at tt, ss_cold and ff_hot, after that run
 
     # oscillator
     ("range_low", "ff_hot"),  # 2.676 GHz
