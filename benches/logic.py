@@ -47,6 +47,10 @@ LOGIC_CASES = (
     ("offsets", TYPICAL, "steady offsets of +-0.2 ns lock, +-0.5 and +-3 ns do not, in mirror-image pairs"),
     ("buffer_offset_p42", EVERY_CORNER, "preset buffer +42 mV: lock within 3 us on the code found at vsearch + 42 mV"),
     ("buffer_offset_m42", EVERY_CORNER, "preset buffer -42 mV: lock within 3 us on the code found at vsearch - 42 mV"),
+    ("buffer_offset_p65", EVERY_CORNER, "preset buffer +65 mV, above the seeded samples' fitted 3 sigma: lock within "
+                                        "3 us on the code found at vsearch + 65 mV"),
+    ("buffer_offset_m65", EVERY_CORNER, "preset buffer -65 mV, above the seeded samples' fitted 3 sigma: lock within "
+                                        "3 us on the code found at vsearch - 65 mV"),
 )
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)

@@ -746,6 +746,12 @@ module logic_tb;
     end else if (case_name == "buffer_offset_m42") begin
       model.buffer_offset = -0.042;
       case_lock(20, -0.042);
+    end else if (case_name == "buffer_offset_p65") begin
+      model.buffer_offset = 0.065;
+      case_lock(20, 0.065);
+    end else if (case_name == "buffer_offset_m65") begin
+      model.buffer_offset = -0.065;
+      case_lock(20, -0.065);
     end
     else if (case_name == "range_top_retry") case_end_code(24, 0.6, 1'b1);
     else if (case_name == "range_bottom_retry") case_end_code(16, 2.0, 1'b1);
