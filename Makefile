@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop bands divider pfd cp reg vref model model-params budget wires2x crossings
+.PHONY: check test logic loop spur-sample bands divider pfd cp reg vref model model-params budget wires2x crossings
 
 # the cost table and the pending list are printed whatever the verdict, and the verdict's status
 # is kept
@@ -23,6 +23,10 @@ logic:
 
 loop:
 	mkdir -p build && $(SIM) loop --corner $(CORNER) | tee build/loop-$(CORNER).txt
+
+# the loop with the pump bench's worst mismatch sample (seed 13), outside CI
+spur-sample:
+	mkdir -p build && $(SIM) loop_pump_sample --corner $(CORNER) --out build/spur-sample-$(CORNER) | tee build/spur-sample-$(CORNER).txt
 
 bands:
 	BANDS_SEED=$(SEED) $(SIM) bands --corner $(CORNER)

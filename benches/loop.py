@@ -3,6 +3,7 @@
 voltage with a phase error."""
 
 import collections
+import os
 import pathlib
 import re
 import sys
@@ -12,6 +13,7 @@ import numpy as np
 
 import cosim
 import measure
+import mismatch
 import spice
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
@@ -594,13 +596,29 @@ def write_tracks(errors, model):
             handle.write(f"{k},{ours * 1e12:.3f},{theirs * 1e12:.3f}\n")
 
 
+def sample_pump(corner, seed):
+    """Points the bench's cells at a copy whose pump carries the pump bench's mismatch sample
+    `seed`, so that the fit and the loop both see that pump."""
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    text, shifts, _ = mismatch.apply(cells.read_text(), seed, corner["sigma_vt"], corner["sigma_cu"], ("cp",))
+    sampled = spice.rundir() / f"cells_pump_seed{seed}.spice"
+    sampled.write_text(text)
+    os.environ["SIGNOFF_NETLIST"] = str(sampled)
+    print(f"pump_seed = {seed}")
+    print(f"pump_devices_shifted = {len(shifts)}")
+
+
 def main():
-    if sys.argv[1:] == ["--model"]:
+    arguments = sys.argv[1:]
+    if arguments == ["--model"]:
         return model_bench.main()
-    if sys.argv[1:]:
-        raise SystemExit(f"unknown arguments {sys.argv[1:]}; --model runs the model bench")
+    if arguments and (len(arguments) != 2 or arguments[0] != "--pump-seed" or not arguments[1].isdigit()):
+        raise SystemExit(f"unknown arguments {arguments}; --model runs the model bench, "
+                         "--pump-seed S the loop with the pump bench's sample S")
     corner = spice.corner()
     begin, wall = spice.cpu_seconds(), time.monotonic()
+    if arguments:
+        sample_pump(corner, int(arguments[1]))
 
     path = model_bench.fitted(corner["name"])
     preset, volts, _, params = preset_from_model(path, corner["name"])

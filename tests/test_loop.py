@@ -310,3 +310,23 @@ def test_lock_held_counts_one_rise_without_a_drop(bench):
     dropped[(t > 170e-9) & (t < 175e-9)] = 0.0
     assert bench.held_cycles(t, dropped, 0.35, 190e-9)[0] == 0
     assert bench.held_cycles(t, np.zeros_like(t), 0.35, 190e-9)[0] == 0
+
+
+@pytest.mark.parametrize("arguments", [["--pump-seed"], ["--pump-seed", "x"], ["--pump-seed", "13", "14"],
+                                       ["--seed", "13"], ["--model", "--pump-seed", "13"]])
+def test_the_loop_bench_refuses_bad_arguments(bench, monkeypatch, arguments):
+    monkeypatch.setattr(sys, "argv", ["loop.py", *arguments])
+    with pytest.raises(SystemExit, match="unknown arguments"):
+        bench.main()
+
+
+def test_a_pump_sample_points_the_cells_at_its_copy(bench, monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt cp up dn vdd vss\nNa up dn vss vss nmos_lvt l=20n nfin=2\n"
+                     "Nb dn up vdd vdd pmos_lvt l=20n nfin=2\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setattr(bench.spice, "rundir", lambda: tmp_path)
+    bench.sample_pump({"sigma_vt": 0.01, "sigma_cu": 0.0146}, 13)
+    sampled = tmp_path / "cells_pump_seed13.spice"
+    assert bench.os.environ["SIGNOFF_NETLIST"] == str(sampled)
+    assert sampled.read_text().count("delvtrand") == 2
