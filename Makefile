@@ -57,10 +57,9 @@ wires2x:
 
 # each block's shortest bench at the crossings of the ranges, outside CI; slow and cold is the
 # corner ss_cold, which CI runs. The passive crossings leave out the phase detector, which holds
-# no passive, and the pump and preset benches, whose decks signoff sim refuses to run with
-# rscale and cscale changed (signoff/pending); the model bench fits both blocks there instead.
+# no passive.
 CROSSING_BENCHES := pfd cp reg vref divider model bands
-PASSIVE_BENCHES := reg divider model bands
+PASSIVE_BENCHES := cp vref reg divider model bands
 crossings:
 	@failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
