@@ -127,6 +127,8 @@ def main():
     print(f"ring_fom_db = {oscillator['fom_db']:.2f}")
     print(f"ring_fom_bound_db = {oscillator['bound_db']:.2f}")
     print(f"ring_fom_margin_db = {oscillator['fom_db'] - oscillator['bound_db']:.2f}")
+    print(f"ring_isf_shape_db = {oscillator['isf_shape_db']:.2f}")
+    print(f"ring_fom_ramp_db = {oscillator['ramp_fom_db']:.2f}")
     print(f"ring_calibration_ratio = {oscillator['calibration']['ratio']:.4f}")
     print(f"ring_calibration_error = {oscillator['calibration']['error']:.4f}")
     print(f"ring_calibration_cpu_s = {oscillator['calibration']['cpu_s']:.1f}")

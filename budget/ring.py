@@ -596,6 +596,38 @@ def impulse_sensitivity(corner, code, supply, scale=1.0, name="ring_kicks", meas
     return plan, charges, steps, vectors
 
 
+def constant_current(drawn, period, count=len(NODES)):
+    """Mean square (rad^2/C^2) of the impulse sensitivity of a ring of `count` nodes whose every
+    edge is a ramp at the ring's mean current: 2 pi / (I T) over the half swing before each of a
+    node's two crossings, 1 / count of the cycle, and zero elsewhere."""
+    drawn = _positive(drawn, "ring current")
+    period = _positive(period, "period")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"node count must be a whole number of at least 1, got {count!r}")
+    return (2 * math.pi / (drawn * period)) ** 2 / count
+
+
+def edge_shape(nodes, combined, drawn, period):
+    """The measured impulse sensitivity against the constant-current one. Returns the ratio of
+    the mean squares over all nodes and the white coefficient that the constant-current
+    sensitivity gives with each node's noise as the measured h^2 weights it."""
+    if not nodes:
+        raise ValueError("no nodes")
+    ramp = constant_current(drawn, period, len(nodes))
+    squares, white = [], 0.0
+    for name, node in nodes.items():
+        square = cycle_mean(node["position"], _array(node["h"], f"{name} impulse sensitivity", 3) ** 2)
+        if not square > 0:
+            raise ValueError(f"node {name} has no impulse sensitivity")
+        try:
+            share = combined["shares"][name]["white"]
+        except (KeyError, TypeError):
+            raise ValueError(f"no white share for node {name}") from None
+        squares.append(square)
+        white += share * ramp / square
+    return {"ratio": float(np.mean(squares)) / ramp, "white": white}
+
+
 def figure_of_merit(white, f0, power, temp_c):
     """The ring's figure of merit from its 1/f^2 part, L(f) (f / f0)^2 P / 1 mW in dB, and the
     ring-oscillator bound 7.33 kT / 1 mW at temp_c, in dB."""
@@ -662,6 +694,13 @@ def ring_noise(corner, code, supply, measured=None):
     white = _positive(combined["white"], "white coefficient")
     flicker = _positive(combined["flicker"], "flicker coefficient")
     fom, bound = figure_of_merit(white, f0, power, corner["temp"])
+
+    # The bound is read against a ring whose edges are ramps at its mean current, with the
+    # ring's own noise. That ring read 7.12 kT / P, 0.12 dB under the bound, and the measured
+    # h^2 was 0.70 of the ramp's: the edges are steepest at the crossing, 2.2 mA rising and
+    # 2.8 mA falling against 1.73 mA mean (tt, code 5, 0.4924 V, schematic).
+    shape = edge_shape(nodes, combined, drawn, period)
+    ramp_fom, _ = figure_of_merit(shape["white"], f0, power, corner["temp"])
     result = {
         "f0_hz": f0,
         "white": white,
@@ -670,6 +709,8 @@ def ring_noise(corner, code, supply, measured=None):
         "power_w": power,
         "fom_db": fom,
         "bound_db": bound,
+        "isf_shape_db": 10 * math.log10(shape["ratio"]),
+        "ramp_fom_db": ramp_fom,
         "isf": isf,
         "kicks": len(plan),
         "shares": combined["shares"],
@@ -678,6 +719,8 @@ def ring_noise(corner, code, supply, measured=None):
           f"{float(noise.dbc_per_hz(noise.free_running(1e6, white, flicker))):.1f} dbc/hz at 1 mhz, "
           f"flicker corner {result['flicker_corner_hz'] / 1e3:.1f} khz, fom {fom:.2f} db on {power * 1e3:.4f} mw "
           f"against {bound:.2f} db")
+    print(f"# ring h^2 {result['isf_shape_db']:.2f} db against edges at the mean current, which would read "
+          f"fom {ramp_fom:.2f} db")
 
     mark = spice.cpu_seconds()
     flat = {node: {"position": nodes[node]["position"], "h": nodes[node]["h"],

@@ -324,6 +324,69 @@ def test_the_bound_follows_temperature():
     assert hot - cold == pytest.approx(10 * math.log10(398.15 / 233.15), abs=1e-9)
 
 
+# against edges at the mean current
+
+def ramp_nodes(drawn, period, count=600, white=1e-22, shape=None):
+    position = (np.arange(count) + 0.5) / count
+    if shape is None:
+        # the half swing before a crossing at 0.5 and another at 1.0, 1/6 of the cycle each
+        before = ((position > 1 / 3) & (position < 0.5)) | (position > 5 / 6)
+        h = np.where(before, 2 * math.pi / (drawn * period), 0.0)
+    else:
+        h = shape(position)
+    return {name: {"position": position, "h": h,
+                   "sources": {"device": {"white": np.full(count, white), "flicker": np.zeros(count)}}}
+            for name in ring.NODES}
+
+
+def test_the_constant_current_sensitivity():
+    assert ring.constant_current(1.7266e-3, 200e-12) == approx((2 * math.pi / 3.4532e-13) ** 2 / 3)
+    assert ring.constant_current(1e-3, 200e-12, 5) == approx(ring.constant_current(1e-3, 200e-12) * 3 / 5)
+
+
+def test_a_ring_of_ramps_reads_its_own_noise():
+    given = ramp_nodes(1.7266e-3, 200e-12)
+    combined = ring.combine(given)
+    shape = ring.edge_shape(given, combined, 1.7266e-3, 200e-12)
+    assert shape["ratio"] == approx(1.0, rel=1e-3)
+    assert shape["white"] == approx(combined["white"], rel=1e-3)
+
+
+def test_a_sinusoidal_sensitivity_at_the_peak_current():
+    # peak 2 pi / (I_peak T) with I_peak 1.45 times the mean: 3/2 / 1.45^2 of the ramp's h^2
+    drawn, period = 1.7266e-3, 200e-12
+    given = ramp_nodes(drawn, period, shape=lambda x: 2 * math.pi / (1.45 * drawn * period) * np.sin(2 * math.pi * x))
+    combined = ring.combine(given)
+    shape = ring.edge_shape(given, combined, drawn, period)
+    assert shape["ratio"] == approx(1.5 / 1.45 ** 2)
+    assert shape["white"] == approx(combined["white"] / shape["ratio"])
+    fom, bound = ring.figure_of_merit(combined["white"], 5e9, drawn * 0.4924, 25)
+    ramp, _ = ring.figure_of_merit(shape["white"], 5e9, drawn * 0.4924, 25)
+    assert ramp - fom == approx(-10 * math.log10(shape["ratio"]))
+
+
+@pytest.mark.parametrize("change", ["no current", "no period", "no nodes", "flat h", "no share", "nodes"])
+def test_edge_shape_refuses_bad_input(change):
+    drawn, period = 1.7266e-3, 200e-12
+    given = ramp_nodes(drawn, period)
+    combined = ring.combine(given)
+    if change == "no current":
+        drawn = 0.0
+    elif change == "no period":
+        period = float("nan")
+    elif change == "no nodes":
+        given = {}
+    elif change == "flat h":
+        given["n2"]["h"] = np.zeros_like(given["n2"]["h"])
+    elif change == "no share":
+        del combined["shares"]["n3"]
+    with pytest.raises(ValueError):
+        if change == "nodes":
+            ring.constant_current(drawn, period, 0)
+        else:
+            ring.edge_shape(given, combined, drawn, period)
+
+
 # kicks
 
 def test_a_kick_carries_its_charge():
