@@ -29,6 +29,10 @@ NODES = ("n1", "n2", "n3")
 STEP = 2e-12
 SEED = 1
 
+# The check's noise is stationary. Noise into each ring node scaled by the square root of its
+# drivers' drain currents, which peak at the edges, read 1.01 +- 0.06 and 0.91 +- 0.08 of the
+# prediction from the same ten phases a node (two seeds, 321 cycles, tt, code 5, schematic).
+
 # The density is sized for a period jitter of JITTER_SHARE of the period, about 1 ps. At five
 # times that the noise slowed the ring by 0.26%, and a noiseless run of the same deck at the
 # same step read 3.6 fs of period jitter, 1.3e-5 of the variance at 1 ps (tt, code 5).

@@ -40,10 +40,8 @@ PROBE_STEP = 2e-12
 # 317 fs of delay per nominal charge at 1 ps, 313 to 316 fs at 0.25 ps (tt, code 5, 0.493 V,
 # schematic), and with the kicks at zero every step read within 2.4 fs of zero (1.1 fs rms)
 # against 25 to 520 fs at 1% of the swing charge (tt, code 4, 0.50 V, schematic).
-# Ten kicks a node put the white coefficient within 3% of thirty a node. The flicker
-# coefficient is the square of a small remainder, the cycle mean of h sqrt(K) being about 5% of
-# the mean of its size, and ten kicks a node put it within a factor of 2.7 of thirty a node
-# (tt, code 5, 0.493 V, schematic).
+# Ten kicks a node, with the noise at the same phases, read the white coefficient within 0.06%
+# and the flicker coefficient within 0.2% of 20 and 40 a node (tt, code 5, 0.4924 V, schematic).
 KICKS_PER_NODE = 10
 KICK_SPACING = 3
 KICK_START = 3e-9
