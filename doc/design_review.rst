@@ -289,11 +289,18 @@ will carry it.
      - Seeded white current noise of known density is injected into n1, n2 and n3 of the
        oscillator deck at the lock point (XSPICE filesource, a sample every 2 ps), and the timing
        variance that each of 161 cycles adds is compared with the prediction from the same impulse
-       sensitivity. The budget prints the ratio, ring_fom_db and the bound at the corner's
-       temperature.
-     - Rows ring_calibration (0.7 to 1.3, met at tt, ff_hot and ss_cold in the budget bench) and
-       ring_fom_margin (missed by 1.3 to 1.7 dB at those corners, on the pending list);
-       tests/test_budget_calibration.py.
+       sensitivity. The budget prints the ratio, ring_fom_db, the bound at the corner's
+       temperature, and the figure of merit of a ring whose edges are ramps at the ring's mean
+       current with the same device noise. The ring beats the bound because its edges are
+       steepest at the crossing (2.2 mA rising and 2.8 mA falling against 1.73 mA mean at tt), so
+       its mean h^2 is 0.9 to 1.8 dB below the ramp ring's, which reads within 0.41 dB of the bound.
+       No noise was found missing from the method: noise following the devices' drain currents
+       reads back at 1.01 and 0.91 of its prediction at tt, 20 and 40 phases a node move the white
+       coefficient by less than 0.1%, and held-node .noise matches each device alone within 0.04%.
+     - Rows ring_calibration (0.7 to 1.3, met at tt, ss_cold and ff_hot in the budget bench) and
+       ring_fom_margin (missed by 1.3 to 1.7 dB at those corners, on the pending list with its
+       reason); tests/test_budget_calibration.py. The budget prints ring_isf_shape_db and
+       ring_fom_ramp_db beside ring_fom_db.
    * - R26
      - Three rules picked the band code: the RTL's search, the loop bench's nearest code, and the
        budget's model gain with the transistors' noise.
