@@ -26,7 +26,12 @@ FLOOR_TIME = 30e-9
 FLOOR_CHECK = 5e-9
 FLOOR_SETTLED = 1e-4
 
-# ramps of vctrl, and the one-off checks of their rate and step (PARKED_CHECK)
+# vctrl falls and returns at 20 V/us, fifty times the pump's fastest fall, to keep the run short.
+# Falling, the regulator only sources current, so vreg falls no faster than the ring discharges
+# its 200 pF (1 to 2 V/us near 0.35 V) at any of these rates, and vctrl's rate sets only how low
+# vreg gets before the return (0.316 V at ss_cold, 0.288 V at half the rate, with the same counts).
+# The floor held from the regulator's static output is where every fall ends. PARKED_CHECK runs
+# the ramp alone at half the rate or at a finer step.
 RATE = 20e6
 STEP_PS = 5
 CHECKS = {"": (RATE, STEP_PS), "half-rate": (RATE / 2, STEP_PS), "fine-step": (RATE, 2)}
@@ -35,7 +40,9 @@ FLOOR_TOUCH = 10e-9
 RETURN_HOLD = 12e-9
 # the floor held: trapezoidal steps of 10 to 100 ps stalled where the restorer switches on the
 # slow ring (ibias, the bank's plates), and Gear's rule at 20 ps ran through
-PARK_TIME = 400e-9
+# The floor held lasts until the prescaler has counted two periods with margin: its fourth clk4
+# edge came at 319 ns at ss_cold (ring near 39 MHz) and at 19 ns at ff_hot (near 530 MHz).
+PARK_TIME = {"ss_cold": 360e-9, "ff_hot": 60e-9}
 PARK_STEP_PS = 20
 PARK_PRESCALER_PERIODS = 2
 PRESCALER = 4
@@ -311,7 +318,7 @@ def restorer_missed(ring, clock, stop):
 
 def slowest_cycle(ring, start, stop):
     """The ring's longest cycle from start to stop, the open span to the end included."""
-    over = ring[ring >= start]
+    over = ring[ring > start]
     return float(np.max(fb_gaps(np.append(start, over), stop)))
 
 
@@ -449,10 +456,12 @@ def main():
         print(f"fb_gap_max_ns = {ramp_gap * 1e9:.2f}")
         print(f"ring_fmin_ghz = {1e-9 / ramp_slowest:.4f}")
     else:
-        spice.run("park", ramp_deck(corner, code, [(0, floor)], PARK_TIME, parked_vreg, PARK_STEP_PS, "gear"))
+        length = PARK_TIME.get(corner["name"], max(PARK_TIME.values()))
+        spice.run("park", ramp_deck(corner, code, [(0, floor)], length, parked_vreg, PARK_STEP_PS, "gear"))
         print(f"park_cpu_s = {spice.cpu_seconds() - ramped:.1f}")
         t, vectors = waveforms(folder / "park" / "ramp.raw", RECORDED)
-        park_wrong, park_gap, park_slowest = park_report(t, vectors, vdd, PARK_TIME)
+        print(f"park_ns = {t[-1] * 1e9:.1f}")
+        park_wrong, park_gap, park_slowest = park_report(t, vectors, vdd, t[-1])
         print(f"miscounts = {ramp_wrong + park_wrong}")
         print(f"fb_gap_max_ns = {max(ramp_gap, park_gap) * 1e9:.2f}")
         print(f"ring_fmin_ghz = {1e-9 / max(ramp_slowest, park_slowest):.4f}")
