@@ -1,5 +1,6 @@
 """Parked-ring bench: regulator, ring, bank, output buffer and dividers while vctrl falls from the
-bottom of the window to the pump's floor and returns, as after a lost reference."""
+bottom of the window to the pump's floor and returns, as after a lost reference, and with vctrl
+held at the floor, from the regulator's static output there."""
 
 import os
 import sys
@@ -40,11 +41,13 @@ FLOOR_TOUCH = 10e-9
 RETURN_HOLD = 12e-9
 # the floor held: trapezoidal steps of 10 to 100 ps stalled where the restorer switches on the
 # slow ring (ibias, the bank's plates), and Gear's rule at 20 ps ran through
-# The floor held lasts until the prescaler has counted two periods with margin: its fourth clk4
-# edge came at 319 ns at ss_cold (ring near 39 MHz) and at 19 ns at ff_hot (near 530 MHz).
-PARK_TIME = {"ss_cold": 360e-9, "ff_hot": 60e-9}
+# The floor held lasts until vreg has nearly settled and the prescaler has counted two periods:
+# vreg moved 0.24 mV in the last 50 ns of 400 at ff_hot, and 0.63 mV at ss_cold, whose fourth
+# clk4 edge came at 319 ns.
+PARK_TIME = {"ss_cold": 400e-9, "ff_hot": 400e-9}
 PARK_STEP_PS = 20
 PARK_PRESCALER_PERIODS = 2
+PARK_DRIFT = 50e-9
 PRESCALER = 4
 RELEASE = 3e-9
 RING_FROM = 3e-9
@@ -390,6 +393,7 @@ def park_report(t, vectors, vdd, stop):
     frequency = (len(late) - 1) / (late[-1] - late[0])
     print(f"park_ring_mhz = {frequency / 1e6:.2f}")
     print(f"park_vreg_v = {vreg[-1]:.4f}")
+    print(f"park_vreg_drift_mv = {(vreg[-1] - np.interp(stop - PARK_DRIFT, t, vreg)) * 1e3:.3f}")
     lost = restorer_missed(ring, clock, stop)
     print(f"park_restorer_missed = {lost}")
     quarter = quarter[quarter > RELEASE]
