@@ -62,6 +62,11 @@ CHECKS = [
     ("bandwidth", "ff"),  # 9.804 MHz
     ("peaking", "ff"),  # 0.875 dB
 
+    # parked ring at the slow floor, not in that run
+    ("parked_count", "ss_cold"),
+    ("parked_fb_gap", "ss_cold"),
+    ("parked_floor_settled", "ss_cold"),
+
     # noise budget, not in that run
     ("jitter", "ss_cold"),
     ("jitter_stretch", "ss_cold"),
