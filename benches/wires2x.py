@@ -63,6 +63,11 @@ CHECKS = [
     ("bandwidth", "ff"),  # 9.804 MHz
     ("peaking", "ff"),  # 0.875 dB
 
+    # parked ring at the slow floor, not in that run
+    ("parked_count", "ss_cold"),
+    ("parked_fb_gap", "ss_cold"),
+    ("parked_floor_settled", "ss_cold"),
+
     # noise budget, not in that run; the ring's rows ride on the same run, since their
     # tightest corner is not known yet (tt and ff_hot only were run)
     ("jitter", "ss_cold"),
