@@ -94,15 +94,26 @@ will carry it.
      - moderate
      - ref_watch, clocked by FB, drops the pump's enable and parks the regulator on vlo.
      - The logic testbench stops REF for 10 us around the model: the watch parks the loop on vlo
-       with FB still running and restarts it when REF returns. The transistor run of regulator, ring,
-       output buffer and dividers with vctrl ramped to the pump's floor is not run.
+       with FB still running and restarts it when REF returns. The parked bench runs regulator,
+       ring with its bank at the locked code, output buffer, prescaler and counter at N = 20 on
+       transistors at ss_cold and ff_hot: vctrl falls from 0.40 V to the pump's floor (0 V, from
+       the pump with DN held on) at 20 V/us and returns, and is then held at the floor for 400 ns
+       from the regulator's static output there. Every FB period held 20 ring cycles and every
+       prescaler period 4 (rows parked_count and parked_fb_gap). At ss_cold vreg had not settled at
+       the floor (row parked_floor_settled, pending), so the FB period there, 0.52 to about
+       1.3 us, is open. N = 16 and 24 are not run. The watch parks the loop after vctrl has
+       fallen at most about 30 mV, far above where the ring slows.
    * - R10
      - Searching on vpre and releasing on vctrl differ by the buffer's offset, about four steps.
      - moderate
      - The search runs with the regulator on vctrl, held at vsearch by the preset buffer.
      - The preset-reference bench prints vctrl less vsearch with the filter attached at every
-       corner. The logic testbench runs the search and lock from reset with a buffer offset of plus and
-       minus 42 mV on the model. The seeded samples of the buffer's offset are not run.
+       corner, and solves the buffer's operating point on 20 seeded samples (delvtrand on every
+       transistor of the reference cell). The row buffer_offset holds the fitted 3-sigma offset
+       to the plan's 42 mV and misses it (61 to 62 mV at tt, ss_cold and ff_hot, pending; worst
+       sample 30 to 33 mV): the load mirror adds about 8.5 mV sigma a device beside the input
+       pair. The logic testbench runs the search and lock from reset with a buffer offset of plus
+       and minus 42 and 65 mV on every corner's model parameters, and locks in each.
    * - S1
      - With the loop locked and REF stopped, lock_detect and the sequencer see no edge, so LOCK and
        CLKOUT stay on while the ring parks about 0.4 GHz above target.
@@ -336,8 +347,15 @@ will carry it.
    * - R29
      - The pump's mismatch is run on nominal devices only.
      - moderate
-     - Open: the block proofs still to finish take it.
-     - None yet.
+     - The pump bench sweeps UP and DN over 0.40 to 0.56 V at code 32 on the nominal pump and on 20
+       seeded samples with delvtrand at sigma_vt on every transistor of the pump cell, and
+       pump_mismatch holds the worst. It prints the worst seed and a fitted 3-sigma figure.
+     - The pump bench at every corner. The worst sample reads 117 to 148% at tt, ss_cold and
+       ff_hot (seed 13): the replica and main sources run at 2 to 2.7% per mV of threshold, so
+       the row is missed and pending. With that sample at tt (make spur-sample) the deck's pump
+       balance is a -220 ps static phase offset and the model's error from 800 ps does not enter
+       the lock window, so the bench stops before its transistor run and the spur at that sample
+       is not measured.
    * - R30
      - A dead clkdiv or clkout was only logged, the divider's bottom end was clocked at its nominal
        reach, and the doubled-wire divider ran at ff_hot only.
