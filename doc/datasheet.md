@@ -463,8 +463,8 @@ sensitivities and device noise, never the jitter of a transient. The budget benc
 corner in this order:
 
 1. The model is fitted to the blocks on transistors and locked from reset at N = 20, which sets
-   the band code and the gain trim. The loop transfer is model/loop.py's open loop with the
-   fitted filter, pump current, gain at the lock point, regulator pole and sampling delay.
+   the band code and the gain trim. The loop is the sampled loop with the fitted filter, pump
+   current, gain at the lock point, regulator pole and divider delay (step 6).
 2. The lock point on transistors takes the band code that the model's search ends on and the
    trim calibrated at that code. The ring supply at which that code runs 5 GHz is found by secant
    to 0.05% on the loop bench's oscillator deck, from the model's lock supply and gain. The bench
@@ -474,9 +474,17 @@ corner in this order:
    transient, ten on each ring node, 3 cycles apart, spread over the cycle. Each kick's phase step comes from a
    least-squares fit of the crossings, and each kick's charge is summed on the simulator's own
    time points. At each kick's phase the ring nodes are held at their voltages from the unkicked
-   cycle, and .noise gives the noise current into each held node from 1 kHz to 10 GHz, split into
-   a white level and a 1/f part. The white part gives S_phi = mean(h^2 W) / (2 pi f)^2, and the
-   flicker part only through the cycle mean of h sqrt(K), which is all that upconverts.
+   cycle, and .noise gives each device's noise current into each held node from 1 kHz to 10 GHz,
+   as a white level W at f0 and a 1/f coefficient K from the kit's own 1/f term. Each device
+   converts white noise through its cycle mean of h^2 W and flicker through its own cycle mean of
+   h sqrt(K), and the devices add in power.
+   The method is checked on a known answer at every corner: seeded white current noise of known
+   density is injected into n1, n2 and n3 of the same deck (a sample every 2 ps through XSPICE's
+   filesource, a largest step of 2 ps), and the timing variance that each of 161 cycles adds is
+   compared with the prediction from the same impulse sensitivity. A noiseless run at that step
+   shows 3.6 fs of period jitter. The bench prints the ratio (row ring_calibration, 0.7 to 1.3),
+   the ring's figure of merit from its own supply power beside the bound 10 log10(7.33 kT / 1 mW)
+   at the corner's temperature, and the 1/f^3 corner.
 4. The regulator's output noise is simulated with the ring's current and small-signal resistance
    at the lock point as its load, and the pump's output current noise with both switches on at
    the trim, weighted by the reset overlap's share of the reference period. R1 contributes 4kTR1
@@ -486,9 +494,14 @@ corner in this order:
    transient bias, and .noise gives the noise current into its output. With I the charging
    current and tau the 20 to 80% time, an edge's white timing noise is W tau / (2 I^2) and its
    slow part K tau^2 / (I^2 f). Stages along a path add.
-6. Sources at the oscillator's input (ring, regulator, R1) are shaped by 1 / (1 + G), those at
-   the phase detector's input (pump, phase detector, divider) by H = N G / (1 + G), and the
-   output buffer's edges are not shaped. Each is integrated from 10 kHz to 100 MHz at 5 GHz.
+6. The loop is shaped as sampled. The pump's charge at each REF edge, taken as an impulse, drives
+   the filter, the regulator's pole and the ring, and the phase is read at the FB edge one
+   divider delay early, which gives an exact z-domain loop gain L. With G0 the continuous open
+   loop without the sampling delay, sources at the oscillator (ring, regulator, R1) are shaped by
+   1 - G0 / (1 + L) and those at the phase detector (pump, phase detector, divider) by
+   G0 / (1 + L), at continuous offsets. Oscillator noise that the sampler folds from near
+   multiples of the reference is left out (0.24% of a 1/f^2 source's power at tt). The output
+   buffer's edges are not shaped. Each source is integrated from 10 kHz to 100 MHz at 5 GHz.
 
 | Corner | Code | Trim | Kvco (GHz/V) | Ring, thermal | Ring, flicker | Regulator | R1 | Pump | Phase detector | Divider | Output buffer | Total (ps rms) | Ring alone at 1 MHz (dBc/Hz) | Output at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
