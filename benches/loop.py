@@ -39,6 +39,11 @@ MAX_STEP = 3e-12
 # cshunt_slowdown_pct at those corners), which the lock voltage takes up.
 CSHUNT = 2e-16
 
+# 100 uV on nodes near ground, where reltol alone would ask for less. At tt from the same state
+# the closed run took 4.2% fewer Newton iterations, every cycle's phase error and LOCK's rise read
+# the same to the printed digit, and the residual mean moved by 0.01 ps against its 13 ps bound.
+VNTOL = 1e-4
+
 # oscillator deck, which the noise budget runs: the ring starts from a kick, and its period is
 # read after SEARCH_FROM
 SEARCH_TIME = 4e-9
@@ -241,7 +246,7 @@ def deck(folder, corner, t_stop, ref_edges=(), state=None, volts=None, keep=None
         *start,
         *saves,
         "* KLU takes about 8% less CPU here than Sparse, with edges within 3 fs of its run",
-        f".options klu method=trap reltol=1e-3 cshunt={CSHUNT:g}",
+        f".options klu method=trap reltol=1e-3 cshunt={CSHUNT:g} vntol={VNTOL:g}",
         "* one analysis only: d_cosim cannot start a second time",
         ".control",
         "set filetype=binary",
