@@ -387,7 +387,11 @@ will carry it.
        CPU-minutes a corner in its closed run alone (44 to 49 reference cycles at a 3 ps step), and
        32 to 36 in all, so the whole is over 150 CPU-minutes. Unmet.
      - .ci/run prints the whole CPU: 315 CPU-minutes in the CI run of commit ee9c7a9, 169 of them
-       in the loop bench (README).
+       in the loop bench (README). A profile of the closed run at tt puts about 75% of its CPU in
+       the BSIM-CMG evaluation of its 644 transistors (3.6 Newton iterations a time point at the
+       3 ps cap) and 0.1% in the co-simulation; of the simulator's options only vntol=1e-4 cut it
+       (4.2% fewer Newton iterations, every cycle's phase error unchanged to 0.1 ps), and the deck
+       takes it.
 
 Planted faults
 --------------
@@ -417,3 +421,11 @@ row must fail at one corner or more.
        prescaler divides by 2 at ss and ff_hot. On ASAP7 the layout is the wire-load estimate, so
        this is the layout fault.
      - divider_count
+   * - reset_sync_assert_on_edge.patch
+     - The reset synchroniser's second stage loses its asynchronous clear, so the logic leaves
+       reset with unknown outputs and the reset test's checks fail.
+     - logic_bench (and logic_reset)
+   * - gate_open_after_pump_stop.patch
+     - The lock detector runs on the present pump enable and the output gate takes its flop
+       directly, so CLKOUT runs while LOCK is low after a restart.
+     - logic_bench
