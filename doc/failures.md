@@ -297,6 +297,29 @@ limit at a sweep's end.
 near 630 MHz, so its 3 dB point (1.5 GHz) overstates the pole that the loop sees. The fit takes
 the single-pole equivalent from the phase lag at 20 MHz (1.06 GHz).
 
+**The pump's UP and DN currents do not match over mismatch samples.** With 10 mV of threshold
+offset a device, the replica and main current sources (Nrep_p, Nb5_p, Nrep_n, Nb5_n) run at 2 to
+2.7% of current per mV, so each device's own draw gives a 46% sigma and the worst of 20 samples
+reads 117 to 148% against 2%. The offset does not shrink with fins, strong inversion leaves no
+headroom at 0.7 V with vctrl up to 0.56 V, and a degeneration resistor would need more than a
+volt. With the worst sample at tt the deck's static phase offset is -220 ps and the model does
+not enter the lock window from 800 ps. The pump needs UP and DN compared at the real sources
+(both steer into park while idle, so a loop could null park's net current) or an UP/DN trim.
+Not fixed.
+
+**The preset buffer's offset is wider than planned.** The plan counted only the input pair
+(3 x sqrt(2) x 10 mV = 42 mV). The load mirror adds about 8.5 mV sigma a device, and the fitted
+3-sigma offset over 20 samples is 61 to 62 mV. The logic bench locks at plus and minus 65 mV, so
+the search tolerates it. A sampled operating point from zero gave NaN at ss_cold (seed 4), and
+starting from the nominal point cured it. At the passive crossing ff with rscale and cscale 1.15,
+seed 12's operating point is not found even so, and a 400 ns transient from the nominal point
+leaves its start-up at 0.13 V. Not fixed.
+
+**With vctrl at the pump's floor the regulator's output settles slowly.** The regulator only
+sources current, so below about 0.2 V of vctrl vreg falls only as fast as the ring drains 200 pF.
+A 20 V/us ramp leaves vreg near 0.3 V, and at ss_cold 400 ns at the floor does not settle it (the
+settled level lies between 0.152 and 0.170 V). The ring runs and the dividers count throughout.
+
 ## Logic and model
 
 **The lost-reference watch fired during the band search.** The first ref_watch synchronised a REF
