@@ -505,29 +505,49 @@ corner in this order:
 
 | Corner | Code | Trim | Kvco (GHz/V) | Ring, thermal | Ring, flicker | Regulator | R1 | Pump | Phase detector | Divider | Output buffer | Total (ps rms) | Ring alone at 1 MHz (dBc/Hz) | Output at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 40 | 17.38 | 0.62 | 0.01 | 0.67 | 1.12 | 0.62 | 0.19 | 0.12 | 0.06 | 1.59 | -92.2 | -101.2 |
-| ss | 2 | 52 | 13.51 | 0.84 | 0.01 | 0.76 | 1.10 | 0.63 | 0.34 | 0.18 | 0.08 | 1.75 | -90.0 | -100.3 |
-| ss_cold | 3 | 38 | 18.43 | 0.58 | 0.01 | 0.66 | 1.14 | 0.76 | 0.19 | 0.11 | 0.04 | 1.64 | -93.0 | -100.3 |
-| ff | 11 | 36 | 19.29 | 0.46 | 0.01 | 0.54 | 1.01 | 0.55 | 0.12 | 0.08 | 0.04 | 1.36 | -94.5 | -103.2 |
-| ff_hot | 9 | 49 | 14.40 | 0.65 | 0.01 | 0.61 | 0.98 | 0.52 | 0.21 | 0.15 | 0.09 | 1.45 | -91.4 | -103.0 |
+| tt | 5 | 40 | 17.38 | 0.59 | 0.15 | 0.63 | 1.07 | 0.59 | 0.18 | 0.11 | 0.06 | 1.52 | -91.1 | -101.1 |
+| ss | 2 | 52 | 13.51 | 0.80 | 0.17 | 0.72 | 1.04 | 0.60 | 0.32 | 0.17 | 0.08 | 1.67 | -89.2 | -100.1 |
+| ss_cold | 3 | 38 | 18.43 | 0.55 | 0.19 | 0.63 | 1.08 | 0.72 | 0.18 | 0.11 | 0.04 | 1.57 | -91.3 | -100.2 |
+| ff | 11 | 36 | 19.29 | 0.43 | 0.12 | 0.51 | 0.95 | 0.53 | 0.12 | 0.08 | 0.04 | 1.29 | -93.2 | -103.2 |
+| ff_hot | 9 | 49 | 14.40 | 0.62 | 0.10 | 0.57 | 0.93 | 0.50 | 0.20 | 0.15 | 0.09 | 1.37 | -90.9 | -103.0 |
 
-(budget bench, in the CI run of commit ee9c7a9 on a clean clone, every corner; the ring,
+| Corner | Loop bandwidth, sampled (MHz) | Continuous form (MHz) | Peaking (dB) | 1/f^3 corner (kHz) | Calibration ratio | Ring power (mW) | Ring FoM (dB) | Bound (dB) | Ramp ring FoM (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.03 | 11.26 | 0.69 | 279 | 0.97 +- 0.11 | 0.850 | -166.87 | -165.20 | -165.34 |
+| ss | 10.88 | 12.06 | 0.57 | 209 | 0.92 +- 0.12 | 0.709 | -165.47 | -163.95 | -164.62 |
+| ss_cold | 10.15 | 11.27 | 0.56 | 496 | 0.98 +- 0.06 | 0.804 | -167.96 | -166.27 | -166.19 |
+| ff | 9.74 | 10.88 | 0.86 | 342 | 0.87 +- 0.07 | 1.172 | -167.78 | -166.27 | -165.98 |
+| ff_hot | 10.23 | 11.56 | 0.85 | 125 | 0.86 +- 0.08 | 1.033 | -165.23 | -163.95 | -164.36 |
+
+(budget bench, in the CI run of commit 7da9ba7 on a clean clone, every corner; the ring,
 regulator, pump and edges simulated on transistors, schematic, and the loop from the model fitted
 in the same run. The code and trim are those of the logic's search and calibration on that model
 at N = 20, the rule that the loop bench follows; Kvco is the model's at that code, and the bench
-also prints the transistors' gain there and the difference. 5.5 to 6.2 CPU-minutes a corner.)
-Each source's column is its jitter alone; the total adds them in power. The worst corner is
-ss at 1.75 ps against the specification's 5 ps, and the stretch row's 4 ps is met as
-well. These figures stand on the ring's noise as the budget computes it today, whose flicker
-combination and absolute scale are still open in the design review (R24, R25).
+also prints the transistors' gain there and the difference. 8.4 to 9.0 CPU-minutes a corner, of
+which the calibration takes 1.6 to 2.0.) Each source's column is its jitter alone; the total adds
+them in power. The worst corner is ss at 1.67 ps against the specification's 5 ps, and the stretch
+row's 4 ps is met as well.
 
 ![Phase noise by source](phase_noise.png)
 
 R1's thermal noise is the largest source at every corner (40 to 55% of the variance), then the
-ring, the regulator and the pump. The ring's flicker part is small because the ring is
-symmetric: the cycle mean of h sqrt(K) is about 5% of its size, so the 1/f^3 corner lies near
-1 kHz. That small remainder is uncertain by a factor of 2 to 3 between subsets of the kicks,
-which does not move the integrated jitter.
+ring, the regulator and the pump. The ring's flicker noise comes from its six inverter devices.
+A stage's pull-down and pull-up devices are noisy on opposite edges, where the impulse
+sensitivity has opposite signs, and being independent they do not cancel. The 1/f^3 corner lies
+between 125 and 496 kHz, and the loop's high-pass keeps the ring's flicker share at 0.10 to
+0.19 ps.
+
+The calibration reads the injected noise back at 0.86 to 0.98 of the prediction, within about two
+of its standard errors of 1. The ring nevertheless reads 1.3 to 1.7 dB below the ring-oscillator
+bound 7.33 kT / P. This comes from the shape of its edges, not from missing noise. A ring whose
+edges were ramps at the ring's mean current, with the same device noise, reads within 0.41 dB of
+the bound at every corner (the ramp ring column), and the measured edges are steepest at the
+crossing (2.2 mA rising and 2.8 mA falling against 1.73 mA mean at tt), so the impulse
+sensitivity's mean square is 0.9 to 1.8 dB below the ramp's. At tt, noise injected in proportion
+to the ring devices' drain currents, which peak at the edges, read back at 1.01 and 0.91 of its
+prediction in two seeds, 20 and 40 kicks a node moved the white coefficient by less than 0.1%,
+and the held-node .noise matched each device alone within 0.04% (runs outside CI, schematic). The
+row ring_fom_margin stays on the pending list.
 
 The estimate leaves out, and says so here:
 - the reference's own noise, which is outside the IP;
@@ -535,14 +555,15 @@ The estimate leaves out, and says so here:
   raise the phase detector's and the divider's edge noise by 5 to 10%;
 - any noise parameter of the kit: its BSIM-CMG model cards carry an empty noise section, so
   thermal and flicker noise use the model's defaults (noia 6.25e39, noib 3.125e24, noic 8.75e7,
-  ef 1). The ring alone reads 1.7 dB better at 1 MHz than the usual estimate of a ring from its
-  power (7.33 kT / P (f0 / f)^2), which rests on the same defaults.
-The loop transfer is the continuous closed form, which reads the bandwidth about 10% above the
-model's sampled loop (11.3 against 10.2 MHz at tt). tests/test_budget.py integrates flat 8 nV/rtHz
-at 24.6 GHz/V through a plain 10 MHz loop with damping 1.3 to 2.58 ps, which quadrature of the
-type-II high-pass confirms, and fails a factor of 2 in Kvco and a swapped sign of the loop. The
-design review gives 3.2 ps for that case; that figure follows only with the natural frequency
-taken as the bandwidth over 1 + 2 zeta^2, and its test is kept as an expected failure.
+  ef 1), which give the ring's drivers 0.8 to 1.3 times 4 kT gm at their crossings.
+
+The continuous form of the loop reads the bandwidth about 12% above the sampled loop and the
+jitter about 5% above it (1.590 against 1.508 ps at tt, budget bench with `signoff sim` at commits
+c4ff68c and de81aac, before the ring's noise was taken device by device). tests/test_budget_shaping.py holds the
+shaping to a time-stepped run of the same sampled loop at tt's fitted parameters, which the
+continuous form misses by 10%. tests/test_budget.py integrates flat 8 nV/rtHz at 24.6 GHz/V
+through a plain 10 MHz loop with damping 1.3 to 2.58 ps, which quadrature of the type-II
+high-pass confirms, and fails a factor of 2 in Kvco and a swapped sign of the loop.
 
 ## Wire load
 
