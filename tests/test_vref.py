@@ -47,10 +47,53 @@ def test_the_offset_is_read_in_volts():
 
 
 @pytest.mark.parametrize("name", ["startb_v", "en_v"])
-def test_a_buffer_that_is_not_on_fails(name):
+def test_a_buffer_that_is_not_on_is_not_started(name):
     text = LOG.replace(f"{name} = 7", f"{name} = 0").replace(f"{name} = 6.999e-01", f"{name} = 1.0e-03")
-    with pytest.raises(spice.SimulationError, match=name[:-2]):
+    with pytest.raises(vref.NotStarted, match=name[:-2]):
         vref.offset(text, "seed3")
+
+
+@pytest.fixture
+def included(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def test_a_sample_without_operating_point_is_powered_up(monkeypatch, included):
+    decks = []
+
+    def run(name, deck):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            raise spice.SimulationError("doAnalyses: OP:  Timestep too small")
+        return LOG
+
+    monkeypatch.setattr(vref.spice, "run", run)
+    assert vref.run_sample("seed12", ("cells.spice", "vref_s12", {"vctrl": 0.48})) == vref.offset(LOG, "x")
+    assert decks[1][0] == "seed12_power_up"
+    assert "tran 10p" in decks[1][1] and "pwl(0 0 100p {vdd})" in decks[1][1] and ".nodeset" not in decks[1][1]
+
+
+def test_a_sample_that_never_starts_says_why(monkeypatch, included):
+    unstarted = LOG.replace("startb_v = 7", "startb_v = 0").replace("startb_v = 6.999e-01", "startb_v = 1.3e-01")
+
+    def run(name, deck):
+        if not name.endswith("_power_up"):
+            raise spice.SimulationError("doAnalyses: OP:  Timestep too small")
+        return unstarted
+
+    monkeypatch.setattr(vref.spice, "run", run)
+    reason = vref.run_sample("seed12", ("cells.spice", "vref_s12", {"vctrl": 0.48}))
+    assert isinstance(reason, str) and "startb" in reason
+
+
+def test_a_power_up_that_fails_to_simulate_still_fails(monkeypatch, included):
+    def run(name, deck):
+        raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(vref.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        vref.run_sample("seed12", ("cells.spice", "vref_s12", {"vctrl": 0.48}))
 
 
 @pytest.mark.parametrize("name", ["offset_v", "startb_v", "en_v", "vdd_v"])
