@@ -39,7 +39,8 @@ CHECKS = [
     ("regulator_noise", "ss"),  # 2.6 nV/rtHz
     ("preset_sag", "ss"),  # 1.863 mV
     ("preset_settle", "ss"),  # 7.652 ns
-    ("buffer_offset", "ss_cold"),  # 32.66 mV, the worst seeded sample at tt, ss_cold and ff_hot, after that run
+    ("buffer_offset", "ff"),  # 62.5 mV fitted 3 sigma, the widest of the CI run of 7da9ba7 and a later ff run
+    ("buffer_start", "ff"),  # the corner where a sample needed a power-up
 
     # oscillator
     ("range_low", "ff_hot"),  # 2.676 GHz
