@@ -98,7 +98,9 @@ runs each block's shortest bench at the crossings of the supply, temperature and
 SEED=4` runs one mismatch sample alone. `make model CORNER=ss` fits the model at the corner and
 prints its lock time, bandwidth and peaking, runs the logic testbench, and runs the loop bench,
 whose model_error_pct compares the model with the transistors on the same phase step. `make
-model-params CORNER=...` regenerates the logic testbench's parameter file for a corner.
+model-params CORNER=...` regenerates the logic testbench's parameter file for a corner. `make
+spur-sample CORNER=tt` runs the loop bench with the pump bench's worst mismatch sample (seed 13),
+outside CI.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN
