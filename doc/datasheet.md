@@ -238,17 +238,21 @@ dividers stop. A system that must detect a missing reference watches LOCK.
 |---|---|---|---|---|---|---|
 | Reset overlap (ps) | at least 30, at most 50 at tt | 41.6 | 55.4 | 42.8 | 34.1 | 43.4 |
 | Lock window, REF and FB (ps) | 200 to 800 | 374 | 529 | 379 | 266 | 388 |
-| Pump mismatch, 0.40 to 0.56 V (%) | at most 2 | 0.009 | 0.63 | 0.035 | 0.006 | 0.73 |
+| Pump mismatch, 0.40 to 0.56 V, nominal devices (%) | printed | 0.016 | 0.63 | 0.048 | 0.006 | 0.73 |
+| Pump mismatch, worst of 20 seeded samples (%) | at most 2 | 135 | 112 | 148 | 154 | 117 |
 | Regulator phase margin (degrees) | at least 60 | 80.0 | 91.2 | 76.5 | 65.9 | 85.3 |
 | Regulator output noise (nV/rtHz) | at most 3 | 2.16 | 2.60 | 2.09 | 1.63 | 2.44 |
 | Regulator unity-gain bandwidth (MHz) | printed | 289 | 66.5 | 166 | 692 | 187 |
-| Preset sag while charging the filter (mV) | at most 10 | 0.48 | 1.86 | 0.54 | 0.16 | 0.43 |
-| Preset settling to 2 mV (ns) | at most 116 | 4.95 | 7.65 | 6.00 | 3.80 | 4.71 |
+| Preset sag while charging the filter (mV) | at most 10 | 0.49 | 1.99 | 0.53 | 0.16 | 0.46 |
+| Preset settling to 2 mV (ns) | at most 116 | 3.60 | 5.47 | 5.51 | 1.61 | 3.21 |
+| Preset buffer offset, fitted 3 sigma of 20 seeded samples (mV) | at most 42 | 61.4 | 59.9 | 62.1 | 62.5 | 62.1 |
+| Preset buffer offset, worst of 20 seeded samples (mV) | printed | 31.5 | 30.5 | 32.7 | 32.4 | 30.0 |
+| Preset samples that never start | 0 | 0 | 0 | 0 | 0 | 0 |
 
-(pump, regulator and preset-reference benches, `signoff sim` at each corner on the circuits of
-commit 7ca5a41; the pump row again on the pump of commit 7697a16, which read the same to the
-figures shown; the phase detector's rows on the reset delay of commit f6d489b, with the analog
-top's wires on fb, up, dn, upb and dnb in its bench; schematic.) The reset overlap's upper bound
+(regulator rows from `signoff sim` at each corner on the circuits of commit 7ca5a41; pump and
+preset-reference rows from the CI run of commit 8ce5bc6; the phase detector's rows on the reset
+delay of commit f6d489b, with the analog top's wires on fb, up, dn, upb and dnb in its bench;
+schematic.) The reset overlap's upper bound
 is held at tt, where the plan sets its target; ss reads 55 ps. The reset delay is two wide
 long-channel slvt inverters, whose own gate load sets the delay, so doubling every wire adds
 4.5 ps at tt where single-fin stages had added 13.4 ps. The pump and preset-reference benches
@@ -256,6 +260,21 @@ carry the top's wires on the same nets; the wire-load table below holds their fi
 step, before the first search race 29 cycles after reset. The regulator's bandwidth is 66.5 MHz at
 ss, under the 150 MHz first planned: a faster regulator lost its phase margin at ff, so the loop
 and the model take the pole that the model's fit measures at the loop's load at each corner.
+
+The pump and the preset reference are also run on 20 seeded mismatch samples at every corner,
+with a 10 mV threshold offset drawn for every transistor of the cell (seeds 1 to 20). The pump
+misses its 2% by far: its replica and main current sources run in weak inversion at 2 to 2.7% of
+current per mV of threshold, so each device's own draw gives a 46% sigma, and sample 13 reads 112
+to 154%. Fins do not narrow the specification's offset, and the supply leaves no headroom for
+strong inversion or degeneration, so the pump needs its UP and DN sources compared directly
+(both steer into the park node while idle, so a loop could null park's net current) or an UP/DN
+trim. With sample 13 at tt the loop's static phase offset is about -220 ps and the model's error
+from 0.8 ns does not enter the lock window, so the loop with that sample has not been run to lock
+(`make spur-sample`). The preset buffer's fitted 3-sigma offset is 60 to 63 mV, above the 42 mV
+planned from its input pair alone, because the load mirror adds about 8.5 mV a device. The logic
+testbench locks from reset with the buffer offset by plus and minus 65 mV at every corner's
+parameters. A sample whose operating point is not found (seed 12 at ff) is powered up for 300 ns
+instead, and every sample started.
 
 ## Bank sizing
 
