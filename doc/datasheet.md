@@ -214,6 +214,17 @@ The watch needs fb. A reference lost while the dividers are held (the first 6 cy
 search step, the bias start, SETTLE) is not flagged until fb runs again, but the pump is off
 and the clock gate is closed in all of those states.
 
+The watch normally parks the loop after vctrl has fallen at most about 30 mV, but the parked
+bench also takes vctrl all the way to the pump's floor on transistors (regulator, ring with its
+bank at the locked code, output buffer, prescaler and counter at N = 20, at ss_cold and ff_hot).
+The pump with DN held on pulls vctrl to 0 V, and the regulator, which only sources current,
+leaves vreg near 0.17 V there. On a fall from 0.40 V to the floor at 20 V/us and back, every FB
+period held 20 ring cycles (longest FB gap 12.5 ns at ss_cold). With vctrl held at the floor for
+400 ns the ring ran at 39 MHz (ss_cold) and 528 MHz (ff_hot), and every prescaler period held 4
+ring cycles. At ss_cold vreg was still falling at the end of the hold, so the FB period there,
+0.52 to about 1.3 us, is not settled (pending list). (parked bench, CI run of commit 8ce5bc6,
+schematic.)
+
 A reference absent from power-up is not flagged. The reset is released on a reference edge, so
 every flop stays in reset: the dividers are held, the pump is off, LOCK is low, CLKOUT is gated
 and err stays low, while the ring runs on the preset code. The watch counts fb, which the held
