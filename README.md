@@ -29,22 +29,22 @@ Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
 
 | Figure | Specification | Value, worst corner | Run and source |
 |---|---|---|---|
-| Lowest frequency, code 16 at 0.40 V | at most 4.0 GHz | 2.67 GHz (ff_hot, seed 1) | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
-| Highest frequency, code 0 at 0.56 V | at least 6.0 GHz | 7.63 GHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
-| Band overlap, least | at least 25% | 58.8% (ss) | oscillator bench, nominal, schematic, CI run of commit ee9c7a9 |
-| Smallest band step | at least 1 MHz | 77.1 MHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
-| Step ratio to the neighbours' mean | 0.5 to 1.5 | 0.939 to 1.015 | oscillator bench with four mismatch samples, schematic, CI run of commit ee9c7a9 |
-| Divider count over the bank's reach | no miscount | 0 at every corner, clocked from 0.99 GHz (ss_cold) up to 18.1 GHz (ff) | divider bench, schematic, CI run of commit ee9c7a9 |
-| Lock from reset, search and calibration included | at most 3 us | 2.19 us (ss, ss_cold) | model bench, model, CI run of commit ee9c7a9 |
-| Bandwidth after gain trim, 5 GHz | 8 to 12 MHz | 9.81 (ff) to 10.89 MHz (ss) | model bench, model, CI run of commit ee9c7a9 |
-| Peaking after gain trim, 5 GHz | at most 1.5 dB | 0.87 dB (ff) | model bench, model, CI run of commit ee9c7a9 |
-| Lock at 5 GHz on transistors | locks and holds | locked at all five corners: at tt from 0.8 ns out, LOCK at cycle 40 and held; residual against the model within 2.8 ps and drifting at most 3.7 ps over R1 C1 (ff), bound 6.5 ps | loop bench, schematic and model, commit ee9c7a9 |
-| Reference spur | at most -35 dBc | -47.6 dBc (tt, nine cycles after LOCK) | loop bench, last eight reference cycles, schematic, commit ee9c7a9 |
-| Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic, commit ee9c7a9 |
-| Model against transistors on a phase step | at most 20% | 6.0% (ff) | loop bench, model and schematic, commit ee9c7a9 |
-| Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus, RTL), CI run of commit f3b8bb5 |
-| Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model, CI run of commit f3b8bb5 |
-| Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.75 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise, schematic, CI run of commit ee9c7a9; the ring's noise model is still under review |
+| Lowest frequency, code 16 at 0.40 V | at most 4.0 GHz | 2.67 GHz (ff_hot, seed 1) | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
+| Highest frequency, code 0 at 0.56 V | at least 6.0 GHz | 7.63 GHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
+| Band overlap, least | at least 25% | 58.8% (ss) | oscillator bench, nominal, schematic, CI run of commit 8ce5bc6 |
+| Smallest band step | at least 1 MHz | 77.1 MHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
+| Step ratio to the neighbours' mean | 0.5 to 1.5 | 0.939 to 1.015 | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
+| Divider count over the bank's reach | no miscount | 0 at every corner, clocked from 0.99 GHz (ss_cold) up to 18.1 GHz (ff) | divider bench, schematic, CI run of commit 8ce5bc6 |
+| Lock from reset, search and calibration included | at most 3 us | 2.19 us (ss, ss_cold) | model bench, model, CI run of commit 8ce5bc6 |
+| Bandwidth after gain trim, 5 GHz | 8 to 12 MHz | 9.81 (ff) to 10.89 MHz (ss) | model bench, model, CI run of commit 8ce5bc6 |
+| Peaking after gain trim, 5 GHz | at most 1.5 dB | 0.87 dB (ff) | model bench, model, CI run of commit 8ce5bc6 |
+| Lock at 5 GHz on transistors | locks and holds | locked at all five corners: at tt from 0.8 ns out, LOCK at cycle 40 and held; residual against the model within 2.8 ps and drifting at most 3.7 ps over R1 C1 (ff), bound 6.5 ps | loop bench, schematic and model, CI run of commit 8ce5bc6 |
+| Reference spur | at most -35 dBc | -47.6 dBc (tt, nine cycles after LOCK) | loop bench, last eight reference cycles, schematic, CI run of commit 8ce5bc6 |
+| Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic, CI run of commit 8ce5bc6 |
+| Model against transistors on a phase step | at most 20% | 6.0% (ff) | loop bench, model and schematic, CI run of commit 8ce5bc6 |
+| Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus, RTL), CI run of commit 8ce5bc6 |
+| Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model, CI run of commit 8ce5bc6 |
+| Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.67 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise on the sampled loop, schematic, CI run of commit 8ce5bc6 |
 | Logic flow slack and violations | none | not built | OpenROAD flow |
 
 The oscillator, divider, model, loop and budget figures come from `signoff sim` of each bench at
@@ -65,7 +65,9 @@ target. From 0.8 ns of phase error, outside the 374 ps lock window, the error en
 at cycle 5, LOCK rose at cycle 40 and held to the end, no FB edge slipped, and over the last 24
 cycles the transistors' phase error stayed 2.8 ps from the model's, started from the same code,
 trim, phase error and frequency error, with no trend (0.08 ps over one R1 C1). The last eight
-cycles gave -47.6 dBc of spur and 3.29 mA from the 0.7 V supply (2.30 mW).
+cycles gave -47.6 dBc of spur and 3.29 mA from the 0.7 V supply (2.30 mW). The CI run of commit
+8ce5bc6, with LOCK from one flop and the loop deck's vntol at 100 uV, read the same at every
+corner but for the residual at tt (-2.81 ps, drifting 0.11 ps) and at ff (-1.53 ps).
 
 ![Lock transient at tt](doc/lock_transient.png)
 

@@ -460,16 +460,16 @@ the residual read as a creep; at 3 ps and 2 ps the gate moves the oscillator dec
 
 | Corner | Code | Trim | Gain (GHz/V) | Lock voltage (V) | Start error (ps) | Start error (ppm) | Window entry (cycle) | LOCK (cycle) | LOCK held (cycles) | FB slips | Residual mean (ps) | Residual drift over R1 C1 (ps) | Bound (ps) | Locked | Spur (dBc) | Power (mW) | Model error (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 40 | 17.55 | 0.49291 | 798 | -64 | 5 | 40 | 9 | 0 | -2.78 | 0.08 | 12.98 | yes | -47.6 | 2.30 | 1.8 | 38.1 |
-| ss | 2 | 52 | 13.58 | 0.50483 | 150 | 4 | 0 | 34 | 10 | 0 | -0.66 | 0.18 | 6.50 | yes | -69.3 | 1.86 | 5.2 | 34.2 |
-| ss_cold | 3 | 38 | 18.29 | 0.51101 | 150 | -55 | 0 | 34 | 10 | 0 | -2.53 | 1.89 | 6.50 | yes | -66.4 | 1.94 | 4.0 | 34.4 |
-| ff | 11 | 36 | 19.37 | 0.49283 | 150 | -85 | 0 | 34 | 10 | 0 | -1.51 | 3.65 | 6.50 | yes | -58.9 | 3.08 | 6.0 | 36.7 |
-| ff_hot | 9 | 49 | 14.50 | 0.48482 | 150 | -56 | 0 | 34 | 10 | 0 | -1.41 | -0.43 | 6.50 | yes | -61.4 | 2.98 | 4.6 | 35.1 |
+| tt | 5 | 40 | 17.55 | 0.49291 | 798 | -68 | 5 | 40 | 9 | 0 | -2.81 | 0.11 | 12.98 | yes | -47.6 | 2.30 | 1.8 | 34.5 |
+| ss | 2 | 52 | 13.58 | 0.50483 | 150 | 4 | 0 | 34 | 10 | 0 | -0.66 | 0.12 | 6.50 | yes | -69.3 | 1.86 | 5.2 | 30.2 |
+| ss_cold | 3 | 38 | 18.29 | 0.51101 | 150 | -54 | 0 | 34 | 10 | 0 | -2.53 | 1.88 | 6.50 | yes | -67.9 | 1.94 | 4.0 | 31.5 |
+| ff | 11 | 36 | 19.37 | 0.49283 | 150 | -90 | 0 | 34 | 10 | 0 | -1.53 | 3.65 | 6.50 | yes | -58.6 | 3.08 | 6.0 | 35.3 |
+| ff_hot | 9 | 49 | 14.50 | 0.48482 | 150 | -56 | 0 | 34 | 10 | 0 | -1.40 | -0.42 | 6.50 | yes | -61.5 | 2.99 | 4.6 | 34.1 |
 
-(loop bench, `signoff sim ... loop` at each corner on commit ee9c7a9, run five at a time on this
-machine; schematic, and the model error and the residual against the model fitted and run in the
-same bench. The CI run of the same commit on a clean clone printed the same figures to the last
-digit shown.) Gain is the transistors' at the code and the model's lock voltage (code_check), by
+(loop bench, in the CI run of commit 8ce5bc6 on a clean clone, every corner; schematic, and the
+model error and the residual against the model fitted and run in the same bench. That run has
+LOCK from one flop and the deck's vntol at 100 uV; the runs of commit ee9c7a9 before them read the
+same LOCK cycles, and residuals and spurs within 0.03 ps and 1.5 dB.) Gain is the transistors' at the code and the model's lock voltage (code_check), by
 which the filter is moved. The start errors are the phase error at the pump's first edge and the
 ring's frequency error over the last two FB periods before it. LOCK is counted in reference cycles
 from the pump's enable; at tt, where the run starts 0.8 ns out, the error enters the lock window
@@ -549,11 +549,12 @@ corner in this order:
 | ff | 9.74 | 10.88 | 0.86 | 342 | 0.87 +- 0.07 | 1.172 | -167.78 | -166.27 | -165.98 |
 | ff_hot | 10.23 | 11.56 | 0.85 | 125 | 0.86 +- 0.08 | 1.033 | -165.23 | -163.95 | -164.36 |
 
-(budget bench, in the CI run of commit 7da9ba7 on a clean clone, every corner; the ring,
+(budget bench, in the CI runs of commits 7da9ba7 and 8ce5bc6 on clean clones, every corner,
+identical to the digits shown; the ring,
 regulator, pump and edges simulated on transistors, schematic, and the loop from the model fitted
 in the same run. The code and trim are those of the logic's search and calibration on that model
 at N = 20, the rule that the loop bench follows; Kvco is the model's at that code, and the bench
-also prints the transistors' gain there and the difference. 8.4 to 9.0 CPU-minutes a corner, of
+also prints the transistors' gain there and the difference. 7.9 to 9.0 CPU-minutes a corner, of
 which the calibration takes 1.6 to 2.0.) Each source's column is its jitter alone; the total adds
 them in power. The worst corner is ss at 1.67 ps against the specification's 5 ps, and the stretch
 row's 4 ps is met as well.
