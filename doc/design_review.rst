@@ -387,7 +387,8 @@ will carry it.
        CPU-minutes a corner in its closed run alone (44 to 49 reference cycles at a 3 ps step), and
        32 to 36 in all, so the whole is over 150 CPU-minutes. Unmet.
      - .ci/run prints the whole CPU: 315 CPU-minutes in the CI run of commit ee9c7a9, 169 of them
-       in the loop bench (README). A profile of the closed run at tt puts about 75% of its CPU in
+       in the loop bench, and 332 in that of commit 8ce5bc6, 166 in the loop bench, after the
+       budget's calibration and the parked-ring run were added (README). A profile of the closed run at tt puts about 75% of its CPU in
        the BSIM-CMG evaluation of its 644 transistors (3.6 Newton iterations a time point at the
        3 ps cap) and 0.1% in the co-simulation; of the simulator's options only vntol=1e-4 cut it
        (4.2% fewer Newton iterations, every cycle's phase error unchanged to 0.1 ps), and the deck

@@ -84,10 +84,11 @@ Two commands do all the set-up from a fresh clone:
 | `make check` | the unit tests, `signoff run signoff/shortringclock.toml` (every bench at every corner, the logic testbenches and the planted faults), and a table of every run's CPU and wall time |
 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it. It prints
-its wall time and its whole CPU: on a clean clone of commit ee9c7a9 with an empty HOME, on this
-machine's eight cores, 62 min 27 s and 315 CPU-minutes, of which the loop bench took 169 (32 to
-36 a corner), the oscillator bench 38, the budget 29, the divider 21 and its fault's rerun 24; on
-commit f3b8bb5, 56 min 41 s and 291 CPU-minutes.
+its wall time and its whole CPU: on a clean clone of commit 8ce5bc6 with an empty HOME, on this
+machine's eight cores, 69 min 27 s and 332 CPU-minutes, of which the loop bench took 166 (30 to
+35 a corner), the budget 41, the oscillator bench 33, the parked-ring run 20, the divider 18 and
+its fault's rerun 19; on commits ee9c7a9 and f3b8bb5, before the budget's calibration and the
+parked-ring run, 315 and 291 CPU-minutes.
 That is over the 150 CPU-minutes within which a 2-core machine would finish well inside CI's
 120 minutes; the loop's proof of lock at five corners alone is over it. Block
 benches run one at a time with `make pfd`, `make cp`, `make reg`, `make vref`, `make bands` and
