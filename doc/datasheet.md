@@ -404,7 +404,7 @@ above and below every band and between code 0 at vsearch and at vtop, a calibrat
 succeed, writes that must and must not restart, loss of lock by forced misses with the clock gate
 checked against target, steady offsets of plus and minus 0.2, 0.5 and 3 ns, a restart and the
 256-cycle time-out on the edge of a lock verdict, and a preset-buffer offset of plus and minus
-42 mV. The lost-reference, miss, buffer-offset and N = 16 and 24 cases run on all five corners'
+42 and 65 mV. The lost-reference, miss, buffer-offset and N = 16 and 24 cases run on all five corners'
 parameter files. Every case counts CLKOUT edges at the model's output while LOCK is low. The
 reset test (tb/reset_tb.sv) checks that no output is unknown after reset, that the loop locks 520
 cycles after release, that a second reset clears LOCK, holds the dividers and stops the pump, and
@@ -657,7 +657,10 @@ runs overran their 23 minutes with eight runs on the machine; rerun three at a t
 finished in 22 to 23 minutes, and ss at twice the load and ff at both loads did not. The cells
 marked (a) come from the same script's run on the circuits of commit b9c0fd8, whose reset delay
 was the earlier single-fin pair; CI runs the loop bench at every corner at the estimated load with
-three times its minutes.)
+three times its minutes.) The table predates the seeded samples: its pump_mismatch row is the nominal
+pump's, and the rows added since (the pump's and the buffer's samples, buffer_start, the parked
+ring's rows, ring_calibration and ring_fom_margin) have not been run at twice the wire load; make
+wires2x lists them.
 
 Every row that could be run holds at twice the wire load. Two lose more than a tenth of their
 margin: the reset overlap's ceiling at tt (41.6 to 46.1 ps against 50 ps), which held only after
