@@ -21,15 +21,14 @@ WINDOW_MV = tuple(range(400, 561, 20))
 # chi-squared with 19 degrees of freedom), and each costs two operating points by gmin stepping.
 SEEDS = tuple(range(1, 21))
 
-# The nominal copy of the sample deck must read the nominal deck's mismatch to this, in %. Both
+# The nominal cell in the sample deck must read the nominal deck's mismatch to this, in %. Both
 # solve to the default reltol, which allows 0.1% on each current.
 AGREEMENT_PCT = 0.05
 
 
 def nominal_deck():
     """benches/cp.sp with the models, corner and cells included after its title line."""
-    title, _, body = DECK.read_text().partition("\n")
-    return f"{title}\n{spice.preamble()}{body}"
+    return spice.included(DECK)
 
 
 def sample_deck(cells, subcircuit):
@@ -148,7 +147,7 @@ def main():
         raise spice.SimulationError("the nominal deck printed no cp_mismatch_pct")
     spent = spice.cpu_seconds()
 
-    # samples, and an unsampled copy that must read as the nominal deck does
+    # samples, and the nominal cell in the sample deck, which must read as the nominal deck does
     text, counts = mismatch.copies(netlist, CELL, SEEDS, corner["sigma_vt"], corner["sigma_cu"])
     cells = folder / "cp_samples.spice"
     cells.write_text(text)
@@ -158,7 +157,7 @@ def main():
     check = float(np.max(np.abs(signed[NOMINAL])))
     if abs(check - nominal["cp_mismatch_pct"]) > AGREEMENT_PCT:
         raise spice.SimulationError(
-            f"the sample deck's nominal copy reads {check:.4f} %, the nominal deck {nominal['cp_mismatch_pct']:.4f} %")
+            f"the sample deck's nominal cell reads {check:.4f} %, the nominal deck {nominal['cp_mismatch_pct']:.4f} %")
     sampled = {name: values for name, values in signed.items() if name != NOMINAL}
     label, figure, three_sigma = worst(sampled)
 

@@ -64,6 +64,12 @@ def preamble():
     return f".include {header}\n.include {netlist}\n"
 
 
+def included(path):
+    """A deck file with the models, corner and cells included after its title line."""
+    title, _, body = pathlib.Path(path).read_text().partition("\n")
+    return f"{title}\n{preamble()}{body}"
+
+
 def circuit(name):
     """A level above the leaf cells (pll.sp), which signoff does not hand over."""
     return f".include {ROOT / 'circuits' / name}\n"

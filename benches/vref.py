@@ -33,8 +33,7 @@ POWER_UP = 300e-9
 
 def nominal_deck():
     """benches/vref.sp with the models, corner and cells included after its title line."""
-    title, _, body = DECK.read_text().partition("\n")
-    return f"{title}\n{spice.preamble()}{body}"
+    return spice.included(DECK)
 
 
 def sample_deck(cells, subcircuit, operating=None, power_up=None):
@@ -168,7 +167,7 @@ def main():
         raise spice.SimulationError("the nominal deck printed no vctrl_final_error_mv")
     spent = spice.cpu_seconds()
 
-    # samples, and an unsampled copy that must read as the nominal deck does
+    # samples, and the nominal cell in the sample deck, which must read as the nominal deck does
     text, counts = mismatch.copies(netlist, CELL, SEEDS, corner["sigma_vt"], corner["sigma_cu"])
     cells = folder / "vref_samples.spice"
     cells.write_text(text)
