@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop spur-sample bands divider pfd cp reg vref model model-params budget wires2x crossings
+.PHONY: check test logic loop spur-sample bands divider pfd cp reg vref model model-params budget wires2x crossings datasheet record
 
 # the cost table and the pending list are printed whatever the verdict, and the verdict's status
 # is kept
@@ -70,3 +70,13 @@ crossings:
 	  $(SIM) $$bench --corner ff --at rscale=1.15 --at cscale=1.15 -j 1 --out build/crossings/$${bench}_ff_passives_high || failed=1; \
 	done; \
 	exit $$failed
+
+# the datasheet and its plots from the committed record of a CI run; it stops if the record's
+# commit differs from the checkout in anything that a bench runs
+datasheet:
+	$(PYTHON) doc/plots.py doc/record/spec
+	$(PYTHON) doc/datasheet.py
+
+# after .ci/run on a clean clone: copy its figures into doc/record (CI_LOG is the run's output)
+record:
+	$(PYTHON) doc/datasheet.py --save build/signoff/shortringclock --ci-log $(CI_LOG)

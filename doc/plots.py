@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Plots for the datasheet, from a sign-off run's folders.
 
-    python3 doc/plots.py BUILD_SPEC_FOLDER [PLOT ...]
+    python3 doc/plots.py SPEC_FOLDER [PLOT ...]
 
-BUILD_SPEC_FOLDER is build/signoff/shortringclock/spec (or a signoff sim folder with the same
-layout). Writes doc/tuning_curves.png from bands/tt/bands.csv, doc/lock_transient.png from
+SPEC_FOLDER is doc/record/spec (the record that the datasheet is built from),
+build/signoff/shortringclock/spec, or a signoff sim folder with the same layout. Writes doc/tuning_curves.png from bands/tt/bands.csv, doc/lock_transient.png from
 the loop bench's tracks of the transistors and the model at tt (tracks.csv), and
 doc/phase_noise.png from the noise budget's spectra at its worst corner. PLOT names some of
 tuning_curves, lock_transient and phase_noise; without it all three are drawn. The PNGs are
@@ -31,6 +31,8 @@ def tuning_curves(spec):
         raise SystemExit(f"{path} is empty")
     curves = {}
     for row in rows:
+        if row.get("sample", "nominal") != "nominal":
+            continue
         curves.setdefault(int(row["code"]), []).append((float(row["vctrl"]), float(row["f_ghz"])))
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     for code, points in sorted(curves.items()):
@@ -70,7 +72,8 @@ def lock_transient(spec):
     top.axhline(0, color="grey", lw=0.5)
     top.legend(fontsize=7)
     top.set_ylabel("FB - REF (ps)")
-    top.set_title("Whole loop from 0.8 ns of phase error, tt (schematic and model)", fontsize=9)
+    top.set_title("Lock transient at tt from 0.8 ns of phase error\n(transistors, schematic, and the model)",
+                  fontsize=9)
     bottom.plot([int(cycle) for cycle, _ in vctrl], [1e3 * float(volts) for _, volts in vctrl],
                 marker=".", lw=0.8)
     bottom.set_xlabel("reference cycle after the pump's enable")
@@ -104,7 +107,7 @@ def phase_noise(spec):
     axes.set_ylim(-170, -70)
     axes.set_xlabel("offset from 5 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, {corner}, {runs[corner]:.2f} ps rms "
+    axes.set_title(f"Phase noise by source at {corner}, {runs[corner]:.2f} ps rms\n"
                    "(noise-budget estimate, schematic)", fontsize=8)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=6, ncol=3)

@@ -1,0 +1,1 @@
+{{value loop.jitter_ps tt .2f}}
