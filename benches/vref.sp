@@ -2,8 +2,10 @@ preset reference: start-up, taps, precharge of the discharged filter, leakage wi
 * The kit's devices hold too little charge to reach the default chgtol, so without a tighter one
 * every step is the largest step. With it the steps follow the start-up and the edges, and the
 * tight trtol keeps them small enough when the replica starts, where a 200 ps step with trtol=3
-* stalls on ibias at tt.
-.options method=trap chgtol=1e-18 trtol=1
+* stalls on ibias at tt. For some buffer sizes the first operating point of the five copies
+* failed on ibias at ss_cold or at ff with passives high, and converged with more than the default
+* 100 iterations. itl1 moved no figure of the decks that had converged without it.
+.options method=trap chgtol=1e-18 trtol=1 itl1=500
 .param tedge=20p
 
 * supplies and bias, one ibias for each copy
