@@ -106,18 +106,33 @@ Cw_en en vss {wire_c}
 Cw_bgate bgate vss {wire_c}
 
 * buffer ota, vctrl on the diode side
+* The pair and the loads are two instances a side, so that their doubled area shows in the
+* mismatch samples, which draw the same threshold offset for a device of any size. Each load's
+* resistor cuts its share of the offset to about a quarter of an input device's.
 Ntail tail bgate vss vss nmos_slvt l=40n nfin=120 $ 300 ua sets the slew into the miller cap
-Nsense mirror vctrl tail vss nmos_rvt l=40n nfin=120 $ rvt drops the tail, so the pair keeps its gain with 0.665 v
-Nref gate vsearch tail vss nmos_rvt l=40n nfin=120
-Nload mirror mirror vdd vdd pmos_slvt l=40n nfin=150 $ sized so the drive gate rests near the mirror level while the filter charges
-Nout gate mirror vdd vdd pmos_slvt l=40n nfin=150
+Nsense1 mirror vctrl tail vss nmos_rvt l=40n nfin=120 $ rvt drops the tail, so the pair keeps its gain with 0.665 v
+Nsense2 mirror vctrl tail vss nmos_rvt l=40n nfin=120
+Nref1 gate vsearch tail vss nmos_rvt l=40n nfin=120
+Nref2 gate vsearch tail vss nmos_rvt l=40n nfin=120
+Nload1 mirror mirror loadtop1 vdd pmos_slvt l=40n nfin=150 $ with its resistor, sized so the drive gate rests near the mirror level while the filter charges
+Nload2 mirror mirror loadtop2 vdd pmos_slvt l=40n nfin=150
+Nout1 gate mirror outtop1 vdd pmos_slvt l=40n nfin=150
+Nout2 gate mirror outtop2 vdd pmos_slvt l=40n nfin=150
+Rload1 vdd loadtop1 {1300*rscale}
+Rload2 vdd loadtop2 {1300*rscale}
+Rout1 vdd outtop1 {1300*rscale}
+Rout2 vdd outtop2 {1300*rscale}
 Cw_tail tail vss {wire_c}
 Cw_mirror mirror vss {wire_c}
 Cw_gate gate vss {wire_c}
+Cw_loadtop1 loadtop1 vss {wire_c}
+Cw_loadtop2 loadtop2 vss {wire_c}
+Cw_outtop1 outtop1 vss {wire_c}
+Cw_outtop2 outtop2 vss {wire_c}
 
 * output stage, off and stacked while pre_en is low
 Nheader source pre_enb vdd vdd pmos_rvt l=40n nfin=400 $ rvt and long to block leakage, wide since its drop degenerates the drive
-Ndrive vctrl gate source vdd pmos_slvt l=20n nfin=1200 $ carries the sink plus the charging current of the filter
+Ndrive vctrl gate source vdd pmos_lvt l=20n nfin=1200 $ carries the sink plus the charging current of the filter, lvt to rest at the degenerated mirror's level
 Nsink vctrl bgate foot vss nmos_slvt l=40n nfin=400 $ 1 ma narrows the drive current range, and its leakage offsets the header's
 Nfoot foot en vss vss nmos_rvt l=20n nfin=520
 Rzero zmid comp {120*rscale}
