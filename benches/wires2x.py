@@ -38,8 +38,8 @@ CHECKS = [
     ("regulator_phase_margin", "ff"),  # 65.9 deg
     ("regulator_noise", "ss"),  # 2.6 nV/rtHz
     ("preset_sag", "ss"),  # 1.863 mV
-    ("preset_settle", "ss"),  # 7.652 ns
-    ("buffer_offset", "ff"),  # 62.5 mV fitted 3 sigma, the widest of the CI run of 7da9ba7 and a later ff run
+    ("preset_settle", "ss_cold"),  # 5.64 ns with the two-instance buffer of 0967be9
+    ("buffer_offset", "ff_hot"),  # 31.67 mV fitted 3 sigma, the widest corner on 0967be9
     ("buffer_start", "ff"),  # the corner where a sample needed a power-up
 
     # oscillator
