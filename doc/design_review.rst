@@ -110,9 +110,9 @@ will carry it.
      - The preset-reference bench prints vctrl less vsearch with the filter attached at every
        corner, and solves the buffer's operating point on 20 seeded samples (delvtrand on every
        transistor of the reference cell). The row buffer_offset holds the fitted 3-sigma offset
-       to the plan's 42 mV and misses it (61 to 62 mV at tt, ss_cold and ff_hot, pending; worst
-       sample 30 to 33 mV): the load mirror adds about 8.5 mV sigma a device beside the input
-       pair. The logic testbench runs the search and lock from reset with a buffer offset of plus
+       to the plan's 42 mV and meets it (30.6 to 31.7 mV at every corner and both passive
+       crossings, vref bench on commit 0967be9, schematic; worst sample 15 to 17.5 mV), with two
+       input and two degenerated load devices a side. The logic testbench runs the search and lock from reset with a buffer offset of plus
        and minus 42 and 65 mV on every corner's model parameters, and locks in each.
    * - S1
      - With the loop locked and REF stopped, lock_detect and the sequencer see no edge, so LOCK and
@@ -139,8 +139,8 @@ will carry it.
      - The preset buffer must hold vctrl within 10 mV while sourcing 0.3 mA, and pre_en stays high
        until release.
      - The preset-reference bench charges the filter from 0 V and prints the sag and the settling
-       time, held by the rows preset_sag and preset_settle at every corner (worst 1.86 mV and 7.7 ns, at
-       ss). The sequencer keeps pre_en high until release.
+       time, held by the rows preset_sag and preset_settle at every corner (worst 1.61 mV at ss and 5.64 ns
+       at ss_cold, and 94.2 ns at ss with passives low, vref bench on commit 0967be9, schematic). The sequencer keeps pre_en high until release.
    * - R11
      - The two-run form's transistor run starts off frequency (2.5% slow at ss_cold, 1% at tt),
        because charge is shared at power-up into nodes that start at zero, so no corner locks.
