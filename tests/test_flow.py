@@ -19,7 +19,7 @@ def test_met_corner_gives_slack_in_ns():
 def test_negative_slack_and_antenna_are_read_as_misses():
     setup, hold, antenna = logic_flow.judged((CASES / "flow_judge_negative.log").read_text())
     assert setup == pytest.approx(-0.1354)
-    assert hold > 0
+    assert hold == pytest.approx(-0.0052)
     assert antenna == 1
 
 
