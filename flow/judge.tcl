@@ -1,3 +1,4 @@
+# the kit's Liberty has timing groups on output ports, which the platform hides the same way
 suppress_message STA 1212
 
 foreach library $::env(JUDGE_LIBS) {
