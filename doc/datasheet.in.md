@@ -579,13 +579,35 @@ then counted correctly.
 
 ## Logic flow
 
-The logic goes through the kit's stock OpenROAD flow (flow/), run by the flow bench in CI.
+The logic is placed and routed by the kit's stock OpenROAD flow through one script,
+flow/logic_flow.py, which the flow bench runs. Yosys reads rtl/*.sv with its built-in slang
+frontend and maps it to lvt cells on the slow Liberty. The flow repairs timing at the slow and
+fast corners and routes on M2 to M7. The routed layout and its extracted parasitics are then timed
+in OpenROAD with one Liberty corner loaded at a time and a 5% derate, early and late.
+
+| Clock | Period (ps) | Rate it covers |
+|---|---|---|
+| ref_clk, ref_late | 4000 | REF at 250 MHz and its copy through the lock window's delay |
+| fb, fb_late | 1000 | the fastest FB of the search, 866 MHz (code 0 on vtop, ff_hot, N = 16) |
+| clk4 | 430 | the fastest count of the calibration, 2.3 GHz at vhi on a band found with the preset buffer 65 mV low (ff) |
+
+| Crossing | Bound (ps) | Scheme |
+|---|---|---|
+| ref_clk to clk4 | 430 | two-flop window synchroniser |
+| clk4 to ref_clk | 4000 | count read four REF cycles after the window closes, when it is static |
+| ref_clk to fb, fb_late, ref_late | 1000 | Gray-coded reference count |
+| fb, fb_late, ref_late to ref_clk | 1000 | Gray-coded edge counts, and two-flop synchronisers for lost, up and dn |
+| fb to the outputs | 2000 | the lost-reference overrides, within the outputs' budget |
+
+Each crossing is a maximum delay that ignores clock latency, with no hold check. rst_n is released
+through the two-flop reset synchroniser and is a false path.
 
 {{flow}}
 
-(flow bench, {{run}}; the routed layout, timed with one Liberty corner loaded at a time.) The
-flow's own `make lvs` fails as installed, so no layout-versus-schematic result of the logic is
-claimed.
+(flow bench, {{run}}, layout.) The flow's own `make lvs` fails as installed and is not run, so the
+routed logic has no LVS, and the router's DRC and the antenna check are its only layout checks.
+The plot below is drawn by flow/plot_layout.py from the flow bench's layout, and is not redrawn
+by `make datasheet`.
 
 ![Routed logic](logic_layout.png)
 

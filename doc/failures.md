@@ -396,6 +396,14 @@ bench counts CLKOUT edges at the model's output while LOCK is low.
 reset test, so its lock and second-reset checks could fail unseen. Their counts now go into the
 bench's totals.
 
+**The fast count missed its period in the flow.** In rvt cells the ten-bit count on clk4 was a
+ripple chain of the kit's half adders, and the flow's final report read -400 ps of setup slack with
+clk4 at 250 ps (slow corner, layout, stock flow on the logic of commit 2723a0e). With the adders
+built from gates and clk4 at 400 ps it still read -135 ps. clk4 is now the constraints' first
+clock, so that synthesis targets it, the adders are built from gates, and the logic is mapped to
+lvt cells. At 430 ps, the fastest count of the calibration, the slack reads +19.3 ps at the slow
+corner (flow bench on commit 20cfe3c, layout). slvt cells gave +40.6 ps at more power.
+
 ## Noise budget, wire load and crossings
 
 **The phase detector bench lacked the top's wire loads.** The analog top puts a wire on fb, up,
