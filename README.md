@@ -54,6 +54,19 @@ the wire-load table and the crossings at every corner. Power is
 the supply current over the last eight reference cycles of the loop run; the logic, which runs in
 Icarus, is not in it.
 
+## Logic flow
+
+The logic is placed and routed by the kit's stock OpenROAD flow through one script,
+flow/logic_flow.py, which the flow bench runs in CI. Yosys reads rtl/*.sv with its built-in slang
+frontend and maps it to lvt cells. The routed layout and its extracted parasitics are timed in
+OpenROAD with one Liberty corner loaded at a time and a 5% derate, early and late, with REF at
+4000 ps, FB at 1000 ps and clk4 at 430 ps, and every crossing bounded by a maximum delay. The
+datasheet gives the clocks, the crossings, the cell count and the power. The flow's `make lvs`
+fails as installed and is not run, so the routed logic has no LVS, and the router's DRC and the
+antenna check are its only layout checks.
+
+![Routed logic](doc/logic_layout.png)
+
 ## Recorded runs
 
 The loop bench ran at all five corners with `signoff sim` on commit ee9c7a9, five at a time on
