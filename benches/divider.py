@@ -29,8 +29,9 @@ FLOATING_UNIT_DROP = 0.03
 # the regulator settles slowest at ss: 4 ns leaves the top reach within 0.02% of a 12 ns run,
 # and the bottom needs 6 ns to stay well inside the drift limit (0.014% against 0.05%)
 RING_SETTLE_NS = {"top": 4.0, "bottom": 6.0}
-# the lengths allow for rings slower than the slowest seen (7.9 GHz top at ss, 1.10 GHz bottom
-# at ss_cold)
+# a run ends on the clkdiv edge that completes its count, one more than the reach needs, and the
+# lengths only cap it for rings slower than the slowest seen (7.9 GHz top at ss, 1.10 GHz bottom at
+# ss_cold). A ring too slow for its count fails its run on the measure left undone.
 RING_CYCLES = 8
 RING_FLOOR_GHZ = {"top": 6.0, "bottom": 0.9}
 # the bottom ring stalled on ibias at 5 ps (ff with R and C at 1.15, code 16 at 0.40 V, at 253 ps)
@@ -94,7 +95,7 @@ def floating_units(code):
     return units
 
 
-def ring_deck(code, vctrl, settle_ns, floor_ghz, step_ps):
+def ring_deck(code, vctrl, settle_ns, floor_ghz, step_ps, vdd):
     rows, columns = spice.bank_levels(code)
     drivers = []
     for name, bits in (("row", rows), ("col", columns)):
@@ -141,7 +142,8 @@ cw_clkdiv clkdiv 0 {{wire_c}}
 .nodeset v(n1)={vctrl / 2} v(n2)={vctrl / 2} v(n3)={vctrl / 2} v(vreg)={vctrl}
 {presets}ikick 0 n1 pulse(0 200u 10p 5p 5p 20p)
 
-.options method=trap chgtol={CHGTOL:g}
+.options method=trap chgtol={CHGTOL:g} autostop
+.meas tran counted when v(clkdiv)={vdd / 2:.6g} rise={RING_CYCLES + 2} td={settle_ns:g}n
 .control
 set filetype=binary
 tran {step_ps}p {stop:.5g} 0 {step_ps}p
@@ -243,31 +245,44 @@ cw_clk4 clk4 0 {{wire_c}}
 cw_fb fb 0 {{wire_c}}
 
 .options klu method={method} chgtol={CHGTOL:g} vntol={VNTOL:g}
-.control
-set filetype=binary
-tran {FIRST_STEP_PS}p {stop:.5g} 0 {step:.4g}
-write divider.raw v(clk) v(fb) v(rst)
-.endc
+.save v(clk) v(fb) v(rst)
+.tran {FIRST_STEP_PS}p {stop:.5g} 0 {step:.4g}
 .end
 """
 
 
-def divider_run(name, ghz):
-    """One divider run; a trapezoidal run that stalls is run again with Gear's rule. Returns a
-    line that says so, or None."""
-    try:
-        spice.run(name, divider_deck(ghz))
-        return None
-    except spice.SimulationError as stall:
-        if STALL not in str(stall).lower():
-            raise
-    spice.run(name, divider_deck(ghz, method="gear"))
-    return f"{name}: the trapezoidal run stalled (timestep too small); rerun with Gear's rule"
+def divider_run(name, ghz, vdd):
+    """One divider run, watched as it streams and ended at its first miscount. A trapezoidal run
+    that stalls is run again with Gear's rule. Returns the clock edges and the counts of the
+    ratios that ended, whether the run was ended early, and a line that says it was rerun, or None."""
+    names = ["v(clk)", "v(fb)", "v(rst)"]
+    seen, note = {}, None
+
+    def watch(path):
+        try:
+            t, waves = waveforms(path, names, partial=True)
+            seen["counts"] = count_run(t, *waves, vdd, ended=False)
+        except (spice.SimulationError, ValueError):
+            return False
+        return any(miscounts(cycles, ratio) for ratio, cycles, _ in seen["counts"][1])
+
+    for method in ("trap", "gear"):
+        try:
+            _, stopped = spice.run_watched(name, divider_deck(ghz, method), watch)
+            break
+        except spice.SimulationError as stall:
+            if method == "gear" or STALL not in str(stall).lower():
+                raise
+        note = f"{name}: the trapezoidal run stalled (timestep too small); rerun with Gear's rule"
+    if stopped:
+        return *seen["counts"], True, note
+    t, waves = waveforms(spice.rundir() / name / f"{name}.raw", names)
+    return *count_run(t, *waves, vdd), False, note
 
 
-def waveforms(path, names):
+def waveforms(path, names, partial=False):
     """Time and the named vectors of a raw file, with one sample a time point."""
-    vectors = spice.raw(path)
+    vectors = spice.raw(path, partial)
     t = vectors["time"]
     # ngspice repeats a time point at breakpoints: keep the last sample of each
     keep = np.append(np.diff(t) > 0, True)
@@ -314,17 +329,20 @@ def miscounts(cycles, ratio):
     return int(np.count_nonzero(cycles != ratio))
 
 
-def count_run(t, clock, fb, rst, vdd):
-    """Per ratio: cycles of each fb period after restart, and input cycles from release to first fb."""
+def count_run(t, clock, fb, rst, vdd, ended=True):
+    """Per ratio: cycles of each fb period after restart, and input cycles from release to first fb.
+    A run that has not ended gives the ratios whose count has ended so far."""
     clock_edges = measure.crossings(t, clock, vdd / 2, "rise")
     fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
     releases = measure.crossings(t, rst, vdd / 2, "fall")
     asserts = measure.crossings(t, rst, vdd / 2, "rise")
-    if len(releases) != len(RATIOS):
+    if len(releases) > len(RATIOS) or (ended and len(releases) != len(RATIOS)):
         raise ValueError(f"{len(releases)} restarts seen, {len(RATIOS)} applied")
     results = []
     for (ratio, _, _), release in zip(RATIOS, releases):
         later = asserts[asserts > release]
+        if not len(later) and not ended:
+            break
         end = later[0] if len(later) else t[-1]
         inside = fb_edges[(fb_edges > release) & (fb_edges < end)]
 
@@ -344,7 +362,7 @@ def main():
 
     # reach of the bank
     rings = {f"ring_{end}": ring_deck(code, vctrl, RING_SETTLE_NS[end], RING_FLOOR_GHZ[end],
-                                      RING_STEP_PS[end])
+                                      RING_STEP_PS[end], vdd)
              for end, code, vctrl, _ in ENDS}
     spice.run_many(rings)
     ring_cpu = spice.cpu_seconds()
@@ -359,16 +377,14 @@ def main():
         print(f"{end}: reach {reaches[end]:.3f} GHz at code {code}, vctrl {vctrl} V "
               f"(period drift {drift * 100:+.3f}% over the last {RING_CYCLES} cycles)")
 
-    # prescaler and counter
+    # prescaler and counter, ended at the first miscount since the bench has failed there
     clocks = {end: share * reaches[end] for end, _, _, share in ENDS}
-    notes = spice.run_many({f"divider_{end}": ghz for end, ghz in clocks.items()}, runner=divider_run)
-    for note in filter(None, notes.values()):
-        print(note)
-    total, counted = 0, {}
+    total, counted, runs = 0, {}, len(rings)
     for end, _, _, share in ENDS:
-        path = folder / f"divider_{end}" / "divider.raw"
-        t, (clock, fb, rst) = waveforms(path, ["v(clk)", "v(fb)", "v(rst)"])
-        clock_edges, results = count_run(t, clock, fb, rst, vdd)
+        clock_edges, results, stopped, note = divider_run(f"divider_{end}", clocks[end], vdd)
+        runs += 1
+        if note:
+            print(note)
         running = clock_edges[clock_edges > CLOCK_START_NS * 1e-9]
         counted[end] = (len(running) - 1) / (running[-1] - running[0]) / 1e9
         print(f"{end}: clock {counted[end]:.3f} GHz, {share:g} x the reach")
@@ -377,16 +393,23 @@ def main():
             total += wrong
             first = "no fb edge" if latency is None else f"first fb {latency} cycles after restart"
             print(f"  N {ratio}: periods {cycles.tolist()}, {wrong} wrong, {first}")
+        if stopped:
+            left = [f"N {ratio}" for ratio, _, _ in RATIOS[len(results):]]
+            left += [f"the {later} end" for later, _, _, _ in ENDS[len(counted):]]
+            print(f"{end}: ended at {running[-1] * 1e9:.2f} ns on the first miscount; "
+                  f"not run: {', '.join(left) or 'nothing'}")
+            break
 
     print(f"reach_top_ghz = {reaches['top']:.3f}")
     print(f"reach_bottom_ghz = {reaches['bottom']:.3f}")
     print(f"miscounts = {total}")
-    print(f"run_count = {len(rings) + len(ENDS)}")
+    print(f"run_count = {runs}")
     print(f"ring_cpu_s = {ring_cpu:.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
-    print(f"div_fmax_ghz = {max(counted.values()):.3f}")
-    print(f"div_fmin_ghz = {min(counted.values()):.3f}")
+    if len(counted) == len(ENDS):
+        print(f"div_fmax_ghz = {max(counted.values()):.3f}")
+        print(f"div_fmin_ghz = {min(counted.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -106,6 +107,38 @@ def run(name, deck, folder=None):
     return text
 
 
+def run_watched(name, deck, watch, poll=1.0, folder=None):
+    """Run one batch deck with its waveforms streamed to name.raw, and call watch(path) every poll
+    seconds while it runs. A watch that returns True ends the run there. Returns the log text and
+    whether the run was ended early. Any ngspice error raises, as in run."""
+    folder = pathlib.Path(folder or rundir() / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log, raw_path, errors = folder / f"{name}.log", folder / f"{name}.raw", folder / f"{name}.err"
+    ended = False
+    with open(errors, "w") as stream:
+        process = subprocess.Popen(
+            ["ngspice", "-b", "-r", raw_path.name, "-o", log.name, f"{name}.sp"],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=stream)
+        try:
+            while process.poll() is None:
+                time.sleep(poll)
+                if process.poll() is None and watch(raw_path):
+                    process.kill()
+                    ended = True
+                    break
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+    text = log.read_text(errors="replace") if log.exists() else ""
+    check_log(text + errors.read_text(errors="replace"), f"{folder}/{name}")
+    if not ended and process.returncode != 0:
+        raise SimulationError(f"{folder}/{name}: ngspice exited {process.returncode}")
+    return text, ended
+
+
 def run_many(jobs, workers=None, runner=None):
     """jobs: {name: deck}, or {name: argument} of runner(name, argument) in place of run. One
     ngspice thread a run, BENCH_JOBS runs at once; returns {name: result}."""
@@ -174,8 +207,9 @@ def bank_levels(code):
     return rows, columns
 
 
-def raw(path):
-    """Vectors of an ngspice binary raw file of real data, by name ("time", "v(xpll.n1)")."""
+def raw(path, partial=False):
+    """Vectors of an ngspice binary raw file of real data, by name ("time", "v(xpll.n1)"). A partial
+    file, still being streamed by a batch run, gives the whole points written so far."""
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"no raw file {path}")
@@ -188,6 +222,9 @@ def raw(path):
     if fields.get("Flags", "").strip() != "real":
         raise SimulationError(f"{path}: flags {fields.get('Flags')!r}, real data expected")
     count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    if partial:
+        # the header's point count is only written when the run ends
+        points = (len(data) - split - 8) // (8 * count)
     names = [line.split("\t")[2] for line in header if line.startswith("\t")]
     if len(names) != count or points < 1:
         raise SimulationError(f"{path}: {len(names)} names for {count} vectors, {points} points")

@@ -176,14 +176,22 @@ def test_a_code_outside_the_bank_fails(code):
 
 def test_the_top_ring_presets_its_floating_units(monkeypatch):
     monkeypatch.setattr(divider.spice, "preamble", lambda: "")
-    deck = divider.ring_deck(0, 0.56, 4.0, 6.0, 1.2)
+    deck = divider.ring_deck(0, 0.56, 4.0, 6.0, 1.2, VDD)
     presets = [word for line in deck.splitlines() if line.startswith(".ic") for word in line.split()[1:]]
     assert len(presets) == 48
     assert "v(xbank.b21n3)=0.25" in presets
     assert all(word.endswith("=0.25") for word in presets)
-    bottom = divider.ring_deck(16, 0.40, 6.0, 0.9, 4.0)
+    bottom = divider.ring_deck(16, 0.40, 6.0, 0.9, 4.0, VDD)
     assert ".ic" not in bottom
     assert "tran 4.0p 1.4889e-08 0 4.0p" in bottom
+
+
+def test_a_ring_run_ends_on_its_count(monkeypatch):
+    monkeypatch.setattr(divider.spice, "preamble", lambda: "")
+    deck = divider.ring_deck(16, 0.40, 6.0, 0.9, 4.0, VDD)
+    assert "autostop" in next(line for line in deck.splitlines() if line.startswith(".options"))
+    count = next(line for line in deck.splitlines() if line.startswith(".meas"))
+    assert f"rise={divider.RING_CYCLES + 2}" in count and "td=6n" in count and "v(clkdiv)=0.35" in count
 
 
 # divider clock
@@ -197,7 +205,7 @@ def test_ends_and_shares():
 def test_divider_steps_are_a_twentieth_of_a_cycle(monkeypatch, ghz, step):
     monkeypatch.setattr(divider.spice, "preamble", lambda: "")
     deck = divider.divider_deck(ghz)
-    words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    words = next(line for line in deck.splitlines() if line.startswith(".tran ")).split()
     assert float(words[4]) == pytest.approx(step, rel=1e-3)
     assert float(words[2]) == pytest.approx(divider.schedule(ghz)[2], rel=1e-4)
 
@@ -213,19 +221,62 @@ def test_reach_ignores_the_cycles_before_settling():
     assert early == pytest.approx(1e9, rel=1e-4)
 
 
-def test_a_stalled_run_is_run_again_with_gear(monkeypatch):
+def test_a_missing_restart_is_only_awaited_while_the_run_goes_on():
+    t, clock, fb, rst = run_waveforms()
+    releases, ends, _ = divider.schedule(1.0)
+    cut = t < ends[1] + 1e-9
+    _, results = divider.count_run(t[cut], clock[cut], fb[cut], rst[cut], VDD, ended=False)
+    assert [ratio for ratio, _, _ in results] == [16, 20]
+    cut = t < ends[1] - 1e-9
+    _, results = divider.count_run(t[cut], clock[cut], fb[cut], rst[cut], VDD, ended=False)
+    assert [ratio for ratio, _, _ in results] == [16]
+
+
+def watched_run(monkeypatch, waves, stall_with_trap=False, stop=True):
+    """Replace the streamed run: a trapezoidal run may stall, and the watch sees the waveforms."""
     decks = []
 
-    def run(name, deck):
+    def run_watched(name, deck, watch):
         decks.append(deck)
-        if "method=trap" in deck:
+        if stall_with_trap and "method=trap" in deck:
             raise divider.spice.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 5.8e-09")
-        return ""
+        ended = watch("streamed")
+        assert ended == stop
+        return "", ended
 
-    monkeypatch.setattr(divider.spice, "run", run)
+    monkeypatch.setattr(divider.spice, "run_watched", run_watched)
     monkeypatch.setattr(divider.spice, "preamble", lambda: "")
-    note = divider.divider_run("divider_bottom", 2.0)
-    assert "Gear" in note
+    monkeypatch.setattr(divider, "waveforms", lambda path, names, partial=False: (waves[0], waves[1:]))
+    return decks
+
+
+def test_a_run_ends_at_its_first_miscount(monkeypatch):
+    t, clock, fb, rst = run_waveforms(spacing=1)
+    _, ends, _ = divider.schedule(1.0)
+    cut = t < ends[0] + 1e-9
+    watched_run(monkeypatch, (t[cut], clock[cut], fb[cut], rst[cut]))
+    _, results, stopped, note = divider.divider_run("divider_top", 1.0, VDD)
+    assert stopped and note is None
+    assert [(ratio, divider.miscounts(cycles, ratio)) for ratio, cycles, _ in results] == [(16, divider.PERIODS)]
+
+
+def test_a_run_that_counts_right_goes_to_its_end(monkeypatch):
+    t, clock, fb, rst = run_waveforms()
+    _, ends, _ = divider.schedule(1.0)
+    cut = t < ends[0] + 1e-9
+    watched_run(monkeypatch, (t[cut], clock[cut], fb[cut], rst[cut]), stop=False)
+    monkeypatch.setattr(divider, "waveforms", lambda path, names, partial=False: (t, [clock, fb, rst]))
+    monkeypatch.setenv("SIGNOFF_DIR", "run")
+    _, results, stopped, _ = divider.divider_run("divider_top", 1.0, VDD)
+    assert not stopped
+    assert [ratio for ratio, _, _ in results] == [16, 20, 24]
+
+
+def test_a_stalled_run_is_run_again_with_gear(monkeypatch):
+    t, clock, fb, rst = run_waveforms(spacing=1)
+    decks = watched_run(monkeypatch, (t, clock, fb, rst), stall_with_trap=True)
+    _, _, stopped, note = divider.divider_run("divider_bottom", 2.0, VDD)
+    assert stopped and "Gear" in note
     assert ["method=trap" in deck for deck in decks] == [True, False]
     assert "method=gear" in decks[1]
 
@@ -233,10 +284,10 @@ def test_a_stalled_run_is_run_again_with_gear(monkeypatch):
 @pytest.mark.parametrize("message", ["ngspice exited 1", "Timestep too small"])
 def test_any_other_failure_or_a_second_stall_fails_the_run(monkeypatch, message):
     """A failure other than a stall fails at once; a stall fails when the Gear run stalls too."""
-    def run(name, deck):
+    def run_watched(name, deck, watch):
         raise divider.spice.SimulationError(f"{name}: {message}")
 
-    monkeypatch.setattr(divider.spice, "run", run)
+    monkeypatch.setattr(divider.spice, "run_watched", run_watched)
     monkeypatch.setattr(divider.spice, "preamble", lambda: "")
     with pytest.raises(divider.spice.SimulationError):
-        divider.divider_run("divider_top", 8.0)
+        divider.divider_run("divider_top", 8.0, VDD)
