@@ -514,8 +514,12 @@ def main():
     names = [f"{'n' if sample == NOMINAL else f's{sample}'}_v{int(vctrl * 1000)}" for sample, vctrl, _ in jobs]
     workers = int(os.environ.get("BENCH_JOBS", "1"))
     freq, buffered, drifts, failures, operating, run_count = {}, {}, {}, [], {}, 4
-    for phase in (True, False):
-        batch = [(job, name) for job, name in zip(jobs, names) if (job[0] == NOMINAL) == phase]
+    parts = {"plate and threshold runs": spice.cpu_seconds()}
+    phases = {"nominal chains": lambda sample, codes: sample == NOMINAL,
+              "sample sweeps": lambda sample, codes: sample != NOMINAL and len(codes) > 1,
+              "sample range ends": lambda sample, codes: sample != NOMINAL and len(codes) == 1}
+    for part, phase in phases.items():
+        batch = [(job, name) for job, name in zip(jobs, names) if phase(job[0], job[2])]
         with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(run_chain, name, vctrl, codes, includes[sample], plate[vctrl], corner["vdd"],
                                    operating.get((vctrl, codes[0]))) for (sample, vctrl, codes), name in batch]
@@ -532,6 +536,7 @@ def main():
                 freq[(sample, code, vctrl)] = ring
                 buffered[(sample, code, vctrl)] = (clkdiv, clkout)
                 drifts[(sample, code, vctrl)] = drift
+        parts[part] = spice.cpu_seconds() - sum(parts.values())
     if failures:
         raise SystemExit("\n".join([f"bands: failed chains, of {len(jobs)}"] + failures))
 
@@ -548,6 +553,7 @@ def main():
     for seed, (devices, units) in counts.items():
         print(f"seed {seed}: {devices} devices of {', '.join(SAMPLED)} shifted, {units} unit capacitors spread")
     print("kit cells (bank line and control drivers) and the bench's prescaler load stay nominal")
+    print("CPU by part: " + ", ".join(f"{part} {seconds:.1f} s" for part, seconds in parts.items()))
 
     samples = list(seeds) if alone else [NOMINAL, *seeds]
     swept = seeds[0] if alone else NOMINAL
