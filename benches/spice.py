@@ -116,6 +116,8 @@ def run_watched(name, deck, watch, poll=1.0, folder=None):
     spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     log, raw_path, errors = folder / f"{name}.log", folder / f"{name}.raw", folder / f"{name}.err"
+    # a rerun must not be watched on the waveforms of the run before it
+    raw_path.unlink(missing_ok=True)
     ended = False
     with open(errors, "w") as stream:
         process = subprocess.Popen(
