@@ -94,7 +94,7 @@ CHECKS = [
 ]
 
 # RTL around the model and the logic's own flow, which no wire_c reaches
-LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_setup", "flow_hold"]
+LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_setup", "flow_hold", "logic_power"]
 
 LOADS = ("estimated", "doubled")
 UNITS = {"ghz": "GHz", "ps": "ps", "pct": "%"}

@@ -549,3 +549,15 @@ alike, so three corners gave no count and the fault was not shown caught (CI on 
 machine). Gear's rule runs the same deck through (tt: counts right, 317 CPU-s for the whole
 bench; ss: 24 periods miscounted). A run that stalls is now run again with Gear's rule and the
 bench prints that it was; a second stall fails the bench.
+
+**The divider bench ran on after a miscount.** With the planted long c2 route the prescaler divides
+by 2 at ss and ff_hot, yet the bench ran both ends through all three ratios before the row failed
+(24 periods miscounted, 100.5 CPU-s at ss). The divider runs now stream their waveforms, each
+ratio is counted once its restart is asserted, and the first miscount ends the run and the bench.
+The fault then fails the row with 4 miscounts at N = 16 of the top end, in 44.3 CPU-s at ss and
+41.1 CPU-s at ff_hot, and still counts right at tt after its Gear rerun. The streamed deck writes
+the old deck's waveforms bit for bit (top end at tt). The ring runs end on the tenth clkdiv rise
+after their settle in place of a length sized for the slowest ring, which saves 14% of their time
+points at tt and 5% at ss_cold and moves the reach by at most 71 ppm (divider bench with and
+without the patch, schematic, commits e1d6ac9 and 299bbc9 against 2723a0e). The oscillator bench
+prints its CPU by part, and no change that kept its accuracy saved more than about 3%.
