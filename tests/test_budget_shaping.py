@@ -150,7 +150,8 @@ def test_fb_edges_against_the_model_bench():
     trimmed = tt_loop()
     bench = run.closed_loop(PARAMS, N, {"n": N, "code": CODE, "trim": TRIM})
     response = noise.response(trimmed)
-    assert bench["bw_hz"] == pytest.approx(10.15e6, rel=0.005)
+    # the tt parameter file's loop at code 5 and trim 40 (regenerated on commit 17e505c)
+    assert bench["bw_hz"] == pytest.approx(10.08e6, rel=0.005)
     assert response["bw_hz_fb"] == pytest.approx(bench["bw_hz"], rel=0.01)
     assert response["peaking_db_fb"] == pytest.approx(bench["peaking_db"], abs=0.02)
     assert abs(bench["bw_hz_closed_form"] / bench["bw_hz"] - 1) > 0.05
