@@ -565,13 +565,13 @@ The logic rows run RTL in Icarus and carry no wire load.
 
 Each block's shortest bench was run once outside CI at the crossings that the ranges allow, with
 `make crossings` (`signoff sim ... --corner C --at NAME=VALUE`). Slow and cold (ss, -40 C,
-0.665 V) is the corner ss_cold, which CI runs at every landing. Every row holds at every crossing,
-but the preset settling at ss with passives low (118.1 ns against 116 ns) and the two mismatch rows
-that miss at every corner.
+0.665 V) is the corner ss_cold, which CI runs at every landing. The phase detector holds no
+resistor or capacitor, so the passive crossings do not reach it. Every row that gave a figure holds
+at every crossing but the pump's mismatch, which misses at every corner. At ff with R and C at
+1.15 the oscillator bench stopped on a time-step stall at node ibias in the start-up of seed 2 at
+0.56 V, so its rows have no figure there.
 
 {{kept crossings}}
-
-The phase detector holds no resistor or capacitor, so the passive crossings do not reach it.
 
 At ff with R and C at 1.15 the divider bench first stalled in the ring run at code 16 and 0.40 V.
 Its bottom ring now runs at a 2 ps step, and its divider runs at 3 ps or less, and the crossing

@@ -451,6 +451,11 @@ cancelled the pull-up's on the rising edge. Independent devices add in power, an
 device's own cycle mean the flicker coefficient at tt is 211 times the old one (the 1/f^3 corner
 279 kHz against 1.3 kHz).
 
+**The oscillator bench stalled at a passive crossing.** With the two-instance preset buffer, the
+start-up of seed 2 at 0.56 V at ff with R and C at 1.15 stopped on "timestep too small" at node
+ibias at 1.07 ns (make crossings, commit 17e505c, schematic). The same bench ran through at all
+five corners on that commit. Not fixed; the crossing's oscillator rows have no figure.
+
 ## Lock proof and CI cost
 
 **The lock criterion passed a leaking loop.** LOCK rose at the detector's minimum whatever the
