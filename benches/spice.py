@@ -29,6 +29,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+# CPU seconds of each run by name, exact while runs go one at a time
+SPENT = {}
+
+
 def corner():
     """The corner that signoff set, as numbers."""
     env = os.environ
@@ -95,10 +99,12 @@ def run(name, deck, folder=None):
     spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
+    before = cpu_seconds()
     result = subprocess.run(
         ["ngspice", "-b", "-o", log.name, f"{name}.sp"],
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
+    SPENT[name] = SPENT.get(name, 0.0) + cpu_seconds() - before
     text = log.read_text(errors="replace") if log.exists() else ""
     check_log(text + result.stderr, f"{folder}/{name}")
     if result.returncode != 0:

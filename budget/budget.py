@@ -153,6 +153,11 @@ def main():
           f"{float(noise.dbc_per_hz(noise.free_running(1e6, oscillator['white'], oscillator['flicker']))):.1f}")
     write_spectra(spice.rundir() / "phase_noise.csv", f, densities)
     print(f"jitter_ps = {total * 1e12:.4g}")
+
+    # cpu by run
+    for name, spent in spice.SPENT.items():
+        print(f"# run {name} {spent:.1f} CPU-s")
+    print(f"runs_cpu_s = {sum(spice.SPENT.values()):.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"wall_s = {time.monotonic() - STARTED:.1f}")
 
