@@ -35,7 +35,10 @@ MAX_GAP = 100e-12
 LEAST_SWING = 0.1
 
 # ring, output buffer and dividers, one run
-RING_STEP = 1e-12
+# At a 2 ps step the divider's and the output buffer's edge sigmas read within 1.1% of a run at
+# 0.25 ps and their flicker coefficients within 3.3%, and jitter_ps did not move in its four
+# digits (tt and ff_hot at the lock point, schematic), for about 30% less CPU than at 1 ps.
+RING_STEP = 2e-12
 RAMP = 100e-12
 RING_SETTLE = 0.5e-9
 RELEASE = 1.0e-9
@@ -47,6 +50,9 @@ CHGTOL = 1e-17
 
 # the phase detector's edges after its power-up has cleared
 PFD_FROM = fit.PFD_FROM
+# At 2 ps the detector's edge sigma read within 0.4% of a run at 0.25 ps (ff_hot) and of one at
+# 0.5 ps (tt, where 0.25 ps stalled on vdd at 3.02 ns), schematic.
+PFD_STEP = 2e-12
 
 # stage lists: instance chain, output node, edge of the output
 OUTBUF = (("xout", "outbuf"),)
@@ -424,7 +430,7 @@ def detector_top():
 def detector_deck(vectors):
     """The model fit's phase detector run (REF and FB in phase through kit inverters, pump and
     lock detector loads), writing the given vectors."""
-    deck = fit.pfd_deck()
+    deck = fit.pfd_deck(PFD_STEP)
     wanted = "write pfd.raw v(ref) v(fb) v(up) v(dn) v(ref_late) v(fb_late)"
     if wanted not in deck:
         raise ValueError("the phase detector deck of model/fit.py no longer writes its waveforms as "

@@ -42,6 +42,8 @@ PROBE_STEP = 2e-12
 # against 25 to 520 fs at 1% of the swing charge (tt, code 4, 0.50 V, schematic).
 # Ten kicks a node, with the noise at the same phases, read the white coefficient within 0.06%
 # and the flicker coefficient within 0.2% of 20 and 40 a node (tt, code 5, 0.4924 V, schematic).
+# Eight a node read the white coefficient 1.7% high and moved the margin to the bound by 0.07 dB,
+# and either half of the ten read it 2.1% off (tt, code 5, 0.4924 V, schematic), so ten stay.
 KICKS_PER_NODE = 10
 KICK_SPACING = 3
 KICK_START = 3e-9
