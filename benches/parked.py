@@ -1,6 +1,6 @@
 """Parked-ring bench: regulator, ring, bank, output buffer and dividers while vctrl falls from the
 bottom of the window to the pump's floor and returns, as after a lost reference, and with vctrl
-held at the floor, from the regulator's static output there."""
+held at the floor, from the level where vreg settles there."""
 
 import os
 import sys
@@ -31,7 +31,7 @@ FLOOR_SETTLED = 1e-4
 # Falling, the regulator only sources current, so vreg falls no faster than the ring discharges
 # its 200 pF (1 to 2 V/us near 0.35 V) at any of these rates, and vctrl's rate sets only how low
 # vreg gets before the return (0.316 V at ss_cold, 0.288 V at half the rate, with the same counts).
-# The floor held from the regulator's static output is where every fall ends. PARKED_CHECK runs
+# The floor held from its settled level is where every fall ends. PARKED_CHECK runs
 # the ramp alone at half the rate or at a finer step.
 RATE = 20e6
 STEP_PS = 5
@@ -41,13 +41,29 @@ FLOOR_TOUCH = 10e-9
 RETURN_HOLD = 12e-9
 # the floor held: trapezoidal steps of 10 to 100 ps stalled where the restorer switches on the
 # slow ring (ibias, the bank's plates), and Gear's rule at 20 ps ran through
-# The floor held lasts until vreg has nearly settled and the prescaler has counted two periods:
-# vreg moved 0.24 mV in the last 50 ns of 400 at ff_hot, and 0.63 mV at ss_cold, whose fourth
-# clk4 edge came at 319 ns.
-PARK_TIME = {"ss_cold": 400e-9, "ff_hot": 400e-9}
 PARK_STEP_PS = 20
 PARK_PRESCALER_PERIODS = 2
 PARK_DRIFT = 50e-9
+
+# The floor held starts where vreg settles, as a lost reference leaves the loop parked for
+# microseconds. Started from the regulator's static output, vreg fell toward its settled level
+# with a time constant of 860 ns at ss_cold and 107 ns at ff_hot, since the regulator only sources
+# current and the ring alone pulls vreg down, and at ss_cold it still moved 0.63 mV in the last
+# 50 ns of 400. The ring on a held supply that falls slowly from the static output gives its mean
+# current a cycle, and the hold starts where that meets the regulator's own current into vreg.
+# That level read 0.1604 V at ss_cold and 0.1548 V at ff_hot, where exponential fits to the holds
+# from the static output put 0.1592 and 0.1548 V. The deck's power-up lifts vreg within its first
+# nanosecond, by 1.2 mV at ss_cold and 2.9 mV at ff_hot, and a preset on the pass device's gate
+# did not change it. A hold from the settled level read that lift settling back, -0.44 mV over
+# the last 50 ns of 150 at ff_hot, so the hold starts lower by the lift that a short run of the
+# same deck reads at LIFT_TIME. The hold lasts PARK_CYCLES ring cycles at the level found, enough for the
+# prescaler's periods after its release, and no less than PARK_LEAST.
+BALANCE_SPAN = 0.03
+BALANCE_TIME = {"ss_cold": 300e-9, "ff_hot": 40e-9}
+BALANCE_SWEEP_STEP = 0.5e-3
+PARK_CYCLES = 14
+PARK_LEAST = 150e-9
+LIFT_TIME = 2e-9
 PRESCALER = 4
 RELEASE = 3e-9
 RING_FROM = 3e-9
@@ -196,9 +212,10 @@ def ramp_points(floor, rate):
         up + RETURN_HOLD
 
 
-def ramp_deck(corner, code, points, stop, start, step_ps, method):
+def ramp_deck(corner, code, points, stop, start, step_ps, method, supply=None):
     """Regulator, ring, bank, output buffer and dividers with vctrl on a PWL, from vreg at start
-    and the ring's nodes near half of it."""
+    and the ring's nodes near half of it. With supply, a PWL of its own drives vreg in place of
+    the regulator."""
     vdd = corner["vdd"]
     rows, columns = spice.bank_levels(code)
     levels = [f"v{name}{index} {name}{index} 0 {{{bit}*vdd}}"
@@ -208,6 +225,9 @@ def ramp_deck(corner, code, points, stop, start, step_ps, method):
     plates = [f"v(xbank.{node})={level:.4g}" for node in spice.off_plates(code)]
     presets = "".join(f".ic {' '.join(plates[first:first + 6])}\n" for first in range(0, len(plates), 6))
     edge = EDGE_PS * 1e-12
+    recorded = RECORDED + (["i(vring)"] if supply else [])
+    regulator = (f"vring vreg 0 pwl({pwl(supply)})" if supply else
+                 "xreg vctrl vpre sel vreg ibias vdd 0 reg")
     return f"""parked ring at code {code}
 {spice.preamble()}
 vdd vdd 0 pwl(0 0 {SUPPLY_RAMP * 1e9:g}n {vdd})
@@ -224,7 +244,7 @@ vnsel0 nsel0 0 {{{nsel0}*vdd}}
 vrst rst 0 pwl(0 {vdd} {RELEASE * 1e9:.4f}n {vdd} {(RELEASE + edge) * 1e9:.4f}n 0)
 
 * regulator, ring, bank, output buffer and dividers, wired as in the analog top
-xreg vctrl vpre sel vreg ibias vdd 0 reg
+{regulator}
 xring n1 n2 n3 vreg 0 ring
 xbank n1 n2 n3 row4 row3 row2 row1 row0 col3 col2 col1 col0 vdd 0 bank
 xout n1 n2 n3 en clkout clkdiv vdd 0 outbuf
@@ -244,11 +264,11 @@ cw_fb fb 0 {{wire_c}}
 .ic v(vreg)={start:.4g} v(n1)={start / 2 - RING_KICK:.4g} v(n2)={start / 2:.4g} v(n3)={start / 2:.4g}
 {presets}
 .options klu method={method} chgtol={CHGTOL:g} cshunt={CSHUNT:g}
-.save {' '.join(RECORDED)}
+.save {' '.join(recorded)}
 .control
 set filetype=binary
 tran {step_ps}p {stop:.6g} 0 {step_ps}p uic
-write ramp.raw {' '.join(RECORDED)}
+write ramp.raw {' '.join(recorded)}
 .endc
 .end
 """
@@ -279,6 +299,58 @@ wrdata static.txt out
 .endc
 .end
 """
+
+
+def source_deck(floor, low, high):
+    """The regulator alone with vctrl at the floor and vreg held, swept: the current it sources."""
+    return f"""regulator current into a held vreg at the floor
+{spice.preamble()}
+vdd vdd 0 {{vdd}}
+iib vdd ibias {{10u/rscale}}
+vctl vctrl 0 {floor:.6g}
+vpre vpre 0 {VLO}
+vsel sel 0 0
+xreg vctrl vpre sel vreg ibias vdd 0 reg
+vforce vreg 0 {high:.6g}
+.control
+dc vforce {low:.6g} {high + BALANCE_SWEEP_STEP / 2:.6g} {BALANCE_SWEEP_STEP:g}
+let out = i(vforce)
+wrdata source.txt out
+.endc
+.end
+"""
+
+
+def balance(levels, sourced, t, supply, current, ring):
+    """The supply at which the ring's mean current over a cycle equals the regulator's current
+    there, from a ring on a slowly falling held supply. Returns the level and the ring's period
+    at it."""
+    levels, sourced = np.asarray(levels), np.asarray(sourced)
+    # the first cycle is left out, as the ring still grows from its preset there
+    ring = np.asarray(ring)[1:]
+    if len(ring) < 3:
+        raise spice.SimulationError(f"{len(ring)} ring cycles on the held supply after the first")
+    mean, drawn, periods = [], [], []
+    for first, last in zip(ring[:-1], ring[1:]):
+        span = np.concatenate(([first], t[(t > first) & (t < last)], [last]))
+        mean.append(np.trapezoid(np.interp(span, t, supply), span) / (last - first))
+        # ngspice's source current is positive into its positive terminal
+        drawn.append(-np.trapezoid(np.interp(span, t, current), span) / (last - first))
+        periods.append(last - first)
+    mean, drawn, periods = np.array(mean), np.array(drawn), np.array(periods)
+    excess = np.interp(mean, levels, sourced) - drawn
+    for k, (value, level) in enumerate(zip(excess, mean)):
+        print(f"# balance cycle {k} vreg {level:.4f} ring {drawn[k] * 1e6:.3f} ua "
+              f"regulator {(value + drawn[k]) * 1e6:.3f} ua period {periods[k] * 1e9:.2f} ns")
+    turns = np.nonzero((excess[:-1] < 0) & (excess[1:] >= 0))[0]
+    if len(turns) == 0:
+        raise spice.SimulationError(f"the ring's current and the regulator's do not cross from "
+                                    f"{mean[0]:.4f} to {mean[-1]:.4f} V")
+    k = turns[0]
+    share = -excess[k] / (excess[k + 1] - excess[k])
+    level = mean[k] + share * (mean[k + 1] - mean[k])
+    period = periods[k] * np.exp(share * np.log(periods[k + 1] / periods[k]))
+    return float(level), float(period)
 
 
 def waveforms(path, names):
@@ -412,6 +484,41 @@ def park_report(t, vectors, vdd, stop):
     return wrong, period, slowest_cycle(ring, first[-1] if len(first) else RING_FROM, stop)
 
 
+def floor_held(corner, code, floor, static):
+    """The floor held from its settled level, found from the regulator's static output."""
+    vdd = corner["vdd"]
+    folder = spice.rundir()
+
+    # the floor's settled level, from the ring on a held supply against the regulator's current
+    mark = spice.cpu_seconds()
+    span = BALANCE_TIME.get(corner["name"], max(BALANCE_TIME.values()))
+    high, low = static, static - BALANCE_SPAN
+    spice.run("source", source_deck(floor, low - BALANCE_SWEEP_STEP, high + BALANCE_SWEEP_STEP))
+    levels, (sourced,) = spice.wrdata(folder / "source" / "source.txt", 1)
+    held = [(0, high), (RING_FROM, high), (span, low)]
+    spice.run("balance", ramp_deck(corner, code, [(0, floor)], span, high, PARK_STEP_PS, "gear", held))
+    t, vectors = waveforms(folder / "balance" / "ramp.raw", RECORDED + ["i(vring)"])
+    ring = measure.crossings(t, vectors[2] - vectors[3], 0.0, "rise")
+    settled, cycle = balance(levels, sourced, t, vectors[1], vectors[-1], ring[ring > RING_FROM])
+    print(f"park_start_vreg_v = {settled:.4f}")
+    print(f"park_start_ring_ns = {cycle * 1e9:.2f}")
+    print(f"balance_cpu_s = {spice.cpu_seconds() - mark:.1f}")
+
+    # the power-up's lift of vreg, then the floor held from the settled level less the lift
+    mark = spice.cpu_seconds()
+    spice.run("lift", ramp_deck(corner, code, [(0, floor)], LIFT_TIME, settled, PARK_STEP_PS, "gear"))
+    t, vectors = waveforms(folder / "lift" / "ramp.raw", RECORDED)
+    lift = float(vectors[1][-1]) - settled
+    print(f"park_lift_mv = {lift * 1e3:.3f}")
+    length = max(PARK_CYCLES * cycle, PARK_LEAST)
+    spice.run("park", ramp_deck(corner, code, [(0, floor)], length, settled - lift, PARK_STEP_PS, "gear"))
+    print(f"park_cpu_s = {spice.cpu_seconds() - mark:.1f}")
+    t, vectors = waveforms(folder / "park" / "ramp.raw", RECORDED)
+    print(f"park_ns = {t[-1] * 1e9:.1f}")
+    park_wrong, park_gap, park_slowest = park_report(t, vectors, vdd, t[-1])
+    return park_wrong, park_gap, park_slowest
+
+
 def main():
     started = time.monotonic()
     corner = spice.corner()
@@ -446,7 +553,7 @@ def main():
     mark = spice.cpu_seconds()
     print(f"floor_cpu_s = {mark:.1f}")
 
-    # the fall and return, and the floor held from the regulator's static output
+    # the fall and return, then the floor held
     points, stop = ramp_points(floor, rate)
     spice.run("ramp", ramp_deck(corner, code, points, stop, VBOTTOM, step_ps, "trap"))
     ramped = spice.cpu_seconds()
@@ -460,12 +567,7 @@ def main():
         print(f"fb_gap_max_ns = {ramp_gap * 1e9:.2f}")
         print(f"ring_fmin_ghz = {1e-9 / ramp_slowest:.4f}")
     else:
-        length = PARK_TIME.get(corner["name"], max(PARK_TIME.values()))
-        spice.run("park", ramp_deck(corner, code, [(0, floor)], length, parked_vreg, PARK_STEP_PS, "gear"))
-        print(f"park_cpu_s = {spice.cpu_seconds() - ramped:.1f}")
-        t, vectors = waveforms(folder / "park" / "ramp.raw", RECORDED)
-        print(f"park_ns = {t[-1] * 1e9:.1f}")
-        park_wrong, park_gap, park_slowest = park_report(t, vectors, vdd, t[-1])
+        park_wrong, park_gap, park_slowest = floor_held(corner, code, floor, parked_vreg)
         print(f"miscounts = {ramp_wrong + park_wrong}")
         print(f"fb_gap_max_ns = {max(ramp_gap, park_gap) * 1e9:.2f}")
         print(f"ring_fmin_ghz = {1e-9 / max(ramp_slowest, park_slowest):.4f}")

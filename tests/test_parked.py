@@ -137,3 +137,28 @@ def test_floor_still_falling_fails():
     vctrl = 0.4 - 0.01 * t / 1e-9
     with pytest.raises(parked.spice.SimulationError):
         parked.settled_floor(t, vctrl)
+
+
+# the floor's settled level
+
+def held_ring(top=0.175, bottom=0.145, stop=300e-9, period=30e-9):
+    t = np.linspace(0, stop, 30001)
+    supply = top + (bottom - top) * t / stop
+    drawn = 50e-6 * np.exp((supply - 0.16) / 0.02)
+    return t, supply, -drawn, np.arange(period, stop, period)
+
+
+def test_the_hold_starts_where_the_currents_meet():
+    t, supply, current, ring = held_ring()
+    levels = np.linspace(0.14, 0.18, 81)
+    sourced = 50e-6 * np.exp(-(levels - 0.16) / 0.01)
+    level, period = parked.balance(levels, sourced, t, supply, current, ring)
+    assert level == pytest.approx(0.16, abs=0.5e-3)
+    assert period == pytest.approx(30e-9)
+
+
+def test_currents_that_never_meet_fail():
+    t, supply, current, ring = held_ring()
+    levels = np.linspace(0.14, 0.18, 81)
+    with pytest.raises(parked.spice.SimulationError):
+        parked.balance(levels, np.full(len(levels), 1e-6), t, supply, current, ring)
