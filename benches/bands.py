@@ -70,6 +70,10 @@ SLOWEST, FASTEST = 0.5, 1.45
 STEPS_PER_CYCLE = 60
 STEP_CAP = 3e-12
 START_STEP = 3e-12
+# a start-up that stalls on "timestep too small" is run again at a 1 ps largest step, which cured
+# the same stall in the oscillator deck at ff (seed 2 at 0.56 V stalled on ibias at 1.07 ns at ff
+# with R and C at 1.15)
+STALL_STEP = 1e-12
 
 # codes whose steps differ by less than this share a run at the smaller step
 SAME_STEP = 1.05
@@ -247,7 +251,7 @@ write state.raw
 """
 
 
-def deck(code, vctrl, include, plate, frequency=None, hold=0.0, operating=None):
+def deck(code, vctrl, include, plate, frequency=None, hold=0.0, operating=None, step=START_STEP):
     """Start-up of a chain at a code and supply: the operating point, one kick, the settle, and
     `hold` more where the run reads its code. A nominal operating point of the same code and supply,
     where given, seeds every node."""
@@ -268,7 +272,7 @@ def deck(code, vctrl, include, plate, frequency=None, hold=0.0, operating=None):
 {plates}
 Ikick 0 n1 pulse(0 200u 10p 5p 5p 20p)
 
-{analysis(START_STEP, stop)}"""
+{analysis(step, stop)}"""
 
 
 def restart_deck(previous, codes, periods, step, vctrl, include, state, vdd):
@@ -360,7 +364,13 @@ def run_chain(name, vctrl, codes, include, plate, vdd, operating=None):
     direct = run_step(guessed / FASTEST) == STEP_CAP
     hold = WINDOW_CYCLES * guessed / SLOWEST if direct else 0.0
     start = f"{name}_start"
-    spice.run(start, deck(first, vctrl, include, plate, hold=hold, operating=operating))
+    try:
+        spice.run(start, deck(first, vctrl, include, plate, hold=hold, operating=operating))
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{start}: time-step stall, run again at a {STALL_STEP * 1e12:.0f} ps step")
+        spice.run(start, deck(first, vctrl, include, plate, hold=hold, operating=operating, step=STALL_STEP))
     state, operating = written(folder / start / "state.raw"), written(folder / start / "state.raw", 0)
     (folder / start / "state.raw").unlink()
     if direct:

@@ -478,3 +478,37 @@ def test_chains_cover_every_code_at_every_supply_and_each_sample_at_vsearch_and_
     assert len(jobs) == 3 + 2 * 3
     alone = bands.chains((4,), alone=True)
     assert alone == [(4, vctrl, list(bands.CODES)) for vctrl in bands.SUPPLIES]
+
+
+class Stop(Exception):
+    pass
+
+
+def start_runs(monkeypatch, tmp_path, failure):
+    """The decks that run_chain's start-up runs, the first raising `failure`."""
+    decks = []
+
+    def run(name, deck, folder=None):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise failure
+        raise Stop
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "rundir", lambda: tmp_path)
+    with pytest.raises((Stop, spice.SimulationError)):
+        bands.run_chain("s2_v560", 0.56, [0, 1], "", 0.1, 0.735)
+    return decks
+
+
+def test_a_stalled_start_runs_again_at_the_stall_step(monkeypatch, tmp_path):
+    stall = spice.SimulationError('doAnalyses: TRAN:  Timestep too small; trouble with node "ibias"')
+    decks = start_runs(monkeypatch, tmp_path, stall)
+    assert len(decks) == 2
+    assert f".tran {bands.START_STEP:.4g} " in decks[0]
+    assert f".tran {bands.STALL_STEP:.4g} " in decks[1]
+
+
+def test_other_start_errors_are_not_run_again(monkeypatch, tmp_path):
+    decks = start_runs(monkeypatch, tmp_path, spice.SimulationError("ngspice exited 1"))
+    assert len(decks) == 1
