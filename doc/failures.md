@@ -351,8 +351,31 @@ commit 2723a0e's deck unchanged at tt, ss_cold, ff_hot and ss with passives low.
 
 **With vctrl at the pump's floor the regulator's output settles slowly.** The regulator only
 sources current, so below about 0.2 V of vctrl vreg falls only as fast as the ring drains 200 pF.
-A 20 V/us ramp leaves vreg near 0.3 V, and at ss_cold 400 ns at the floor does not settle it (the
-settled level lies between 0.152 and 0.170 V). The ring runs and the dividers count throughout.
+Held at the floor from the regulator's static output (0.175 V at ss_cold), vreg fell toward its
+settled level with a time constant of about 860 ns at ss_cold and 107 ns at ff_hot, and at ss_cold
+it still moved -0.63 mV over the last 50 ns of a 400 ns hold (parked bench, ss_cold, commit
+2723a0e, schematic). Three cures were tried (parked bench, `signoff sim`, schematic).
+
+The first starts the hold where vreg settles. The ring on a held supply falling slowly from the
+static output gives its mean current each cycle, and the regulator alone with vreg held gives the
+current it sources at the floor. The two meet at 0.1604 V at ss_cold and 0.1548 V at ff_hot, and
+exponential fits to holds from the static output put the settled level at 0.1592 and 0.1548 V. The
+deck's power-up lifts vreg by 1.1 mV at ss_cold and 2.8 mV at ff_hot within its first nanosecond,
+so the hold starts lower by the lift that a 2 ns run of the same deck reads. vreg then moved
+-0.052 mV at ss_cold (565 ns hold) and -0.065 mV at ff_hot (150 ns hold), and the FB period read
+793 and 38.4 ns (commit 8643e91). The level search costs 47 and 27 CPU-s.
+
+The second lengthens the hold from the static output to 1.05 us. vreg moved -0.28 mV, inside the
+limit, but was still 4 mV above its settled level, and the FB period read 633 ns, so the limit
+alone does not show a settled floor when the time constant is 860 ns. The third is a 10 kOhm bleed
+from vreg to ground (49 uA, 34 uW at the lock point at tt). At the floor the regulator sources only
+0.9 to 4.2 uA between 0.169 and 0.152 V at ss_cold, so vreg fell to 1 mV and the ring stopped. A
+bleed large enough to shorten the time constant draws more than the regulator can source at the
+floor, so the regulator is unchanged.
+
+The bench takes the first. At ss_cold vreg sits about 0.5 mV above its settled level in the hold's
+second half, so the FB period at the settled level is about 0.81 us, under the 900 ns that the
+lost-reference watch needs.
 
 ## Logic and model
 
@@ -566,3 +589,19 @@ after their settle in place of a length sized for the slowest ring, which saves 
 points at tt and 5% at ss_cold and moves the reach by at most 71 ppm (divider bench with and
 without the patch, schematic, commits e1d6ac9 and 299bbc9 against 2723a0e). The oscillator bench
 prints its CPU by part, and no change that kept its accuracy saved more than about 3%.
+
+**The whole transistor loop cost 30 to 35 CPU-minutes a corner in CI.** The specification's two-run
+form was built and measured away from tt, and was not taken. Its settling run kept the phase
+detector, pump, filter and preset reference on transistors with the logic co-simulated, and
+replaced the regulator, ring, bank, output buffer and dividers by the oscillator fitted at the
+corner, integrated in FB cycles. Its transistor run was the whole deck started in lock by the
+direct form, ten cycles at the settling run's static error and ten after a 150 ps step of REF,
+with every FB period holding 20 ring edges and every correction of the model's sign. Both runs
+passed at ss, ss_cold, ff and ff_hot, but the bench took 14.7 CPU-minutes at ss_cold against 16.4
+for the whole run, and 15.6 at ff_hot against 18.7 (signoff sim, one core each, schematic, the
+two-run form on a branch of 2723a0e). The settling deck keeps the 3 ps step (at 10 ps it stopped
+on the time step, and at 5 ps its static error moved by 0.9 ps), so it costs 4.4 to 4.8
+CPU-minutes. A saving of 10 to 17% does not bring CI near 150 CPU-minutes, and the whole run,
+which keeps every block on transistors through the settling, takes 16 to 19 CPU-minutes a corner
+on one core, inside the specification's 30 minutes, so CI keeps it. The 30 to 35 CPU-minutes a
+corner that CI reads come from eight benches sharing the machine.
