@@ -97,11 +97,12 @@ will carry it.
        with FB still running and restarts it when REF returns. The parked bench runs regulator,
        ring with its bank at the locked code, output buffer, prescaler and counter at N = 20 on
        transistors at ss_cold and ff_hot: vctrl falls from 0.40 V to the pump's floor (0 V, from
-       the pump with DN held on) at 20 V/us and returns, and is then held at the floor for 400 ns
-       from the regulator's static output there. Every FB period held 20 ring cycles and every
-       prescaler period 4 (rows parked_count and parked_fb_gap). At ss_cold vreg had not settled at
-       the floor (row parked_floor_settled, pending), so the FB period there, 0.52 to about
-       1.3 us, is open. N = 16 and 24 are not run. The watch parks the loop after vctrl has
+       the pump with DN held on) at 20 V/us and returns, and is then held at the floor from the level where vreg settles, found from the
+       ring's current on a held supply against the regulator's. Every FB period held 20 ring
+       cycles and every prescaler period 4 (rows parked_count and parked_fb_gap), vreg moved at
+       most 0.07 mV over the hold's last 50 ns (row parked_floor_settled), and the FB period at
+       ss_cold read 793 ns against 900 ns (parked bench, signoff sim on commit 8643e91,
+       schematic). N = 16 and 24 are not run. The watch parks the loop after vctrl has
        fallen at most about 30 mV, far above where the ring slows.
    * - R10
      - Searching on vpre and releasing on vctrl differ by the buffer's offset, about four steps.

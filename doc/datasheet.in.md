@@ -220,10 +220,13 @@ The watch normally parks the loop after vctrl has fallen at most about 30 mV, bu
 bench also takes vctrl all the way to the pump's floor on transistors (regulator, ring with its
 bank at the locked code, output buffer, prescaler and counter at N = 20, at ss_cold and ff_hot).
 The pump with DN held on pulls vctrl to 0 V, and the regulator, which only sources current,
-leaves vreg near {{value parked.park_vreg_v ss_cold .2f}} V there at ss_cold. On a fall from
+leaves vreg near {{value parked.park_vreg_v ss_cold .3f}} V there at ss_cold. On a fall from
 0.40 V to the floor and back, FB periods that did not hold 20 ring cycles numbered
 {{value parked.miscounts ss_cold .0f}} at ss_cold and {{value parked.miscounts ff_hot .0f}} at
-ff_hot. With vctrl held at the floor the ring ran at {{value parked.park_ring_mhz ss_cold .3g}} MHz
+ff_hot. The hold at the floor starts from the level where vreg settles there, found from the ring's
+current on a held supply against the regulator's, because the regulator only sources current and
+vreg falls toward that level with a time constant of about 860 ns at ss_cold. With vctrl held at
+the floor the ring ran at {{value parked.park_ring_mhz ss_cold .3g}} MHz
 (ss_cold) and {{value parked.park_ring_mhz ff_hot .3g}} MHz (ff_hot), the longest FB gap was
 {{value parked.fb_gap_max_ns ss_cold .0f}} ns at ss_cold and {{value parked.fb_gap_max_ns ff_hot .0f}} ns
 at ff_hot against 900 ns, and vreg moved by {{value parked.park_vreg_drift_mv ss_cold .2f}} mV
