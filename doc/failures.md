@@ -479,6 +479,20 @@ start-up of seed 2 at 0.56 V at ff with R and C at 1.15 stopped on "timestep too
 ibias at 1.07 ns (make crossings, commit 17e505c, schematic). The same bench ran through at all
 five corners on that commit. Not fixed; the crossing's oscillator rows have no figure.
 
+**The ring reads below the ring-oscillator bound.** The free-running ring's figure of merit reads
+1.66 dB (tt), 1.69 dB (ss_cold) and 1.29 dB (ff_hot) better than 10 log10(7.33 kT / 1 mW), which
+the row ring_fom_margin takes as a sign of missing noise (budget bench, CI run of commit 8ce5bc6,
+schematic). Three checks of the method were run at tt outside CI, each looking for noise that the
+budget leaves out. Current noise injected in proportion to the ring devices' drain currents, which
+peak at the edges, read back at 1.01 and 0.91 of its prediction in two seeds. Twenty and forty
+kicks a node moved the white coefficient by less than 0.1% against ten. A held-node .noise matched
+each device alone within 0.04%. No noise is missing. A ring whose edges are ramps at the ring's
+mean current, with the same device noise, reads within 0.41 dB of the bound at every corner, and
+the measured edges are steepest at the crossing (2.2 mA rising and 2.8 mA falling against 1.73 mA
+mean at tt), so the impulse sensitivity's mean square is 0.9 to 1.8 dB below the ramp's. The bound
+assumes ramp edges, and the kit's device noise is its BSIM-CMG default, so the margin cannot be
+reached without making the ring noisier. Not fixed.
+
 ## Lock proof and CI cost
 
 **The lock criterion passed a leaking loop.** LOCK rose at the detector's minimum whatever the
