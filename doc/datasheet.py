@@ -26,8 +26,9 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "shortringclock.toml"
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
-SOURCES = ("circuits", "rtl", "benches", "model", "budget", "tb", "flow", "signoff/shortringclock.toml",
-           "signoff/shortringclock.limits.toml")
+SOURCES = ("circuits", "rtl", "benches", "model", "budget", "tb", "flow", "signoff/shortringclock.limits.toml")
+# keys of the configuration that change no figure: time-outs and wording
+WORDING = {"minutes", "reason", "about", "no_corners"}
 KEPT = (".log", ".csv", ".txt")
 LARGEST_KEPT = 300_000
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
@@ -147,16 +148,29 @@ def load(record):
     return info, values, logs
 
 
+def figures(text):
+    """The configuration without the keys that change no figure."""
+    def strip(value):
+        if isinstance(value, dict):
+            return {key: strip(item) for key, item in value.items() if key not in WORDING}
+        if isinstance(value, list):
+            return [strip(item) for item in value]
+        return value
+    return strip(tomllib.loads(text))
+
+
 def fresh(commit):
     """Raises where the record's commit and the checkout differ in what the benches run."""
     try:
         git("cat-file", "-e", f"{commit}^{{commit}}")
     except RecordError:
         raise RecordError(f"the record's commit {commit[:7]} is not in this repository")
-    changed = git("diff", "--name-only", commit, "--", *SOURCES)
+    changed = git("diff", "--name-only", commit, "--", *SOURCES).split()
+    if figures(git("show", f"{commit}:signoff/shortringclock.toml")) != figures(CONFIG.read_text()):
+        changed.append("signoff/shortringclock.toml")
     if changed:
         raise RecordError(f"the record's commit {commit[:7]} predates changes to "
-                          f"{', '.join(changed.split())}; run CI and save its record")
+                          f"{', '.join(changed)}; run CI and save its record")
 
 
 # figures

@@ -58,3 +58,9 @@ def test_stale_record_fails():
     first = datasheet.git("rev-list", "--max-parents=0", "HEAD").split()[0]
     with pytest.raises(datasheet.RecordError, match="predates changes to"):
         datasheet.fresh(first)
+
+
+def test_time_outs_and_wording_change_no_figure():
+    text = (ROOT / "signoff" / "shortringclock.toml").read_text()
+    assert datasheet.figures(text.replace("minutes = ", "minutes = 1")) == datasheet.figures(text)
+    assert datasheet.figures(text.replace("max = 2\n", "max = 3\n", 1)) != datasheet.figures(text)
