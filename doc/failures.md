@@ -477,7 +477,9 @@ device's own cycle mean the flicker coefficient at tt is 211 times the old one (
 **The oscillator bench stalled at a passive crossing.** With the two-instance preset buffer, the
 start-up of seed 2 at 0.56 V at ff with R and C at 1.15 stopped on "timestep too small" at node
 ibias at 1.07 ns (make crossings, commit 17e505c, schematic). The same bench ran through at all
-five corners on that commit. Not fixed; the crossing's oscillator rows have no figure.
+five corners on that commit. A start-up that stalls on the time step is now run again at a 1 ps
+largest step, the cure that a 1 ps step gave the same stall in the oscillator deck before, and the
+crossing's oscillator rows all hold (make crossings, commit 411cfe9, schematic).
 
 **The ring reads below the ring-oscillator bound.** The free-running ring's figure of merit reads
 1.66 dB (tt), 1.69 dB (ss_cold) and 1.29 dB (ff_hot) better than 10 log10(7.33 kT / 1 mW), which
