@@ -118,6 +118,14 @@ model-params CORNER=...` regenerates the logic testbench's parameter file for a 
 spur-sample CORNER=tt` runs the loop bench with the pump bench's worst mismatch sample (seed 13),
 outside CI.
 
+`make datasheet` builds doc/datasheet.md and its plots from doc/datasheet.in.md and the committed
+record of a whole CI run in doc/record, and stops if the record's commit differs from the checkout
+in any circuit, bench, model, logic or flow file, or in a figure-bearing key of the configuration.
+After `.ci/run` on a clean clone, `make record CI_LOG=FILE` copies that run's figures, logs and
+small tables into doc/record. The wire-load and crossing tables are records of `make wires2x` and
+`make crossings` kept in doc/record with their commits, and the datasheet says which circuits have
+changed since.
+
 The project needs the sign-off command `signoff`, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. The project also uses ngspice 45 with
