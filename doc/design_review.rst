@@ -63,8 +63,11 @@ will carry it.
      - The loop starts at the lock voltage found on the same transistor deck, with a phase error
        only, so it settles on the fast pole within 44 reference cycles (the direct form of R11).
      - The loop bench prints its CPU for the start-up, the probes and the closed run, and its
-       total (cpu_min). Every bench has its minutes set near 1.5 times its measured CPU, so that an
-       overrun fails.
+       total (cpu_min). Every bench's minutes are twice its wall time in a whole CI run, so that an
+       overrun fails. The whole run takes 16 to 19 CPU-minutes a corner on one core (signoff sim at
+       ss_cold and ff_hot on 2723a0e), inside the specification's 30 minutes, so CI keeps it at
+       every corner. The specification's two-run form was built and measured at ss, ss_cold, ff
+       and ff_hot, and saved only 10 to 17% (doc/failures.md, "Lock proof and CI cost").
    * - R6
      - The planned oscillator bench runs 357 settings a corner, about 6 hours.
      - serious
