@@ -67,7 +67,7 @@ will carry it.
        overrun fails. The whole run takes 16 to 19 CPU-minutes a corner on one core (signoff sim at
        ss_cold and ff_hot on 2723a0e), inside the specification's 30 minutes, so CI keeps it at
        every corner. The specification's two-run form was built and measured at ss, ss_cold, ff
-       and ff_hot, and saved only 10 to 17% (doc/failures.md, "Lock proof and CI cost").
+       and ff_hot, and saved only 10 to 17% (Design failures, Lock proof and CI cost).
    * - R6
      - The planned oscillator bench runs 357 settings a corner, about 6 hours.
      - serious
