@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: check test logic loop spur-sample bands divider pfd cp reg vref model model-params budget wires2x crossings
+.PHONY: check test logic loop spur-sample bands divider pfd cp reg vref model model-params budget wires2x crossings pump-attempts
 
 # the cost table and the pending list are printed whatever the verdict, and the verdict's status
 # is kept
@@ -33,6 +33,13 @@ bands:
 
 divider pfd cp reg vref:
 	$(SIM) $@ --corner $(CORNER)
+
+# the pump's mismatch attempts at one corner, outside CI
+pump-attempts:
+	mkdir -p build
+	for bench in cp_longer cp_instances cp_combined cp_balance cp_balance_052 cp_balance_052_l40; do \
+	  $(SIM) $$bench --corner $(CORNER) -j 1 --out build/$$bench-$(CORNER) | tee build/$$bench-$(CORNER).txt; \
+	done
 
 # noise-budget estimate at one corner; the jitter row takes the worst of every corner
 budget:
