@@ -34,12 +34,15 @@ bands:
 divider pfd cp reg vref:
 	$(SIM) $@ --corner $(CORNER)
 
-# the pump's mismatch attempts at one corner, outside CI
+# the pump's mismatch attempts at one corner, outside CI; every attempt runs, since each misses its
+# row somewhere
 pump-attempts:
 	mkdir -p build
+	@failed=0; \
 	for bench in cp_longer cp_instances cp_combined cp_balance cp_balance_052 cp_balance_052_l40; do \
-	  $(SIM) $$bench --corner $(CORNER) -j 1 --out build/$$bench-$(CORNER) | tee build/$$bench-$(CORNER).txt; \
-	done
+	  $(SIM) $$bench --corner $(CORNER) -j 1 --out build/$$bench-$(CORNER) | tee build/$$bench-$(CORNER).txt || failed=1; \
+	done; \
+	exit $$failed
 
 # noise-budget estimate at one corner; the jitter row takes the worst of every corner
 budget:
