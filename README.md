@@ -116,6 +116,8 @@ prints its lock time, bandwidth and peaking, runs the logic testbench, and runs 
 whose model_error_pct compares the model with the transistors on the same phase step. `make
 model-params CORNER=...` regenerates the logic testbench's parameter file for a corner. `make
 spur-sample CORNER=tt` runs the loop bench with the pump bench's worst mismatch sample (seed 13),
+outside CI. `make pump-attempts CORNER=tt` runs the pump's mismatch attempts (longer channels,
+four and sixteen instances, and a calibrated balance trim) on rebuilt copies of the pump cell,
 outside CI.
 
 `make datasheet` builds doc/datasheet.md and its plots from doc/datasheet.in.md and the committed

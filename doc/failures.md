@@ -297,15 +297,74 @@ limit at a sweep's end.
 near 630 MHz, so its 3 dB point (1.5 GHz) overstates the pole that the loop sees. The fit takes
 the single-pole equivalent from the phase lag at 20 MHz (1.06 GHz).
 
-**The pump's UP and DN currents do not match over mismatch samples.** With 10 mV of threshold
-offset a device, the replica and main current sources (Nrep_p, Nb5_p, Nrep_n, Nb5_n) run at 2 to
-2.7% of current per mV, so each device's own draw gives a 46% sigma and the worst of 20 samples
-reads 117 to 148% against 2%. The offset does not shrink with fins, strong inversion leaves no
-headroom at 0.7 V with vctrl up to 0.56 V, and a degeneration resistor would need more than a
-volt. With the worst sample at tt the deck's static phase offset is -220 ps and the model does
-not enter the lock window from 800 ps. The pump needs UP and DN compared at the real sources
-(both steer into park while idle, so a loop could null park's net current) or an UP/DN trim.
-Not fixed.
+**The pump's UP and DN currents do not match over mismatch samples.** With 10 mV of threshold offset
+a device, the pump bench's worst of 20 samples reads 135.3% at tt, 148.2% at ss_cold and 117.5% at
+ff_hot (seed 13). In the nominal deck at tt, each device was moved by +10 mV alone, and the mismatch
+at 0.48 V moved by -26.6% (Nrep_p), +24.9% (Nb5_p), -19.8% (Nb5_n) and +19.8% (Nrep_n). Each of the
+four devices of the replica amplifier moved it by 0.46 to 0.61%, and no other device by more than
+0.2%, which together is a 45.9% sigma. These four sources run at 20 to 27 /V of gm/I, and the
+specification's offset does not shrink with area. Rebuilt copies of the pump cell were measured with
+the pump bench's own samples and figure (signoff sim of the pump-attempt benches at 422ffed, and at
+189d606 for the two lower balance rows, schematic). None is adopted, and circuits/cp.sp is
+unchanged.
+
+| Pump cell | Corner | Worst sample (seed) | 3-sigma fit | Nominal | CPU (s) |
+|---|---|---|---|---|---|
+| as drawn | tt | 135.3% (13) | 146.7% | 0.016% | 29 |
+| longer channels | tt | 84.3% (13) | 89.2% | 0.74% | 43 |
+| four instances | tt | 62.3% (14) | 109.6% | 0.21% | 56 |
+| sixteen instances | tt | 34.1% (19) | 53.2% | 0.48% | 110 |
+| longer channels, four instances | tt | 39.3% (17) | 72.5% | 0.030% | 58 |
+| balance trim set at 0.48 V | tt | 3.38% (14) | 4.56% | 0.030% | 313 |
+| balance trim set at 0.48 V | ss_cold | 11.2% (14) | 12.0% | 0.061% | 243 |
+| balance trim set at 0.48 V | ff_hot | 1.78% (14) | 2.70% | 0.20% | 273 |
+| balance trim set at 0.52 V | tt | 2.95% (14) | 3.63% | 0.030% | 460 |
+| balance trim set at 0.52 V | ff_hot | 1.12% (14) | 1.84% | 0.20% | 404 |
+| balance trim set at 0.52 V, UP sources at l=40n | tt | 1.77% (14) | 2.51% | 0.28% | 468 |
+| balance trim set at 0.52 V, UP sources at l=40n | ff_hot | 0.97% (14) | 1.42% | 0.15% | 213 |
+| balance trim set at 0.52 V, UP sources at l=40n | ss_cold | no figure: seed 6's calibration failed | | | 690 |
+
+Longer channels put the ibias mirrors (Nbias, Nrep_n, Nb0_n to Nb5_n and both amplifier tails) at
+l=800n and the UP sources (Nrep_p, Nb0_p to Nb5_p) at l=200n. A 1.25 uA mirror unit then runs at 7.7
+/V in place of 20.8 /V, and the UP sources at 17.7 /V in place of 26.4 /V. The UP source has about
+0.12 V at vctrl = 0.56 V, and that sets the limit. With the UP sources at l=400n the nominal
+mismatch reached 2.46% at 0.56 V, and with a quarter of their fins at l=200n it reached 10.6%, so
+l=200n is as long as compliance allows (variants of the cell with the mirrors at l=400n, tt). The
+code-32 current falls 4%, to 39.3 uA.
+
+Instances write every source, replica, bias and tail device out K times. Each is the present device
+with its own draw, so the area grows K times and the four large terms fall by the square root of K.
+The worst of 20 samples stays under 2% only with a sigma near 0.8%, which would take K near 3300,
+and the replica amplifier's own offset does not fall with K.
+
+The balance trim is built on longer channels and four instances. The replica sink is cut to four
+units of 1.25 uA, and twelve balance bits add up to 7.9 units beside it: six coarse units as a
+thermometer, and six fine bits from one unit down to 1/32 unit (the three smallest at l=1600n, 3200n
+and 6400n). Each bit switches its devices' gates between ibias and vss as the trim bits do. UP can
+be set from 0.5 to 1.5 times its nominal in steps of 0.15 uA (0.38%). The bench calibrates every
+sample at one vctrl by the sign of UP - DN, as an ideal comparator would see it. It adds coarse
+units while UP stays at or under DN, then tries the fine bits from the top, and sweeps the window as
+the pump bench does. Every sample in range is left within 1.4% at the calibration point, and the
+figure comes from the rest of the window. UP and DN drift apart toward 0.56 V, where the UP source
+has the least voltage across it, and at l=200n seed 14 spans 4.2% at tt and 12.3% at ss_cold over
+the window (set at 0.48 V). With the UP sources back at l=40n the span shrinks, and calibrated at
+0.52 V the worst sample at tt is 1.77%. It reads 0.97% at ff_hot, but at ss_cold the spread outgrows
+the trim: seeds 2 and 16 end with every bit on and seed 17 with none, and read from that run's raw
+files the samples give 10.8% (seed 17), while seed 6's calibration step failed and the bench gives
+no figure. At l=200n three of the twenty samples used every coarse unit at tt, and a normal fit to
+the untrimmed samples (72.5% at 3 sigma) puts about one part in twenty outside the range, so a real
+trim needs more coarse units. At ss_cold the calibration deck's operating point stalled on ibias in
+every run set at 0.52 V (seed 20 at l=200n, then seeds 2 and 6 at l=40n), so the balance bench puts
+cshunt on that deck. The currents of the 20 samples moved by under 3 ppm between the runs with and
+without it.
+
+The trim would need twelve balance ports on the pump, a register and a calibration step in the logic
+after the gain calibration at the final trim code, and a sign detector at the real sources. With
+both sources steered into park and the park buffer released, park moves by (UP - DN) t / Cpark, so a
+clocked comparator of park against vctrl gives the sign. One step of 0.15 uA moves park by 4.8 mV in
+32 ns on 1 pF, so the comparator's offset must be cancelled. Twelve decisions of 8 reference cycles
+would add 96 cycles (0.38 us) to the lock-time plan's 2.4 us. The bench does not simulate the
+comparator, the park release or the logic, and its figure is not the row's. Not fixed.
 
 **The preset buffer's offset was wider than planned.** The plan counted only the input pair
 (3 x sqrt(2) x 10 mV = 42.4 mV). The load mirror ran in weak inversion at 0.85 of the pair's gm
