@@ -554,15 +554,17 @@ wire_c=0.3e-15`). Margin is the distance to the nearer limit in the row's unit.
 
 {{kept wires2x}}
 
-Every row that could be run holds at twice the wire load. Two lose more than a tenth of their
-margin: the reset overlap's ceiling at tt (41.6 to 46.1 ps against 50 ps), which held only after
-the reset delay was rebuilt (single-fin stages read 40.3 to 53.7 ps), and the bandwidth at ss
-(10.78 to 10.91 MHz against 12 MHz). The highest frequency at ss falls 1.8% (7.63 to 7.49 GHz),
-and the divider still counts at its top reach, which falls 2% at ff_hot. Into the 20 fF spine the
-output buffer's edges stay at 10.4 ps at tt and its duty cycle moves from 47.0 to 46.6%. At twice
-the load the transistor search at tt picks code 4 in place of 5, so the loop locks at 0.469 V in
-place of 0.493 V and draws less power. The jitter estimate at ss_cold moves from 1.68 to 1.70 ps.
-The logic rows run RTL in Icarus and carry no wire load.
+Every row holds at twice the wire load but the loop at ff, whose bench stops before its closed
+run. Its start check reads vctrl less C1's node at -0.103 mV against 0.1 mV at the end of the
+first-edge run (-0.0985 mV at the estimated load, and -0.0063 mV on the circuits of commit
+2723a0e, before the preset buffer took two degenerated instances a side), so at ff the buffer's
+off state now leaves a slow transient on the filter at the start of the run. The two mismatch and
+bound rows that miss at every corner miss here too. The reset overlap's ceiling at tt loses 53% of
+its margin (41.6 to 46.1 ps against 50 ps), and the jitter estimate at ss_cold moves from 1.57 to
+1.81 ps. The highest frequency at ss falls 1.8% (7.63 to 7.49 GHz), and the divider still counts
+at its top reach, which falls 2% at ff and ff_hot. Into the 20 fF spine the output buffer's edges
+stay at 10.4 ps at tt and its duty cycle moves from 47.0 to 46.7%. The logic rows run RTL in
+Icarus, and the routed logic carries its own extracted parasitics in the flow.
 
 ## Crossings
 

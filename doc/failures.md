@@ -554,6 +554,16 @@ mean at tt), so the impulse sensitivity's mean square is 0.9 to 1.8 dB below the
 assumes ramp edges, and the kit's device noise is its BSIM-CMG default, so the margin cannot be
 reached without making the ring noisier. Not fixed.
 
+**The loop's start at ff moved with the new preset buffer.** The loop bench's first-edge run must
+end with vctrl less C1's node under 0.1 mV, or the start has left a transient on the filter. With
+two degenerated instances a side and an lvt drive in the preset buffer it reads -0.0985 mV at ff
+(-0.0063 mV on commit 2723a0e's circuits) and -0.103 mV with every wire doubled, where the bench
+stops (make wires2x, commit b0dba3e, schematic). The blocks' leak on vctrl at the operating point
+is unchanged (10.49 against 10.51 nA at ff), so it is a transient of the buffer's off state, most
+likely its drive gate, parked by a two-fin switch, still settling at the end of the 16 ns start-up.
+ff_hot and ss_cold read -0.020 and -0.008 mV and lock (loop bench, signoff sim on commit b0dba3e).
+Not fixed.
+
 ## Lock proof and CI cost
 
 **The lock criterion passed a leaking loop.** LOCK rose at the detector's minimum whatever the
