@@ -242,6 +242,20 @@ class Datasheet:
 
     # tables
 
+    def summary(self):
+        """Each row's worst figure over its corners, as the overview's results table holds it."""
+        lines = []
+        for row in self.rows:
+            judged = [(where, value) for (name, where), value in self.values.items() if name == row["name"]]
+            if not judged:
+                lines.append([row["name"], self.limit(row), "not in the record", ""])
+                continue
+            where, value = min(judged, key=lambda item: self.margin(row, item[1]))
+            status = "met" if self.margin(row, value) >= 0 else "not met"
+            lines.append([row["name"], self.limit(row), f"{value:.4g} ({where}), {status}",
+                          f"{row['figure'].partition('.')[0]} bench, {self.run()}"])
+        return self.table(["Row", "Specification", "Worst figure", "Run"], lines)
+
     def results(self):
         lines = []
         for row in self.rows:
@@ -443,9 +457,14 @@ def main(argv=None):
     parser.add_argument("--save", metavar="BUILD_FOLDER")
     parser.add_argument("--ci-log")
     parser.add_argument("--save-crossings", metavar="CROSSINGS_FOLDER")
+    parser.add_argument("--summary", action="store_true", help="print the overview's results table")
     options = parser.parse_args(argv)
     try:
-        if options.save_crossings:
+        if options.summary:
+            sheet = Datasheet(options.record)
+            fresh(sheet.info["commit"])
+            print(sheet.summary())
+        elif options.save_crossings:
             save_crossings(options.save_crossings, options.record)
         elif options.save:
             if not options.ci_log:
