@@ -29,14 +29,22 @@ CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
 SOURCES = ("circuits", "rtl", "benches", "model", "budget", "tb", "flow", "signoff/shortringclock.limits.toml")
 # keys of the configuration that change no figure: time-outs and wording
 WORDING = {"minutes", "reason", "about", "no_corners"}
-KEPT = (".log", ".csv", ".txt")
-LARGEST_KEPT = 300_000
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
+# what each bench's figures are of; the rest are schematic simulations
+SOURCE = {"model": "model", "logic": "RTL around the model", "flow": "layout",
+          "loop": "schematic and model"}
 DIRECTIVE = re.compile(r"\{\{(\w+)((?: [^{}]+)?)\}\}")
 
 
 class RecordError(Exception):
     pass
+
+
+def last_figure(name, text):
+    found = [value for figure, value in FIGURE.findall(text) if figure == name]
+    if not found:
+        raise RecordError(f"no {name} in a log of the run")
+    return found[-1]
 
 
 def git(*arguments):
@@ -73,11 +81,30 @@ def save(build, ci_log, record):
     target = pathlib.Path(record) / "spec"
     if target.exists():
         shutil.rmtree(target)
-    for path in sorted(spec.rglob("*")):
-        if path.is_file() and path.suffix in KEPT and path.stat().st_size <= LARGEST_KEPT:
-            copy = target / path.relative_to(spec)
-            copy.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(path, copy)
+    kept = [spec / "values.csv", spec / "table.md", *spec.glob("*/*/command.log"), *spec.glob("*/*/*.csv")]
+    # the phase-noise spectra are kept at the corner whose jitter the plot shows
+    jitter = {path.parent.name: float(last_figure("jitter_ps", path.read_text()))
+              for path in spec.glob("budget/*/command.log")}
+    worst = max(jitter, key=jitter.get) if jitter else None
+    for path in kept:
+        if path.name == "phase_noise.csv" and path.parent.name != worst:
+            continue
+        copy = target / path.relative_to(spec)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, copy)
+
+    # a deck bench prints its figures in ngspice's log and its post command's, which are kept
+    # as their figure lines alone
+    for run in spec.glob("*/*/run.log"):
+        if (run.parent / "command.log").exists():
+            continue
+        lines = ["# the figure lines of run.log and post.log"]
+        for log in (run, run.parent / "post.log"):
+            if log.exists():
+                lines += [f"{name} = {value}" for name, value in FIGURE.findall(log.read_text(errors="replace"))]
+        copy = target / run.parent.relative_to(spec) / "command.log"
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text("\n".join(lines) + "\n")
     (pathlib.Path(record) / "run.txt").write_text(
         f"commit = {commit}\n"
         f"run = .ci/run on a clean clone with an empty HOME\n"
@@ -261,7 +288,7 @@ class Datasheet:
         for row in self.rows:
             judged = [(where, value) for (name, where), value in self.values.items() if name == row["name"]]
             if not judged:
-                lines.append([row["name"], self.limit(row), "not in the record", "", "", ""])
+                lines.append([row["name"], self.limit(row), "not in the record", "", "", "", ""])
                 continue
             for where, value in sorted(judged, key=lambda item: CORNERS.index(item[0])
                                        if item[0] in CORNERS else -1):
@@ -269,8 +296,9 @@ class Datasheet:
                 status = "met" if margin >= 0 else "not met"
                 if row.get("stretch"):
                     status += " (stretch)"
-                lines.append([row["name"], self.limit(row), where, f"{value:.4g}", f"{margin:.3g}", status])
-        return self.table(["Row", "Limit", "Corner", "Figure", "Margin", "Status"], lines)
+                lines.append([row["name"], self.limit(row), where, f"{value:.4g}", f"{margin:.3g}", status,
+                              f"{SOURCE.get(row['figure'].partition('.')[0], 'schematic')}, {self.short}"])
+        return self.table(["Row", "Limit", "Corner", "Figure", "Margin", "Status", "Source and commit"], lines)
 
     def blocks(self):
         entries = [
@@ -313,22 +341,30 @@ class Datasheet:
         return table
 
     def sizing(self):
-        """The bank-sizing rule of the monotonic-oscillator paper against the built bank."""
+        """The bank-sizing rule of the monotonic-oscillator paper against the built bank: each
+        band's supply-tuned span over the largest step to a neighbouring band at any supply, with
+        that step grown by 1 + Ts sigma for the unit capacitors' spread."""
         sigma, ts = 0.0146, 2.81
         factor = 1 + ts * sigma
         lines = []
         for corner in self.corners("bands"):
             table = self.nominal(corner)
-            step = 1e3 * (table[(0, 0.56)] - table[(1, 0.56)])
-            span = 1e3 * min(table[(code, 0.56)] - table[(code, 0.40)] for code in range(17))
-            largest = step * factor
-            lines.append([corner, f"{step:.0f}", f"{largest:.0f}", f"{1.5 * largest:.0f}",
-                          f"{span:.0f}", f"{span / largest:.2f}",
+            supplies = sorted({volts for _, volts in table})
+            top = 1e3 * (table[(0, supplies[-1])] - table[(1, supplies[-1])])
+            ratios = {}
+            for code in range(17):
+                step = max(abs(table[(code, volts)] - table[(other, volts)])
+                           for other in (code - 1, code + 1) if 0 <= other <= 16 for volts in supplies)
+                span = table[(code, supplies[-1])] - table[(code, supplies[0])]
+                ratios[code] = span / (step * factor)
+            least = min(ratios, key=ratios.get)
+            lines.append([corner, f"{top:.0f}", f"{top * factor:.0f}", f"{ratios[least]:.2f} (code {least})",
+                          f"{100 * (1 - 1 / ratios[least]):.0f}",
                           format(self.figure("bands.overlap_pct", corner), ".1f")])
-        return self.table(["Corner", "Top step, code 0 to 1 at 0.56 V, nominal (MHz)",
-                           "Largest step, times 1 + Ts sigma (MHz)", "1.5 steps (MHz)",
-                           "Least band span, 0.40 to 0.56 V (MHz)", "Span over largest step",
-                           "Least overlap of neighbouring bands (%)"], lines)
+        return self.table(["Corner", "Top step, code 0 to 1 at 0.56 V (MHz)",
+                           "Largest top step, times 1 + Ts sigma (MHz)",
+                           "Least span over its band's largest step", "Overlap that step leaves (%)",
+                           "Least overlap of neighbouring bands, measured (%)"], lines)
 
     def loop_sizing(self):
         return self.per_corner("model", [
@@ -387,10 +423,24 @@ class Datasheet:
         lines = [
             ["Ring with bank, through the regulator", "3.0", f"{ring:.2f} (budget bench, ring alone at its lock supply)"],
             ["Rest of the analog top and the logic's output inverters", "1.7", f"{analog - ring:.2f} (loop bench less the ring)"],
-            ["Logic, 250 MHz (flow's power report)", "0.1", f"{logic:.3f}"],
+            ["Logic, 250 MHz (flow's power report, worse of the slow and fast corners)", "0.1", f"{logic:.3f}"],
             ["Whole IP", "4.8 (limit 12, stretch 8)", f"{analog + logic:.2f}"],
         ]
         return self.table(["Block", "Plan (mW)", "Measured at tt (mW)"], lines)
+
+    def jitter_budget(self):
+        """Each block's jitter share against the plan's, the worst of the corners."""
+        groups = [("Ring with bank, thermal and flicker", 1.5, ("ring_thermal_ps", "ring_flicker_ps")),
+                  ("Regulator", 1.8, ("regulator_ps",)), ("Loop filter R1", 1.5, ("filter_r1_ps",)),
+                  ("Charge pump", 0.8, ("pump_ps",)), ("Phase detector and dividers", 0.5, ("pfd_ps", "divider_ps")),
+                  ("Output buffer", 0.3, ("outbuf_ps",)), ("Total", 3.0, ("jitter_ps",))]
+        lines = []
+        for title, plan, names in groups:
+            shares = {corner: math.sqrt(sum(self.figure(f"budget.{name}", corner) ** 2 for name in names))
+                      for corner in self.corners("budget")}
+            worst = max(shares, key=shares.get)
+            lines.append([title, f"{plan:.1f}", f"{shares[worst]:.2f} ({worst})"])
+        return self.table(["Block", "Plan (ps rms)", "Estimate, worst corner (ps rms)"], lines)
 
     def flow(self):
         corner = self.corners("flow")[0]

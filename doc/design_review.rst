@@ -389,10 +389,15 @@ will carry it.
        3.8 times, the logic bench and the model's runs 7 to 18 times, the block benches 3 to 7 times,
        the divider 1.5 times, the budget 1.9 times). The loop bench's proof of lock costs 25 to 29
        CPU-minutes a corner in its closed run alone (44 to 49 reference cycles at a 3 ps step), and
-       32 to 36 in all, so the whole is over 150 CPU-minutes. Unmet.
+       32 to 36 in all, so the whole is over 150 CPU-minutes. Unmet. Later the divider bench
+       stopped at its first miscount, the budget's edge runs took a 2 ps step and the parked bench
+       its hold from the settled floor, and the two-run form of the loop was measured and not
+       taken (Design failures, Lock proof and CI cost).
      - .ci/run prints the whole CPU: 315 CPU-minutes in the CI run of commit ee9c7a9, 169 of them
        in the loop bench, and 332 in that of commit 8ce5bc6, 166 in the loop bench, after the
-       budget's calibration and the parked-ring run were added (README). A profile of the closed run at tt puts about 75% of its CPU in
+       budget's calibration and the parked-ring run were added, and 175.5 CPU-minutes in 32 min
+       5 s in that of commit ecd0ca8 on a lightly loaded machine, 79.7 of them in the loop bench
+       (15.2 to 17.1 a corner) (README). A profile of the closed run at tt puts about 75% of its CPU in
        the BSIM-CMG evaluation of its 644 transistors (3.6 Newton iterations a time point at the
        3 ps cap) and 0.1% in the co-simulation; of the simulator's options only vntol=1e-4 cut it
        (4.2% fewer Newton iterations, every cycle's phase error unchanged to 0.1 ps), and the deck

@@ -23,36 +23,65 @@ gain and detects lock.
 
 ## Results
 
-Every figure below is from a schematic simulation (ASAP7 models in ngspice, ideal passives
-spread by rscale and cscale, 0.15 fF on every local net) unless it says model. Nothing is drawn.
-Worst means the worst of the five corners (tt, ss, ss_cold, ff, ff_hot).
+Every figure below is from the whole CI run of commit ecd0ca8 on a clean clone with an empty
+HOME, and each row's run is the bench named beside it at every corner where the row is judged.
+The figures are from schematic simulations (ASAP7 models in ngspice, ideal passives spread by
+rscale and cscale, 0.15 fF on every local net), from the real-number model where the bench is
+the model bench, and from the routed layout where it is the flow bench. No analog block is
+drawn. The worst figure is the one nearest its limit over the five corners (tt, ss, ss_cold, ff,
+ff_hot). The table is printed from the committed record of that run by
+`python3 doc/datasheet.py --summary`.
 
-| Figure | Specification | Value, worst corner | Run and source |
+| Row | Specification | Worst figure | Run |
 |---|---|---|---|
-| Lowest frequency, code 16 at 0.40 V | at most 4.0 GHz | 2.67 GHz (ff_hot, seed 1) | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
-| Highest frequency, code 0 at 0.56 V | at least 6.0 GHz | 7.63 GHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
-| Band overlap, least | at least 25% | 58.8% (ss) | oscillator bench, nominal, schematic, CI run of commit 8ce5bc6 |
-| Smallest band step | at least 1 MHz | 77.1 MHz (ss, seed 3) | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
-| Step ratio to the neighbours' mean | 0.5 to 1.5 | 0.939 to 1.015 | oscillator bench with four mismatch samples, schematic, CI run of commit 8ce5bc6 |
-| Divider count over the bank's reach | no miscount | 0 at every corner, clocked from 0.99 GHz (ss_cold) up to 18.1 GHz (ff) | divider bench, schematic, CI run of commit 8ce5bc6 |
-| Lock from reset, search and calibration included | at most 3 us | 2.19 us (ss, ss_cold) | model bench, model, CI run of commit 8ce5bc6 |
-| Bandwidth after gain trim, 5 GHz | 8 to 12 MHz | 9.81 (ff) to 10.89 MHz (ss) | model bench, model, CI run of commit 8ce5bc6 |
-| Peaking after gain trim, 5 GHz | at most 1.5 dB | 0.87 dB (ff) | model bench, model, CI run of commit 8ce5bc6 |
-| Lock at 5 GHz on transistors | locks and holds | locked at all five corners: at tt from 0.8 ns out, LOCK at cycle 40 and held; residual against the model within 2.8 ps and drifting at most 3.7 ps over R1 C1 (ff), bound 6.5 ps | loop bench, schematic and model, CI run of commit 8ce5bc6 |
-| Reference spur | at most -35 dBc | -47.6 dBc (tt, nine cycles after LOCK) | loop bench, last eight reference cycles, schematic, CI run of commit 8ce5bc6 |
-| Power, tt, 5 GHz | at most 12 mW | 2.30 mW (3.29 mA) | loop bench, last eight reference cycles, analog top and the logic's output inverters, schematic, CI run of commit 8ce5bc6 |
-| Model against transistors on a phase step | at most 20% | 6.0% (ff) | loop bench, model and schematic, CI run of commit 8ce5bc6 |
-| Unknown logic outputs after reset | 0 | 0 | logic bench (Icarus, RTL), CI run of commit 8ce5bc6 |
-| Failed checks of the logic testbench | 0 | 0 | logic bench around the model (Icarus), model, CI run of commit 8ce5bc6 |
-| Jitter, 10 kHz to 100 MHz, 5 GHz | at most 5 ps (stretch 4 ps) | 1.67 ps (ss) | budget bench, noise-budget estimate from simulated sensitivities and device noise on the sampled loop, schematic, CI run of commit 8ce5bc6 |
-| Logic flow slack and violations | none | not built | OpenROAD flow |
+| pfd_overlap | at least 30 ps | 34.12 (ff), met | pfd bench, CI run of commit ecd0ca8 |
+| pfd_overlap_typical | at most 50 ps | 41.6 (tt), met | pfd bench, CI run of commit ecd0ca8 |
+| pfd_window_ref | at least 200 and at most 800 ps | 265.7 (ff), met | pfd bench, CI run of commit ecd0ca8 |
+| pfd_window_fb | at least 200 and at most 800 ps | 265.9 (ff), met | pfd bench, CI run of commit ecd0ca8 |
+| pump_mismatch | at most 2 % | 153.6 (ff), not met | cp bench, CI run of commit ecd0ca8 |
+| regulator_phase_margin | at least 60 deg | 65.9 (ff), met | reg bench, CI run of commit ecd0ca8 |
+| regulator_noise | at most 3 nV/rtHz | 2.6 (ss), met | reg bench, CI run of commit ecd0ca8 |
+| preset_sag | at most 10 mV | 1.605 (ss), met | vref bench, CI run of commit ecd0ca8 |
+| preset_settle | at most 116 ns | 5.64 (ss_cold), met | vref bench, CI run of commit ecd0ca8 |
+| buffer_start | at most 0 | 0 (tt), met | vref bench, CI run of commit ecd0ca8 |
+| buffer_offset | at most 42 mV | 31.67 (ff_hot), met | vref bench, CI run of commit ecd0ca8 |
+| parked_count | at most 0 | 0 (ss_cold), met | parked bench, CI run of commit ecd0ca8 |
+| parked_fb_gap | at most 900 ns | 792.9 (ss_cold), met | parked bench, CI run of commit ecd0ca8 |
+| parked_floor_settled | at least -0.5 and at most 0.5 mV | -0.065 (ff_hot), met | parked bench, CI run of commit ecd0ca8 |
+| ring_calibration | at least 0.7 and at most 1.3 | 0.8558 (ff_hot), met | budget bench, CI run of commit ecd0ca8 |
+| ring_fom_margin | at least 0 dB | -1.69 (ss_cold), not met | budget bench, CI run of commit ecd0ca8 |
+| logic_power | at most 12 mW | 0.543 (tt), met | flow bench, CI run of commit ecd0ca8 |
+| range_low | at most 4 GHz | 2.675 (ff_hot), met | bands bench, CI run of commit ecd0ca8 |
+| range_high | at least 6 GHz | 7.629 (ss), met | bands bench, CI run of commit ecd0ca8 |
+| band_overlap | at least 25 % | 58.82 (ss), met | bands bench, CI run of commit ecd0ca8 |
+| step_positive | at least 1 MHz | 77.13 (ss), met | bands bench, CI run of commit ecd0ca8 |
+| step_ratio_low | at least 0.5 | 0.9391 (ss_cold), met | bands bench, CI run of commit ecd0ca8 |
+| step_ratio_high | at most 1.5 | 1.015 (ff_hot), met | bands bench, CI run of commit ecd0ca8 |
+| divider_count | at most 0 | 0 (tt), met | divider bench, CI run of commit ecd0ca8 |
+| lock_time | at most 3 us | 2.187 (ss), met | model bench, CI run of commit ecd0ca8 |
+| bandwidth | at least 8 and at most 12 MHz | 10.89 (ss), met | model bench, CI run of commit ecd0ca8 |
+| peaking | at most 1.5 dB | 0.8746 (ff), met | model bench, CI run of commit ecd0ca8 |
+| jitter | at most 5 ps | 1.666 (ss), met | budget bench, CI run of commit ecd0ca8 |
+| jitter_stretch | at most 4 ps | 1.666 (ss), met | budget bench, CI run of commit ecd0ca8 |
+| locked_typical | at least 1 | 1 (tt), met | loop bench, CI run of commit ecd0ca8 |
+| locked | at least 1 | 1 (tt), met | loop bench, CI run of commit ecd0ca8 |
+| spur | at most -35 dBc | -47.6 (tt), met | loop bench, CI run of commit ecd0ca8 |
+| model_agreement | at most 20 % | 5.2 (ss), met | loop bench, CI run of commit ecd0ca8 |
+| power | at most 12 mW | 2.301 (tt), met | loop bench, CI run of commit ecd0ca8 |
+| power_stretch | at most 8 mW | 2.301 (tt), met | loop bench, CI run of commit ecd0ca8 |
+| logic_bench | at most 0 | 0 (tt), met | logic bench, CI run of commit ecd0ca8 |
+| logic_reset | at most 0 | 0 (tt), met | logic bench, CI run of commit ecd0ca8 |
+| flow_violations | at most 0 | 0 (tt), met | flow bench, CI run of commit ecd0ca8 |
+| flow_setup | at least 0 ns | 0.0193 (tt), met | flow bench, CI run of commit ecd0ca8 |
+| flow_hold | at least 0 ns | 0.0103 (tt), met | flow bench, CI run of commit ecd0ca8 |
 
-The oscillator, divider, model, loop and budget figures come from `signoff sim` of each bench at
-each corner; the runs and their commits are named in the datasheet (doc/datasheet.md), which also
-holds the block benches' rows, the bank table, the closed-loop table, the noise budget by source,
-the wire-load table and the crossings at every corner. Power is
-the supply current over the last eight reference cycles of the loop run; the logic, which runs in
-Icarus, is not in it.
+The whole-IP power is the loop bench's figure, which holds the analog top and the logic's output
+inverters over the last eight reference cycles of the loop at tt, plus the flow's power report for
+the routed logic at 250 MHz (row logic_power), which the goals ip_power_mw and ip_power_stretch_mw
+add: 2.84 mW against 12 mW, and the stretch's 8 mW. The datasheet holds
+every row at every corner with its margin, the block benches' figures, the bank sizing, the loop,
+the closed loop on transistors, the noise budget by source, the wire load, the crossings and the
+logic flow, all built from the same record.
 
 ## Logic flow
 
@@ -69,70 +98,69 @@ antenna check are its only layout checks.
 
 ## Recorded runs
 
-The loop bench ran at all five corners with `signoff sim` on commit ee9c7a9, five at a time on
-this machine, in 34 to 38 CPU-minutes a corner (25 to 29 of them in the closed run). At tt the
-logic's search and calibration on the model fitted in the same run set code 5 and trim 40; the
-transistors at that code read 0.07% off the model's frequency and 1.0% off its gain
-(17.55 GHz/V). The held start-up and one free run set the lock voltage at 0.49291 V, 64 ppm from
-target. From 0.8 ns of phase error, outside the 374 ps lock window, the error entered the window
-at cycle 5, LOCK rose at cycle 40 and held to the end, no FB edge slipped, and over the last 24
-cycles the transistors' phase error stayed 2.8 ps from the model's, started from the same code,
-trim, phase error and frequency error, with no trend (0.08 ps over one R1 C1). The last eight
-cycles gave -47.6 dBc of spur and 3.29 mA from the 0.7 V supply (2.30 mW). The CI run of commit
-8ce5bc6, with LOCK from one flop and the loop deck's vntol at 100 uV, read the same at every
-corner but for the residual at tt (-2.81 ps, drifting 0.11 ps) and at ff (-1.53 ps).
+In the CI run of commit ecd0ca8 the loop bench ran the whole analog top on transistors with
+the logic co-simulated at every corner. At tt the logic's search and calibration on the model
+fitted in the same run set code 5 and trim 40. From 0.8 ns of phase error, outside
+the lock window, the error entered the window at cycle 5, LOCK rose at cycle 40
+and held to the end, no FB edge slipped, and over the last 24 cycles the transistors' phase error
+stayed 3.5 ps from the model's, started from the same code, trim, phase error and
+frequency error. The last eight cycles gave -47.6 dBc of spur and 2.30 mW. The other
+corners start 150 ps out, inside the window, and lock at the detector's minimum of 34 cycles.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-Rows of the specification that are not met or not built yet are listed, each with its reason, in
+`make wires2x` (commit b0dba3e) and `make crossings` (commit 411cfe9) were run outside CI on the
+present circuits, and their tables are in the datasheet. Every row holds at twice the wire load
+and at every crossing, but the rows that miss at every corner and the loop at ff with every wire
+doubled, whose start check reads -0.103 mV against 0.1 mV.
+
+Rows of the specification that are not met yet are listed, each with its reason, in
 signoff/pending, which CI prints.
 
 ## Using the repository
 
-Two commands do all the set-up from a fresh clone:
+Two commands set up a fresh clone on a machine that carries the tools listed below:
+
+```
+sudo apt-get install make rsync time
+python3 -m pip install -r requirements.txt
+```
+
+`make check` is the test command, and `.ci/run` installs the same and calls it. It runs the unit
+tests, `signoff run signoff/shortringclock.toml` (every bench at every corner, the logic
+testbenches, the logic's flow and the planted faults), and prints a table of every run's CPU and
+wall time, then the pending list. On a clean clone of commit ecd0ca8 with an empty HOME, on
+this machine's eight cores, it took 32 min 5 s and 175.5 CPU-minutes and ended
+`SIGNOFF OPEN`. That is over the 150 CPU-minutes within which a 2-core machine would finish well
+inside CI's 120 minutes (pending list, ci_cpu).
 
 | Command | What it does |
 |---|---|
 | `make loop CORNER=tt` | the whole loop on transistors with the logic co-simulated, from the lock voltage found on the same deck with a phase error; prints lock, reference spur, supply current and power |
-| `make check` | the unit tests, `signoff run signoff/shortringclock.toml` (every bench at every corner, the logic testbenches and the planted faults), and a table of every run's CPU and wall time |
+| `make pfd`, `cp`, `reg`, `vref`, `bands`, `divider` | one block bench at `CORNER=` tt, ss, ss_cold, ff or ff_hot |
+| `make bands CORNER=ff SEED=4` | one mismatch sample of the oscillator bench alone |
+| `make model CORNER=ss` | the model fitted at the corner, its lock time, bandwidth and peaking, the logic testbench, and the loop bench, whose model_error_pct compares the model with the transistors |
+| `make budget CORNER=ss` | the noise budget at one corner, jitter_ps with each source's share |
+| `make logic` | the logic testbench and the reset test in Icarus |
+| `make model-params CORNER=tt` | the logic testbench's parameter file for a corner, from the model bench |
+| `make wires2x` | every row at its tightest corner at the estimated wire load and at twice it, one table (`-j N` or WIRES2X_JOBS, three runs at once by default) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges |
+| `make spur-sample CORNER=tt` | the loop bench with the pump bench's worst mismatch sample (seed 13) |
+| `make pump-attempts CORNER=tt` | the pump's mismatch attempts on rebuilt copies of the pump cell |
+| `make datasheet` | doc/datasheet.md and its plots from the committed record of a CI run |
+| `make record CI_LOG=FILE` | after `.ci/run` on a clean clone, that run's figures, logs and small tables into doc/record |
 
-`make check` is the test command, and `.ci/run` installs what it needs and calls it. It prints
-its wall time and its whole CPU: on a clean clone of commit 8ce5bc6 with an empty HOME, on this
-machine's eight cores, 69 min 27 s and 332 CPU-minutes, of which the loop bench took 166 (30 to
-35 a corner), the budget 41, the oscillator bench 33, the parked-ring run 20, the divider 18 and
-its fault's rerun 19; on commits ee9c7a9 and f3b8bb5, before the budget's calibration and the
-parked-ring run, 315 and 291 CPU-minutes.
-That is over the 150 CPU-minutes within which a 2-core machine would finish well inside CI's
-120 minutes; the loop's proof of lock at five corners alone is over it. Block
-benches run one at a time with `make pfd`, `make cp`, `make reg`, `make vref`, `make bands` and
-`make divider`, each with `CORNER=` one of tt, ss, ss_cold, ff, ff_hot. `make budget CORNER=ss`
-runs the noise budget at one corner and prints jitter_ps with each source's share. `make wires2x`
-reruns the bench of every row at its tightest corner at the estimated wire load and at twice it,
-and prints one table of figures and margins, three runs at once by default (`-j N` or
-WIRES2X_JOBS), in about 75 minutes. `make crossings`
-runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. `make bands CORNER=ff
-SEED=4` runs one mismatch sample alone. `make model CORNER=ss` fits the model at the corner and
-prints its lock time, bandwidth and peaking, runs the logic testbench, and runs the loop bench,
-whose model_error_pct compares the model with the transistors on the same phase step. `make
-model-params CORNER=...` regenerates the logic testbench's parameter file for a corner. `make
-spur-sample CORNER=tt` runs the loop bench with the pump bench's worst mismatch sample (seed 13),
-outside CI. `make pump-attempts CORNER=tt` runs the pump's mismatch attempts (longer channels,
-four and sixteen instances, and a calibrated balance trim) on rebuilt copies of the pump cell,
-outside CI.
-
-`make datasheet` builds doc/datasheet.md and its plots from doc/datasheet.in.md and the committed
-record of a whole CI run in doc/record, and stops if the record's commit differs from the checkout
-in any circuit, bench, model, logic or flow file, or in a figure-bearing key of the configuration.
-After `.ci/run` on a clean clone, `make record CI_LOG=FILE` copies that run's figures, logs and
-small tables into doc/record. The wire-load and crossing tables are records of `make wires2x` and
-`make crossings` kept in doc/record with their commits, and the datasheet says which circuits have
-changed since.
+`make datasheet` stops if the record's commit differs from the checkout in any circuit, bench,
+model, logic or flow file, or in a figure-bearing key of the configuration. The wire-load and
+crossing tables are records of `make wires2x` and `make crossings`, kept in doc/record with their
+commits, and the datasheet says which circuits have changed since.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is the
-project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list. The project also uses ngspice 45 with
-XSPICE and its Icarus co-simulation library, Icarus Verilog 13, and Python 3 with numpy, scipy,
-matplotlib and pytest (requirements.txt).
+project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off, and SIGNOFF
+OPEN means that everything that failed is on the pending list. The project also uses ngspice 45
+with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, the kit's stock
+OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow by default) with OpenROAD, Yosys and KLayout,
+GNU time, and Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt).
 
 ## Layout
 
@@ -145,5 +173,6 @@ matplotlib and pytest (requirements.txt).
 | budget/ | the noise budget: the ring's impulse sensitivity and device noise, block noise, edge noise, and their shaping by the loop |
 | tb/ | the logic testbenches, the model's testbenches and the co-simulation wrapper |
 | tests/ | unit tests; tests/cases holds their inputs and the model's fitted parameter files, tests/faults the planted faults |
+| flow/ | the logic's stock OpenROAD flow: its one script, configuration, constraints, timing judge and layout plot |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failures and plots |
+| doc/ | the datasheet with its template and generator, the record of a CI run and of the runs outside CI, the design review table, the design failures and the plots |

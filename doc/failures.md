@@ -562,7 +562,9 @@ stops (make wires2x, commit b0dba3e, schematic). The blocks' leak on vctrl at th
 is unchanged (10.49 against 10.51 nA at ff), so it is a transient of the buffer's off state, most
 likely its drive gate, parked by a two-fin switch, still settling at the end of the 16 ns start-up.
 ff_hot and ss_cold read -0.020 and -0.008 mV and lock (loop bench, signoff sim on commit b0dba3e).
-Not fixed.
+In the CI run of commit ecd0ca8 the loop at ff locked, but started 373 ppm slow (90 ppm before),
+and its residual against the model drifted 6.00 ps over one R1 C1 against the 6.50 ps bound
+(3.65 ps before). Not fixed.
 
 ## Lock proof and CI cost
 
