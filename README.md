@@ -157,7 +157,9 @@ commits, and the datasheet says which circuits have changed since.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off, and SIGNOFF
-OPEN means that everything that failed is on the pending list. The project also uses ngspice 45
+OPEN means that everything that failed is on the pending list. `signoff run --release` runs every
+check with the release bars, under which an open item fails, so it cannot pass while the pending
+list holds rows, and it has not been run on the present commit. The project also uses ngspice 45
 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, the kit's stock
 OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow by default) with OpenROAD, Yosys and KLayout,
 GNU time, and Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt).
