@@ -143,7 +143,7 @@ def save_crossings(build, record):
         cells = [format(found[(row["name"], key)], ".4g") if (row["name"], key) in found
                  else "no figure" if bench in benches.get(key, ()) else "not run"
                  for key, _ in CROSSINGS]
-        lines.append([row["name"], Datasheet.limit(None, row), *cells])
+        lines.append([row["name"], Datasheet.limit(row), *cells])
     header = ["Row", "Limit", *(title for _, title in CROSSINGS)]
     text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     text += ["| " + " | ".join(line) + " |" for line in lines]
@@ -250,7 +250,8 @@ class Datasheet:
                                      for _, figure, form in columns])
         return self.table(["Corner"] + [title for title, _, _ in columns], lines)
 
-    def limit(self, row):
+    @staticmethod
+    def limit(row):
         parts = []
         if "min" in row:
             parts.append(f"at least {row['min']:g}")
@@ -259,7 +260,8 @@ class Datasheet:
         text = " and ".join(parts)
         return f"{text} {row.get('unit', '')}".strip()
 
-    def margin(self, row, figure):
+    @staticmethod
+    def margin(row, figure):
         margins = []
         if "min" in row:
             margins.append(figure - row["min"])
